@@ -1,0 +1,54 @@
+* drive: output power at 0 dBm available drive, 2.45 GHz
+.include ../spice/pa_top.spice
+
+.param vdd=3.3 vddd=1.8
+.param freq=2.45e9
+* 0 dBm available from 50 ohm needs 0.632 V peak open-circuit
+.param vrf=0.6325
+
+* SUPPLIES AND REFERENCE
+vpa vdd_src 0 {vdd}
+rpa vdd_src vddpa 0.1
+vdd_d vddd_src 0 {vddd}
+rdd vddd_src vddd 0.1
+iref vddd iref 100u
+rref vddd iref 1meg
+
+* TRIM AT MIDSCALE
+vt4 t4 0 {vddd}
+vt3 t3 0 0
+vt2 t2 0 0
+vt1 t1 0 0
+vt0 t0 0 0
+rt4 t4 trim4 1k
+rt3 t3 trim3 1k
+rt2 t2 trim2 1k
+rt1 t1 trim1 1k
+rt0 t0 trim0 1k
+
+* RF SOURCE AND LOAD
+vrf src 0 dc 0 sin(0 {vrf} {freq})
+rsrc src rfin 50
+rload rfout 0 50
+
+xpa rfin rfout iref trim4 trim3 trim2 trim1 trim0 vddpa vddd 0 pa_top
+
+.save v(rfout) i(vpa) i(vdd_d)
+.tran 2p 104.0816n 0 2p
+
+.control
+run
+let t0 = 100n
+let t1 = 104.0816n
+let wc = v(rfout) * cos(2 * pi * 2.45e9 * time)
+let ws = v(rfout) * sin(2 * pi * 2.45e9 * time)
+meas tran ic integ wc from=100n to=104.0816n
+meas tran is integ ws from=100n to=104.0816n
+meas tran ipa avg i(vpa) from=100n to=104.0816n
+let amp = 2 * sqrt(ic^2 + is^2) / (t1 - t0)
+let pout_dbm = 10 * log10(amp^2 / 100 / 1e-3)
+let vddpa_ma = -ipa * 1e3
+echo "pout_dbm = $&pout_dbm"
+echo "vddpa_ma = $&vddpa_ma"
+.endc
+.end

@@ -1,0 +1,39 @@
+"""iq_trim bench: the product trim procedure on transistors, then the trimmed current over temperature."""
+
+import os
+import sys
+
+from hydracell import testbench, trim
+
+TRIM_TEMPERATURE = 27.0
+CHECK_TEMPERATURES = (-20.0, 27.0, 85.0)
+
+
+def main():
+    setup = testbench.Setup.from_environment()
+
+    # TESTER READING AT MIDSCALE
+    reading = testbench.idle_current_ma(setup, trim.MIDSCALE, TRIM_TEMPERATURE, name="reading")
+    print(f"iq_midscale_ma = {reading:.6g}")
+    if os.environ.get("SIGNOFF_SEED"):
+        # Every deck of a sample must draw the same mismatch, or the code is applied to another part.
+        again = testbench.idle_current_ma(setup, trim.MIDSCALE, TRIM_TEMPERATURE, name="reading_again")
+        if abs(again - reading) > 1e-6 * abs(reading):
+            raise testbench.SimulationError(f"two runs of one sample read {reading:.6g} and {again:.6g} mA")
+    code = trim.trim_code(reading)
+    print(f"trim_code = {code}")
+
+    # HELD CODE OVER TEMPERATURE
+    worst = 0.0
+    for temperature in CHECK_TEMPERATURES:
+        current = testbench.idle_current_ma(setup, code, temperature, name=f"held_{temperature:g}C")
+        print(f"iq_{'m' if temperature < 0 else ''}{abs(temperature):g}c_ma = {current:.6g}")
+        worst = max(worst, abs(current - trim.NOMINAL_MA) / trim.NOMINAL_MA * 100)
+    print(f"iq_error_pct = {worst:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (testbench.SimulationError, trim.TrimError) as error:
+        sys.exit(f"iq_trim: {error}")

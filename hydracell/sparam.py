@@ -1,0 +1,39 @@
+"""Post-processing of the sparam bench: transducer gain at 2.45 GHz and the least Rollett K over the band."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from hydracell import measure
+
+CARRIER = 2.45e9
+BAND = (0.1e9, 10e9)
+
+
+def figures(table):
+    """{name: value} from wrdata columns (f, re, im) for S11, S12, S21, S22."""
+    frequency = table[:, 0]
+    s11, s12, s21, s22 = (table[:, 3 * k + 1] + 1j * table[:, 3 * k + 2] for k in range(4))
+    if np.any(np.diff(frequency) <= 0) or frequency[0] > BAND[0] * 1.001 or frequency[-1] < BAND[1] * 0.999:
+        raise measure.MeasurementError("the sweep does not cover 0.1 to 10 GHz")
+    gain = measure.interpolate_at(CARRIER, frequency, 20 * np.log10(np.abs(s21)))
+    band = (frequency >= BAND[0] * 0.999) & (frequency <= BAND[1] * 1.001)
+    k = measure.rollett_k(s11, s12, s21, s22)[band]
+    worst = int(np.argmin(k))
+    return {"gain_db": gain, "k_min": float(k[worst]), "k_min_ghz": frequency[band][worst] / 1e9,
+            "s11_db": measure.interpolate_at(CARRIER, frequency, 20 * np.log10(np.abs(s11)))}
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    for name, value in figures(measure.read_wrdata(folder / "sparams.txt", 12)).items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except measure.MeasurementError as error:
+        sys.exit(f"sparam: {error}")

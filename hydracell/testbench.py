@@ -1,0 +1,114 @@
+"""ngspice decks around pa_top for the command benches, and the runs that read them back."""
+
+import math
+import os
+import re
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from hydracell import measure, trim
+
+ROOT = Path(__file__).resolve().parent.parent
+CARRIER = 2.45e9
+SOURCE_OHM = 50.0
+NOMINAL_CODE = 16
+
+
+class SimulationError(RuntimeError):
+    """ngspice failed, or ran at another temperature than asked."""
+
+
+@dataclass
+class Setup:
+    """Where a command bench runs, from the variables that signoff sets."""
+
+    header: Path
+    netlist: Path
+    folder: Path
+    vdd: float
+    vddd: float
+    corner: str = ""
+
+    @classmethod
+    def from_environment(cls):
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VDDD")
+                   if not os.environ.get(name)]
+        if missing:
+            raise SimulationError(f"not run by signoff: {', '.join(missing)} unset")
+        return cls(Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]),
+                   float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDD"]), os.environ.get("SIGNOFF_CORNER", ""))
+
+
+@dataclass
+class Run:
+    """One transient of the whole PA."""
+
+    name: str
+    code: int = NOMINAL_CODE
+    temperature: float = None      # None keeps the corner's
+    drive_dbm: float = None        # available power from the 50 ohm source; None is no RF
+    stop: float = 44.0816e-9       # 40 ns of settling and ten carrier periods
+    step: float = 2e-12
+    kick: float = None             # time of the antiphase drain kick, if any
+    vectors: list = field(default_factory=lambda: ["v(rfout)", "i(vpa)", "i(vdd_d)"])
+
+
+def emf_peak(drive_dbm):
+    """Open-circuit peak voltage of a 50 ohm source with this available power."""
+    return math.sqrt(8 * SOURCE_OHM * 1e-3 * 10 ** (drive_dbm / 10))
+
+
+def deck(setup, run):
+    """The text of one deck."""
+    lines = [f"* {run.name}", f".include {setup.header}"]
+    if run.temperature is not None:
+        lines.append(f".temp {run.temperature:g}")
+    lines += [f".include {setup.netlist}", f".include {ROOT / 'spice' / 'pa_top.spice'}", ""]
+    lines += ["* SUPPLIES AND REFERENCE",
+              f"vpa vdd_src 0 {setup.vdd:g}", "rpa vdd_src vddpa 0.1",
+              f"vdd_d vddd_src 0 {setup.vddd:g}", "rdd vddd_src vddd 0.1",
+              "iref vddd iref 100u", "rref vddd iref 1meg", ""]
+    lines.append("* TRIM CODE")
+    for bit, level in zip((4, 3, 2, 1, 0), trim.code_to_pins(run.code)):
+        lines += [f"vt{bit} t{bit} 0 {level * setup.vddd:g}", f"rt{bit} t{bit} trim{bit} 1k"]
+    amplitude = 0.0 if run.drive_dbm is None else emf_peak(run.drive_dbm)
+    lines += ["", "* RF SOURCE, LOAD AND CORE PINS",
+              f"vrf src 0 dc 0 sin(0 {amplitude:.6g} {CARRIER:g})", f"rsrc src rfin {SOURCE_OHM:g}", "rload rfout 0 50",
+              "xframe rfin rfout iref trim4 trim3 trim2 trim1 trim0 vddpa vddd 0 g1 g2 vb vcas d1n d2n pa_frame",
+              "xcore g1 g2 vb vcas d1 d2 0 pa_core",
+              "vsd1 d1 d1n dc 0", "vsd2 d2 d2n dc 0"]
+    if run.kick is not None:
+        # Antiphase current pulses, 1 mA for 100 ps, excite the odd mode alone
+        pulse = f"pulse(0 1m {run.kick:.6g} 20p 20p 60p 1)"
+        lines += [f"ikick1 0 d1 {pulse}", f"ikick2 d2 0 {pulse}"]
+    lines += ["", f".save {' '.join(run.vectors)}", f".tran {run.step:g} {run.stop:.6g} 0 {run.step:g}", "",
+              ".control", "set num_threads=1", "set wr_singlescale", "run",
+              f"wrdata {run.name}.txt {' '.join(run.vectors)}", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def simulate(setup, run):
+    """Run one deck in the bench's folder and return its table (time, then one column a vector)."""
+    path = setup.folder / f"{run.name}.sp"
+    path.write_text(deck(setup, run))
+    log = setup.folder / f"{run.name}.log"
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=setup.folder, capture_output=True, text=True)
+    log.write_text(done.stdout + done.stderr)
+    trouble = [line for line in (done.stdout + done.stderr).splitlines()
+               if re.match(r"\s*(Error|ERROR|Fatal)\b|.*Timestep too small|.*simulation\(s\) aborted", line)]
+    if done.returncode or trouble:
+        raise SimulationError(f"{run.name}: ngspice failed ({trouble[0].strip() if trouble else done.returncode}); see {log}")
+    if run.temperature is not None:
+        temperatures = {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", done.stdout)}
+        if temperatures != {float(run.temperature)}:
+            raise SimulationError(f"{run.name}: ran at {sorted(temperatures)} C, not {run.temperature:g} C")
+    return measure.read_wrdata(setup.folder / f"{run.name}.txt", 1 + len(run.vectors))
+
+
+def idle_current_ma(setup, code, temperature=None, name=None):
+    """Total VDDPA current with no RF, averaged over the end of a short transient."""
+    run = Run(name or f"idle_code{code}_{'corner' if temperature is None else f'{temperature:g}C'}", code=code,
+              temperature=temperature, stop=200e-9, step=0.5e-9, vectors=["i(vpa)"])
+    table = simulate(setup, run)
+    return -measure.average(table[:, 0], table[:, 1], 150e-9, 200e-9) * 1e3

@@ -1,0 +1,14 @@
+* pa_core: two cascode cells and the drain isolation resistor
+.subckt pa_core G1 G2 VB VCAS D1 D2 VSS
+
+* CELLS
+* upper cell, drives combiner arm 1
+xcell1 G1 VB VCAS D1 VSS pa_cell
+* lower cell, mirror image of xcell1 about the axis
+xcell2 G2 VB VCAS D2 VSS pa_cell
+
+* ISOLATION
+* 900 ohm, twice the 450 ohm drain load; on the axis, carries only the odd mode
+xriso D1 D2 VSS sky130_fd_pr__res_high_po W=2 L=1.8
+
+.ends pa_core

@@ -1,0 +1,402 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {REFERENCE AND TRIM DAC} 160 -140 0 0 0.3 0.3 {}
+T {REPLICA AND PFET MIRROR} 160 -540 0 0 0.3 0.3 {}
+T {CASCODE GATE FILTER} 1060 -540 0 0 0.3 0.3 {}
+C {devices/ipin.sym} 0 -800 0 0 {name=p1 lab=IREF}
+C {devices/ipin.sym} 0 -770 0 0 {name=p2 lab=TRIM4}
+C {devices/ipin.sym} 0 -740 0 0 {name=p3 lab=TRIM3}
+C {devices/ipin.sym} 0 -710 0 0 {name=p4 lab=TRIM2}
+C {devices/ipin.sym} 0 -680 0 0 {name=p5 lab=TRIM1}
+C {devices/ipin.sym} 0 -650 0 0 {name=p6 lab=TRIM0}
+C {devices/opin.sym} 120 -800 0 0 {name=p7 lab=VB}
+C {devices/opin.sym} 120 -770 0 0 {name=p8 lab=VCAS}
+C {devices/iopin.sym} 120 -740 0 0 {name=p9 lab=VDDD}
+C {devices/iopin.sym} 120 -710 0 0 {name=p10 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MSREF
+W=42
+L=0.15
+nf=42
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 -30 0 1 {name=l1 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 180 0 0 0 {name=l2 sig_type=std_logic lab=VDDD}
+C {devices/lab_pin.sym} 220 30 0 1 {name=l3 sig_type=std_logic lab=nref}
+C {devices/lab_pin.sym} 220 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
+T {always-on copy of the bit switches} 160 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MREF
+W=168
+L=8
+nf=42
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 170 0 1 {name=l5 sig_type=std_logic lab=nref}
+C {devices/lab_pin.sym} 180 200 0 0 {name=l6 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 220 230 0 1 {name=l7 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 220 200 0 1 {name=l8 sig_type=std_logic lab=VSS}
+T {42 units of 4/8 um for 100 uA,
+so one unit is 2.38 uA and L = 8 um
+keeps the DAC current flat while the
+DAC drain moves over temperature.
+The unit area sets the step mismatch} 160 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MSFIX
+W=24
+L=0.15
+nf=24
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 -30 0 1 {name=l9 sig_type=std_logic lab=dac}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l10 sig_type=std_logic lab=VDDD}
+C {devices/lab_pin.sym} 420 30 0 1 {name=l11 sig_type=std_logic lab=nfix}
+C {devices/lab_pin.sym} 420 0 0 1 {name=l12 sig_type=std_logic lab=VSS}
+T {fixed 24 units} 360 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MFIX
+W=96
+L=8
+nf=24
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 170 0 1 {name=l13 sig_type=std_logic lab=nfix}
+C {devices/lab_pin.sym} 380 200 0 0 {name=l14 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 420 230 0 1 {name=l15 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 420 200 0 1 {name=l16 sig_type=std_logic lab=VSS}
+T {24 units} 360 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MSW0
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 -30 0 1 {name=l17 sig_type=std_logic lab=dac}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l18 sig_type=std_logic lab=TRIM0}
+C {devices/lab_pin.sym} 620 30 0 1 {name=l19 sig_type=std_logic lab=n0}
+C {devices/lab_pin.sym} 620 0 0 1 {name=l20 sig_type=std_logic lab=VSS}
+T {switch, 1 um per unit} 560 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=MBIT0
+W=4
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 170 0 1 {name=l21 sig_type=std_logic lab=n0}
+C {devices/lab_pin.sym} 580 200 0 0 {name=l22 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 620 230 0 1 {name=l23 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 620 200 0 1 {name=l24 sig_type=std_logic lab=VSS}
+T {1 unit} 560 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MSW1
+W=2
+L=0.15
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 -30 0 1 {name=l25 sig_type=std_logic lab=dac}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l26 sig_type=std_logic lab=TRIM1}
+C {devices/lab_pin.sym} 820 30 0 1 {name=l27 sig_type=std_logic lab=n1}
+C {devices/lab_pin.sym} 820 0 0 1 {name=l28 sig_type=std_logic lab=VSS}
+T {switch, 2 x 1 um} 760 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=MBIT1
+W=8
+L=8
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 170 0 1 {name=l29 sig_type=std_logic lab=n1}
+C {devices/lab_pin.sym} 780 200 0 0 {name=l30 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 820 230 0 1 {name=l31 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 820 200 0 1 {name=l32 sig_type=std_logic lab=VSS}
+T {2 units} 760 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MSW2
+W=4
+L=0.15
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 -30 0 1 {name=l33 sig_type=std_logic lab=dac}
+C {devices/lab_pin.sym} 980 0 0 0 {name=l34 sig_type=std_logic lab=TRIM2}
+C {devices/lab_pin.sym} 1020 30 0 1 {name=l35 sig_type=std_logic lab=n2}
+C {devices/lab_pin.sym} 1020 0 0 1 {name=l36 sig_type=std_logic lab=VSS}
+T {switch, 4 x 1 um} 960 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=MBIT2
+W=16
+L=8
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 170 0 1 {name=l37 sig_type=std_logic lab=n2}
+C {devices/lab_pin.sym} 980 200 0 0 {name=l38 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 1020 230 0 1 {name=l39 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1020 200 0 1 {name=l40 sig_type=std_logic lab=VSS}
+T {4 units} 960 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MSW3
+W=8
+L=0.15
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 -30 0 1 {name=l41 sig_type=std_logic lab=dac}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l42 sig_type=std_logic lab=TRIM3}
+C {devices/lab_pin.sym} 1220 30 0 1 {name=l43 sig_type=std_logic lab=n3}
+C {devices/lab_pin.sym} 1220 0 0 1 {name=l44 sig_type=std_logic lab=VSS}
+T {switch, 8 x 1 um} 1160 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=MBIT3
+W=32
+L=8
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 170 0 1 {name=l45 sig_type=std_logic lab=n3}
+C {devices/lab_pin.sym} 1180 200 0 0 {name=l46 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 1220 230 0 1 {name=l47 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1220 200 0 1 {name=l48 sig_type=std_logic lab=VSS}
+T {8 units} 1160 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=MSW4
+W=16
+L=0.15
+nf=16
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 -30 0 1 {name=l49 sig_type=std_logic lab=dac}
+C {devices/lab_pin.sym} 1380 0 0 0 {name=l50 sig_type=std_logic lab=TRIM4}
+C {devices/lab_pin.sym} 1420 30 0 1 {name=l51 sig_type=std_logic lab=n4}
+C {devices/lab_pin.sym} 1420 0 0 1 {name=l52 sig_type=std_logic lab=VSS}
+T {switch, 16 x 1 um} 1360 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 200 0 0 {name=MBIT4
+W=64
+L=8
+nf=16
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 170 0 1 {name=l53 sig_type=std_logic lab=n4}
+C {devices/lab_pin.sym} 1380 200 0 0 {name=l54 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 1420 230 0 1 {name=l55 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1420 200 0 1 {name=l56 sig_type=std_logic lab=VSS}
+T {16 units} 1360 250 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1600 0 0 0 {name=cwire_iref
+m=1
+value=40f
+footprint=1206}
+C {devices/lab_pin.sym} 1600 -30 0 0 {name=l57 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 1600 30 0 0 {name=l58 sig_type=std_logic lab=VSS}
+T {estimated wire load} 1560 50 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1600 200 0 0 {name=cwire_dac
+m=1
+value=30f
+footprint=1206}
+C {devices/lab_pin.sym} 1600 170 0 0 {name=l59 sig_type=std_logic lab=dac}
+C {devices/lab_pin.sym} 1600 230 0 0 {name=l60 sig_type=std_logic lab=VSS}
+T {estimated wire load} 1560 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -400 0 0 {name=MPIN
+W=160
+L=1
+nf=16
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 -430 0 1 {name=l61 sig_type=std_logic lab=VDDD}
+C {devices/lab_pin.sym} 180 -400 0 0 {name=l62 sig_type=std_logic lab=dac}
+C {devices/lab_pin.sym} 220 -370 0 1 {name=l63 sig_type=std_logic lab=dac}
+C {devices/lab_pin.sym} 220 -400 0 1 {name=l64 sig_type=std_logic lab=VDDD}
+T {wide fingers keep the DAC drain
+above 0.4 V at ss and 1.62 V} 160 -350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -400 0 0 {name=MPOUT
+W=150
+L=1
+nf=15
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 520 -430 0 1 {name=l65 sig_type=std_logic lab=VDDD}
+C {devices/lab_pin.sym} 480 -400 0 0 {name=l66 sig_type=std_logic lab=dac}
+C {devices/lab_pin.sym} 520 -370 0 1 {name=l67 sig_type=std_logic lab=VB}
+C {devices/lab_pin.sym} 520 -400 0 1 {name=l68 sig_type=std_logic lab=VDDD}
+T {15/16 of the DAC, 89 uA at code 16.
+A cell finger runs 4 % above the replica,
+whose cascode is in triode, and this
+gives the 6.0 mA total} 460 -350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 -440 0 0 {name=MRCAS
+W=15
+L=0.5
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 -470 0 1 {name=l69 sig_type=std_logic lab=VB}
+C {devices/lab_pin.sym} 780 -440 0 0 {name=l70 sig_type=std_logic lab=VCAS}
+C {devices/lab_pin.sym} 820 -410 0 1 {name=l71 sig_type=std_logic lab=rmid}
+C {devices/lab_pin.sym} 820 -440 0 1 {name=l72 sig_type=std_logic lab=VSS}
+T {two cascode fingers of a cell, 1:32} 840 -490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -340 0 0 {name=MRTHIN
+W=7.5
+L=0.15
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 -370 0 1 {name=l73 sig_type=std_logic lab=rmid}
+C {devices/lab_pin.sym} 780 -340 0 0 {name=l74 sig_type=std_logic lab=VB}
+C {devices/lab_pin.sym} 820 -310 0 1 {name=l75 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 820 -340 0 1 {name=l76 sig_type=std_logic lab=VSS}
+T {two thin fingers of a cell, 1:64 of the total} 840 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 -400 0 0 {name=CVB model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 960 -430 0 0 {name=l77 sig_type=std_logic lab=VB}
+C {devices/lab_pin.sym} 960 -370 0 0 {name=l78 sig_type=std_logic lab=VSS}
+T {0.85 pF local VB bypass} 980 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 -440 0 0 {name=RCAS
+W=1
+L=28
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1200 -470 0 0 {name=l79 sig_type=std_logic lab=VDDD}
+C {devices/lab_pin.sym} 1200 -410 0 0 {name=l80 sig_type=std_logic lab=VCAS}
+C {devices/lab_pin.sym} 1180 -440 0 0 {name=l81 sig_type=std_logic lab=VSS}
+T {10 kohm} 1220 -450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -440 0 0 {name=CCAS model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1400 -470 0 0 {name=l82 sig_type=std_logic lab=VCAS}
+C {devices/lab_pin.sym} 1400 -410 0 0 {name=l83 sig_type=std_logic lab=VSS}
+T {3.3 pF, 4.8 MHz corner with RCAS
+and 20 ohm at 2.45 GHz} 1420 -450 0 0 0.2 0.2 {}

@@ -1,0 +1,77 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/ipin.sym} 0 -200 0 0 {name=p1 lab=IN}
+C {devices/opin.sym} 0 -160 0 0 {name=p2 lab=OUT}
+C {devices/iopin.sym} 0 -120 0 0 {name=p3 lab=VDDD}
+C {devices/iopin.sym} 0 -80 0 0 {name=p4 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 160 0 0 0 {name=C1 model=cap_mim_m3_1 W=54 L=54 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 160 -30 0 0 {name=p5 sig_type=std_logic lab=IN}
+C {devices/lab_pin.sym} 160 30 0 0 {name=p6 sig_type=std_logic lab=GATE}
+T {6 pF, 11 ohm at 2.45 GHz} 190 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 360 0 0 0 {name=Rf
+W=2
+L=1.5
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 360 -30 0 0 {name=p7 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 360 30 0 0 {name=p8 sig_type=std_logic lab=GATE}
+C {devices/lab_pin.sym} 340 0 0 0 {name=p9 sig_type=std_logic lab=VSS}
+T {444 ohm sets the input near 80 ohm} 390 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -100 0 0 {name=M2
+W=160
+L=0.35
+nf=32
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 -130 0 1 {name=p10 sig_type=std_logic lab=VDDD}
+C {devices/lab_pin.sym} 580 -100 0 0 {name=p11 sig_type=std_logic lab=GATE}
+C {devices/lab_pin.sym} 620 -70 0 1 {name=p12 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 620 -100 0 1 {name=p13 sig_type=std_logic lab=VDDD}
+T {twice the nfet width, trip point near 0.85 V} 650 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 100 0 0 {name=M1
+W=80
+L=0.15
+nf=32
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 70 0 1 {name=p14 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 580 100 0 0 {name=p15 sig_type=std_logic lab=GATE}
+C {devices/lab_pin.sym} 620 130 0 1 {name=p16 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 620 100 0 1 {name=p17 sig_type=std_logic lab=VSS}
+T {2.9 mA at 26 uA/um, 2.5 um fingers} 650 90 0 0 0.2 0.2 {}
+C {devices/capa.sym} 900 -100 0 0 {name=cwire_gate
+m=1
+value=5f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 900 -130 0 0 {name=p18 sig_type=std_logic lab=GATE}
+C {devices/lab_pin.sym} 900 -70 0 0 {name=p19 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 1000 -100 0 0 {name=cwire_out
+m=1
+value=10f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1000 -130 0 0 {name=p20 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 1000 -70 0 0 {name=p21 sig_type=std_logic lab=VSS}
+T {estimated wire load} 900 -40 0 0 0.2 0.2 {}

@@ -1,0 +1,32 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {FEED COIL} 100 -360 0 0 0.4 0.4 {}
+C {devices/ind.sym} 100 -200 0 0 {name=L1
+m=1
+value=7.19n}
+T {tunes out the series MIM, 70 to 50 ohm} 130 -250 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 100 -230 0 0 {name=p1 sig_type=std_logic lab=IN}
+C {devices/lab_pin.sym} 100 -170 0 0 {name=p2 sig_type=std_logic lab=coil}
+C {devices/res.sym} 200 -200 0 0 {name=R1_loss
+value=7.38
+m=1}
+T {Q of 15} 230 -250 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 200 -230 0 0 {name=p3 sig_type=std_logic lab=coil}
+C {devices/lab_pin.sym} 200 -170 0 0 {name=p4 sig_type=std_logic lab=VDDPA}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -200 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=16 spiceprefix=X}
+T {29 pF supply ground at the cold end} 430 -250 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 400 -230 0 0 {name=p5 sig_type=std_logic lab=VDDPA}
+C {devices/lab_pin.sym} 400 -170 0 0 {name=p6 sig_type=std_logic lab=VSS}
+T {SERIES MIM} 100 -60 0 0 0.4 0.4 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 100 0 0 {name=C1 model=cap_mim_m3_1 W=22.5 L=22.5 MF=2 spiceprefix=X}
+T {2.05 pF, -31.6 ohm at 2.45 GHz} 130 50 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 100 70 0 0 {name=p7 sig_type=std_logic lab=IN}
+C {devices/lab_pin.sym} 100 130 0 0 {name=p8 sig_type=std_logic lab=OUT}
+C {devices/iopin.sym} -200 -360 0 0 {name=p9 lab=IN}
+C {devices/iopin.sym} -200 -320 0 0 {name=p10 lab=OUT}
+C {devices/iopin.sym} -200 -280 0 0 {name=p11 lab=VDDPA}
+C {devices/iopin.sym} -200 -240 0 0 {name=p12 lab=VSS}
