@@ -1,5 +1,3 @@
-"""iq_trim bench: the product trim procedure on transistors, then the trimmed current over temperature."""
-
 import os
 import sys
 
@@ -30,6 +28,14 @@ def main():
         print(f"iq_{'m' if temperature < 0 else ''}{abs(temperature):g}c_ma = {current:.6g}")
         worst = max(worst, abs(current - trim.NOMINAL_MA) / trim.NOMINAL_MA * 100)
     print(f"iq_error_pct = {worst:.6g}")
+
+    # CELL OPERATING POINT AT THE CORNER, MIDSCALE
+    current, gate, thin_drain, cascode_gate = testbench.idle(setup, trim.MIDSCALE, name="operating_point",
+                                                             nodes=("vb", "xcore.xcell1.mid", "vcas"))
+    print(f"op_cell_ma = {current / 2:.6g}")
+    print(f"op_vb_v = {gate:.6g}")
+    print(f"op_thin_drain_v = {thin_drain:.6g}")
+    print(f"op_vcas_v = {cascode_gate:.6g}")
 
 
 if __name__ == "__main__":

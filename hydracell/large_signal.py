@@ -1,5 +1,3 @@
-"""large_signal bench: trim, the 8 dBm drive, compression, efficiency, supply power, HD3 and the odd-mode kick."""
-
 import sys
 
 import numpy as np
@@ -29,6 +27,8 @@ def point(setup, drive_dbm, code, runs, kick=False):
     if kick:
         keep = time <= stop + 1e-15
         decay = measure.decay_ratio(time, table[:, 4] - table[:, 5], stop, CARRIER, PERIODS)
+        after = (time >= stop) & (time <= stop + 2 / CARRIER)
+        print(f"odd_kick_peak_v = {np.max(np.abs(table[after, 4] - table[after, 5])):.6g}")
         table, time = table[keep], time[keep]
     start, end = measure.window(time, PERIODS, CARRIER)
     output = measure.phasor(time, table[:, 1], CARRIER)
@@ -93,17 +93,20 @@ def main():
     print(f"odd_decay = {chosen[1]['odd_decay']:.6g}")
 
     # COMPRESSION
-    drive = drive8 + 1
+    # Only the 1 dB ladder around the 8 dBm drive brackets P1dB, stepping away from 8 dBm on the side where
+    # 1 dB of compression lies, so the interpolation never spans the gap to the gain reference.
+    ladder = list(chosen)
+    below = gain - (chosen[0]["pout_dbm"] - chosen[0]["drive_dbm"]) >= 1.0
     for step in range(EXTRA_STEPS + 1):
-        levels = sorted((found for (_, kicked), found in runs.items() if not kicked), key=lambda found: found["drive_dbm"])
         try:
-            p1db = measure.compression_point([found["drive_dbm"] for found in levels], [found["pout_dbm"] for found in levels], gain)
+            p1db = measure.compression_point([found["drive_dbm"] for found in ladder], [found["pout_dbm"] for found in ladder], gain)
             break
         except measure.MeasurementError:
             if step == EXTRA_STEPS:
                 raise
-            drive += 1
-            point(setup, drive, code, runs)
+            edge = ladder[0]["drive_dbm"] - 1 if below else ladder[-1]["drive_dbm"] + 1
+            found = point(setup, edge, code, runs)
+            ladder = [found] + ladder if below else ladder + [found]
     print(f"gain_reference_db = {gain:.6g}")
     print(f"p1db_dbm = {p1db:.6g}")
     print(f"transients = {len(runs) + 1}")

@@ -1,5 +1,3 @@
-"""Figures taken from ngspice results: harmonics, loop crossings, Rollett K and bracketed interpolation."""
-
 import math
 from pathlib import Path
 

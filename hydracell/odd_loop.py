@@ -1,5 +1,3 @@
-"""Post-processing of the odd_loop bench: wave loop gain at the gate and drain planes."""
-
 import os
 import sys
 from pathlib import Path

@@ -1,5 +1,3 @@
-"""Post-processing of the sparam bench: transducer gain at 2.45 GHz and the least Rollett K over the band."""
-
 import os
 import sys
 from pathlib import Path

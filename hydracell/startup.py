@@ -1,5 +1,3 @@
-"""Post-processing of the startup bench: settling of the driver bias and of the quiescent currents."""
-
 import os
 import sys
 from pathlib import Path

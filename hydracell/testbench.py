@@ -1,5 +1,3 @@
-"""ngspice decks around pa_top for the command benches, and the runs that read them back."""
-
 import math
 import os
 import re
@@ -106,9 +104,15 @@ def simulate(setup, run):
     return measure.read_wrdata(setup.folder / f"{run.name}.txt", 1 + len(run.vectors))
 
 
+def idle(setup, code, temperature=None, name=None, nodes=()):
+    """Averages over the end of a short transient with no RF: the total VDDPA current in mA, then each node in V."""
+    run = Run(name or f"idle_code{code}_{'corner' if temperature is None else f'{temperature:g}C'}", code=code,
+              temperature=temperature, stop=200e-9, step=0.5e-9, vectors=["i(vpa)", *(f"v({node})" for node in nodes)])
+    table = simulate(setup, run)
+    found = [measure.average(table[:, 0], table[:, column], 150e-9, 200e-9) for column in range(1, table.shape[1])]
+    return [-found[0] * 1e3, *found[1:]]
+
+
 def idle_current_ma(setup, code, temperature=None, name=None):
     """Total VDDPA current with no RF, averaged over the end of a short transient."""
-    run = Run(name or f"idle_code{code}_{'corner' if temperature is None else f'{temperature:g}C'}", code=code,
-              temperature=temperature, stop=200e-9, step=0.5e-9, vectors=["i(vpa)"])
-    table = simulate(setup, run)
-    return -measure.average(table[:, 0], table[:, 1], 150e-9, 200e-9) * 1e3
+    return idle(setup, code, temperature, name)[0]

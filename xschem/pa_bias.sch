@@ -322,9 +322,9 @@ C {devices/lab_pin.sym} 220 -400 0 1 {name=l64 sig_type=std_logic lab=VDDD}
 T {wide fingers keep the DAC drain
 above 0.4 V at ss and 1.62 V} 160 -350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -400 0 0 {name=MPOUT
-W=150
+W=180
 L=1
-nf=15
+nf=18
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -337,12 +337,11 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 520 -430 0 1 {name=l65 sig_type=std_logic lab=VDDD}
 C {devices/lab_pin.sym} 480 -400 0 0 {name=l66 sig_type=std_logic lab=dac}
-C {devices/lab_pin.sym} 520 -370 0 1 {name=l67 sig_type=std_logic lab=VB}
+C {devices/lab_pin.sym} 520 -370 0 1 {name=l67 sig_type=std_logic lab=rdrain}
 C {devices/lab_pin.sym} 520 -400 0 1 {name=l68 sig_type=std_logic lab=VDDD}
-T {15/16 of the DAC, 89 uA at code 16.
-A cell finger runs 4 % above the replica,
-whose cascode is in triode, and this
-gives the 6.0 mA total} 460 -350 0 0 0.2 0.2 {}
+T {18/16 of the DAC; the replica gets
+the 1:64 share once the shift current
+is taken out, 6.0 mA total at tt} 460 -350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 -440 0 0 {name=MRCAS
 W=15
 L=0.5
@@ -357,7 +356,7 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 -470 0 1 {name=l69 sig_type=std_logic lab=VB}
+C {devices/lab_pin.sym} 820 -470 0 1 {name=l69 sig_type=std_logic lab=rdrain}
 C {devices/lab_pin.sym} 780 -440 0 0 {name=l70 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 820 -410 0 1 {name=l71 sig_type=std_logic lab=rmid}
 C {devices/lab_pin.sym} 820 -440 0 1 {name=l72 sig_type=std_logic lab=VSS}
@@ -400,3 +399,34 @@ C {devices/lab_pin.sym} 1400 -470 0 0 {name=l82 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 1400 -410 0 0 {name=l83 sig_type=std_logic lab=VSS}
 T {3.3 pF, 4.8 MHz corner with RCAS
 and 20 ohm at 2.45 GHz} 1420 -450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1000 -560 0 0 {name=RSHIFT
+W=1
+L=55
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1000 -590 0 0 {name=l90 sig_type=std_logic lab=rdrain}
+C {devices/lab_pin.sym} 1000 -530 0 0 {name=l91 sig_type=std_logic lab=VB}
+C {devices/lab_pin.sym} 980 -560 0 0 {name=l92 sig_type=std_logic lab=VSS}
+T {20 kohm level shift, keeps the replica cascode
+out of triode with its drain above VB} 1020 -570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -600 0 0 {name=MSHIFT
+W=1.5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 -630 0 1 {name=l93 sig_type=std_logic lab=VB}
+C {devices/lab_pin.sym} 780 -600 0 0 {name=l94 sig_type=std_logic lab=VB}
+C {devices/lab_pin.sym} 820 -570 0 1 {name=l95 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 820 -600 0 1 {name=l96 sig_type=std_logic lab=VSS}
+T {diode sink at VB for the level-shift current,
+about a fifth of the replica current} 840 -650 0 0 0.2 0.2 {}

@@ -40,7 +40,8 @@ C {devices/lab_pin.sym} 620 -130 0 1 {name=p10 sig_type=std_logic lab=VDDD}
 C {devices/lab_pin.sym} 580 -100 0 0 {name=p11 sig_type=std_logic lab=GATE}
 C {devices/lab_pin.sym} 620 -70 0 1 {name=p12 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 620 -100 0 1 {name=p13 sig_type=std_logic lab=VDDD}
-T {twice the nfet width, trip point near 0.85 V} 650 -110 0 0 0.2 0.2 {}
+T {low-Vt at its shortest L; twice the nfet width
+puts the trip point near 0.85 V} 650 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 100 0 0 {name=M1
 W=80
 L=0.15
@@ -59,7 +60,8 @@ C {devices/lab_pin.sym} 620 70 0 1 {name=p14 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 580 100 0 0 {name=p15 sig_type=std_logic lab=GATE}
 C {devices/lab_pin.sym} 620 130 0 1 {name=p16 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 620 100 0 1 {name=p17 sig_type=std_logic lab=VSS}
-T {2.9 mA at 26 uA/um, 2.5 um fingers} 650 90 0 0 0.2 0.2 {}
+T {low-Vt, so the inverter stays above threshold at
+ss, -20 C and 1.62 V; 5 mA at 62 uA/um at tt} 650 90 0 0 0.2 0.2 {}
 C {devices/capa.sym} 900 -100 0 0 {name=cwire_gate
 m=1
 value=5f
