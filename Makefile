@@ -1,3 +1,4 @@
+SHELL := bash
 PYTHON ?= python3
 XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM_FLAGS = -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
@@ -5,6 +6,7 @@ LEAVES = pa_driver pa_splitter pa_cell pa_combiner pa_match pa_bias
 NETLISTS = $(LEAVES:%=build/xschem/%.spice)
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES = drive sparam odd_loop large_signal iq_trim startup driver_loop
+space := $(subst ,, )
 
 .PHONY: all setup netlists typical test unit signoff clean
 
@@ -21,10 +23,14 @@ build/xschem/%.spice: xschem/%.sch
 	xschem $(XSCHEM_FLAGS) -o build/xschem $<
 	@test -s $@
 
-# The PA at the typical corner, every bench, with its results table
+# The PA at the typical corner, every bench, with its results table. signoff sim exits 1 while any row at tt
+# is unmet, which the pending list already carries, so its status is printed here and not made fatal.
 typical: netlists
-	signoff sim signoff/pa.toml $(BENCHES) --corner tt --samples 0 | tee build/typical.log
-	@cat build/signoff/pa.sim.*/spec/table.md 2>/dev/null || true
+	@signoff sim signoff/pa.toml $(BENCHES) --corner tt --samples 0 | tee build/typical.log; \
+	status=$${PIPESTATUS[0]}; \
+	cat "build/signoff/pa.sim.$(subst $(space),+,$(BENCHES))/spec/table.md"; \
+	echo "signoff sim exit status $$status (1 while a row at tt is unmet; signoff/pending lists each)"; \
+	test $$status -le 1
 
 unit:
 	$(PYTHON) -m pytest -q tests

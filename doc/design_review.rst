@@ -107,5 +107,23 @@ plan added case E1. Each finding below has the run or test that covers it in thi
 Odd-mode loop with Riso removed
 -------------------------------
 
-The run with Riso taken out of pa_core is recorded here once the core is complete (see the results table of
-the README for the run with Riso in place).
+We ran odd_loop at tt on a copy of pa_core with Riso taken out
+(``signoff sim signoff/pa.toml odd_loop --corner tt``, schematic netlists, 2026-12-21). The drain loop then
+crosses zero phase at 2.52 GHz with abs(L) of 0.89, against the specification's 0.5. With Riso at 493 ohm the
+same bench gives 0.279, at a crossing near 0.24 GHz. The gate plane reads 0.057 in both cases.
+
+Changes made in the first cut
+-----------------------------
+
+The first cut departs from the reviewed plan in the points below. None of them has been through a review yet.
+
+- The drain load line is 450 ohm per cell in place of 300 ohm, so efficiency at 8 dBm meets its design target
+  more nearly. The combiner arms step 450 to 140 ohm (251 ohm arms), and OUTC stays at 70 ohm.
+- Riso is 493 ohm, not twice the drain port, because the cell's 194 fF lies on the core side of the D1 plane.
+- The driver inverter uses nfet_01v8_lvt and pfet_01v8_lvt, because regular-Vt devices leave it in weak
+  inversion at ss, -20 C and 1.62 V.
+- The thin device is 240 um and the cascode 480 um, both in 64 fingers; the replica is two fingers of each.
+- Each cell decouples VB with 7.5 pF, so its 150 ohm gate-feed resistor is the gate's RF termination.
+- The replica's drain sits 0.18 to 0.29 V above VB through a 20 kohm level shift, so its cascode leaves triode.
+- pa_top is split into pa_frame and pa_core, so benches reach the core's pins without an ideal element in the
+  product.
