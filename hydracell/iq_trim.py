@@ -1,7 +1,6 @@
 import os
-import sys
 
-from hydracell import testbench, trim
+from hydracell import report, testbench, trim
 
 TRIM_TEMPERATURE = 27.0
 CHECK_TEMPERATURES = (-20.0, 27.0, 85.0)
@@ -39,7 +38,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (testbench.SimulationError, trim.TrimError) as error:
-        sys.exit(f"iq_trim: {error}")
+    report.run("iq_trim", main)

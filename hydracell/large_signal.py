@@ -1,8 +1,7 @@
-import sys
 
 import numpy as np
 
-from hydracell import measure, testbench, trim
+from hydracell import measure, report, testbench, trim
 from hydracell.testbench import CARRIER, Run
 
 TARGET_DBM = 8.0
@@ -113,7 +112,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasurementError, testbench.SimulationError, trim.TrimError) as error:
-        sys.exit(f"large_signal: {error}")
+    report.run("large_signal", main)

@@ -1,10 +1,9 @@
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
 
-from hydracell import measure
+from hydracell import measure, report
 
 # Port impedances of the splitter at the gates and of the combiner at the drains
 REFERENCE_OHM = {"gate": 150.0, "drain": 450.0}
@@ -40,12 +39,8 @@ def figures(folder):
 
 
 def main():
-    for name, value in figures(Path(os.environ.get("SIGNOFF_DIR", "."))).items():
-        print(f"{name} = {value:.6g}")
+    report.figures(figures(Path(os.environ.get("SIGNOFF_DIR", "."))))
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except measure.MeasurementError as error:
-        sys.exit(f"odd_loop: {error}")
+    report.run("odd_loop", main)

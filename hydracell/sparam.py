@@ -1,10 +1,9 @@
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
 
-from hydracell import measure
+from hydracell import measure, report
 
 CARRIER = 2.45e9
 BAND = (0.1e9, 10e9)
@@ -26,12 +25,8 @@ def figures(table):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    for name, value in figures(measure.read_wrdata(folder / "sparams.txt", 12)).items():
-        print(f"{name} = {value:.6g}")
+    report.figures(figures(measure.read_wrdata(folder / "sparams.txt", 12)))
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except measure.MeasurementError as error:
-        sys.exit(f"sparam: {error}")
+    report.run("sparam", main)

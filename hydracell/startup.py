@@ -1,8 +1,7 @@
 import os
-import sys
 from pathlib import Path
 
-from hydracell import measure
+from hydracell import measure, report
 
 
 def figures(table):
@@ -17,12 +16,8 @@ def figures(table):
 
 def main():
     table = measure.read_wrdata(Path(os.environ.get("SIGNOFF_DIR", ".")) / "startup.txt", 4)
-    for name, value in figures(table).items():
-        print(f"{name} = {value:.6g}")
+    report.figures(figures(table))
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except measure.MeasurementError as error:
-        sys.exit(f"startup: {error}")
+    report.run("startup", main)

@@ -1,0 +1,16 @@
+import sys
+
+from hydracell import measure, testbench, trim
+
+
+def figures(found):
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+
+
+def run(bench, main):
+    """Run a bench's main, turning a refused measurement or a failed simulation into a non-zero exit."""
+    try:
+        main()
+    except (measure.MeasurementError, testbench.SimulationError, trim.TrimError) as error:
+        sys.exit(f"{bench}: {error}")
