@@ -102,7 +102,9 @@ plan added case E1. Each finding below has the run or test that covers it in thi
      - blocks
      - The kind-analog configuration of the drawn core runs every transistor row at its corners on pa_top
        with the extracted pa_core, and the CPU budget carries that second pass.
-     - Not built yet: the drawn core and its configuration are on the pending list under this rule.
+     - Not built yet: the drawn core and its configuration are on the pending list under this rule. The whole
+       ``signoff run signoff/pa.toml`` of the first cut takes under a minute of wall time and about 4.6 CPU
+       minutes on 8 cores, far under the plan's estimate, so a second pass on the extracted core fits.
 
 Odd-mode loop with Riso removed
 -------------------------------

@@ -82,6 +82,9 @@ make
 make test
 ```
 
+On 8 cores `make test` in a fresh clone with an empty HOME (`.ci/run`) took 69 s of wall time on 2026-12-21,
+of which `signoff run` was about 56 s (some 4.6 CPU minutes).
+
 The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice,
 xschem and the sky130A kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off;
 SIGNOFF OPEN means that every failure is on the pending list, and the macro is not released while it is.
