@@ -360,7 +360,7 @@ C {devices/lab_pin.sym} 820 -470 0 1 {name=l69 sig_type=std_logic lab=rdrain}
 C {devices/lab_pin.sym} 780 -440 0 0 {name=l70 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 820 -410 0 1 {name=l71 sig_type=std_logic lab=rmid}
 C {devices/lab_pin.sym} 820 -440 0 1 {name=l72 sig_type=std_logic lab=VSS}
-T {two cascode fingers of a cell, 1:32} 840 -490 0 0 0.2 0.2 {}
+T {two cascode fingers of a cell, 1:32, 7.5 um each} 840 -490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -340 0 0 {name=MRTHIN
 W=7.5
 L=0.15
@@ -379,7 +379,7 @@ C {devices/lab_pin.sym} 820 -370 0 1 {name=l73 sig_type=std_logic lab=rmid}
 C {devices/lab_pin.sym} 780 -340 0 0 {name=l74 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} 820 -310 0 1 {name=l75 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 820 -340 0 1 {name=l76 sig_type=std_logic lab=VSS}
-T {two thin fingers of a cell, 1:64 of the total} 840 -300 0 0 0.2 0.2 {}
+T {two thin fingers of a cell, 3.75 um each, 1:64 of the total} 840 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 960 -400 0 0 {name=CVB model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 960 -430 0 0 {name=l77 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} 960 -370 0 0 {name=l78 sig_type=std_logic lab=VSS}
@@ -393,7 +393,7 @@ mult=1}
 C {devices/lab_pin.sym} 1200 -470 0 0 {name=l79 sig_type=std_logic lab=VDDD}
 C {devices/lab_pin.sym} 1200 -410 0 0 {name=l80 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 1180 -440 0 0 {name=l81 sig_type=std_logic lab=VSS}
-T {10 kohm} 1220 -450 0 0 0.2 0.2 {}
+T {10 kohm from VDDD, no DC load} 1220 -450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -440 0 0 {name=CCAS model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 -470 0 0 {name=l82 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 1400 -410 0 0 {name=l83 sig_type=std_logic lab=VSS}

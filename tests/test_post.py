@@ -1,0 +1,73 @@
+import numpy as np
+import pytest
+
+from hydracell import measure, odd_loop, sparam
+
+
+def s_table(s21_at, peak_at):
+    """wrdata columns (f, re, im) of S11, S12, S21, S22: an amplifier whose reverse gain peaks at peak_at."""
+    frequency = np.logspace(8, 10, 401)
+    s11 = np.full_like(frequency, 0.1, dtype=complex)
+    s12 = 0.01 * np.exp(-((np.log10(frequency) - np.log10(peak_at)) ** 2) / 0.001) + 1e-6
+    s21 = np.full_like(frequency, s21_at, dtype=complex)
+    columns = []
+    for s in (s11, s12, s21, s11):
+        columns += [frequency, np.real(s), np.imag(s)]
+    return np.column_stack(columns)
+
+
+def test_gain_and_least_k():
+    found = sparam.figures(s_table(10.0, 5e9))
+    assert found["gain_db"] == pytest.approx(20.0, abs=1e-9)
+    # where S12 peaks, delta = 0.01 - 0.1 and K = (1 - 0.02 + 0.0081) / (2 x 0.01 x 10)
+    assert found["k_min"] == pytest.approx(4.9405, rel=1e-3)
+    assert found["k_min_ghz"] == pytest.approx(5.0, rel=0.02)
+    assert sparam.figures(s_table(10.0, 0.3e9))["k_min_ghz"] == pytest.approx(0.3, rel=0.02)
+
+
+def test_sweep_short_of_the_band_fails():
+    table = s_table(10.0, 5e9)
+    with pytest.raises(measure.MeasurementError):
+        sparam.figures(table[table[:, 0] < 9e9])
+
+
+def plane_table(frequency, z_network, z_core):
+    """wrdata columns for one plane: f, then V and I into the network for each pin, for +1 A and -1 A injected."""
+    columns = [frequency]
+    for injected in (1.0, -1.0):
+        voltage = injected / (1 / z_network + 1 / z_core)
+        current = voltage / z_network
+        columns += [voltage.real, voltage.imag, current.real, current.imag]
+    return np.column_stack(columns)
+
+
+def test_plane_loop_recovers_both_impedances():
+    frequency = np.logspace(np.log10(0.08e9), np.log10(12e9), 2200)
+    z_network = 1j * 2 * np.pi * frequency * 16e-9 + 17.0
+    z_core = 1 / (1 / 246.0 + 1j * 2 * np.pi * frequency * 200e-15)
+    _, loops = odd_loop.plane_loops(plane_table(frequency, z_network, z_core), 450.0)
+    expected = measure.loop_gain(z_network, z_core, 450.0)
+    for loop in loops:
+        assert np.allclose(loop, expected, rtol=1e-9)
+
+
+def test_worst_plane_is_reported_in_both_orders(tmp_path):
+    frequency = np.logspace(np.log10(0.08e9), np.log10(12e9), 2200)
+    z_core = np.full_like(frequency, 1e6, dtype=complex)
+
+    def write(plane, code, reflection):
+        # a network whose reflection against the core's open is the given loop gain
+        reference = odd_loop.REFERENCE_OHM[plane]
+        gamma_core = measure.reflection(z_core, reference)
+        gamma_network = reflection / gamma_core
+        z_network = reference * (1 + gamma_network) / (1 - gamma_network)
+        np.savetxt(tmp_path / f"{plane}_{code}.txt", plane_table(frequency, z_network, z_core))
+
+    turning = np.exp(-1j * 2 * np.pi * (frequency / 2.45e9 - 1))
+    for strong, weak in (("gate", "drain"), ("drain", "gate")):
+        for code in odd_loop.CODES:
+            write(strong, code, 0.6 * turning)
+            write(weak, code, 0.2 * turning)
+        found = odd_loop.figures(tmp_path)
+        assert found["loop_gain_max"] == pytest.approx(0.6, rel=1e-3)
+        assert found[f"loop_gain_{weak}1_16"] == pytest.approx(0.2, rel=1e-3)
