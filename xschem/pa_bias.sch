@@ -429,4 +429,4 @@ C {devices/lab_pin.sym} 780 -600 0 0 {name=l94 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} 820 -570 0 1 {name=l95 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 820 -600 0 1 {name=l96 sig_type=std_logic lab=VSS}
 T {diode sink at VB for the level-shift current,
-about a fifth of the replica current} 840 -650 0 0 0.2 0.2 {}
+9 to 15 uA, a tenth to a sixth of the replica current} 840 -650 0 0 0.2 0.2 {}

@@ -21,7 +21,8 @@ mult=1}
 C {devices/lab_pin.sym} 360 -30 0 0 {name=p7 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 360 30 0 0 {name=p8 sig_type=std_logic lab=GATE}
 C {devices/lab_pin.sym} 340 0 0 0 {name=p9 sig_type=std_logic lab=VSS}
-T {444 ohm sets the input near 80 ohm} 390 -10 0 0 0.2 0.2 {}
+T {444 ohm, input 68 - j69 ohm at tt; more Rf gives
+gain at the cost of the input match} 390 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -100 0 0 {name=M2
 W=160
 L=0.35
