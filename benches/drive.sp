@@ -1,5 +1,6 @@
 * drive: output power at 0 dBm available drive, 2.45 GHz
 .include ../spice/pa_top.spice
+.include ../spice/pa_core.spice
 
 .param vdd=3.3 vddd=1.8
 .param freq=2.45e9
@@ -33,7 +34,8 @@ rload rfout 0 50
 
 xpa rfin rfout iref trim4 trim3 trim2 trim1 trim0 vddpa vddd 0 pa_top
 
-.save v(rfout) i(vpa) i(vdd_d)
+.save v(rfout) i(vpa) i(vdd_d) v(xpa.d1) v(xpa.d2) v(xpa.vcas) v(xpa.g1) v(xpa.g2)
++ v(xpa.xcore.xcell1_mid) v(xpa.xcore.xcell2_mid)
 .tran 2p 104.0816n 0 2p
 
 .control
@@ -50,5 +52,32 @@ let pout_dbm = 10 * log10(amp^2 / 100 / 1e-3)
 let vddpa_ma = -ipa * 1e3
 echo "pout_dbm = $&pout_dbm"
 echo "vddpa_ma = $&vddpa_ma"
+
+* DEVICE STRESS OVER THE LAST TEN PERIODS
+* The thin drains are probed by their names in the drawn core's flat extraction.
+let cascode_vds1 = v(xpa.d1) - v(xpa.xcore.xcell1_mid)
+let cascode_vds2 = v(xpa.d2) - v(xpa.xcore.xcell2_mid)
+let cascode_vdg1 = v(xpa.d1) - v(xpa.vcas)
+let cascode_vdg2 = v(xpa.d2) - v(xpa.vcas)
+meas tran cascode_vds_a max cascode_vds1 from=100n to=104.0816n
+meas tran cascode_vds_b max cascode_vds2 from=100n to=104.0816n
+meas tran cascode_vdg_a max cascode_vdg1 from=100n to=104.0816n
+meas tran cascode_vdg_b max cascode_vdg2 from=100n to=104.0816n
+meas tran thin_vds_a max v(xpa.xcore.xcell1_mid) from=100n to=104.0816n
+meas tran thin_vds_b max v(xpa.xcore.xcell2_mid) from=100n to=104.0816n
+meas tran thin_vgs_a max v(xpa.g1) from=100n to=104.0816n
+meas tran thin_vgs_b max v(xpa.g2) from=100n to=104.0816n
+meas tran drain_peak_a max v(xpa.d1) from=100n to=104.0816n
+meas tran drain_peak_b max v(xpa.d2) from=100n to=104.0816n
+let cascode_vds_peak_v = max(cascode_vds_a, cascode_vds_b)
+let cascode_vdg_peak_v = max(cascode_vdg_a, cascode_vdg_b)
+let thin_vds_peak_v = max(thin_vds_a, thin_vds_b)
+let thin_vgs_peak_v = max(thin_vgs_a, thin_vgs_b)
+let drain_peak_v = max(drain_peak_a, drain_peak_b)
+echo "cascode_vds_peak_v = $&cascode_vds_peak_v"
+echo "cascode_vdg_peak_v = $&cascode_vdg_peak_v"
+echo "thin_vds_peak_v = $&thin_vds_peak_v"
+echo "thin_vgs_peak_v = $&thin_vgs_peak_v"
+echo "drain_peak_v = $&drain_peak_v"
 .endc
 .end

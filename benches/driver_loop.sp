@@ -1,6 +1,7 @@
 driver self-bias loop phase margin
 
 .include ../spice/pa_top.spice
+.include ../spice/pa_core.spice
 
 .param vdd=3.3 vddd=1.8
 

@@ -1,5 +1,25 @@
 * odd_loop: odd-mode wave loop gain at the core's gate and drain pins, trim codes 16 and 31
 .include ../spice/pa_top.spice
+.include ../spice/pa_core.spice
+
+* BLOCKS AROUND THE CORE
+* xschem writes each block as a top level, so the deck wraps it in its subcircuit. Where the
+* block is a listed cell, signoff drops this copy and supplies its own.
+.subckt pa_driver IN OUT VDDD VSS
+.include ../build/xschem/pa_driver.spice
+.ends pa_driver
+.subckt pa_splitter IN G1 G2 VSS
+.include ../build/xschem/pa_splitter.spice
+.ends pa_splitter
+.subckt pa_combiner D1 D2 OUTC VSS
+.include ../build/xschem/pa_combiner.spice
+.ends pa_combiner
+.subckt pa_match IN OUT VDDPA VSS
+.include ../build/xschem/pa_match.spice
+.ends pa_match
+.subckt pa_bias IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VB VCAS VDDD VSS
+.include ../build/xschem/pa_bias.spice
+.ends pa_bias
 
 .param vdd=3.3 vddd=1.8
 .param code=16

@@ -30,7 +30,7 @@ def main():
 
     # CELL OPERATING POINT AT THE CORNER, MIDSCALE
     current, gate, thin_drain, cascode_gate = testbench.idle(setup, trim.MIDSCALE, name="operating_point",
-                                                             nodes=("vb", "xcore.xcell1.mid", "vcas"))
+                                                             nodes=("vb", testbench.core_net(setup, "xcell1.mid"), "vcas"))
     print(f"op_cell_ma = {current / 2:.6g}")
     print(f"op_vb_v = {gate:.6g}")
     print(f"op_thin_drain_v = {thin_drain:.6g}")

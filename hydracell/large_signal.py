@@ -7,7 +7,8 @@ from hydracell.testbench import CARRIER, Run
 TARGET_DBM = 8.0
 REFERENCE_DRIVE_DBM = -30.0
 SEARCH_RUNS = 4
-EXTRA_STEPS = 3
+LADDER_STEP_DB = 2.0
+LADDER_RUNS = 6                # coarse steps and the refining point, past the plan points
 PERIODS = 10
 SETTLE = 40e-9
 KICK_VECTORS = ["v(rfout)", "i(vpa)", "i(vdd_d)", "v(d1)", "v(d2)", "i(vsd1)", "i(vsd2)"]
@@ -67,6 +68,45 @@ def search_drive(setup, code, runs, gain_db):
         return tried[-1]["drive_dbm"]
 
 
+def bracket_compression(plan, gain, measure_at):
+    """P1dB interpolated between two runs at most 1 dB of drive apart, from at most LADDER_RUNS more transients."""
+    ladder = sorted(plan, key=lambda found: found["drive_dbm"])
+
+    def compression(found):
+        return gain - (found["pout_dbm"] - found["drive_dbm"])
+
+    def bracket():
+        for low, high in zip(ladder, ladder[1:]):
+            if compression(low) <= 1.0 <= compression(high):
+                return low, high
+        return None
+
+    # COARSE STEPS
+    # Step away from the plan points on the side where 1 dB lies, so the interpolation never spans the gap to the
+    # gain reference. One run is held back for the refining point.
+    below = compression(ladder[0]) >= 1.0
+    added = 0
+    while bracket() is None:
+        edge = ladder[0] if below else ladder[-1]
+        if added == LADDER_RUNS - 1:
+            raise measure.MeasurementError(
+                f"1 dB of compression is not reached within {added} ladder transients: {compression(edge):.3g} dB "
+                f"at {edge['drive_dbm']:.4g} dBm drive, {edge['pout_dbm']:.4g} dBm out")
+        found = measure_at(edge["drive_dbm"] + (-LADDER_STEP_DB if below else LADDER_STEP_DB))
+        ladder = [found] + ladder if below else ladder + [found]
+        added += 1
+
+    # REFINING POINT
+    low, high = bracket()
+    if high["drive_dbm"] - low["drive_dbm"] > 1.0 + 1e-6:
+        ladder.append(measure_at(0.5 * (low["drive_dbm"] + high["drive_dbm"])))
+        ladder.sort(key=lambda found: found["drive_dbm"])
+        low, high = bracket()
+
+    print(f"p1db_drive_span_db = {high['drive_dbm'] - low['drive_dbm']:.6g}")
+    return measure.compression_point([low["drive_dbm"], high["drive_dbm"]], [low["pout_dbm"], high["pout_dbm"]], gain)
+
+
 def main():
     setup = testbench.Setup.from_environment()
 
@@ -92,20 +132,7 @@ def main():
     print(f"odd_decay = {chosen[1]['odd_decay']:.6g}")
 
     # COMPRESSION
-    # Only the 1 dB ladder around the 8 dBm drive brackets P1dB, stepping away from 8 dBm on the side where
-    # 1 dB of compression lies, so the interpolation never spans the gap to the gain reference.
-    ladder = list(chosen)
-    below = gain - (chosen[0]["pout_dbm"] - chosen[0]["drive_dbm"]) >= 1.0
-    for step in range(EXTRA_STEPS + 1):
-        try:
-            p1db = measure.compression_point([found["drive_dbm"] for found in ladder], [found["pout_dbm"] for found in ladder], gain)
-            break
-        except measure.MeasurementError:
-            if step == EXTRA_STEPS:
-                raise
-            edge = ladder[0]["drive_dbm"] - 1 if below else ladder[-1]["drive_dbm"] + 1
-            found = point(setup, edge, code, runs)
-            ladder = [found] + ladder if below else ladder + [found]
+    p1db = bracket_compression(chosen, gain, lambda drive: point(setup, drive, code, runs))
     print(f"gain_reference_db = {gain:.6g}")
     print(f"p1db_dbm = {p1db:.6g}")
     print(f"transients = {len(runs) + 1}")

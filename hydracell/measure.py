@@ -144,6 +144,41 @@ def odd_loop_figure(frequency, loop, low=0.1e9, high=10e9):
     return float(np.abs(loop[band][nearest])), 0
 
 
+def odd_margin_deg(frequency, z_network, z_core, low=0.1e9, high=10e9):
+    """(margin, frequency, crossings): phase margin of z_network / z_core where the two magnitudes are equal.
+
+    The odd mode can only ring where z_network = -z_core, so the margin is 180 degrees less the phase of the ratio
+    at each frequency in [low, high] where the ratio has unit magnitude, the least of them, negative where the two
+    sides together show negative resistance there. No reference impedance enters, and impedances or admittances,
+    in either order, give the same figure. With no such frequency the loop cannot close in the band: the margin
+    is 180 degrees and the frequency None.
+    """
+    frequency, z_network, z_core = _checked(frequency, z_network, z_core)
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasurementError("frequency does not increase")
+    if frequency[0] > low or frequency[-1] < high:
+        raise MeasurementError("the sweep does not cover the band")
+    if np.any(z_network == 0) or np.any(z_core == 0):
+        raise MeasurementError("an impedance is zero, so the ratio has no phase")
+    ratio = z_network / z_core
+    level = np.log(np.abs(ratio))
+    found = []
+    for index in np.nonzero(np.sign(level[:-1]) != np.sign(level[1:]))[0]:
+        share = level[index] / (level[index] - level[index + 1])
+        where = frequency[index] + share * (frequency[index + 1] - frequency[index])
+        if not low <= where <= high:
+            continue
+        point = ratio[index] + share * (ratio[index + 1] - ratio[index])
+        total = (z_network[index] + z_core[index]) + share * ((z_network[index + 1] + z_core[index + 1])
+                                                              - (z_network[index] + z_core[index]))
+        distance = 180.0 - abs(np.degrees(np.angle(point)))
+        found.append((distance if total.real >= 0 else -distance, float(where)))
+    if not found:
+        return 180.0, None, 0
+    margin, where = min(found)
+    return float(margin), where, len(found)
+
+
 # SMALL SIGNAL
 
 def rollett_k(s11, s12, s21, s22):

@@ -62,7 +62,11 @@ def deck(setup, run):
     lines = [f"* {run.name}", f".include {setup.header}"]
     if run.temperature is not None:
         lines.append(f".temp {run.temperature:g}")
-    lines += [f".include {setup.netlist}", f".include {ROOT / 'spice' / 'pa_top.spice'}", ""]
+    lines += [f".include {setup.netlist}", f".include {ROOT / 'spice' / 'pa_top.spice'}"]
+    if not re.search(r"(?im)^\s*\.subckt\s+pa_core\s", setup.netlist.read_text()):
+        # the core comes from its own schematic where the netlist carries no drawn one
+        lines.append(f".include {ROOT / 'spice' / 'pa_core.spice'}")
+    lines.append("")
     lines += ["* SUPPLIES AND REFERENCE",
               f"vpa vdd_src 0 {setup.vdd:g}", "rpa vdd_src vddpa 0.1",
               f"vdd_d vddd_src 0 {setup.vddd:g}", "rdd vddd_src vddd 0.1",
@@ -84,6 +88,17 @@ def deck(setup, run):
               ".control", "set num_threads=1", "set wr_singlescale", "run",
               f"wrdata {run.name}.txt {' '.join(run.vectors)}", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def core_net(setup, path):
+    """A net inside pa_core by its schematic path (xcell1.mid), as the netlist in use names it.
+
+    The drawn core comes as a flat extraction, where xcell1/mid becomes xcell1_mid.
+    """
+    flat = path.replace(".", "_")
+    if re.search(rf"(?m)\s{re.escape(flat)}\s", setup.netlist.read_text()):
+        return f"xcore.{flat}"
+    return f"xcore.{path}"
 
 
 def simulate(setup, run):

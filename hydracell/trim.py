@@ -2,16 +2,28 @@ import math
 import numbers
 
 NOMINAL_MA = 6.0
+LIMIT = 0.06  # trimmed error allowed by the specification
 MIDSCALE = 16
-STEP = 0.025  # one LSB is 1/40 of the midscale current
 CODE_MAX = 31
-READING_MIN_MA = 4.36
-READING_MAX_MA = 10.0
 TRIM_PINS = ("TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0")
+
+# The DAC as built gives I(code) = I16 (FIXED_UNITS + code) / (FIXED_UNITS + 16). Its 24 fixed units lose
+# the one-unit level-shift sink at VB, and the mirrors' drain voltages move the rest. 23.4 is the value
+# with the least worst departure over the 32-code sweeps (bench dac_law) at the five corners.
+FIXED_UNITS = 23.4
+
+# A reading is accepted when code 31 or code 0 can still bring it within the limit, by the same law.
+READING_MIN_MA = NOMINAL_MA * (1 - LIMIT) * (FIXED_UNITS + MIDSCALE) / (FIXED_UNITS + CODE_MAX)
+READING_MAX_MA = NOMINAL_MA * (1 + LIMIT) * (FIXED_UNITS + MIDSCALE) / FIXED_UNITS
 
 
 class TrimError(ValueError):
     pass
+
+
+def law(code):
+    """I(code) / I16 of the DAC as built."""
+    return (FIXED_UNITS + code) / (FIXED_UNITS + MIDSCALE)
 
 
 def check_reading(iq_midscale_ma):
@@ -24,18 +36,23 @@ def check_reading(iq_midscale_ma):
     if not math.isfinite(reading):
         raise TrimError(f"VDDPA reading {reading} mA is not finite")
     if not READING_MIN_MA <= reading <= READING_MAX_MA:
-        raise TrimError(
-            f"VDDPA reading {reading:.3f} mA is outside {READING_MIN_MA} to {READING_MAX_MA} mA"
-        )
+        raise TrimError(f"VDDPA reading {reading:.4f} mA is outside the trim window {READING_MIN_MA:.4f} to "
+                        f"{READING_MAX_MA:.4f} mA, where no code brings it within {LIMIT:.0%} of {NOMINAL_MA:g} mA")
     return reading
 
 
 def trim_code(iq_midscale_ma):
     reading = check_reading(iq_midscale_ma)
 
-    # Halves round up here, where round() would send them to the even code.
-    steps = math.floor((NOMINAL_MA / reading - 1.0) / STEP + 0.5)
-    return min(max(MIDSCALE + steps, 0), CODE_MAX)
+    # The law is linear in the code, so the nearest code is a rounding. Halves round up here,
+    # where round() would send them to the even code.
+    exact = NOMINAL_MA / reading * (FIXED_UNITS + MIDSCALE) - FIXED_UNITS
+    return min(max(math.floor(exact + 0.5), 0), CODE_MAX)
+
+
+def predicted_ma(iq_midscale_ma, code):
+    """Current that the law expects at a code, from the midscale reading."""
+    return iq_midscale_ma * law(code)
 
 
 def code_to_pins(code):

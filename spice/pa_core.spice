@@ -8,8 +8,8 @@ xcell1 G1 VB VCAS D1 VSS pa_cell
 xcell2 G2 VB VCAS D2 VSS pa_cell
 
 * ISOLATION
-* 493 ohm, the least odd-mode loop gain over the corners with the cells' 194 fF at D1 and D2;
-* on the axis, it carries only the odd mode
-xriso D1 D2 VSS sky130_fd_pr__res_high_po W=2 L=1.8
+* About 395 ohm at tt. The odd mode is damped more the lower Riso is; below this the odd-mode
+* loop gain against the 450 ohm reference rises again at ff. On the axis, it carries only the odd mode.
+xriso D1 D2 VSS sky130_fd_pr__res_high_po W=2 L=1.2
 
 .ends pa_core

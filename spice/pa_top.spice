@@ -1,5 +1,4 @@
 * hydracell_pa top level
-.include pa_core.spice
 
 * The frame is everything around the drawn core, so benches can reach the core's pins.
 .subckt pa_frame RFIN RFOUT IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDDPA VDDD VSS G1 G2 VB VCAS D1 D2

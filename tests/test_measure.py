@@ -137,6 +137,95 @@ def test_loop_garbled_input_fails():
         measure.odd_loop_figure(frequency, loop)
 
 
+def coil_against_parallel_rc(inductance, capacitance, conductance):
+    """A lossless coil against a capacitor beside a conductance, and where and how far apart their phases are.
+
+    The magnitudes meet where (wL)^2 ((wC)^2 + G^2) = 1, a quadratic in w^2, and the margin there is
+    atan(G / wC): 90 degrees of the coil against 90 - atan(G / wC) of the core.
+    """
+    a, b = (inductance * capacitance) ** 2, (inductance * conductance) ** 2
+    omega = np.sqrt((-b + np.sqrt(b * b + 4 * a)) / (2 * a))
+    frequency = sweep()
+    z_network = 1j * 2 * np.pi * frequency * inductance
+    z_core = 1 / (conductance + 1j * 2 * np.pi * frequency * capacitance)
+    return frequency, z_network, z_core, omega / (2 * np.pi), np.degrees(np.arctan(abs(conductance) / (omega * capacitance)))
+
+
+def test_margin_of_a_coil_against_a_parallel_rc():
+    frequency, z_network, z_core, where, margin = coil_against_parallel_rc(13.2e-9, 320e-15, 1 / 244.0)
+    # w = 1.298e10 rad/s, where wC = 4.154 mS against G = 4.098 mS
+    assert where == pytest.approx(2.066e9, rel=0.002)
+    found, at, crossings = measure.odd_margin_deg(frequency, z_network, z_core)
+    assert found == pytest.approx(margin, abs=0.05)
+    assert found == pytest.approx(44.6, abs=0.1)
+    assert at == pytest.approx(where, rel=1e-3)
+    assert crossings == 1
+    # the same pair as admittances, or with the sides swapped, reads the same
+    assert measure.odd_margin_deg(frequency, 1 / z_core, 1 / z_network)[0] == pytest.approx(found)
+    assert measure.odd_margin_deg(frequency, z_core, z_network)[0] == pytest.approx(found)
+
+
+def test_margin_falls_with_less_damping():
+    # twice the resistance: w = 1.473e10 rad/s, atan(2.049 mS / 4.714 mS)
+    frequency, z_network, z_core, _, margin = coil_against_parallel_rc(13.2e-9, 320e-15, 1 / 488.0)
+    found = measure.odd_margin_deg(frequency, z_network, z_core)[0]
+    assert found == pytest.approx(margin, abs=0.05)
+    assert found == pytest.approx(23.5, abs=0.1)
+
+
+def test_margin_against_a_negative_resistance_is_negative():
+    frequency, z_network, z_core, where, margin = coil_against_parallel_rc(13.2e-9, 320e-15, -1 / 244.0)
+    found, at, _ = measure.odd_margin_deg(frequency, z_network, z_core)
+    assert found == pytest.approx(-margin, abs=0.05)
+    assert at == pytest.approx(where, rel=1e-3)
+
+
+def test_margin_without_equal_magnitudes_is_180():
+    frequency = sweep()
+    z_network = np.full(frequency.shape, 1.0 + 0.5j)
+    z_core = 1e4 / (1 + 1j * 2 * np.pi * frequency * 1e-12 * 1e4)
+    assert measure.odd_margin_deg(frequency, z_network, z_core) == (180.0, None, 0)
+
+
+def test_least_of_two_crossings_is_taken():
+    # a tank peaking over a 100 ohm core with 2 nH in series meets it twice, with unequal phases
+    frequency = sweep()
+    omega = 2 * np.pi * frequency
+    z_network = 1 / (1 / 1000.0 + 1 / (1j * omega * 10e-9) + 1j * omega * 1e-12)
+    z_core = 100.0 + 1j * omega * 2e-9
+    found, at, crossings = measure.odd_margin_deg(frequency, z_network, z_core)
+    assert crossings == 2
+    # brute force on a fine grid around each meeting
+    fine = np.linspace(0.1e9, 10e9, 2000001)
+    w = 2 * np.pi * fine
+    network = 1 / (1 / 1000.0 + 1 / (1j * w * 10e-9) + 1j * w * 1e-12)
+    ratio = network / (100.0 + 1j * w * 2e-9)
+    level = np.log(np.abs(ratio))
+    meetings = np.nonzero(np.sign(level[:-1]) != np.sign(level[1:]))[0]
+    margins = sorted((180 - abs(np.degrees(np.angle(ratio[index]))), fine[index]) for index in meetings)
+    assert len(margins) == 2 and margins[1][0] - margins[0][0] > 5
+    assert found == pytest.approx(margins[0][0], abs=0.1)
+    assert at == pytest.approx(margins[0][1], rel=1e-3)
+
+
+def test_margin_garbled_input_fails():
+    frequency, z_network, z_core, _, _ = coil_against_parallel_rc(13.2e-9, 320e-15, 1 / 244.0)
+    with pytest.raises(measure.MeasurementError):
+        measure.odd_margin_deg(frequency[:-1], z_network, z_core)
+    with pytest.raises(measure.MeasurementError):
+        measure.odd_margin_deg(frequency[frequency < 5e9], z_network[frequency < 5e9], z_core[frequency < 5e9])
+    with pytest.raises(measure.MeasurementError):
+        measure.odd_margin_deg(frequency[::-1], z_network, z_core)
+    open_core = z_core.copy()
+    open_core[500] = np.nan
+    with pytest.raises(measure.MeasurementError):
+        measure.odd_margin_deg(frequency, z_network, open_core)
+    shorted = z_core.copy()
+    shorted[500] = 0
+    with pytest.raises(measure.MeasurementError):
+        measure.odd_margin_deg(frequency, z_network, shorted)
+
+
 # ROLLETT K
 
 def test_k_of_a_matched_attenuator():

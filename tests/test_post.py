@@ -71,3 +71,62 @@ def test_worst_plane_is_reported_in_both_orders(tmp_path):
         found = odd_loop.figures(tmp_path)
         assert found["loop_gain_max"] == pytest.approx(0.6, rel=1e-3)
         assert found[f"loop_gain_{weak}1_16"] == pytest.approx(0.2, rel=1e-3)
+
+
+def coil_against_series_rc(frequency, resistance):
+    """20 ohm and 10 nH against a resistance and 1 pF in series, and the margin where their magnitudes meet.
+
+    They meet at w^2 = x with L^2 x^2 - (R^2 - 400) x - 1 / C^2 = 0, and the margin there is
+    180 - atan(wL / 20) - atan(1 / (wCR)) degrees.
+    """
+    z_network = 20.0 + 1j * 2 * np.pi * frequency * 10e-9
+    z_core = resistance + 1 / (1j * 2 * np.pi * frequency * 1e-12)
+    a, b, c = (10e-9) ** 2, -(resistance ** 2 - 400.0), -1 / (1e-12) ** 2
+    omega = np.sqrt((-b + np.sqrt(b * b - 4 * a * c)) / (2 * a))
+    margin = 180 - np.degrees(np.arctan(omega * 10e-9 / 20.0) + np.arctan(1 / (omega * 1e-12 * resistance)))
+    return z_network, z_core, margin, omega / (2 * np.pi)
+
+
+def test_least_margin_is_taken_over_planes_and_codes(tmp_path):
+    frequency = np.logspace(np.log10(0.08e9), np.log10(12e9), 2200)
+    _, _, weak_margin, weak_at = coil_against_series_rc(frequency, 20.0)
+    _, _, strong_margin, _ = coil_against_series_rc(frequency, 80.0)
+    assert strong_margin - weak_margin > 10
+    slots = [(plane, code) for plane in odd_loop.REFERENCE_OHM for code in odd_loop.CODES]
+    for weak in slots:
+        for plane, code in slots:
+            z_network, z_core, _, _ = coil_against_series_rc(frequency, 20.0 if (plane, code) == weak else 80.0)
+            np.savetxt(tmp_path / f"{plane}_{code}.txt", plane_table(frequency, z_network, z_core))
+        found = odd_loop.figures(tmp_path)
+        strong = "drain" if weak[0] == "gate" else "gate"
+        assert found["odd_margin_deg"] == pytest.approx(weak_margin, abs=0.05)
+        assert found[f"odd_margin_{weak[0]}_deg"] == pytest.approx(weak_margin, abs=0.05)
+        assert found[f"odd_margin_{strong}_deg"] == pytest.approx(strong_margin, abs=0.05)
+        assert found["odd_margin_ghz"] == pytest.approx(weak_at / 1e9, rel=0.01)
+
+
+def test_margin_does_not_move_with_the_reference(tmp_path, monkeypatch):
+    frequency = np.logspace(np.log10(0.08e9), np.log10(12e9), 2200)
+    for plane in odd_loop.REFERENCE_OHM:
+        for code in odd_loop.CODES:
+            np.savetxt(tmp_path / f"{plane}_{code}.txt", plane_table(frequency, *coil_against_series_rc(frequency, 80.0)[:2]))
+    first = odd_loop.figures(tmp_path)
+    monkeypatch.setattr(odd_loop, "REFERENCE_OHM", {"gate": 250.0, "drain": 900.0})
+    second = odd_loop.figures(tmp_path)
+    assert second["odd_margin_deg"] == pytest.approx(first["odd_margin_deg"], abs=1e-9)
+    assert abs(second["loop_gain_max"] - first["loop_gain_max"]) > 0.05
+
+
+def test_garbled_plane_file_fails(tmp_path):
+    frequency = np.logspace(np.log10(0.08e9), np.log10(12e9), 2200)
+    for plane in odd_loop.REFERENCE_OHM:
+        for code in odd_loop.CODES:
+            np.savetxt(tmp_path / f"{plane}_{code}.txt", plane_table(frequency, *coil_against_series_rc(frequency, 80.0)[:2]))
+    lines = (tmp_path / "drain_31.txt").read_text().splitlines()
+    lines[900] = lines[900].replace(" ", " nan ", 1)
+    (tmp_path / "drain_31.txt").write_text("\n".join(lines))
+    with pytest.raises(measure.MeasurementError):
+        odd_loop.figures(tmp_path)
+    (tmp_path / "drain_31.txt").unlink()
+    with pytest.raises(measure.MeasurementError):
+        odd_loop.figures(tmp_path)

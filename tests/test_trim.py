@@ -2,48 +2,91 @@ import math
 
 import pytest
 
+from hydracell import trim
 from hydracell.trim import TrimError, code_to_pins, pins_to_code, trim_code
 
 
+def error_pct(reading, code):
+    return abs(trim.predicted_ma(reading, code) / trim.NOMINAL_MA - 1) * 100
+
+
+def best_error_pct(reading):
+    return min(error_pct(reading, code) for code in range(32))
+
+
 # KNOWN ANSWERS
-@pytest.mark.parametrize("iq_ma, code", [(4.4, 31), (6.0, 16), (9.9, 0)])
+def test_law_known_values():
+    assert trim.law(16) == 1.0
+    assert trim.law(0) == pytest.approx(23.4 / 39.4)
+    assert trim.law(31) == pytest.approx(54.4 / 39.4)
+
+
+@pytest.mark.parametrize("iq_ma, code", [(6.0, 16), (4.2, 31), (10.5, 0), (6.0 * 39.4 / 41.4, 18)])
 def test_known_codes(iq_ma, code):
     assert trim_code(iq_ma) == code
 
 
 def test_one_step_each_way():
-    assert trim_code(6.0 / 1.025) == 17
-    assert trim_code(6.0 / 0.975) == 15
+    assert trim_code(6.0 / trim.law(17)) == 17
+    assert trim_code(6.0 / trim.law(15)) == 15
 
 
-def test_trimmed_current_lands_near_nominal():
-    for tenth in range(44, 100):
-        iq_midscale = tenth / 10
-        code = trim_code(iq_midscale)
-        assert abs(iq_midscale * (24 + code) / 40 - 6.0) <= 0.0125 * iq_midscale + 1e-9
+def test_reading_high_gives_lower_code():
+    assert trim_code(6.6) < 16 < trim_code(5.4)
 
 
-def test_reading_twice_too_high_moves_code():
-    assert trim_code(4.4) == 31
-    assert trim_code(2 * 4.4) == 3
-
-
-# CLAMPS
-def test_window_edges_stay_in_range():
-    assert trim_code(4.36) == 31
-    assert trim_code(10.0) == 0
+def test_trimmed_current_within_half_step():
+    for hundredth in range(409, 1071):
+        reading = hundredth / 100
+        code = trim_code(reading)
+        if 0 < code < 31:
+            half_step = 0.5 * reading / (trim.FIXED_UNITS + 16)
+            assert abs(trim.predicted_ma(reading, code) - 6.0) <= half_step + 1e-9
 
 
 def test_codes_fall_monotonically():
-    codes = [trim_code(4.36 + index * 0.01) for index in range(565)]
-    assert all(0 <= code <= 31 for code in codes)
+    codes = [trim_code(trim.READING_MIN_MA + index * 0.005) for index in range(1324)]
     assert all(later <= earlier for earlier, later in zip(codes, codes[1:]))
+
+
+# WINDOW
+def test_window_values():
+    assert trim.READING_MIN_MA == pytest.approx(5.64 * 39.4 / 54.4)
+    assert trim.READING_MAX_MA == pytest.approx(6.36 * 39.4 / 23.4)
+
+
+def test_low_end_of_window_is_accepted_at_the_limit():
+    assert trim_code(trim.READING_MIN_MA) == 31
+    assert error_pct(trim.READING_MIN_MA, 31) == pytest.approx(6.0)
+
+
+def test_high_end_of_window_is_accepted_at_the_limit():
+    assert trim_code(trim.READING_MAX_MA) == 0
+    assert error_pct(trim.READING_MAX_MA, 0) == pytest.approx(6.0)
+
+
+@pytest.mark.parametrize("reading", [trim.READING_MIN_MA * (1 - 1e-6), trim.READING_MAX_MA * (1 + 1e-6)])
+def test_just_outside_window_is_refused_and_no_code_would_do(reading):
+    assert best_error_pct(reading) > 6.0
+    with pytest.raises(TrimError, match=r"outside the trim window 4\.0849 to 10\.7087 mA"):
+        trim_code(reading)
+
+
+def test_every_reading_in_window_has_a_code_within_limit():
+    for index in range(501):
+        reading = trim.READING_MIN_MA + (trim.READING_MAX_MA - trim.READING_MIN_MA) * index / 500
+        assert error_pct(reading, trim_code(reading)) <= 6.0 + 1e-9
+
+
+def test_refusal_names_the_reading():
+    with pytest.raises(TrimError, match=r"12\.0000 mA"):
+        trim_code(12.0)
 
 
 # REFUSED READINGS
 @pytest.mark.parametrize(
     "reading",
-    [None, 0, 0.0, -6.0, math.nan, math.inf, -math.inf, 4.3, 4.359, 10.01, 12.0, 3.0, "6.0", True],
+    [None, 0, 0.0, -6.0, math.nan, math.inf, -math.inf, 3.0, 4.0, 10.8, 12.0, "6.0", True],
 )
 def test_bad_reading_refused(reading):
     with pytest.raises(TrimError):

@@ -322,9 +322,9 @@ C {devices/lab_pin.sym} 220 -400 0 1 {name=l64 sig_type=std_logic lab=VDDD}
 T {wide fingers keep the DAC drain
 above 0.4 V at ss and 1.62 V} 160 -350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -400 0 0 {name=MPOUT
-W=180
+W=160
 L=1
-nf=18
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -339,19 +339,19 @@ C {devices/lab_pin.sym} 520 -430 0 1 {name=l65 sig_type=std_logic lab=VDDD}
 C {devices/lab_pin.sym} 480 -400 0 0 {name=l66 sig_type=std_logic lab=dac}
 C {devices/lab_pin.sym} 520 -370 0 1 {name=l67 sig_type=std_logic lab=rdrain}
 C {devices/lab_pin.sym} 520 -400 0 1 {name=l68 sig_type=std_logic lab=VDDD}
-T {18/16 of the DAC; the replica gets
-the 1:64 share once the shift current
-is taken out, 6.0 mA total at tt} 460 -350 0 0 0.2 0.2 {}
+T {equal to MPIN, so the replica gets the
+DAC current less the one-unit shift sink,
+1:64 of 5.7 to 5.9 mA at code 16} 460 -350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 -440 0 0 {name=MRCAS
-W=15
+W=30
 L=0.5
-nf=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
+nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
@@ -360,7 +360,10 @@ C {devices/lab_pin.sym} 820 -470 0 1 {name=l69 sig_type=std_logic lab=rdrain}
 C {devices/lab_pin.sym} 780 -440 0 0 {name=l70 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 820 -410 0 1 {name=l71 sig_type=std_logic lab=rmid}
 C {devices/lab_pin.sym} 820 -440 0 1 {name=l72 sig_type=std_logic lab=VSS}
-T {two cascode fingers of a cell, 1:32, 7.5 um each} 840 -490 0 0 0.2 0.2 {}
+T {four 7.5 um fingers, twice a cell's 1:32 share. The cells'
+drains sit at VDDPA and this one 0.4 to 0.5 V under VDDD. The
+lower density makes up for the DIBL, so rmid matches the
+cells' thin drain within 12 mV at every corner} 840 -490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -340 0 0 {name=MRTHIN
 W=7.5
 L=0.15
@@ -370,7 +373,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
+nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -379,7 +382,9 @@ C {devices/lab_pin.sym} 820 -370 0 1 {name=l73 sig_type=std_logic lab=rmid}
 C {devices/lab_pin.sym} 780 -340 0 0 {name=l74 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} 820 -310 0 1 {name=l75 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 820 -340 0 1 {name=l76 sig_type=std_logic lab=VSS}
-T {two thin fingers of a cell, 3.75 um each, 1:64 of the total} 840 -300 0 0 0.2 0.2 {}
+T {two thin fingers of a cell, 3.75 um each, 1:64 of the total.
+No diffusion squares (nrd, nrs) on the replica pair, because the
+drawn cells' extraction carries none and the two must match} 840 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 960 -400 0 0 {name=CVB model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 960 -430 0 0 {name=l77 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} 960 -370 0 0 {name=l78 sig_type=std_logic lab=VSS}
@@ -399,20 +404,51 @@ C {devices/lab_pin.sym} 1400 -470 0 0 {name=l82 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 1400 -410 0 0 {name=l83 sig_type=std_logic lab=VSS}
 T {3.3 pF, 4.8 MHz corner with RCAS
 and 20 ohm at 2.45 GHz} 1420 -450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1000 -560 0 0 {name=RSHIFT
-W=1
-L=55
-model=res_high_po
+T {LEVEL SHIFT} 1660 -840 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 -700 0 0 {name=MSHIFT
+W=4
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
 spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1000 -590 0 0 {name=l90 sig_type=std_logic lab=rdrain}
-C {devices/lab_pin.sym} 1000 -530 0 0 {name=l91 sig_type=std_logic lab=VB}
-C {devices/lab_pin.sym} 980 -560 0 0 {name=l92 sig_type=std_logic lab=VSS}
-T {20 kohm level shift, keeps the replica cascode
-out of triode with its drain above VB} 1020 -570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -600 0 0 {name=MSHIFT
-W=1.5
-L=0.15
+}
+C {devices/lab_pin.sym} 1720 -730 0 1 {name=l97 sig_type=std_logic lab=rdrain}
+C {devices/lab_pin.sym} 1680 -700 0 0 {name=l98 sig_type=std_logic lab=vshift}
+C {devices/lab_pin.sym} 1720 -670 0 1 {name=l99 sig_type=std_logic lab=VB}
+C {devices/lab_pin.sym} 1720 -700 0 1 {name=l100 sig_type=std_logic lab=VDDD}
+T {common gate from the replica drain to VB.
+It holds rdrain at vtop while the loop sets VB.
+Low Vt keeps vshift above 0.26 V at ss, -20 C} 1660 -650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 -700 0 0 {name=MSET
+W=16
+L=1
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2120 -730 0 1 {name=l101 sig_type=std_logic lab=vtop}
+C {devices/lab_pin.sym} 2080 -700 0 0 {name=l102 sig_type=std_logic lab=vshift}
+C {devices/lab_pin.sym} 2120 -670 0 1 {name=l103 sig_type=std_logic lab=vshift}
+C {devices/lab_pin.sym} 2120 -700 0 1 {name=l104 sig_type=std_logic lab=VDDD}
+T {four MSHIFT at four units, so the two
+run at one density and their Vsg cancel} 2060 -650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 -400 0 0 {name=MSINK
+W=4
+L=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -424,9 +460,42 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 -630 0 1 {name=l93 sig_type=std_logic lab=VB}
-C {devices/lab_pin.sym} 780 -600 0 0 {name=l94 sig_type=std_logic lab=VB}
-C {devices/lab_pin.sym} 820 -570 0 1 {name=l95 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 820 -600 0 1 {name=l96 sig_type=std_logic lab=VSS}
-T {diode sink at VB for the level-shift current,
-9 to 15 uA, a tenth to a sixth of the replica current} 840 -650 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1720 -430 0 1 {name=l105 sig_type=std_logic lab=VB}
+C {devices/lab_pin.sym} 1680 -400 0 0 {name=l106 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 1720 -370 0 1 {name=l107 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1720 -400 0 1 {name=l108 sig_type=std_logic lab=VSS}
+T {one DAC unit, taken from the replica
+drain, so the trim law sees 23.4 units
+in place of the 24 fixed ones} 1660 -350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 -400 0 0 {name=MSETSINK
+W=16
+L=8
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2120 -430 0 1 {name=l109 sig_type=std_logic lab=vshift}
+C {devices/lab_pin.sym} 2080 -400 0 0 {name=l110 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 2120 -370 0 1 {name=l111 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2120 -400 0 1 {name=l112 sig_type=std_logic lab=VSS}
+T {four DAC units, 9.5 uA} 2060 -350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2500 -700 0 0 {name=RTOP
+W=1
+L=150
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2500 -730 0 0 {name=l113 sig_type=std_logic lab=VDDD}
+C {devices/lab_pin.sym} 2500 -670 0 0 {name=l114 sig_type=std_logic lab=vtop}
+C {devices/lab_pin.sym} 2480 -700 0 0 {name=l115 sig_type=std_logic lab=VSS}
+T {about 50 kohm at 9.5 uA puts vtop and rdrain
+0.4 to 0.5 V under VDDD. The replica cascode and
+MPOUT then stay over 0.25 V above their knees
+at every corner with VDDD down to 1.62 V} 2520 -710 0 0 0.2 0.2 {}

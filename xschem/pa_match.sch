@@ -8,7 +8,7 @@ T {FEED COIL} 100 -360 0 0 0.4 0.4 {}
 C {devices/ind.sym} 100 -200 0 0 {name=L1
 m=1
 value=7.19n}
-T {tunes out the series MIM, 70 to 50 ohm} 130 -250 0 0 0.25 0.25 {}
+T {DC feed, tuned by C3 and the series MIM} 130 -250 0 0 0.25 0.25 {}
 C {devices/lab_pin.sym} 100 -230 0 0 {name=p1 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 100 -170 0 0 {name=p2 sig_type=std_logic lab=coil}
 C {devices/res.sym} 200 -200 0 0 {name=R1_loss
@@ -21,9 +21,14 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -200 0 0 {name=C2 model=cap_mim_m3_1 W=30 
 T {29 pF supply ground at the cold end} 430 -250 0 0 0.25 0.25 {}
 C {devices/lab_pin.sym} 400 -230 0 0 {name=p5 sig_type=std_logic lab=VDDPA}
 C {devices/lab_pin.sym} 400 -170 0 0 {name=p6 sig_type=std_logic lab=VSS}
+T {FEED TUNING} 700 -360 0 0 0.4 0.4 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -200 0 0 {name=C3 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+T {300 fF, resonates the feed coil with the series MIM, so OUTC sees the 50 ohm load} 730 -250 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 700 -230 0 0 {name=p13 sig_type=std_logic lab=IN}
+C {devices/lab_pin.sym} 700 -170 0 0 {name=p14 sig_type=std_logic lab=VSS}
 T {SERIES MIM} 100 -60 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 100 0 0 {name=C1 model=cap_mim_m3_1 W=22.5 L=22.5 MF=2 spiceprefix=X}
-T {2.05 pF, -31.6 ohm at 2.45 GHz} 130 50 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 100 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=3 spiceprefix=X}
+T {5.6 pF DC block, -11.5 ohm at 2.45 GHz} 130 50 0 0 0.25 0.25 {}
 C {devices/lab_pin.sym} 100 70 0 0 {name=p7 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 100 130 0 0 {name=p8 sig_type=std_logic lab=OUT}
 C {devices/iopin.sym} -200 -360 0 0 {name=p9 lab=IN}

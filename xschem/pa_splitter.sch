@@ -50,13 +50,7 @@ m=1}
 C {devices/lab_pin.sym} 500 130 0 0 {name=p17 sig_type=std_logic lab=ARM2}
 C {devices/lab_pin.sym} 500 190 0 0 {name=p18 sig_type=std_logic lab=G2}
 T {173 ohm quarter wave, loss for Q 15} 530 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -100 0 0 {name=C4 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 700 -130 0 0 {name=p19 sig_type=std_logic lab=G1}
-C {devices/lab_pin.sym} 700 -70 0 0 {name=p20 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 100 0 0 {name=C5 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 700 70 0 0 {name=p21 sig_type=std_logic lab=G2}
-C {devices/lab_pin.sym} 700 130 0 0 {name=p22 sig_type=std_logic lab=VSS}
-T {34 fF, the 375 fF arm less 10 fF wiring and the 330 fF gate} 730 -110 0 0 0.2 0.2 {}
+T {no gate-end MIM: the 330 fF gate and the drawn core's 35 fF of wiring are the arm's 375 fF} 730 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 900 0 0 0 {name=Riso_s
 W=2
 L=0.6

@@ -1,0 +1,99 @@
+"""Merge the parallel fingers of an extracted netlist into one multi-finger device each.
+
+Magic gives each finger of a finger array as its own transistor. Fingers that share gate, body, model, length
+and finger width and join the same two nets are one device: widths, diffusion areas and perimeters add, and
+the finger count becomes nf. Every other line, the wiring capacitors among them, is kept as it is.
+
+    python3 layout/merge_fingers.py EXTRACTED MERGED
+"""
+import re
+import sys
+from collections import OrderedDict
+from pathlib import Path
+
+SUMMED = ("w", "ad", "as", "pd", "ps")
+
+
+def logical_lines(text):
+    """Lines with SPICE continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def parse_transistor(line):
+    """(name, [d, g, s, b], model, {parameter: value}) of a MOSFET line, or None for any other line."""
+    words = line.split()
+    if len(words) < 6 or words[0][0] not in "Xx" or "fet" not in words[5]:
+        return None
+    parameters = OrderedDict()
+    for word in words[6:]:
+        key, _, value = word.partition("=")
+        if not value:
+            raise ValueError(f"unparsed word {word!r} in: {line}")
+        parameters[key.lower()] = float(value)
+    for key in ("w", "l"):
+        if key not in parameters:
+            raise ValueError(f"transistor without {key}: {line}")
+    if parameters.pop("nf", 1.0) != 1.0 or parameters.pop("m", 1.0) != 1.0 or parameters.pop("mult", 1.0) != 1.0:
+        raise ValueError(f"already a multi-finger device: {line}")
+    return words[0], words[1:5], words[5], parameters
+
+
+def merge(text):
+    """Text of the netlist with parallel fingers merged."""
+    groups, order, kept = {}, [], []
+    for line in logical_lines(text):
+        found = parse_transistor(line)
+        if found is None:
+            kept.append(line)
+            continue
+        name, (drain, gate, source, body), model, parameters = found
+        key = (model, gate, body, frozenset((drain, source)), round(parameters["l"], 6), round(parameters["w"], 6))
+        if key not in groups:
+            groups[key] = {"name": name, "drain": drain, "source": source, "gate": gate, "body": body,
+                           "model": model, "l": parameters["l"], "fingers": 0,
+                           "area": {drain: 0.0, source: 0.0}, "perimeter": {drain: 0.0, source: 0.0}, "w": 0.0}
+            order.append(key)
+            kept.append(key)
+        group = groups[key]
+        group["fingers"] += 1
+        group["w"] += parameters["w"]
+        group["area"][drain] += parameters.get("ad", 0.0)
+        group["area"][source] += parameters.get("as", 0.0)
+        group["perimeter"][drain] += parameters.get("pd", 0.0)
+        group["perimeter"][source] += parameters.get("ps", 0.0)
+
+    out = []
+    for entry in kept:
+        if isinstance(entry, str):
+            out.append(entry)
+            continue
+        group = groups[entry]
+        drain, source = group["drain"], group["source"]
+        out.append(f"{group['name']} {drain} {group['gate']} {source} {group['body']} {group['model']} "
+                   f"ad={group['area'][drain]:.6g} pd={group['perimeter'][drain]:.6g} "
+                   f"as={group['area'][source]:.6g} ps={group['perimeter'][source]:.6g} "
+                   f"w={group['w']:.6g} l={group['l']:.6g} nf={group['fingers']}")
+    return "\n".join(out) + "\n"
+
+
+def main():
+    if len(sys.argv) != 3:
+        sys.exit("usage: merge_fingers.py EXTRACTED MERGED")
+    source = Path(sys.argv[1])
+    if not source.is_file():
+        sys.exit(f"merge_fingers: {source} is missing")
+    text = source.read_text()
+    if not re.search(r"(?im)^\s*\.subckt\s", text):
+        sys.exit(f"merge_fingers: {source} holds no subcircuit")
+    merged = merge(text)
+    Path(sys.argv[2]).write_text(f"* parallel fingers merged by layout/merge_fingers.py from {source.name}\n" + merged)
+
+
+if __name__ == "__main__":
+    main()
