@@ -7,7 +7,7 @@ NETLISTS = $(LEAVES:%=build/xschem/%.spice)
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES = drive sparam odd_loop large_signal iq_trim startup driver_loop dac_law
 space := $(subst ,, )
-CROSSINGS = ss_cold_plow,ff_hot_low,ff_hot_low_phigh,sf_cold,sf_hot,fs_cold,fs_hot,tt_phigh,tt_plow
+CROSSINGS = ss_hot_plow,ff_hot_low,ff_hot_low_phigh,sf_cold,sf_hot,fs_cold,fs_hot,tt_phigh,tt_plow
 
 .PHONY: all setup netlists typical test unit signoff clean crossings coil-study
 

@@ -80,3 +80,99 @@ triode with its drain at VB.
      - 20 kohm shift with a 1.5 um sink and the pfet output at 18/16 of the DAC
      - 6.61 mA / 3.7 %, start-up 516 ns at worst, kept
      - the same
+
+Odd-mode loop gain against its design target
+--------------------------------------------
+
+The design target is 0.35, under the specification's 0.5. All runs are
+``signoff sim signoff/pa.toml odd_loop --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0``, with only the
+length of Riso (res_high_po, W 2 um) changed in ``spice/pa_core.spice`` and ``layout/pa_core.tcl``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Worst loop_gain_max over the five corners
+     - Netlist
+   * - 1
+     - Riso L 1.6, 1.7, 1.75, 1.77, 1.8, 2.0 and 2.2 um with the first-cut combiner
+     - 0.370, 0.357, 0.351, 0.348, 0.344, 0.347 and 0.365; 1.77 um kept, 0.356 over the mismatch samples at ff_cold
+     - schematic core
+   * - 2
+     - The same core drawn and extracted (Riso L 1.77 um)
+     - 0.390 at ss_hot (``signoff run signoff/pa_core.toml``, tt, ss_hot and ff_cold)
+     - extracted core
+   * - 3
+     - Combiner re-centred on the extracted core (doc/failures.rst), then Riso L 0.5, 0.8, 1.2, 1.4, 1.6, 1.77,
+       2.4, 3.0, 3.6 and 4.2 um
+     - 0.544, 0.494, 0.432, 0.427, 0.458, 0.482, 0.554, 0.605, 0.646 and 0.679
+     - extracted core
+
+The least worst case, about 0.43, lies at L 1.2 to 1.4 um, and the target is not met. The figure has a floor
+that Riso cannot move. Where the phase of L never crosses zero (ff), the figure is |L| at 0.1 GHz, which is
+the mismatch of Riso/2 to the 450 ohm reference, so it grows as Riso falls. Near the carrier the core side is
+dominated by its 320 fF, which is far from 450 ohm whatever Riso is, so it grows as Riso rises. The damping,
+read from odd_margin_deg, grows steadily as Riso falls (ss_hot 39 degrees at 2.4 um, 52 at 1.4 um, 56 at
+1.2 um), so we keep L = 1.2 um (about 395 ohm at tt): 0.432 at ff_cold in the full run, within the
+specification's 0.5, and 0.392 over the tt mismatch samples.
+
+Trimmed quiescent current over mismatch at ff_cold
+--------------------------------------------------
+
+The design target is 4.5 %, under the specification's 6 %. The first run with the new lock gave 5.92 % at
+ff_cold sample 19, with the replica cascode in triode.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Worst iq_trimmed_mismatch at ff_cold
+     - Run
+   * - 1
+     - First cut, 20 kohm resistive shift from VB
+     - 5.92 %
+     - ``signoff run signoff/pa.toml``, schematic core
+   * - 2
+     - Study only: an ideal amplifier holding the replica drain at 0.72 VDDD, to bound what a shift can give
+     - law departure at most 0.8 %, held-code drift 0.6 to 1.4 %
+     - scratch decks, not in the design
+   * - 3
+     - Common-gate pfet shift referenced to VDDD, replica cascode 30 um, output pfet equal to the input pfet
+     - 3.35 %
+     - ``signoff sim signoff/pa.toml iq_trim --corner tt,ss_hot,ss_cold,ff_cold,ff_hot``, schematic core
+   * - kept
+     - The same, with the replica pair's diffusion squares taken off to match the drawn cells
+     - 2.00 % (2.81 % at tt sample 15)
+     - the full run, extracted core
+
+Drain efficiency at high supply against P1dB at low supply
+----------------------------------------------------------
+
+The design targets are at least 22 % drain efficiency at 8 dBm and at least 9 dBm of P1dB at every corner.
+Efficiency is least at ff_hot (3.6 V) and P1dB at ss_hot (3.0 V).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Efficiency at ff_hot / P1dB at ss_hot
+     - Run
+   * - 1
+     - First cut, 450 ohm load line, arms 251 ohm to OUTC of 70 ohm
+     - 20.91 % / 8.61 dBm
+     - ``signoff sim signoff/pa.toml large_signal --corner tt,ss_hot,ss_cold,ff_cold,ff_hot``, schematic core
+   * - 2
+     - Arms re-centred as 203 ohm quarter-wave sections on the extracted core, OUTC at 46 ohm, no step in the
+       match; 0.77 to 0.85 dB of output network loss
+     - 21.33 % / 9.29 dBm
+     - the full run, extracted core
+
+P1dB now meets its target and efficiency does not. The two pull the load line apart. From the first cut,
+efficiency at 8 dBm rose 2.1 points at tt for 1.76 dB more load line (300 to 450 ohm), so 22 % at ff_hot needs
+about 0.6 dB more, which would take about 0.6 dB off P1dB at ss_hot and leave it under 9 dBm. A higher load
+line also needs OUTC under 50 ohm, which the match's series DC block cannot step down to, or more capacitance at
+the drain, which raises the arms' loss. We keep 450 ohm: P1dB at low supply serves the specification's
+main figure, and efficiency keeps 1.3 points over its 20 % limit.

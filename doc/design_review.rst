@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who saw only the specification and the plan. They
 worked cases by hand and with short calculations; nothing was simulated at review. A second reading of the
-plan added case E1. Each finding below has the run or test that covers it in this project.
+plan added case E1. The first cut was then reviewed as built (R15 to R21), with short runs of the project's
+benches. Each finding below has the run or test that covers it in this project. "The full run" is
+``signoff run signoff/pa.toml`` of 2026-12-21 on the drawn core, whose figures the README lists.
 
 .. list-table::
    :header-rows: 1
@@ -39,7 +41,7 @@ plan added case E1. Each finding below has the run or test that covers it in thi
      - P1dB is missed when the transistors compress less than expected at the chosen drive.
      - blocks
      - The drive steps up 1 dB at a time, at most three more, until 1 dB of compression is bracketed; the gain
-       reference is a low-drive transient of the same bench.
+       reference is a low-drive transient of the same bench. R15 replaced the steps.
      - ``test_compression_that_needs_more_steps``; large_signal.
    * - R5
      - The odd mode is never excited under drive, because the transients are symmetric and noiseless.
@@ -102,17 +104,77 @@ plan added case E1. Each finding below has the run or test that covers it in thi
      - blocks
      - The kind-analog configuration of the drawn core runs every transistor row at its corners on pa_top
        with the extracted pa_core, and the CPU budget carries that second pass.
-     - Not built yet: the drawn core and its configuration are on the pending list under this rule. The whole
-       ``signoff run signoff/pa.toml`` of the first cut takes under a minute of wall time and about 4.6 CPU
-       minutes on 8 cores, far under the plan's estimate, so a second pass on the extracted core fits.
+     - ``signoff/pa.toml`` lists pa_core with its layout and simulates its extraction in every row, at every
+       corner and in every mismatch run. ``signoff/pa_core.toml`` holds DRC, LVS and odd_loop_gain_core on the
+       same extraction. The full run took 2 min of wall time and 13 CPU minutes on 8 cores.
+   * - R15
+     - The four corners missed the worst case for efficiency and compression: at ff, 3.6 V, 1.98 V and 85 C
+       large_signal found no P1dB within three 1 dB steps, and efficiency at 8 dBm read 20.9 %.
+     - blocks
+     - ff_hot is a locked corner. After the three plan points the ladder steps the drive 2 dB at a time on the
+       side where 1 dB of compression lies, then runs one point halfway, so P1dB is interpolated over at most
+       1 dB of drive; at most six more transients, never extrapolated.
+     - ``tests/test_large_signal.py`` (1 dB points 4.3, 6.0 and 9.6 dB of drive above the 8 dBm drive; 11.5 dB
+       must fail); the full run: P1dB 12.88 dBm and efficiency 21.33 % at ff_hot.
+   * - R16
+     - The trim law failed at ff: the replica cascode sat in triode, one code step was 2.18 % of I16, and a
+       9.8 mA reading was accepted and left at 6.38 mA.
+     - blocks
+     - The replica drain is held 0.4 to 0.5 V under VDDD by a common-gate pfet whose gate follows VDDD, the
+       replica cascode runs at half the cells' density to match their drain-induced barrier lowering, and the
+       replica pair carries no diffusion squares, as the drawn cells' extraction carries none. The law is
+       I(code) = I16 (23.7 + code) / 39.7 over all 32 codes, and the window (4.093 to 10.654 mA) is exactly the
+       readings that code 31 or code 0 brings within 6 %.
+     - The bench dac_law at every corner (goal: at most 1.0 % departure, 0.85 % in the full run);
+       iq_trimmed_mismatch at tt and ff_cold; ``tests/test_trim.py`` at both ends of the window and just
+       outside each.
+   * - R17
+     - The odd-loop figure and the choice of Riso rested on the reference impedance: at tt the only crossing
+       was a resistor's mismatch to 450 ohm at 0.24 GHz.
+     - margin
+     - The reference is fixed once (below). odd_loop prints odd_margin_deg, the phase margin of
+       Z_network / Z_core where their magnitudes meet, which takes no reference, and Riso is chosen by that
+       damping (doc/attempts.rst).
+     - ``tests/test_measure.py`` and ``tests/test_post.py`` (known answers, both orders, negative resistance,
+       no crossing, garbled input); goal odd_margin of at least 45 degrees (55.9 in the full run); the fault
+       riso_removed.
+   * - R18
+     - The coils are ideal apart from their loss; a kit spiral of their size resonates near 3.5 GHz.
+     - margin
+     - The specification's coil stays the coil of the rows. The combiner arms came down from 16.3 to 13.2 nH
+       when they were re-centred on the drawn core. The rows with each coil given a kit spiral's capacitance
+       were run once and recorded.
+     - ``make coil-study`` (``studies/coil_capacitance.py``), recorded in doc/corners.rst; the README states
+       the assumption and its limit.
+   * - R19
+     - Device stress was never printed, and the drain peak at ff_cold neared 8 V.
+     - minor
+     - drive prints the peak cascode Vds and Vdg and the peak thin-device Vds and Vgs at 0 dBm drive.
+     - Goals in ``signoff/pa.toml``: 10.5 V for the nfet_g5v0d10v5 and 1.95 V for the nfet_01v8, from the
+       kit's device details; 6.25 V, 5.53 V, 1.48 V and 1.31 V at worst in the full run.
+   * - R20
+     - A figure in this table was not the run's (the gate plane read 0.127 at tt, not 0.057).
+     - minor
+     - Every figure in a document is copied from the run it names.
+     - The README and this record against ``build/signoff/pa/spec/values.csv`` of the full run.
+
+Reference impedance of the odd-mode figure
+------------------------------------------
+
+The wave loop gain is taken against the port impedances that the networks are designed to: 150 ohm at the
+gates (the splitter's ports) and 450 ohm at the drains (the combiner's ports, the cells' load line). They are
+the only values that the design sets before any data is seen, and the specification's method states the figure
+against them, so they are fixed in ``hydracell/odd_loop.py`` and nowhere else. Any fixed reference still leaves
+the figure reading a mismatch away from the carrier (at tt the first cut read 0.22 at 250 ohm and 0.55 at
+900 ohm from the same data), so the figure does not choose Riso. The damping of the odd mode is read from
+odd_margin_deg, the phase margin of Z_network / Z_core where their magnitudes meet, which takes no reference.
 
 Odd-mode loop with Riso removed
 -------------------------------
 
-We ran odd_loop at tt on a copy of pa_core with Riso taken out
-(``signoff sim signoff/pa.toml odd_loop --corner tt``, schematic netlists, 2026-12-21). The drain loop then
-crosses zero phase at 2.52 GHz with abs(L) of 0.89, against the specification's 0.5. With Riso at 493 ohm the
-same bench gives 0.279, at a crossing near 0.24 GHz. The gate plane reads 0.057 in both cases.
+The planted fault ``tests/faults/riso_removed.patch`` takes Riso out of the core's schematic and its layout. In
+the full run the faults check reran odd_loop_gain on that copy, which read 0.981 to 0.990 at the five corners
+against the specification's 0.5, where the design reads 0.369 to 0.432.
 
 Changes made in the first cut
 -----------------------------
@@ -129,3 +191,16 @@ The first cut departs from the reviewed plan in the points below. None of them h
 - The replica's drain sits 0.18 to 0.29 V above VB through a 20 kohm level shift, so its cascode leaves triode.
 - pa_top is split into pa_frame and pa_core, so benches reach the core's pins without an ideal element in the
   product.
+
+Changes made in the corners and core work
+-----------------------------------------
+
+These departures from the reviewed plan have not been through a review yet.
+
+- The combiner arms are 203 ohm quarter-wave sections whose drain end is the drawn core's own capacitance
+  (320 fF with its wiring), so OUTC sits at 46 ohm and the match only feeds DC and blocks it. The plan had the
+  arms step to about 70 ohm and the match step 50 to 70 ohm.
+- Riso is about 395 ohm (L 1.2 um), chosen by the odd mode's damping.
+- The bias replica's drain is referenced to VDDD through a common-gate pfet, and the trim law is
+  I16 (23.7 + code) / 39.7 with its window taken from the law and the 6 % limit.
+- The drawn core is simulated from Magic's extraction with each finger array merged into one device.

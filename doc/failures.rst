@@ -70,3 +70,71 @@ Replica cascode in triode at ff_cold
 - Cause: the replica's cascode drain was VB, below the cells' thin drain at VCAS of 1.98 V, so the replica's thin
   device worked at a lower drain voltage than the cells'.
 - Fix: a 20 kohm level shift between the replica drain and VB, fed by a small diode sink at VB.
+
+Replica thin drain below the cells'
+-----------------------------------
+
+- Seen: with a common-gate level shift and the 15 um replica cascode, the replica's thin drain sat 34 to 60 mV
+  below the cells' thin drain.
+- Cause: the cells' cascodes sit at VDDPA and the replica's at 1.3 to 1.6 V, so drain-induced barrier lowering
+  raises the cells' source node more.
+- Fix: the replica cascode doubled to 30 um, which halves its current density and brings its source up to the
+  cells' within 12 mV at every corner.
+
+No fixed level shift for the replica drain
+------------------------------------------
+
+- Seen: a resistive shift from VB had no value that kept the pfet output mirror saturated at ss_cold and 1.62 V
+  (shift at most about 0.53 V) and the replica cascode saturated at ff_hot (shift at least about 0.55 V).
+- Cause: the headroom that matters is taken from VDDD, so the shift must follow VDDD, not VB.
+- Fix: the replica drain is held 0.4 to 0.5 V under VDDD by a common-gate pfet whose gate comes from a matched
+  pfet diode under a 50 kohm resistor to VDDD.
+
+Untrimmed current too high once the shift left the replica
+----------------------------------------------------------
+
+- Seen: I16 rose to about 7.0 mA at tt.
+- Cause: the shift current had been taken from the replica's own current, and the output mirror had been sized
+  18/16 to make up for it.
+- Fix: the output pfet made equal to the input pfet (160/1 um).
+
+Drawn core detuned the combiner
+-------------------------------
+
+- Seen: with the extracted core in place of its schematic, the output at 0 dBm drive fell from 13.85 to
+  13.45 dBm at tt, least K from 11.4 to 4.9 and the odd-mode loop gain rose from 0.28 to 0.33.
+- Cause: the drawn core adds 95.5 fF at each drain (57.9 fF of it to the cascode source inside the finger
+  array) and 35.3 fF at each gate, more than the 34 fF drain-end and gate-end MIMs could give back.
+- Fix: both MIMs taken out, and the combiner arms re-centred as 203 ohm quarter-wave sections whose drain end is
+  the core's own 320 fF (13.2 nH, 13.55 ohm, 310 fF MIM at OUTC). The arms now take 450 ohm to 92 ohm, OUTC sits
+  at 46 ohm, and the match only feeds DC: its coil is tuned by a 300 fF MIM and a 5.6 pF DC block.
+
+Odd-mode margin read at the band edge
+-------------------------------------
+
+- Seen: after the combiner retune, the least distance of the phase of Z_network / Z_core from 180 degrees read
+  12.6 degrees at 9.98 GHz.
+- Cause: there the network side is the bare arm coil and the core side its capacitance, so both phases are near
+  90 degrees, but the coil's impedance is 16 times the core's and no loop can close.
+- Fix: the margin is taken where the two magnitudes meet, the phase margin of the impedance ratio, and is signed
+  by the resistance of the pair there.
+
+Extracted transients fifty times slower
+---------------------------------------
+
+- Seen: each large_signal transient took about 2 CPU minutes on the extracted core, against a few seconds on
+  the schematic.
+- Cause: Magic's extraction gives every finger as its own transistor, so the two cells became 256 BSIM4
+  instances.
+- Fix: ``layout/merge_fingers.py`` merges the fingers of each array into one device with nf = 64 and the summed
+  areas and perimeters, and keeps every wiring capacitor. ``signoff/pa.toml`` and ``signoff/pa_core.toml``
+  simulate that netlist (``extracted``), which signoff checks against the schematic.
+
+Trim law departure on the extraction
+------------------------------------
+
+- Seen: the departure of I(code) from the trim law rose from 0.55 % on the schematic core to 1.05 % at
+  ff_cold, code 0, on the extracted core.
+- Cause: the schematic replica kept the symbol's diffusion squares (nrs = 0.29 / W), while the extraction of the
+  drawn cells has none, so the two were degenerated differently and their current ratio moved with the code.
+- Fix: nrd = nrs = 0 on the replica pair, as on the drawn devices. The departure fell to 0.27 % at ff_cold.

@@ -8,9 +8,10 @@ CODE_MAX = 31
 TRIM_PINS = ("TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0")
 
 # The DAC as built gives I(code) = I16 (FIXED_UNITS + code) / (FIXED_UNITS + 16). Its 24 fixed units lose
-# the one-unit level-shift sink at VB, and the mirrors' drain voltages move the rest. 23.4 is the value
-# with the least worst departure over the 32-code sweeps (bench dac_law) at the five corners.
-FIXED_UNITS = 23.4
+# the one-unit level-shift sink at VB, and the mirrors' drain voltages move the rest. 23.7 is the value
+# with the least worst departure over the 32-code sweeps (bench dac_law) at the five corners and the
+# crossings of the specification's ranges.
+FIXED_UNITS = 23.7
 
 # A reading is accepted when code 31 or code 0 can still bring it within the limit, by the same law.
 READING_MIN_MA = NOMINAL_MA * (1 - LIMIT) * (FIXED_UNITS + MIDSCALE) / (FIXED_UNITS + CODE_MAX)

@@ -17,11 +17,11 @@ def best_error_pct(reading):
 # KNOWN ANSWERS
 def test_law_known_values():
     assert trim.law(16) == 1.0
-    assert trim.law(0) == pytest.approx(23.4 / 39.4)
-    assert trim.law(31) == pytest.approx(54.4 / 39.4)
+    assert trim.law(0) == pytest.approx(23.7 / 39.7)
+    assert trim.law(31) == pytest.approx(54.7 / 39.7)
 
 
-@pytest.mark.parametrize("iq_ma, code", [(6.0, 16), (4.2, 31), (10.5, 0), (6.0 * 39.4 / 41.4, 18)])
+@pytest.mark.parametrize("iq_ma, code", [(6.0, 16), (4.2, 31), (10.5, 0), (6.0 * 39.7 / 41.7, 18)])
 def test_known_codes(iq_ma, code):
     assert trim_code(iq_ma) == code
 
@@ -36,7 +36,7 @@ def test_reading_high_gives_lower_code():
 
 
 def test_trimmed_current_within_half_step():
-    for hundredth in range(409, 1071):
+    for hundredth in range(410, 1066):
         reading = hundredth / 100
         code = trim_code(reading)
         if 0 < code < 31:
@@ -45,14 +45,15 @@ def test_trimmed_current_within_half_step():
 
 
 def test_codes_fall_monotonically():
-    codes = [trim_code(trim.READING_MIN_MA + index * 0.005) for index in range(1324)]
+    steps = int((trim.READING_MAX_MA - trim.READING_MIN_MA) / 0.005)
+    codes = [trim_code(trim.READING_MIN_MA + index * 0.005) for index in range(steps + 1)]
     assert all(later <= earlier for earlier, later in zip(codes, codes[1:]))
 
 
 # WINDOW
 def test_window_values():
-    assert trim.READING_MIN_MA == pytest.approx(5.64 * 39.4 / 54.4)
-    assert trim.READING_MAX_MA == pytest.approx(6.36 * 39.4 / 23.4)
+    assert trim.READING_MIN_MA == pytest.approx(5.64 * 39.7 / 54.7)
+    assert trim.READING_MAX_MA == pytest.approx(6.36 * 39.7 / 23.7)
 
 
 def test_low_end_of_window_is_accepted_at_the_limit():
@@ -68,7 +69,7 @@ def test_high_end_of_window_is_accepted_at_the_limit():
 @pytest.mark.parametrize("reading", [trim.READING_MIN_MA * (1 - 1e-6), trim.READING_MAX_MA * (1 + 1e-6)])
 def test_just_outside_window_is_refused_and_no_code_would_do(reading):
     assert best_error_pct(reading) > 6.0
-    with pytest.raises(TrimError, match=r"outside the trim window 4\.0849 to 10\.7087 mA"):
+    with pytest.raises(TrimError, match=r"outside the trim window 4\.0934 to 10\.6537 mA"):
         trim_code(reading)
 
 
