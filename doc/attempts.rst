@@ -1,8 +1,10 @@
 Attempts on missed limits
 =========================
 
-Each attempt names what was changed, the figure it gave and the run that made it. All runs are on schematic
-netlists, made with ``signoff sim signoff/pa.toml BENCH --corner CORNERS`` in the first-cut work on 2026-12-21.
+Each attempt names what was changed, the figure it gave and the run that made it. The first three sections are
+from the first cut, on schematic netlists, made with ``signoff sim signoff/pa.toml BENCH --corner CORNERS`` on
+2026-12-21. The later ones name their runs; "the full run" is ``signoff run signoff/pa.toml`` of the same day
+on the drawn core, whose figures the README lists.
 
 Odd-mode loop gain at ss_hot
 ----------------------------
@@ -114,8 +116,8 @@ that Riso cannot move. Where the phase of L never crosses zero (ff), the figure 
 the mismatch of Riso/2 to the 450 ohm reference, so it grows as Riso falls. Near the carrier the core side is
 dominated by its 320 fF, which is far from 450 ohm whatever Riso is, so it grows as Riso rises. The damping,
 read from odd_margin_deg, grows steadily as Riso falls (ss_hot 39 degrees at 2.4 um, 52 at 1.4 um, 56 at
-1.2 um), so we keep L = 1.2 um (about 395 ohm at tt): 0.432 at ff_cold in the full run, within the
-specification's 0.5, and 0.392 over the tt mismatch samples.
+1.2 um), so we keep L = 1.2 um (about 395 ohm at tt): 0.432 at ff_cold and 0.434 at ss_cold_plow in the
+full run, within the specification's 0.5, and 0.392 over the tt mismatch samples.
 
 Trimmed quiescent current over mismatch at ff_cold
 --------------------------------------------------
@@ -170,7 +172,8 @@ Efficiency is least at ff_hot (3.6 V) and P1dB at ss_hot (3.0 V).
      - 21.33 % / 9.29 dBm
      - the full run, extracted core
 
-P1dB now meets its target and efficiency does not. The two pull the load line apart. From the first cut,
+P1dB now meets its target at the five locked corners, though not at the added corner ss_cold_plow (8.55 dBm),
+and efficiency does not meet its target. The two pull the load line apart. From the first cut,
 efficiency at 8 dBm rose 2.1 points at tt for 1.76 dB more load line (300 to 450 ohm), so 22 % at ff_hot needs
 about 0.6 dB more, which would take about 0.6 dB off P1dB at ss_hot and leave it under 9 dBm. A higher load
 line also needs OUTC under 50 ohm, which the match's series DC block cannot step down to, or more capacitance at

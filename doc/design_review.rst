@@ -106,7 +106,7 @@ benches. Each finding below has the run or test that covers it in this project. 
        with the extracted pa_core, and the CPU budget carries that second pass.
      - ``signoff/pa.toml`` lists pa_core with its layout and simulates its extraction in every row, at every
        corner and in every mismatch run. ``signoff/pa_core.toml`` holds DRC, LVS and odd_loop_gain_core on the
-       same extraction. The full run took 2 min of wall time and 13 CPU minutes on 8 cores.
+       same extraction. The full run of both took 2 min 34 s of wall time and 12.3 CPU minutes on 8 cores.
    * - R15
      - The four corners missed the worst case for efficiency and compression: at ff, 3.6 V, 1.98 V and 85 C
        large_signal found no P1dB within three 1 dB steps, and efficiency at 8 dBm read 20.9 %.
@@ -125,7 +125,7 @@ benches. Each finding below has the run or test that covers it in this project. 
        replica pair carries no diffusion squares, as the drawn cells' extraction carries none. The law is
        I(code) = I16 (23.7 + code) / 39.7 over all 32 codes, and the window (4.093 to 10.654 mA) is exactly the
        readings that code 31 or code 0 brings within 6 %.
-     - The bench dac_law at every corner (goal: at most 1.0 % departure, 0.85 % in the full run);
+     - The bench dac_law at every corner (goal: at most 1.0 % departure, 0.64 % in the full run);
        iq_trimmed_mismatch at tt and ff_cold; ``tests/test_trim.py`` at both ends of the window and just
        outside each.
    * - R17
@@ -173,8 +173,8 @@ Odd-mode loop with Riso removed
 -------------------------------
 
 The planted fault ``tests/faults/riso_removed.patch`` takes Riso out of the core's schematic and its layout. In
-the full run the faults check reran odd_loop_gain on that copy, which read 0.981 to 0.990 at the five corners
-against the specification's 0.5, where the design reads 0.369 to 0.432.
+the full run the faults check reran odd_loop_gain on that copy, which read 0.981 to 0.990 at the six corners
+against the specification's 0.5, where the design reads 0.369 to 0.434.
 
 Changes made in the first cut
 -----------------------------

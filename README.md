@@ -3,91 +3,135 @@
 hydracell_pa is a 2.45 GHz power-amplifier hard macro for a wearable health-patch radio on SKY130. A
 self-biased inverter drives a lumped Wilkinson-type splitter, which feeds two cascode class-AB cells in
 parallel. Their drains meet in a lumped Wilkinson-type combiner, and an isolation resistor across the two
-drains damps the odd-mode loop that the two cells form through their shared split and combine nodes. An output
-match turns 50 ohm into the cells' load line, and a trimmed bias mirror sets their quiescent current from a bench
-reference. The main figure is at least 8 dBm at 1 dB compression into 50 ohm.
+drains damps the odd-mode loop that the two cells form through their shared split and combine nodes. The
+combiner's arms turn the 50 ohm load into the cells' 450 ohm load line, the match feeds the drains and blocks
+the DC, and a trimmed bias mirror sets the cells' quiescent current from a bench reference. The main figure is
+at least 8 dBm at 1 dB compression into 50 ohm.
 
 ```
           VDDD (1.62 to 1.98 V)                                 VDDPA (3.0 to 3.6 V)
             |                                                          |
  RFIN --[C]-+-[inverter]--[splitter]--G1--[cell 1]--D1--[combiner]--OUTC--[match]-- RFOUT
-            (Rf self-bias)    | Riso_s   |           | Riso |          (feed coil)
+            (Rf self-bias)    | Riso_s   |           | Riso |          (feed coil, DC block)
                               +------G2--[cell 2]--D2--+
  IREF, TRIM4..TRIM0 --[bias mirror, 5-bit DAC, cell replica]-- VB (gates, through 150 ohm), VCAS (from VDDD)
 ```
 
-The first cut is built as schematics on transistors. The core (two cells and Riso) is not drawn yet, and the
-envelope model does not exist yet; both stand in `signoff/pending`.
+The core (the two cells and Riso) is drawn in Magic, and every row of the specification simulates its
+extraction. The other blocks are schematics with estimated wire loads. The envelope model does not exist yet,
+and it stands in `signoff/pending` with the rows and parts that need it.
+
+![pa_core layout](doc/pa_core_layout.png)
 
 ## Results
 
-All figures are on schematic netlists, from `signoff run signoff/pa.toml` on 2026-12-21 (48 s on 8 cores), read
-from `build/signoff/pa/spec/values.csv`. Nothing here is from an extracted layout or from the model.
+All figures are from `signoff run signoff/pa.toml` on 2026-12-21 (with pa_core.toml, 2 min 34 s of wall time and 12.3 CPU minutes on 8 cores), read from
+`build/signoff/pa/spec/values.csv`. They are on transistors with the drawn pa_core extracted (Magic,
+capacitance only, finger arrays merged by `layout/merge_fingers.py`) and every other block on its schematic.
+signoff labels such a mixed netlist "schematic" in its table. No figure is from the model.
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
-|---|---|---|---|---|---|---|
-| Output at 0 dBm available drive (dBm) | at least 8 | 13.85 | 12.04 | 12.61 | 15.15 | met |
-| Output P1dB (dBm) | at least 8 | 11.07 | 8.61 | 8.61 | 11.15 | met |
-| Drain efficiency at 8 dBm (%) | at least 20 | 23.55 | 25.76 | 26.45 | 22.00 | met |
-| Supply power at 8 dBm (mW) | at most 60, tt | 36.55 | | | | met |
-| Transducer gain, small signal (dB) | at least 10 | 24.85 | 22.90 | 24.31 | 25.69 | met |
-| Least Rollett K, 0.1 to 10 GHz | above 1 | 11.4 | 12.9 | 11.2 | 11.3 | met |
-| Odd-mode loop gain at a zero-phase crossing | at most 0.5 | 0.279 | 0.328 | 0.314 | 0.344 | met |
-| Driver self-bias loop phase margin (deg) | at least 45 | 90.3 | 82.1 | 81.1 | 98.6 | met |
-| Start-up settling (ns) | at most 1000 | 386 | 515 | 516 | 316 | met |
-| Iq error after trim, -20 to 85 C (%) | at most 6 | 1.91 | 0.76 | 0.76 | 3.73 | met |
-| Iq error after trim, 20 mismatch samples at tt (%) | at most 6 | 2.81 worst | | | | met |
-| Iq at code 16 before trim (mA) | reported | 6.06 | 5.89 | 5.89 | 6.61 | stretch |
-| Iq at code 16, 20 mismatch samples at tt (mA) | reported | 5.26 to 6.49 | | | | stretch |
-| Third harmonic at 8 dBm (dBc) | at most -30 | -52.5 | -50.6 | -51.1 | -51.2 | stretch, met |
-| Model against transistors at P1dB (dB) | at most 0.5 | | | | | **not measured: no model yet** |
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | ss_cold_plow | Status |
+|---|---|---|---|---|---|---|---|---|
+| Output at 0 dBm available drive, tt alone (dBm) | at least 8 | 14.48 |  |  |  |  |  | met |
+| Output at 0 dBm available drive (dBm) | at least 8 | 14.48 | 12.61 | 13.27 | 15.60 | 15.06 | 12.94 | met |
+| Output P1dB (dBm) | at least 8 | 12.52 | 9.29 | 9.33 | 12.69 | 12.88 | 8.55 | met |
+| Drain efficiency at 8 dBm (%) | at least 20 | 23.24 | 25.28 | 25.72 | 21.89 | 21.33 | 26.22 | met |
+| Supply power at 8 dBm (mW) | at most 60, tt | 36.92 |  |  |  |  |  | met |
+| Transducer gain, small signal (dB) | at least 10 | 24.47 | 22.59 | 23.87 | 25.10 | 22.31 | 21.80 | met |
+| Least Rollett K, 0.1 to 10 GHz | above 1 | 3.37 | 2.53 | 2.78 | 4.65 | 4.79 | 4.19 | met |
+| Odd-mode loop gain at a zero-phase crossing | at most 0.5 | 0.371 | 0.390 | 0.369 | 0.432 | 0.420 | 0.434 | met |
+| Odd-mode loop gain, 20 mismatch samples at tt | at most 0.5 | 0.361 to 0.392 | | | | | | met |
+| Driver self-bias loop phase margin (deg) | at least 45 | 90.2 | 82.0 | 81.0 | 98.5 | 96.9 | 81.9 | met |
+| Start-up settling (ns) | at most 1000 | 492 | 540 | 486 | 450 | 513 | 533 | met |
+| Iq error after trim, -20 to 85 C (%) | at most 6 | 1.61 | 0.56 | 0.56 | 0.93 | 0.93 | 1.50 | met |
+| Iq error after trim, 20 mismatch samples at tt and at ff_cold (%) | at most 6 | 2.81 worst | | | 2.00 worst | | | met |
+| Iq at code 16 before trim (mA) | reported | 5.77 | 5.85 | 5.85 | 5.70 | 5.70 | 5.79 | stretch |
+| Iq at code 16, 20 mismatch samples at tt and at ff_cold (mA) | reported | 5.14 to 6.51 | | | 5.06 to 6.44 | | | stretch |
+| Third harmonic at 8 dBm (dBc) | at most -30 | -60.4 | -57.7 | -57.9 | -58.6 | -60.4 | -54.2 | stretch, met |
+| Model against transistors at P1dB (dB) | at most 0.5 | | | | | | | **not measured: no model yet** |
 
-Two project rows are printed beside them. The output network (combiner and match) loses 0.80 to 0.86 dB from the
-drains to RFOUT at 8 dBm. The antiphase kick of 0.25 V between D1 and D2 at the 8 dBm drive has decayed below
-the simulator's resolution ten periods later at every corner, so odd_decay prints 0 against its goal of 0.1.
-With Riso taken out, odd_loop at tt reads 0.89 at a crossing near 2.52 GHz (doc/design_review.rst).
+The mismatch runs have 20 samples each, at tt for the odd-mode loop and at tt and ff_cold for the quiescent
+current. ss_cold_plow is ss_cold with the passives low, the least P1dB of the crossings (doc/corners.rst), and
+a corner of `signoff/pa.toml` beside the five locked ones.
 
-### Design targets of the first cut, tt
+The project rows below carry goals in `signoff/pa.toml`, which gate CI.
+
+| Project row | Goal | Worst | Where |
+|---|---|---|---|
+| Odd-mode margin (deg) | at least 45 | 55.9 | ss_hot |
+| Trim law departure over 32 codes (%) | at most 1.0 | 0.64 | ss_cold |
+| Peak cascode Vds at 0 dBm drive (V) | at most 10.5 | 6.25 | ff_cold |
+| Peak cascode Vdg at 0 dBm drive (V) | at most 10.5 | 5.53 | ff_cold |
+| Peak thin-device Vds at 0 dBm drive (V) | at most 1.95 | 1.48 | ff_hot |
+| Peak thin-device Vgs at 0 dBm drive (V) | at most 1.95 | 1.31 | ss_cold |
+| Odd-mode kick left after ten periods (share) | at most 0.1 | 5.8379e-05 | ss_hot |
+| Loss of combiner and match at 8 dBm (dB) | none | 0.85 | ss_cold |
+
+The drawn core has its own sign-off, `signoff run signoff/pa_core.toml` of the same day, which ended SIGNOFF
+PASS. DRC is clean in the kit's KLayout deck and in Magic's full rules, and LVS matches 11 devices and 7
+ports. The area is 17,413 um2. The extraction holds 1,516 fF of wiring capacitance, most of it beside
+the decoupling capacitors (VB to VSS 698 fF, VCAS to VSS 398 fF). Each drain carries 95.5 fF of it and each
+gate 35.3 fF, and the combiner's arms take the drain's share as their own end capacitance. The core's own row,
+odd_loop_gain_core, reads 0.371, 0.390 and 0.432 at tt, ss_hot and ff_cold. Its planted layout fault (the VCAS tap under
+the drain plate) is caught by LVS.
+
+### Design targets
 
 | Target | Goal | Figure | |
 |---|---|---|---|
-| Small-signal gain | 18 to 26 dB | 24.85 dB | met |
-| P1dB | at least 9 dBm | 11.07 dBm | met |
-| Drain efficiency at 8 dBm | at least 24 % | 23.55 % | **not met** |
-| Iq at code 16 before trim | 6 mA within 10 % | 5.89 to 6.61 mA over the corners | met |
-| Rollett K | above 1 | 11.4 | met |
-| Odd-mode loop gain | below 0.25 | 0.279 | **not met** |
-| Supply power | below 40 mW | 36.55 mW | met |
-| Saturated output at ss_hot, 0 dBm drive | at least 9 dBm | 12.04 dBm | met |
+| P1dB at every corner | at least 9 dBm | 9.29 dBm at ss_hot; 8.55 dBm at ss_cold_plow | met at the five locked corners, **not met** at ss_cold_plow |
+| Drain efficiency at 8 dBm | at least 22 % | 21.33 % at ff_hot | **not met** |
+| Odd-mode loop gain | at most 0.35 | 0.434 at ss_cold_plow, 0.432 at ff_cold | **not met** |
+| Iq error after trim, with the mismatch runs | at most 4.5 % | 2.81 % at tt sample 15 | met |
+| Small-signal gain | 18 to 26 dB | 21.80 to 25.10 dB | met |
+| Iq at code 16 before trim | 6 mA within 10 % | 5.70 to 5.85 mA over the corners; 5.06 to 6.51 mA over the mismatch samples | met at the corners |
+| Saturated output at ss_hot, 0 dBm drive | at least 9 dBm | 12.61 dBm | met |
+| Supply power at 8 dBm | below 40 mW | 36.92 mW | met |
+
+Efficiency at 3.6 V and P1dB at 3.0 V pull the load line apart. We keep 450 ohm, and doc/attempts.rst records
+the trade. The odd-mode loop gain against its fixed 450 ohm reference cannot reach 0.35 on this core for any
+Riso, also recorded there.
 
 ### Cell operating point at code 16
 
 From the iq_trim bench of the same run, at each corner's own temperature and supplies.
 
-| Corner | Cell current (mA) | VB (V) | Thin drain (V) | VCAS (V) |
-|---|---|---|---|---|
-| tt | 3.03 | 0.783 | 0.727 | 1.80 |
-| ss_hot | 2.95 | 0.798 | 0.557 | 1.62 |
-| ss_cold | 2.94 | 0.845 | 0.492 | 1.62 |
-| ff_cold | 3.24 | 0.752 | 0.905 | 1.98 |
+| Corner | Cell current (mA) | VB (V) | Thin drain (V) | VCAS (V) | Code the trim picks |
+|---|---|---|---|---|---|
+| tt | 2.89 | 0.778 | 0.731 | 1.80 | 18 |
+| ss_hot | 2.94 | 0.797 | 0.558 | 1.62 | 17 |
+| ss_cold | 2.91 | 0.843 | 0.493 | 1.62 | 17 |
+| ff_cold | 2.83 | 0.741 | 0.915 | 1.98 | 18 |
+| ff_hot | 2.87 | 0.697 | 0.983 | 1.98 | 18 |
+| ss_cold_plow | 2.88 | 0.843 | 0.494 | 1.62 | 17 |
+
+### Coils
+
+Every coil is an inductor with a series resistor for Q of 15 at 2.45 GHz, as the specification states, and
+nothing else. The largest are the combiner arms (13.2 nH), the splitter arms (11.3 nH) and the feed coil
+(7.19 nH). A kit spiral of that size has about 205 fF across its winding and resonates near 3.5 GHz, and the
+rows do not hold with that capacitance (doc/corners.rst, coil self-capacitance). The rows are therefore valid
+for coils of Q 15 whose self-resonance lies well above the third harmonic, and not for the kit's on-die spirals
+as they are.
 
 ## Use
 
-The first command sets up a fresh machine (pip packages, xschem's folder), netlists the schematics and runs the
-PA at the typical corner with its results table. The second runs the unit tests, then `signoff run` on each
-configuration in `signoff/`, then prints `signoff/pending`.
+The first command sets up a fresh machine (pip packages, xschem's folder), netlists the schematics, draws and
+extracts the core, and runs the PA at the typical corner with its results table. The second runs the unit
+tests, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`.
 
 ```
 make
 make test
 ```
 
-On 8 cores `make test` in a fresh clone with an empty HOME (`.ci/run`) took 69 s of wall time on 2026-12-21,
-of which `signoff run` was about 56 s (some 4.6 CPU minutes).
+CI_TIME
 
 The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice,
-xschem and the sky130A kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off;
-SIGNOFF OPEN means that every failure is on the pending list, and the macro is not released while it is.
+xschem, Magic and the sky130A kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is
+signed off; SIGNOFF OPEN means that every failure is on the pending list, and the macro is not released while
+it is. `make crossings` runs every bench at the crossings of the specification's ranges, and `make coil-study`
+the rows with spiral self-capacitance, both outside CI.
 
 ## Blocks
 
@@ -96,7 +140,7 @@ SIGNOFF OPEN means that every failure is on the pending list, and the macro is n
 | pa_driver | xschem/pa_driver.sch | IN OUT VDDD VSS |
 | pa_splitter | xschem/pa_splitter.sch | IN G1 G2 VSS |
 | pa_cell | xschem/pa_cell.sch | G VB VCAS D VSS |
-| pa_core | spice/pa_core.spice | G1 G2 VB VCAS D1 D2 VSS |
+| pa_core | spice/pa_core.spice, drawn by layout/pa_core.tcl | G1 G2 VB VCAS D1 D2 VSS |
 | pa_combiner | xschem/pa_combiner.sch | D1 D2 OUTC VSS |
 | pa_match | xschem/pa_match.sch | IN OUT VDDPA VSS |
 | pa_bias | xschem/pa_bias.sch | IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VB VCAS VDDD VSS |
@@ -111,26 +155,45 @@ SIGNOFF OPEN means that every failure is on the pending list, and the macro is n
 | VDDPA | 3.0 to 3.6 V | the two cells alone, through the match's feed coil |
 | VDDD | 1.62 to 1.98 V | driver, bias, trim and VCAS |
 
+The layout script draws the two cells as mirror images about the vertical axis, with Riso on the axis between
+the drain straps, dummy poly at both ends of each finger array, a ptap ring around each cell, and the MIM
+decoupling below the devices. `make layout` writes `build/layout/pa_core.gds`, `make extract` extracts it
+through signoff and merges each finger array into one device, and `make layout-png` redraws the picture above.
+
+## Trim
+
+The tester reads the VDDPA current with no RF at code 16 and 27 C. The procedure (`hydracell/trim.py`) takes
+the DAC as built to give I(code) = I16 (23.7 + code) / 39.7 and picks the nearest code. It accepts exactly the
+readings that code 31 or code 0 can bring within 6 % of 6 mA by that law, 4.093 to 10.654 mA, and refuses any
+other reading, a missing one and a non-finite one with an error that names the reading and the window. The
+dac_law bench sweeps the 32 codes at every corner and prints the largest departure from the law.
+
 ## Benches
 
 | Bench | Form | Prints |
 |---|---|---|
-| drive | deck, 0 dBm available from 50 ohm | pout_dbm |
+| drive | deck, 0 dBm available from 50 ohm | pout_dbm, peak cascode Vds and Vdg, peak thin-device Vds and Vgs |
 | sparam | `.sp` deck with 50 ohm ports, post in `hydracell/sparam.py` | gain_db, k_min |
-| odd_loop | deck with antiphase AC injection at G1/G2 and D1/D2, codes 16 and 31, post in `hydracell/odd_loop.py` | loop_gain_max, crossings |
+| odd_loop | deck with antiphase AC injection at G1/G2 and D1/D2, codes 16 and 31, post in `hydracell/odd_loop.py` | loop_gain_max, crossings, odd_margin_deg |
 | large_signal | command, `hydracell/large_signal.py` | trim_code, p1db_dbm, drain_eff_pct, supply_mw, hd3_dbc, output_loss_db, odd_decay |
 | iq_trim | command, `hydracell/iq_trim.py` around the trim procedure `hydracell/trim.py` | iq_midscale_ma, trim_code, iq_error_pct |
+| dac_law | command, `hydracell/dac_law.py`, all 32 codes in one deck | law_departure_pct |
 | startup | deck, supplies ramped in 100 ns with no RF, post in `hydracell/startup.py` | settle_ns |
 | driver_loop | deck, double injection at the end of Rf on three copies of the PA | phase_margin_deg |
 
 large_signal trims the part with the product procedure at 27 C, then finds the 8 dBm drive by a secant search on
 transistors (at most four transients), because the envelope model that should predict it does not exist yet.
-It runs 1 dB below and above that drive, steps 1 dB at a time (at most three more) until 1 dB of compression is
-bracketed, and never extrapolates. Mismatch is simulated only in the 20-sample iq_trim rows at tt. The crossings
-of the specification's ranges outside the four corners have not been run yet.
+It runs 1 dB below and above that drive, then steps the drive 2 dB at a time on the side where 1 dB of
+compression lies, and once it is bracketed runs one point halfway, so P1dB is interpolated over at most 1 dB
+of drive. That is at most six more transients, and nothing is extrapolated.
+
+odd_loop takes the wave loop gain against the splitter's and combiner's port impedances (150 and 450 ohm),
+which are fixed in one place. Beside it, odd_margin_deg is the phase margin of Z_network / Z_core where their
+magnitudes meet, which needs no reference and reads the damping of the odd mode (45 degrees is a Q of 1).
 
 ## Documents
 
 - `doc/design_review.rst`: the review table, with the test or run that covers each finding.
+- `doc/corners.rst`: the crossings of the specification's ranges and the coil self-capacitance study.
 - `doc/failures.rst`: design failures met so far, with cause and fix.
-- `doc/attempts.rst`: the attempts made on each missed limit.
+- `doc/attempts.rst`: the attempts made on each missed limit and design target.
