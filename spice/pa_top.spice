@@ -13,7 +13,8 @@ xmatch outc RFOUT VDDPA VSS pa_match
 xbias IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VB VCAS VDDD VSS pa_bias
 
 * ESTIMATED WIRE LOADS
-* Routing between blocks at about 0.1 fF/um on metal 3 and 4.
+* Routes between the blocks, outside the drawn core, at about 0.1 fF/um on metal 3 and 4. The core's own
+* wiring comes from its extraction.
 cwire_drv drv_out VSS 15f
 cwire_g1 G1 VSS 10f
 cwire_g2 G2 VSS 10f
