@@ -30,24 +30,24 @@ rrefc vddd irefc 1meg
 rsa ina 0 50
 rla outa_rf 0 50
 xpaa ina outa_rf irefa trim4 trim3 trim2 trim1 trim0 vddpa vddd 0 pa_top
-ifloat xpaa.xframe.drv_out xpaa.xframe.xdriver.gate dc 0 ac 1
+ifloat xpaa.xframe.xfront.drv_out xpaa.xframe.xfront.xdriver.gate dc 0 ac 1
 
 * CURRENT INJECTION COPY
 rsb inb 0 50
 rlb outb_rf 0 50
 xpab inb outb_rf irefb trim4 trim3 trim2 trim1 trim0 vddpa vddd 0 pa_top
-ishunt 0 xpab.xframe.xdriver.gate dc 0 ac 1
+ishunt 0 xpab.xframe.xfront.xdriver.gate dc 0 ac 1
 
 * RF RESISTANCE COPY
 rsc inc 0 50
 rlc outc_rf 0 50
 xpac inc outc_rf irefc trim4 trim3 trim2 trim1 trim0 vddpa vddd 0 pa_top
-itest 0 xpac.xframe.xdriver.gate dc 100u
+itest 0 xpac.xframe.xfront.xdriver.gate dc 100u
 
 .control
 * Rf is the only DC path from the gate, so the test current flows through it alone.
 op
-let rseries = ((v(xpac.xframe.xdriver.gate) - v(xpac.xframe.drv_out)) - (v(xpab.xframe.xdriver.gate) - v(xpab.xframe.drv_out))) / 100u
+let rseries = ((v(xpac.xframe.xfront.xdriver.gate) - v(xpac.xframe.xfront.drv_out)) - (v(xpab.xframe.xfront.xdriver.gate) - v(xpab.xframe.xfront.drv_out))) / 100u
 set rseries_ohm = "$&rseries"
 echo "rf_series_ohm = $rseries_ohm"
 
@@ -55,10 +55,10 @@ ac dec 40 1k 100g
 let freq = real(frequency)
 
 * MIDDLEBROOK DOUBLE INJECTION
-let vforward = v(xpaa.xframe.xdriver.gate)
+let vforward = v(xpaa.xframe.xfront.xdriver.gate)
 let vreturn = vforward - $rseries_ohm
 let tv = -vreturn / vforward
-let ireturn = (v(xpab.xframe.xdriver.gate) - v(xpab.xframe.drv_out)) / $rseries_ohm
+let ireturn = (v(xpab.xframe.xfront.xdriver.gate) - v(xpab.xframe.xfront.drv_out)) / $rseries_ohm
 let iforward = 1 - ireturn
 let ti = ireturn / iforward
 let loop = (tv*ti - 1) / (tv + ti + 2)

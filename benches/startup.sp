@@ -26,12 +26,12 @@ rload rfout 0 50
 
 xpa rfin rfout iref trim4 trim3 trim2 trim1 trim0 vddpa vddd 0 pa_top
 
-.save v(xpa.xframe.drv_out) i(vpa) i(vdd_d)
+.save v(xpa.xframe.xfront.drv_out) i(vpa) i(vdd_d)
 .tran 0.5n 3u 0 1n uic
 
 .control
 set wr_singlescale
 run
-wrdata startup.txt v(xpa.xframe.drv_out) i(vpa) i(vdd_d)
+wrdata startup.txt v(xpa.xframe.xfront.drv_out) i(vpa) i(vdd_d)
 .endc
 .end

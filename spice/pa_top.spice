@@ -1,29 +1,42 @@
 * hydracell_pa top level
 
-* The frame is everything around the drawn core, so benches can reach the core's pins.
+* The frame is everything around the drawn core, so benches can reach the core's pins. Its three parts are the
+* blocks ahead of the gates, the output network behind the drains and the bias, so block benches can take one
+* part at a time.
 .subckt pa_frame RFIN RFOUT IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDDPA VDDD VSS G1 G2 VB VCAS D1 D2
-
-* SIGNAL PATH
-xdriver RFIN drv_out VDDD VSS pa_driver
-xsplitter drv_out G1 G2 VSS pa_splitter
-xcombiner D1 D2 outc VSS pa_combiner
-xmatch outc RFOUT VDDPA VSS pa_match
-
-* BIAS
-xbias IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VB VCAS VDDD VSS pa_bias
+xfront RFIN G1 G2 VDDD VSS pa_front
+xback D1 D2 RFOUT VDDPA VSS pa_back
+xfeed IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VB VCAS VDDD VSS pa_feed
+.ends pa_frame
 
 * ESTIMATED WIRE LOADS
 * Routes between the blocks, outside the drawn core, at about 0.1 fF/um on metal 3 and 4. The core's own
 * wiring comes from its extraction.
+
+* DRIVER AND SPLITTER
+.subckt pa_front RFIN G1 G2 VDDD VSS
+xdriver RFIN drv_out VDDD VSS pa_driver
+xsplitter drv_out G1 G2 VSS pa_splitter
 cwire_drv drv_out VSS 15f
 cwire_g1 G1 VSS 10f
 cwire_g2 G2 VSS 10f
+.ends pa_front
+
+* COMBINER AND MATCH
+.subckt pa_back D1 D2 RFOUT VDDPA VSS
+xcombiner D1 D2 outc VSS pa_combiner
+xmatch outc RFOUT VDDPA VSS pa_match
 cwire_d1 D1 VSS 12f
 cwire_d2 D2 VSS 12f
 cwire_outc outc VSS 20f
+.ends pa_back
+
+* BIAS
+.subckt pa_feed IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VB VCAS VDDD VSS
+xbias IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VB VCAS VDDD VSS pa_bias
 cwire_vb VB VSS 30f
 cwire_vcas VCAS VSS 30f
-.ends pa_frame
+.ends pa_feed
 
 .subckt pa_top RFIN RFOUT IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDDPA VDDD VSS
 xframe RFIN RFOUT IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDDPA VDDD VSS g1 g2 vb vcas d1 d2 pa_frame
