@@ -1,14 +1,18 @@
+from pathlib import Path
 
 import numpy as np
 
-from hydracell import measure, report, testbench, trim
+from hydracell import measure, model, report, testbench, trim
 from hydracell.testbench import CARRIER, Run
 
 TARGET_DBM = 8.0
 REFERENCE_DRIVE_DBM = -30.0
-SEARCH_RUNS = 4
-LADDER_STEP_DB = 2.0
-LADDER_RUNS = 6                # coarse steps and the refining point, past the plan points
+TABLE_OFFSETS_DB = (-14, -8, -4, -2, 0, 2, 4, 6, 8, 10)   # block levels about the small-signal guess of the 8 dBm drive
+TABLE_STEP_DB = 2.0
+EXTRA_LEVELS = 2
+GATE_SOURCE_FACTOR = 1.1       # the core's gate source loses about 6 % in its 5 ohm, so its top level covers the driver's
+LADDER_STEP_DB = 1.0
+LADDER_RUNS = 3                # past the model's P1dB drive
 PERIODS = 10
 SETTLE = 40e-9
 KICK_VECTORS = ["v(rfout)", "i(vpa)", "i(vdd_d)", "v(d1)", "v(d2)", "i(vsd1)", "i(vsd2)"]
@@ -49,62 +53,100 @@ def point(setup, drive_dbm, code, runs, kick=False):
     return found
 
 
-def search_drive(setup, code, runs, gain_db):
-    """Drive for 8 dBm output by a secant search on transistors, at most SEARCH_RUNS transients."""
-    first = TARGET_DBM - gain_db + 0.5
-    tried = [point(setup, first, code, runs)]
-    second = first + TARGET_DBM - tried[0]["pout_dbm"]
-    tried.append(point(setup, second, code, runs))
-    while len(tried) < SEARCH_RUNS and abs(tried[-1]["pout_dbm"] - TARGET_DBM) > 0.02:
-        a, b = tried[-2], tried[-1]
-        guess = measure.secant(a["drive_dbm"], a["pout_dbm"], b["drive_dbm"], b["pout_dbm"], TARGET_DBM)
-        tried.append(point(setup, guess, code, runs))
-    ordered = sorted(tried, key=lambda found: found["drive_dbm"])
-    drives = [found["drive_dbm"] for found in ordered]
-    outputs = [found["pout_dbm"] for found in ordered]
-    try:
-        return measure.interpolate_at(TARGET_DBM, outputs, drives)
-    except measure.MeasurementError:
-        return tried[-1]["drive_dbm"]
+def front_point(setup, drive_dbm, code, name):
+    """Incident wave at RFIN and the mean gate phasor, driver and splitter into the core."""
+    run = Run(name, code=code, drive_dbm=drive_dbm, block="front", vectors=["v(src)", "v(g1)", "v(g2)"])
+    table = testbench.simulate(setup, run)
+    incident, gate1, gate2 = (measure.phasor(table[:, 0], table[:, column], CARRIER) for column in (1, 2, 3))
+    return incident / 2, (gate1 + gate2) / 2
 
 
-def bracket_compression(plan, gain, measure_at):
-    """P1dB interpolated between two runs at most 1 dB of drive apart, from at most LADDER_RUNS more transients."""
-    ladder = sorted(plan, key=lambda found: found["drive_dbm"])
+def back_point(setup, source_peak, code, name):
+    """Mean gate phasor and the output phasor, core with combiner and match driven at its gates."""
+    run = Run(name, code=code, gate_peak=source_peak, block="back", vectors=["v(g1)", "v(g2)", "v(rfout)"])
+    table = testbench.simulate(setup, run)
+    gate1, gate2, output = (measure.phasor(table[:, 0], table[:, column], CARRIER) for column in (1, 2, 3))
+    return (gate1 + gate2) / 2, output
+
+
+def stage(name, inputs, outputs):
+    """A model stage from phasor pairs, each response referred to an input of phase 0."""
+    inputs, outputs = np.asarray(inputs), np.asarray(outputs)
+    return model.Stage(name, np.abs(inputs), outputs * np.abs(inputs) / inputs)
+
+
+def characterise(setup, code, first_guess_dbm):
+    """The envelope model from block transients, with levels added above the tables until 1 dB is inside."""
+    front_pairs, back_pairs = [], []
+
+    def add(drive_dbm):
+        index = len(front_pairs)
+        incident, gate = front_point(setup, drive_dbm, code, f"front_{index:02d}")
+        front_pairs.append((incident, gate))
+        back_pairs.append(back_point(setup, GATE_SOURCE_FACTOR * abs(gate), code, f"back_{index:02d}"))
+        print(f"# table level {index}: drive {drive_dbm:.3f} dBm, gate {abs(gate):.4g} V peak, "
+              f"core output {model.load_dbm(back_pairs[-1][1]):.3f} dBm at gate {abs(back_pairs[-1][0]):.4g} V", flush=True)
+
+    for offset in TABLE_OFFSETS_DB:
+        add(first_guess_dbm + offset)
+    for extra in range(EXTRA_LEVELS + 1):
+        envelope = model.EnvelopeModel(stage("driver and splitter", *zip(*front_pairs)), stage("core and output", *zip(*back_pairs)))
+        try:
+            envelope.compression()
+            return envelope, len(front_pairs)
+        except model.ModelError as error:
+            if extra == EXTRA_LEVELS:
+                raise measure.MeasurementError(f"the model's tables hold no 1 dB point after {EXTRA_LEVELS} added levels: {error}")
+            print(f"# {error}; a level is added", flush=True)
+            add(first_guess_dbm + TABLE_OFFSETS_DB[-1] + TABLE_STEP_DB * (extra + 1))
+
+
+def bracket_compression(points, start, gain, measure_at):
+    """P1dB interpolated between two transistor runs at most 1 dB of drive apart, from at most LADDER_RUNS more.
+
+    The ladder starts at the run at the model's P1dB drive and steps 1 dB at a time towards the side where 1 dB
+    of compression lies.
+    """
+    ladder = sorted(points + [start], key=lambda found: found["drive_dbm"])
 
     def compression(found):
         return gain - (found["pout_dbm"] - found["drive_dbm"])
 
     def bracket():
         for low, high in zip(ladder, ladder[1:]):
-            if compression(low) <= 1.0 <= compression(high):
+            if compression(low) <= 1.0 <= compression(high) and high["drive_dbm"] - low["drive_dbm"] <= 1.0 + 1e-6:
                 return low, high
         return None
 
-    # COARSE STEPS
-    # Step away from the plan points on the side where 1 dB lies, so the interpolation never spans the gap to the
-    # gain reference. One run is held back for the refining point.
-    below = compression(ladder[0]) >= 1.0
-    added = 0
-    while bracket() is None:
-        edge = ladder[0] if below else ladder[-1]
-        if added == LADDER_RUNS - 1:
+    current = start
+    for added in range(LADDER_RUNS + 1):
+        if bracket():
+            break
+        if added == LADDER_RUNS:
             raise measure.MeasurementError(
-                f"1 dB of compression is not reached within {added} ladder transients: {compression(edge):.3g} dB "
-                f"at {edge['drive_dbm']:.4g} dBm drive, {edge['pout_dbm']:.4g} dBm out")
-        found = measure_at(edge["drive_dbm"] + (-LADDER_STEP_DB if below else LADDER_STEP_DB))
-        ladder = [found] + ladder if below else ladder + [found]
-        added += 1
+                f"1 dB of compression is not bracketed within 1 dB of drive after {added} ladder transients: "
+                f"{compression(current):.3g} dB at {current['drive_dbm']:.4g} dBm drive, {current['pout_dbm']:.4g} dBm out")
+        step = LADDER_STEP_DB if compression(current) < 1.0 else -LADDER_STEP_DB
+        current = measure_at(current["drive_dbm"] + step)
+        ladder = sorted(ladder + [current], key=lambda found: found["drive_dbm"])
 
-    # REFINING POINT
     low, high = bracket()
-    if high["drive_dbm"] - low["drive_dbm"] > 1.0 + 1e-6:
-        ladder.append(measure_at(0.5 * (low["drive_dbm"] + high["drive_dbm"])))
-        ladder.sort(key=lambda found: found["drive_dbm"])
-        low, high = bracket()
-
     print(f"p1db_drive_span_db = {high['drive_dbm'] - low['drive_dbm']:.6g}")
     return measure.compression_point([low["drive_dbm"], high["drive_dbm"]], [low["pout_dbm"], high["pout_dbm"]], gain)
+
+
+def write_records(folder, envelope, low_dbm, runs):
+    """The model's curve and the transistor points, for the datasheet's plots."""
+    drives, outputs, phases = envelope.sweep(low_dbm, step=0.25)
+    with open(Path(folder) / "model_curve.csv", "w") as handle:
+        handle.write("drive_dbm,pout_dbm,gain_db,phase_deg\n")
+        for drive, output, phase in zip(drives, outputs, np.degrees(phases)):
+            handle.write(f"{drive:.4f},{output:.4f},{output - drive:.4f},{phase:.3f}\n")
+    with open(Path(folder) / "transistor_points.csv", "w") as handle:
+        handle.write("drive_dbm,pout_dbm,gain_db,drain_eff_pct,supply_mw,hd3_dbc\n")
+        for found in sorted(runs.values(), key=lambda found: found["drive_dbm"]):
+            handle.write(f"{found['drive_dbm']:.4f},{found['pout_dbm']:.4f},{found['pout_dbm'] - found['drive_dbm']:.4f},"
+                         f"{found['drain_eff_pct']:.3f},{found['supply_mw']:.3f},{found['hd3_dbc']:.2f}\n")
 
 
 def main():
@@ -116,26 +158,52 @@ def main():
     print(f"iq_midscale_ma = {reading:.6g}")
     print(f"trim_code = {code}")
 
-    # GAIN REFERENCE AND 8 DBM DRIVE
+    # TRANSISTOR GAIN REFERENCE
     runs = {}
     reference = point(setup, REFERENCE_DRIVE_DBM, code, runs)
     gain = reference["pout_dbm"] - REFERENCE_DRIVE_DBM
-    print("# the 8 dBm drive comes from a secant search on transistors, as no envelope model exists yet")
-    drive8 = search_drive(setup, code, runs, gain)
-    print(f"drive_8dbm_dbm = {drive8:.6g}")
+    print(f"gain_reference_db = {gain:.6g}")
 
-    # PLAN POINTS
+    # ENVELOPE MODEL FROM BLOCK TRANSIENTS
+    first_guess = TARGET_DBM - gain
+    envelope, levels = characterise(setup, code, first_guess)
+    drive8 = envelope.drive_for(TARGET_DBM)
+    p1db_drive, model_p1db = envelope.compression()
+    small_phase = envelope.phase_deg(first_guess + TABLE_OFFSETS_DB[0] - 20)
+    print("# figures named model_ come from the envelope model; the others from transistor transients of the whole PA")
+    print(f"model_table_levels = {levels}")
+    print(f"model_gain_db = {envelope.small_signal_gain_db:.6g}")
+    print(f"model_drive_8dbm_dbm = {drive8:.6g}")
+    print(f"model_p1db_drive_dbm = {p1db_drive:.6g}")
+    print(f"model_p1db_dbm = {model_p1db:.6g}")
+    print(f"model_am_pm_p1db_deg = {float((envelope.phase_deg(p1db_drive) - small_phase + 180) % 360 - 180):.6g}")
+
+    # TRANSISTORS AT THE MODEL'S 8 DBM DRIVE
     chosen = [point(setup, drive8 - 1, code, runs), point(setup, drive8, code, runs, kick=True), point(setup, drive8 + 1, code, runs)]
+    at_drive8 = chosen[1]
+    compressed = gain - (at_drive8["pout_dbm"] - drive8)
+    print(f"pout_at_model_8dbm_drive_dbm = {at_drive8['pout_dbm']:.6g}")
+    print(f"compression_at_model_8dbm_drive_db = {compressed:.6g}")
+    if compressed >= 1.0 and model_p1db >= TARGET_DBM:
+        raise measure.MeasurementError(f"the transistors compress {compressed:.3g} dB at the model's 8 dBm drive "
+                                       f"({drive8:.4g} dBm), where the model puts P1dB at {model_p1db:.4g} dBm, so the "
+                                       "model is not confirmed")
     outputs = [found["pout_dbm"] for found in chosen]
     for name in ("drain_eff_pct", "supply_mw", "hd3_dbc", "output_loss_db"):
         print(f"{name} = {measure.interpolate_at(TARGET_DBM, outputs, [found[name] for found in chosen]):.6g}")
-    print(f"odd_decay = {chosen[1]['odd_decay']:.6g}")
+    print(f"odd_decay = {at_drive8['odd_decay']:.6g}")
 
-    # COMPRESSION
-    p1db = bracket_compression(chosen, gain, lambda drive: point(setup, drive, code, runs))
-    print(f"gain_reference_db = {gain:.6g}")
+    # MODEL AGAINST TRANSISTORS AT THE MODEL'S P1DB DRIVE
+    at_p1db = point(setup, p1db_drive, code, runs)
+    print(f"pout_at_model_p1db_drive_dbm = {at_p1db['pout_dbm']:.6g}")
+    print(f"model_minus_transistor_db = {model_p1db - at_p1db['pout_dbm']:.6g}")
+    print(f"model_error_db = {abs(model_p1db - at_p1db['pout_dbm']):.6g}")
+
+    # TRANSISTOR P1DB
+    p1db = bracket_compression(chosen, at_p1db, gain, lambda drive: point(setup, drive, code, runs))
     print(f"p1db_dbm = {p1db:.6g}")
-    print(f"transients = {len(runs) + 1}")
+    print(f"transients = {len(runs) + 1 + 2 * levels}")
+    write_records(setup.folder, envelope, first_guess + TABLE_OFFSETS_DB[0], runs)
 
 
 if __name__ == "__main__":

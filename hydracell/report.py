@@ -1,6 +1,6 @@
 import sys
 
-from hydracell import measure, testbench, trim
+from hydracell import measure, model, testbench, trim
 
 
 def figures(found):
@@ -12,5 +12,5 @@ def run(bench, main):
     """Run a bench's main, turning a refused measurement or a failed simulation into a non-zero exit."""
     try:
         main()
-    except (measure.MeasurementError, testbench.SimulationError, trim.TrimError) as error:
+    except (measure.MeasurementError, model.ModelError, testbench.SimulationError, trim.TrimError) as error:
         sys.exit(f"{bench}: {error}")

@@ -50,11 +50,43 @@ class Run:
     step: float = 2e-12
     kick: float = None             # time of the antiphase drain kick, if any
     vectors: list = field(default_factory=lambda: ["v(rfout)", "i(vpa)", "i(vdd_d)"])
+    block: str = "pa"              # pa, front (driver and splitter into the core) or back (core onwards)
+    gate_peak: float = None        # back: open-circuit peak of the gate source
 
 
 def emf_peak(drive_dbm):
     """Open-circuit peak voltage of a 50 ohm source with this available power."""
     return math.sqrt(8 * SOURCE_OHM * 1e-3 * 10 ** (drive_dbm / 10))
+
+
+def whole(amplitude, gate_peak):
+    return [f"vrf src 0 dc 0 sin(0 {amplitude:.6g} {CARRIER:g})", f"rsrc src rfin {SOURCE_OHM:g}", "rload rfout 0 50",
+            "xframe rfin rfout iref trim4 trim3 trim2 trim1 trim0 vddpa vddd 0 g1 g2 vb vcas d1n d2n pa_frame",
+            "xcore g1 g2 vb vcas d1 d2 0 pa_core",
+            "vsd1 d1 d1n dc 0", "vsd2 d2 d2n dc 0"]
+
+
+def front(amplitude, gate_peak):
+    # The drains sit on the cell supply, which leaves the gates loaded by the real core. The cascode keeps the
+    # drain's swing off the gate.
+    return [f"vrf src 0 dc 0 sin(0 {amplitude:.6g} {CARRIER:g})", f"rsrc src rfin {SOURCE_OHM:g}",
+            "xfront rfin g1 g2 vddd 0 pa_front",
+            "xfeed iref trim4 trim3 trim2 trim1 trim0 vb vcas vddd 0 pa_feed",
+            "xcore g1 g2 vb vcas vddpa vddpa 0 pa_core"]
+
+
+def back(amplitude, gate_peak):
+    # One source drives both gates in phase through 5 ohm and 20 pF, well below the gate's own impedance, so
+    # the gates see almost the source's sine. The gate bias still arrives through each cell's feed resistor.
+    return [f"vgate gsrc 0 dc 0 sin(0 {gate_peak or 0.0:.6g} {CARRIER:g})",
+            "rgs1 gsrc gc1 5", "cgs1 gc1 g1 20p", "rgs2 gsrc gc2 5", "cgs2 gc2 g2 20p",
+            "xfeed iref trim4 trim3 trim2 trim1 trim0 vb vcas vddd 0 pa_feed",
+            "xcore g1 g2 vb vcas d1 d2 0 pa_core",
+            "vsd1 d1 d1n dc 0", "vsd2 d2 d2n dc 0",
+            "xback d1n d2n rfout vddpa 0 pa_back", "rload rfout 0 50"]
+
+
+BLOCKS = {"pa": whole, "front": front, "back": back}
 
 
 def deck(setup, run):
@@ -75,11 +107,7 @@ def deck(setup, run):
     for bit, level in zip((4, 3, 2, 1, 0), trim.code_to_pins(run.code)):
         lines += [f"vt{bit} t{bit} 0 {level * setup.vddd:g}", f"rt{bit} t{bit} trim{bit} 1k"]
     amplitude = 0.0 if run.drive_dbm is None else emf_peak(run.drive_dbm)
-    lines += ["", "* RF SOURCE, LOAD AND CORE PINS",
-              f"vrf src 0 dc 0 sin(0 {amplitude:.6g} {CARRIER:g})", f"rsrc src rfin {SOURCE_OHM:g}", "rload rfout 0 50",
-              "xframe rfin rfout iref trim4 trim3 trim2 trim1 trim0 vddpa vddd 0 g1 g2 vb vcas d1n d2n pa_frame",
-              "xcore g1 g2 vb vcas d1 d2 0 pa_core",
-              "vsd1 d1 d1n dc 0", "vsd2 d2 d2n dc 0"]
+    lines += ["", "* RF SOURCE, LOAD AND CORE PINS"] + BLOCKS[run.block](amplitude, run.gate_peak)
     if run.kick is not None:
         # Antiphase current pulses, 1 mA for 100 ps, excite the odd mode alone
         pulse = f"pulse(0 1m {run.kick:.6g} 20p 20p 60p 1)"

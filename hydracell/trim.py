@@ -71,3 +71,52 @@ def pins_to_code(levels):
     for level in levels:
         code = (code << 1) | int(level)
     return code
+
+
+# TESTER PROCEDURE
+
+def parse_reading(text):
+    words = text.split()
+    if not words:
+        raise TrimError("missing VDDPA reading")
+    if len(words) > 1:
+        raise TrimError(f"VDDPA reading {text.strip()!r} is not one number")
+    try:
+        value = float(words[0])
+    except ValueError:
+        raise TrimError(f"VDDPA reading {words[0]!r} is not a number") from None
+    return check_reading(value)
+
+
+def procedure_line(text):
+    """The tester's line for one midscale reading in mA: code and the five pin levels."""
+    reading = parse_reading(text)
+    code = trim_code(reading)
+    levels = " ".join(f"{pin}={level}" for pin, level in zip(TRIM_PINS, code_to_pins(code)))
+    return f"{reading:.4f} mA: code {code:2d}  {levels}  expected {predicted_ma(reading, code):.3f} mA"
+
+
+def main(arguments, lines, out, errors):
+    """One reading from the arguments, or one a line from standard input for a lot. Returns the exit status."""
+    if len(arguments) > 1:
+        errors.write(f"trim: one reading at a time, not {len(arguments)}; a lot comes one a line on standard input\n")
+        return 2
+    readings = arguments if arguments else list(lines)
+    if not readings:
+        errors.write("trim: missing VDDPA reading\n")
+        return 1
+    status = 0
+    for number, text in enumerate(readings, 1):
+        try:
+            out.write(procedure_line(text) + "\n")
+        except TrimError as error:
+            where = f"line {number}: " if not arguments else ""
+            errors.write(f"trim: {where}{error}\n")
+            status = 1
+    return status
+
+
+if __name__ == "__main__":
+    import sys
+
+    sys.exit(main(sys.argv[1:], sys.stdin, sys.stdout, sys.stderr))

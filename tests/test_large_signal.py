@@ -1,22 +1,31 @@
 import math
 import re
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from hydracell import large_signal, measure, testbench
+from hydracell import large_signal, measure, model, testbench
 
+# The bench around a synthetic PA in place of transistors: a linear driver (12 dB) ahead of a Rapp core (10 dB),
+# 22 dB in all. The transistor transients follow the same curve, shifted by an offset or with another
+# saturation where a test wants the model and the transistors to differ.
+DRIVER_GAIN = 4.0 * np.exp(1j * np.radians(40.0))
+CORE_GAIN = 10.0 ** 0.5
 GAIN_DB = 22.0
 
 
-def rapp(drive_dbm, saturation_dbm, smoothness):
-    """Output power of a Rapp amplifier, in dBm."""
-    linear = 10 ** ((drive_dbm + GAIN_DB) / 20)
-    limit = 10 ** (saturation_dbm / 20)
-    return 20 * math.log10(linear / (1 + (linear / limit) ** (2 * smoothness)) ** (1 / (2 * smoothness)))
+def rapp_core(gate, saturation_dbm, smoothness):
+    linear = CORE_GAIN * np.abs(gate)
+    limit = math.sqrt(2 * 50 * 1e-3 * 10 ** (saturation_dbm / 10))
+    return linear / (1 + (linear / limit) ** (2 * smoothness)) ** (1 / (2 * smoothness)) * np.exp(1j * np.angle(gate))
 
 
-def plan_and_p1db_drives(saturation_dbm, smoothness):
+def cascade_dbm(drive_dbm, saturation_dbm, smoothness):
+    return float(model.load_dbm(rapp_core(DRIVER_GAIN * model.incident_peak(drive_dbm), saturation_dbm, smoothness)))
+
+
+def drives_of(saturation_dbm, smoothness):
     """Drives for 8 dBm out and for 1 dB of compression, in closed form."""
     limit = 10 ** (saturation_dbm / 20)
     target = 10 ** (large_signal.TARGET_DBM / 20)
@@ -30,35 +39,40 @@ def saturation_for(offset_db, smoothness=1.0):
     low, high = 8.5, 60.0
     for _ in range(100):
         middle = 0.5 * (low + high)
-        drive8, drive1 = plan_and_p1db_drives(middle, smoothness)
+        drive8, drive1 = drives_of(middle, smoothness)
         low, high = (middle, high) if drive1 - drive8 < offset_db else (low, middle)
     return 0.5 * (low + high)
 
 
-def exact_p1db(saturation_dbm, smoothness):
-    drive = np.linspace(-40, 10, 200001)
-    output = np.array([rapp(d, saturation_dbm, smoothness) for d in drive])
-    index = np.argmax(GAIN_DB - (output - drive) >= 1.0)
-    return output[index]
-
-
 @pytest.fixture
-def synthetic(monkeypatch):
-    """The bench around a Rapp amplifier in place of transistors; returns the list of drives it ran."""
+def synthetic(monkeypatch, tmp_path):
+    """Runs the bench's main on the synthetic PA; returns the transistor drives it ran."""
     ran = []
 
-    def run(saturation_dbm, smoothness):
+    def run(saturation_dbm, smoothness, transistor_offset_db=0.0, transistor_saturation_dbm=None):
+        transistor_saturation = transistor_saturation_dbm or saturation_dbm
+
         def point(setup, drive_dbm, code, runs, kick=False):
             key = (round(drive_dbm, 3), kick)
             if key not in runs:
                 ran.append(drive_dbm)
-                pout = rapp(drive_dbm, saturation_dbm, smoothness)
+                pout = cascade_dbm(drive_dbm, transistor_saturation, smoothness) + transistor_offset_db
                 runs[key] = {"drive_dbm": drive_dbm, "pout_dbm": pout, "drain_eff_pct": 3 * pout, "supply_mw": 30 + pout,
                              "hd3_dbc": -60 + pout, "output_loss_db": 0.8, "odd_decay": 0.01}
             return runs[key]
 
+        def front_point(setup, drive_dbm, code, name):
+            incident = model.incident_peak(drive_dbm) * np.exp(1j * 0.3)
+            return incident, DRIVER_GAIN * incident
+
+        def back_point(setup, source_peak, code, name):
+            gate = source_peak / large_signal.GATE_SOURCE_FACTOR * 1.04 * np.exp(-1j * 0.7)
+            return gate, rapp_core(gate, saturation_dbm, smoothness)
+
         monkeypatch.setattr(large_signal, "point", point)
-        monkeypatch.setattr(testbench.Setup, "from_environment", classmethod(lambda cls: None))
+        monkeypatch.setattr(large_signal, "front_point", front_point)
+        monkeypatch.setattr(large_signal, "back_point", back_point)
+        monkeypatch.setattr(testbench.Setup, "from_environment", classmethod(lambda cls: SimpleNamespace(folder=tmp_path)))
         monkeypatch.setattr(testbench, "idle_current_ma", lambda *args, **kwargs: 6.0)
         return large_signal.main
 
@@ -69,52 +83,89 @@ def printed(text, name):
     return float(re.search(rf"^{name} = (\S+)$", text, re.M)[1])
 
 
-def test_compression_above_8dbm_takes_extra_steps(synthetic, capsys):
-    run, ran = synthetic
-    run(11.0, 3.0)()
-    text = capsys.readouterr().out
-    assert printed(text, "p1db_dbm") == pytest.approx(exact_p1db(11.0, 3.0), abs=0.1)
-    assert printed(text, "drain_eff_pct") == pytest.approx(24.0, abs=0.05)  # 3 x 8 dBm, interpolated at 8.0
-    assert printed(text, "trim_code") == 16
-    assert printed(text, "drive_8dbm_dbm") == pytest.approx(-13.8, abs=0.05)
-    assert max(ran) == pytest.approx(printed(text, "drive_8dbm_dbm") + 3, abs=1e-4)  # two steps past the plan points
-
-
-def test_compression_below_8dbm_steps_down(synthetic, capsys):
-    run, ran = synthetic
-    run(9.0, 2.0)()
-    text = capsys.readouterr().out
-    assert printed(text, "p1db_dbm") == pytest.approx(exact_p1db(9.0, 2.0), abs=0.1)
-    assert printed(text, "p1db_dbm") < 8.0
-
-
-@pytest.mark.parametrize("offset_db, coarse", [(6.0, 3), (4.3, 2), (9.6, 5)])
-def test_late_compression_is_bracketed_within_1db_of_drive(synthetic, capsys, offset_db, coarse):
-    # a soft curve, like the cells at 3.6 V and 85 C; 9.6 dB needs the last coarse step and the refining point
+@pytest.mark.parametrize("offset_db", [2.0, 4.3, 6.0])
+def test_model_and_transistors_agree_on_a_known_curve(synthetic, capsys, tmp_path, offset_db):
+    # 6 dB is a soft curve like the cells at 3.6 V and 85 C
     saturation = saturation_for(offset_db)
-    drive8, drive1 = plan_and_p1db_drives(saturation, 1.0)
-    assert drive1 - drive8 == pytest.approx(offset_db, abs=1e-6)
+    drive8, drive1 = drives_of(saturation, 1.0)
     run, ran = synthetic
     run(saturation, 1.0)()
     text = capsys.readouterr().out
-    assert printed(text, "p1db_dbm") == pytest.approx(rapp(drive1, saturation, 1.0), abs=0.03)
+    assert printed(text, "model_drive_8dbm_dbm") == pytest.approx(drive8, abs=0.05)
+    assert printed(text, "model_p1db_drive_dbm") == pytest.approx(drive1, abs=0.1)
+    assert printed(text, "model_p1db_dbm") == pytest.approx(cascade_dbm(drive1, saturation, 1.0), abs=0.1)
+    assert printed(text, "model_gain_db") == pytest.approx(GAIN_DB, abs=0.05)  # the soft curve's lowest level is 0.03 dB down
+    assert printed(text, "model_error_db") < 0.05
+    assert printed(text, "p1db_dbm") == pytest.approx(cascade_dbm(drive1, saturation, 1.0), abs=0.05)
     assert printed(text, "p1db_drive_span_db") <= 1.0
-    assert printed(text, "drain_eff_pct") == pytest.approx(24.0, abs=0.05)
-    planned = printed(text, "drive_8dbm_dbm")
-    beyond = sorted(drive - planned for drive in ran if drive > planned + 1.5)
-    assert len(beyond) == coarse + 1
-    assert beyond[-1] == pytest.approx(1.0 + 2.0 * coarse, abs=1e-4)
-    assert printed(text, "transients") == len(ran) + 1
+    assert printed(text, "drain_eff_pct") == pytest.approx(24.0, abs=0.05)  # 3 x 8 dBm, interpolated at 8.0
+    assert printed(text, "trim_code") == 16
+    assert len(ran) <= 1 + 3 + 1 + 1  # reference, the 8 dBm drive and 1 dB either side, the P1dB drive, one more
+    assert printed(text, "transients") == 1 + len(ran) + 2 * printed(text, "model_table_levels")
+    assert (tmp_path / "model_curve.csv").read_text().startswith("drive_dbm,pout_dbm,gain_db,phase_deg\n")
+    assert len((tmp_path / "transistor_points.csv").read_text().splitlines()) == len(ran) + 1
 
 
-def test_compression_out_of_reach_fails(synthetic):
+@pytest.mark.parametrize("offset_db", [0.8, -0.8])
+def test_model_error_has_size_and_sign(synthetic, capsys, offset_db):
     run, ran = synthetic
-    with pytest.raises(measure.MeasurementError, match="not reached within 5 ladder transients"):
+    run(saturation_for(4.3), 1.0, transistor_offset_db=offset_db)()
+    text = capsys.readouterr().out
+    assert printed(text, "model_error_db") == pytest.approx(0.8, abs=0.02)
+    assert printed(text, "model_minus_transistor_db") == pytest.approx(-offset_db, abs=0.02)
+
+
+def test_later_compression_on_transistors_climbs_the_ladder(synthetic, capsys):
+    saturation = saturation_for(3.0)
+    run, ran = synthetic
+    run(saturation, 1.0, transistor_saturation_dbm=saturation + 1.5)()
+    text = capsys.readouterr().out
+    _, drive1 = drives_of(saturation + 1.5, 1.0)
+    assert printed(text, "p1db_dbm") == pytest.approx(cascade_dbm(drive1, saturation + 1.5, 1.0), abs=0.05)
+    assert max(ran) > printed(text, "model_p1db_drive_dbm") + 0.99
+
+
+def test_earlier_compression_on_transistors_steps_down(synthetic, capsys):
+    saturation = saturation_for(5.0)
+    run, ran = synthetic
+    run(saturation, 1.0, transistor_saturation_dbm=saturation - 0.7)()
+    text = capsys.readouterr().out
+    _, drive1 = drives_of(saturation - 0.7, 1.0)
+    assert printed(text, "p1db_dbm") == pytest.approx(cascade_dbm(drive1, saturation - 0.7, 1.0), abs=0.05)
+    assert printed(text, "p1db_drive_span_db") <= 1.0
+
+
+def test_transistors_compressed_at_the_model_8dbm_drive_fail(synthetic):
+    run, ran = synthetic
+    with pytest.raises(measure.MeasurementError, match="model is not confirmed"):
+        run(saturation_for(3.0), 1.0, transistor_saturation_dbm=8.2)()
+
+
+def test_8dbm_not_bracketed_fails(synthetic):
+    run, ran = synthetic
+    with pytest.raises(measure.MeasurementError, match="brackets 8"):
+        run(saturation_for(4.3), 1.0, transistor_offset_db=1.5)()
+
+
+def test_compression_outside_the_tables_fails(synthetic):
+    run, ran = synthetic
+    with pytest.raises(measure.MeasurementError, match="no 1 dB point"):
         run(30.0, 2.0)()
-    assert len(ran) <= 1 + large_signal.SEARCH_RUNS + 3 + large_signal.LADDER_RUNS
 
 
-def test_compression_just_past_the_count_fails(synthetic):
+def test_ladder_out_of_count_fails(synthetic):
+    saturation = saturation_for(3.0)
     run, ran = synthetic
-    with pytest.raises(measure.MeasurementError):
-        run(saturation_for(11.5), 1.0)()
+    with pytest.raises(measure.MeasurementError, match="not bracketed within 1 dB"):
+        run(saturation, 1.0, transistor_saturation_dbm=saturation + 6.0)()
+
+
+def test_p1db_below_8dbm_on_both_is_printed_not_refused(synthetic, capsys):
+    # a Rapp curve of smoothness 2 and 9 dBm saturation compresses 1 dB at 6.8 dBm out
+    run, ran = synthetic
+    run(9.0, 2.0)()
+    text = capsys.readouterr().out
+    _, drive1 = drives_of(9.0, 2.0)
+    assert printed(text, "model_p1db_dbm") == pytest.approx(6.8, abs=0.15)
+    assert printed(text, "p1db_dbm") == pytest.approx(6.8, abs=0.1)
+    assert printed(text, "compression_at_model_8dbm_drive_db") > 1.0

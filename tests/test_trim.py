@@ -125,3 +125,39 @@ def test_bad_levels_refused():
         pins_to_code((1, 0, 0, 0))
     with pytest.raises(TrimError):
         pins_to_code((1, 0, 2, 0, 0))
+
+
+# TESTER PROCEDURE
+def procedure(*arguments, lot=None):
+    import subprocess
+    import sys
+    return subprocess.run([sys.executable, "-m", "hydracell.trim", *arguments], input=lot or "", capture_output=True,
+                          text=True, cwd=str(__import__("pathlib").Path(__file__).resolve().parent.parent))
+
+
+def test_tester_prints_code_and_pins():
+    done = procedure("5.77")
+    assert done.returncode == 0
+    assert done.stdout.strip() == "5.7700 mA: code 18  TRIM4=1 TRIM3=0 TRIM2=0 TRIM1=1 TRIM0=0  expected 6.061 mA"
+
+
+@pytest.mark.parametrize("reading, says", [("", "missing"), ("six", "'six' is not a number"), ("nan", "not finite"),
+                                           ("inf", "not finite"), ("12.0", "12.0000 mA is outside"),
+                                           ("4.0", "4.0000 mA is outside"), ("6 7", "not one number")])
+def test_tester_refuses_a_bad_reading(reading, says):
+    done = procedure(reading)
+    assert done.returncode == 1
+    assert done.stdout == ""
+    assert len(done.stderr.splitlines()) == 1 and says in done.stderr
+
+
+def test_tester_reads_a_lot_and_flags_each_bad_line():
+    done = procedure(lot="6.0\n10.0\nabc\n4.3\n")
+    assert done.returncode == 1
+    assert [line.split(":")[1].split()[1] for line in done.stdout.splitlines()] == ["16", "0", "31"]
+    assert done.stderr.strip() == "trim: line 3: VDDPA reading 'abc' is not a number"
+
+
+def test_tester_with_no_reading_fails():
+    done = procedure()
+    assert done.returncode == 1 and "missing" in done.stderr
