@@ -6,6 +6,11 @@ TRIM_TEMPERATURE = 27.0
 CHECK_TEMPERATURES = (-20.0, 27.0, 85.0)
 
 
+def held_name(temperature):
+    """Name of the printed current at one check temperature (iq_m20c_ma at -20 C)."""
+    return f"iq_{'m' if temperature < 0 else ''}{abs(temperature):g}c_ma"
+
+
 def main():
     setup = testbench.Setup.from_environment()
 
@@ -24,7 +29,7 @@ def main():
     worst = 0.0
     for temperature in CHECK_TEMPERATURES:
         current = testbench.idle_current_ma(setup, code, temperature, name=f"held_{temperature:g}C")
-        print(f"iq_{'m' if temperature < 0 else ''}{abs(temperature):g}c_ma = {current:.6g}")
+        print(f"{held_name(temperature)} = {current:.6g}")
         worst = max(worst, abs(current - trim.NOMINAL_MA) / trim.NOMINAL_MA * 100)
     print(f"iq_error_pct = {worst:.6g}")
 

@@ -9,12 +9,17 @@ CARRIER = 2.45e9
 BAND = (0.1e9, 10e9)
 
 
-def figures(table):
-    """{name: value} from wrdata columns (f, re, im) for S11, S12, S21, S22."""
+def scattering(table):
+    """(frequency, s11, s12, s21, s22) from wrdata columns (f, re, im) for S11, S12, S21, S22."""
     frequency = table[:, 0]
-    s11, s12, s21, s22 = (table[:, 3 * k + 1] + 1j * table[:, 3 * k + 2] for k in range(4))
     if np.any(np.diff(frequency) <= 0) or frequency[0] > BAND[0] * 1.001 or frequency[-1] < BAND[1] * 0.999:
         raise measure.MeasurementError("the sweep does not cover 0.1 to 10 GHz")
+    return (frequency, *(table[:, 3 * k + 1] + 1j * table[:, 3 * k + 2] for k in range(4)))
+
+
+def figures(table):
+    """{name: value} from wrdata columns (f, re, im) for S11, S12, S21, S22."""
+    frequency, s11, s12, s21, s22 = scattering(table)
     gain = measure.interpolate_at(CARRIER, frequency, 20 * np.log10(np.abs(s21)))
     band = (frequency >= BAND[0] * 0.999) & (frequency <= BAND[1] * 1.001)
     k = measure.rollett_k(s11, s12, s21, s22)[band]

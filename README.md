@@ -134,6 +134,15 @@ signed off; SIGNOFF OPEN means that every failure is on the pending list, and th
 it is. `make crossings` runs every bench at the crossings of the specification's ranges, and `make coil-study`
 the rows with spiral self-capacitance, both outside CI.
 
+`make datasheet` redraws every figure, the layout plot above and the plots in `doc/plots/` (drawn by
+`hydracell/datasheet.py`). It runs sparam, odd_loop, iq_trim and large_signal at the six corners, and odd_loop
+at tt on a copy of the project in `build/datasheet/riso_removed` with `tests/faults/riso_removed.patch`
+applied, which gives the curves labelled "Riso removed". The plots of output power, gain and drain efficiency
+read `model_curve.csv` and `transistor_points.csv` from each large_signal run. large_signal does not write
+them yet, so the target stops there and names the missing file. The plots of S-parameters, odd-mode loop gain
+and quiescent current in `doc/plots/` are from a run at tt alone, and the other corners come with the next
+`make datasheet`.
+
 ## Blocks
 
 | Block | Entry | Ports |
