@@ -157,6 +157,32 @@ benches. Each finding below has the run or test that covers it in this project. 
      - minor
      - Every figure in a document is copied from the run it names.
      - The README and this record against ``build/signoff/pa/spec/values.csv`` of the full run.
+   * - M1
+     - Found while building the envelope model. The first large_signal with the model refused every run
+       whose transistors compressed 1 dB or more at the model's 8 dBm drive. A part whose P1dB really lies
+       below 8 dBm, with the model agreeing, then ended as a failed bench and not as an unmet figure, so a
+       planted fault that lowers P1dB could not be caught.
+     - blocks
+     - The run is refused only when the model puts P1dB at or above 8 dBm and the transistors compress 1 dB
+       at its 8 dBm drive. Otherwise P1dB is bracketed on transistors and printed.
+     - ``tests/test_large_signal.py`` (P1dB below 8 dBm on both, model not confirmed); the fault
+       match_block_tenth, below.
+   * - M2
+     - The driver's table is taken with the core's drains on VDDPA, not on the combiner, so the gate voltage
+       differs from the whole PA's where the cascode leaves saturation.
+     - minor
+     - None needed. At tt and -10.5 dBm drive, near P1dB, the gate voltage differs by 0.09 dB and 3.7
+       degrees between the two terminations, and the model's output at its P1dB drive is within
+       MODEL_ERROR_MAX dB of the transistors at every corner.
+     - model_agreement at tt and the same figure at every corner in the full run.
+   * - M3
+     - Where the gain falls slowly with drive, a small error in the model's output moves its 1 dB point
+       much further: at ss_cold_plow the model's output at its P1dB drive is 0.24 dB above the transistors,
+       and its P1dB 0.94 dB above theirs.
+     - minor
+     - The P1dB rows take the transistors' figure, bracketed from the model's P1dB drive. The model's P1dB is
+       printed beside it as a stretch row, and the datasheet states the difference.
+     - model_p1db and p1db in the full run.
 
 Reference impedance of the odd-mode figure
 ------------------------------------------

@@ -1,0 +1,47 @@
+import pytest
+
+from hydracell import characteristics, measure
+
+HEADER = "row,where,value,unit,netlist\n"
+
+
+def write(tmp_path, text):
+    path = tmp_path / "values.csv"
+    path.write_text(HEADER + text)
+    return path
+
+
+@pytest.mark.parametrize("order", [("tt", "ss_hot", "ff_cold"), ("ff_cold", "ss_hot", "tt")])
+def test_min_typical_max_in_either_order(tmp_path, order):
+    figures = {"tt": 12.5, "ss_hot": 9.25, "ff_cold": 12.75}
+    path = write(tmp_path, "".join(f"p1db,{where},{figures[where]},dBm,schematic\n" for where in order))
+    cells = characteristics.table_row(characteristics.read_values(path), "p1db", "Output P1dB", "", "extracted core", 2)
+    assert cells == ["Output P1dB", "", "9.25 (ss_hot)", "12.50", "12.75 (ff_cold)", "dBm", "extracted core"]
+
+
+def test_mismatch_samples_are_named(tmp_path):
+    path = write(tmp_path, "odd,tt sample 3,0.39,,schematic\nodd,tt sample 1,0.36,,schematic\n")
+    cells = characteristics.table_row(characteristics.read_values(path), "odd", "Odd", "", "extracted core", 2)
+    assert cells[2:5] == ["0.36 (tt #1)", "", "0.39 (tt #3)"]
+
+
+def test_missing_row_fails(tmp_path):
+    path = write(tmp_path, "gain,tt,24.5,dB,schematic\n")
+    with pytest.raises(measure.MeasurementError, match="row p1db has no value"):
+        characteristics.table_row(characteristics.read_values(path), "p1db", "Output P1dB", "", "model", 2)
+
+
+@pytest.mark.parametrize("text, says", [("p1db,tt,abc,dBm,schematic\n", "not a number"),
+                                        ("p1db,tt,nan,dBm,schematic\n", "not finite"),
+                                        ("p1db,tt\n", "fields")])
+def test_garbled_values_fail(tmp_path, text, says):
+    with pytest.raises(measure.MeasurementError, match=says):
+        characteristics.read_values(write(tmp_path, text))
+
+
+def test_missing_file_and_header_fail(tmp_path):
+    with pytest.raises(measure.MeasurementError, match="missing"):
+        characteristics.read_values(tmp_path / "values.csv")
+    (tmp_path / "values.csv").write_text("a,b\n")
+    with pytest.raises(measure.MeasurementError, match="header"):
+        characteristics.read_values(tmp_path / "values.csv")

@@ -18,8 +18,13 @@ at least 8 dBm at 1 dB compression into 50 ohm.
 ```
 
 The core (the two cells and Riso) is drawn in Magic, and every row of the specification simulates its
-extraction. The other blocks are schematics with estimated wire loads. The envelope model does not exist yet,
-and it stands in `signoff/pending` with the rows and parts that need it.
+extraction. The other blocks are schematics with estimated wire loads. A Python AM-AM/AM-PM envelope model
+(`hydracell/model.py`) gives the whole compression curve from block transients made at the same corner, and
+the large-signal rows are shown by transistor transients at the drives that it predicts. The datasheet is
+`doc/datasheet.rst`.
+
+The macro has no logic. The trim code arrives on five static pins, so the specification's logic bench, logic
+flow and logic fault do not apply to it, and none is built.
 
 ![pa_core layout](doc/pa_core_layout.png)
 
@@ -172,11 +177,18 @@ through signoff and merges each finger array into one device, and `make layout-p
 
 ## Trim
 
-The tester reads the VDDPA current with no RF at code 16 and 27 C. The procedure (`hydracell/trim.py`) takes
-the DAC as built to give I(code) = I16 (23.7 + code) / 39.7 and picks the nearest code. It accepts exactly the
-readings that code 31 or code 0 can bring within 6 % of 6 mA by that law, 4.093 to 10.654 mA, and refuses any
-other reading, a missing one and a non-finite one with an error that names the reading and the window. The
-dac_law bench sweeps the 32 codes at every corner and prints the largest departure from the law.
+The tester reads the VDDPA current with no RF at code 16 and 27 C, and runs the procedure on it:
+
+```
+$ python3 -m hydracell.trim 5.77
+5.7700 mA: code 18  TRIM4=1 TRIM3=0 TRIM2=0 TRIM1=1 TRIM0=0  expected 6.061 mA
+```
+
+With no argument it reads one reading a line from standard input, for a lot. The procedure takes the DAC as
+built to give I(code) = I16 (23.7 + code) / 39.7 and picks the nearest code. It accepts exactly the readings
+that code 31 or code 0 can bring within 6 % of 6 mA by that law, 4.093 to 10.654 mA. A reading that is missing,
+not a number, not finite or outside that window gets a one-line error naming it, and the exit status is 1.
+The dac_law bench sweeps the 32 codes at every corner and prints the largest departure from the law.
 
 ## Benches
 
@@ -185,17 +197,23 @@ dac_law bench sweeps the 32 codes at every corner and prints the largest departu
 | drive | deck, 0 dBm available from 50 ohm | pout_dbm, peak cascode Vds and Vdg, peak thin-device Vds and Vgs |
 | sparam | `.sp` deck with 50 ohm ports, post in `hydracell/sparam.py` | gain_db, k_min |
 | odd_loop | deck with antiphase AC injection at G1/G2 and D1/D2, codes 16 and 31, post in `hydracell/odd_loop.py` | loop_gain_max, crossings, odd_margin_deg |
-| large_signal | command, `hydracell/large_signal.py` | trim_code, p1db_dbm, drain_eff_pct, supply_mw, hd3_dbc, output_loss_db, odd_decay |
+| large_signal | command, `hydracell/large_signal.py` with the model `hydracell/model.py` | trim_code, model_p1db_dbm, model_gain_db, model_error_db, p1db_dbm, drain_eff_pct, supply_mw, hd3_dbc, output_loss_db, odd_decay |
 | iq_trim | command, `hydracell/iq_trim.py` around the trim procedure `hydracell/trim.py` | iq_midscale_ma, trim_code, iq_error_pct |
 | dac_law | command, `hydracell/dac_law.py`, all 32 codes in one deck | law_departure_pct |
 | startup | deck, supplies ramped in 100 ns with no RF, post in `hydracell/startup.py` | settle_ns |
 | driver_loop | deck, double injection at the end of Rf on three copies of the PA | phase_margin_deg |
 
-large_signal trims the part with the product procedure at 27 C, then finds the 8 dBm drive by a secant search on
-transistors (at most four transients), because the envelope model that should predict it does not exist yet.
-It runs 1 dB below and above that drive, then steps the drive 2 dB at a time on the side where 1 dB of
-compression lies, and once it is bracketed runs one point halfway, so P1dB is interpolated over at most 1 dB
-of drive. That is at most six more transients, and nothing is extrapolated.
+large_signal trims the part with the product procedure at 27 C and takes a gain reference from a transistor
+transient at -30 dBm. It then builds the envelope model from two sets of ten block transients: the driver with
+the splitter into the core, whose drains sit on VDDPA (available power at RFIN to the gate voltage), and the
+core with the combiner and match into 50 ohm, its gates driven from a 5 ohm source (gate voltage to output
+voltage). The sweep runs on the model. Transistor transients of the whole PA follow at the model's 8 dBm drive
+and 1 dB either side, which bracket 8.0 dBm for efficiency, supply power and HD3, and at the model's P1dB
+drive, which gives model_error_db. P1dB on transistors is bracketed within 1 dB of drive by at most three 1 dB
+steps from the model's P1dB drive. If the transistors compress 1 dB or more at the model's 8 dBm drive while
+the model puts P1dB above 8 dBm, the model is not confirmed and the bench fails. Figures named `model_` come
+from the model and the rest from transistors. Each run leaves `model_curve.csv` and `transistor_points.csv` for
+the datasheet's plots.
 
 odd_loop takes the wave loop gain against the splitter's and combiner's port impedances (150 and 450 ohm),
 which are fixed in one place. Beside it, odd_margin_deg is the phase margin of Z_network / Z_core where their
@@ -203,6 +221,7 @@ magnitudes meet, which needs no reference and reads the damping of the odd mode 
 
 ## Documents
 
+- `doc/datasheet.rst`: the datasheet, with its plots in `doc/plots/`.
 - `doc/design_review.rst`: the review table, with the test or run that covers each finding.
 - `doc/corners.rst`: the crossings of the specification's ranges and the coil self-capacitance study.
 - `doc/failures.rst`: design failures met so far, with cause and fix.
