@@ -171,10 +171,11 @@ benches. Each finding below has the run or test that covers it in this project. 
      - The driver's table is taken with the core's drains on VDDPA, not on the combiner, so the gate voltage
        differs from the whole PA's where the cascode leaves saturation.
      - minor
-     - None needed. At tt and -10.5 dBm drive, near P1dB, the gate voltage differs by 0.09 dB and 3.7
+     - None needed. At tt and -10.5 dBm drive, near P1dB, the gate voltage differs by 0.11 dB and 3.8
        degrees between the two terminations, and the model's output at its P1dB drive is within
        MODEL_ERROR_MAX dB of the transistors at every corner.
-     - model_agreement at tt and the same figure at every corner in the full run.
+     - ``signoff sim studies/model_cut.toml front_termination --corner tt``; model_agreement at tt and the
+       same figure at every corner in the full run.
    * - M3
      - Where the gain falls slowly with drive, a small error in the model's output moves its 1 dB point
        much further: at ss_cold_plow the model's output at its P1dB drive is 0.24 dB above the transistors,
