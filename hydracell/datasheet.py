@@ -21,6 +21,7 @@ STYLE = {"font.size": 8, "axes.titlesize": 9, "figure.titlesize": 10, "legend.fo
          "axes.grid": True, "grid.alpha": 0.3, "lines.linewidth": 1.2}
 
 ODD_LOOP_CODE = 16
+EFFICIENCY_FROM_DBM = 0.0
 ODD_LOOP_CORNER = "tt"
 MODEL_COLUMNS = ("drive_dbm", "pout_dbm", "gain_db", "phase_deg")
 POINT_COLUMNS = ("drive_dbm", "pout_dbm", "gain_db", "drain_eff_pct", "supply_mw", "hd3_dbc")
@@ -270,9 +271,12 @@ def drain_efficiency(runs, corners, path):
     found = {corner: transistor_points_of(runs.folder("large_signal", corner)) for corner in corners}
     with drawing(path, f"Drain efficiency at {sparam.CARRIER / 1e9:g} GHz, extracted core") as (axes,):
         for corner, points in found.items():
-            order = np.argsort(points["pout_dbm"])
+            # the gain reference at -30 dBm drive would only stretch the axis
+            order = [index for index in np.argsort(points["pout_dbm"]) if points["pout_dbm"][index] >= EFFICIENCY_FROM_DBM]
             axes.plot(points["pout_dbm"][order], points["drain_eff_pct"][order], "o-", markersize=4, label=corner,
                       **corner_style(corner))
+        axes.axhline(20.0, color="grey", linestyle="--", linewidth=0.8, label="20 % at 8 dBm")
+        axes.axvline(8.0, color="grey", linestyle=":", linewidth=0.8)
         axes.set_xlabel("Output power (dBm)")
         axes.set_ylabel("Drain efficiency (%)")
         axes.set_ylim(bottom=0)
