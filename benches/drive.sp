@@ -32,7 +32,7 @@ vrf src 0 dc 0 sin(0 {vrf} {freq})
 rsrc src rfin 50
 rload rfout 0 50
 
-xpa rfin rfout iref trim4 trim3 trim2 trim1 trim0 vddpa vddd 0 pa_top
+xpa rfin rfout iref trim4 trim3 trim2 trim1 trim0 vddpa vddd 0 0 pa_top
 
 .save v(rfout) i(vpa) i(vdd_d) v(xpa.d1) v(xpa.d2) v(xpa.vcas) v(xpa.g1) v(xpa.g2)
 + v(xpa.xcore.xcell1_mid) v(xpa.xcore.xcell2_mid)

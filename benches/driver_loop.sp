@@ -29,19 +29,19 @@ rrefc vddd irefc 1meg
 * VOLTAGE INJECTION COPY
 rsa ina 0 50
 rla outa_rf 0 50
-xpaa ina outa_rf irefa trim4 trim3 trim2 trim1 trim0 vddpa vddd 0 pa_top
+xpaa ina outa_rf irefa trim4 trim3 trim2 trim1 trim0 vddpa vddd 0 0 pa_top
 ifloat xpaa.xframe.xfront.drv_out xpaa.xframe.xfront.xdriver.gate dc 0 ac 1
 
 * CURRENT INJECTION COPY
 rsb inb 0 50
 rlb outb_rf 0 50
-xpab inb outb_rf irefb trim4 trim3 trim2 trim1 trim0 vddpa vddd 0 pa_top
+xpab inb outb_rf irefb trim4 trim3 trim2 trim1 trim0 vddpa vddd 0 0 pa_top
 ishunt 0 xpab.xframe.xfront.xdriver.gate dc 0 ac 1
 
 * RF RESISTANCE COPY
 rsc inc 0 50
 rlc outc_rf 0 50
-xpac inc outc_rf irefc trim4 trim3 trim2 trim1 trim0 vddpa vddd 0 pa_top
+xpac inc outc_rf irefc trim4 trim3 trim2 trim1 trim0 vddpa vddd 0 0 pa_top
 itest 0 xpac.xframe.xfront.xdriver.gate dc 100u
 
 .control

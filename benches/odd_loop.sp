@@ -51,7 +51,7 @@ rload rfout 0 50
 
 * PLANES
 * Sensing sources sit between the network and the core's pins; the injection is on the core side.
-xframe rfin rfout iref trim4 trim3 trim2 trim1 trim0 vddpa vddd 0 g1n g2n vb vcas d1n d2n pa_frame
+xframe rfin rfout iref trim4 trim3 trim2 trim1 trim0 vddpa vddd 0 g1n g2n vb vcas d1n d2n 0 pa_frame
 xcore g1 g2 vb vcas d1 d2 0 pa_core
 vsg1 g1 g1n dc 0
 vsg2 g2 g2n dc 0

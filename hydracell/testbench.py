@@ -77,7 +77,7 @@ def deck(setup, run):
     amplitude = 0.0 if run.drive_dbm is None else emf_peak(run.drive_dbm)
     lines += ["", "* RF SOURCE, LOAD AND CORE PINS",
               f"vrf src 0 dc 0 sin(0 {amplitude:.6g} {CARRIER:g})", f"rsrc src rfin {SOURCE_OHM:g}", "rload rfout 0 50",
-              "xframe rfin rfout iref trim4 trim3 trim2 trim1 trim0 vddpa vddd 0 g1 g2 vb vcas d1n d2n pa_frame",
+              "xframe rfin rfout iref trim4 trim3 trim2 trim1 trim0 vddpa vddd 0 g1 g2 vb vcas d1n d2n 0 pa_frame",
               "xcore g1 g2 vb vcas d1 d2 0 pa_core",
               "vsd1 d1 d1n dc 0", "vsd2 d2 d2n dc 0"]
     if run.kick is not None:

@@ -3,10 +3,14 @@
 * The frame is everything around the drawn core, so benches can reach the core's pins. Its three parts are the
 * blocks ahead of the gates, the output network behind the drains and the bias, so block benches can take one
 * part at a time.
-.subckt pa_frame RFIN RFOUT IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDDPA VDDD VSS G1 G2 VB VCAS D1 D2
+
+* GROUNDS
+* VSSPA returns the cells, their bias and the output network, and VSS the driver and the splitter. The two meet
+* only on the board, because a shared ground pin puts the output current's return into the input loop.
+.subckt pa_frame RFIN RFOUT IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDDPA VDDD VSS G1 G2 VB VCAS D1 D2 VSSPA
 xfront RFIN G1 G2 VDDD VSS pa_front
-xback D1 D2 RFOUT VDDPA VSS pa_back
-xfeed IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VB VCAS VDDD VSS pa_feed
+xback D1 D2 RFOUT VDDPA VSSPA pa_back
+xfeed IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VB VCAS VDDD VSSPA pa_feed
 .ends pa_frame
 
 * ESTIMATED WIRE LOADS
@@ -38,7 +42,7 @@ cwire_vb VB VSS 30f
 cwire_vcas VCAS VSS 30f
 .ends pa_feed
 
-.subckt pa_top RFIN RFOUT IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDDPA VDDD VSS
-xframe RFIN RFOUT IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDDPA VDDD VSS g1 g2 vb vcas d1 d2 pa_frame
-xcore g1 g2 vb vcas d1 d2 VSS pa_core
+.subckt pa_top RFIN RFOUT IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDDPA VDDD VSS VSSPA
+xframe RFIN RFOUT IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDDPA VDDD VSS g1 g2 vb vcas d1 d2 VSSPA pa_frame
+xcore g1 g2 vb vcas d1 d2 VSSPA pa_core
 .ends pa_top
