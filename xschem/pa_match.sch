@@ -35,3 +35,23 @@ C {devices/iopin.sym} -200 -360 0 0 {name=p9 lab=IN}
 C {devices/iopin.sym} -200 -320 0 0 {name=p10 lab=OUT}
 C {devices/iopin.sym} -200 -280 0 0 {name=p11 lab=VDDPA}
 C {devices/iopin.sym} -200 -240 0 0 {name=p12 lab=VSS}
+T {SUPPLY SNUBBER} 1000 -60 0 0 0.4 0.4 {}
+C {sky130_fd_pr/res_high_po.sym} 1000 100 0 0 {name=RSNUB
+W=5.73
+L=0.6
+model=res_high_po
+spiceprefix=X
+mult=16}
+C {devices/lab_pin.sym} 1000 70 0 0 {name=p15 sig_type=std_logic lab=VDDPA}
+C {devices/lab_pin.sym} 1000 130 0 0 {name=p16 sig_type=std_logic lab=snub}
+C {devices/lab_pin.sym} 980 100 0 0 {name=p17 sig_type=std_logic lab=VSS}
+T {6.7 ohm in sixteen 107 ohm strips, near sqrt(L/C) = 6.4 ohm
+for C2 in series with the 1.2 nH of supply and ground wire,
+which ring near 0.9 GHz. 3.3 ohm holds K as well, and 13 ohm
+leaves 1.54 with 0.5 nH supply wires (doc/package.rst)} 1030 50 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 100 0 0 {name=C4 model=cap_mim_m3_1 W=30 L=30 MF=11 spiceprefix=X}
+C {devices/lab_pin.sym} 1900 70 0 0 {name=p18 sig_type=std_logic lab=snub}
+C {devices/lab_pin.sym} 1900 130 0 0 {name=p19 sig_type=std_logic lab=VSS}
+T {20 pF, two thirds of C2, so the ring's energy goes into
+RSNUB. 10.9 pF left K at 0.84 at ff_cold with 0.5 nH
+supply wires. Blocks DC} 1930 50 0 0 0.25 0.25 {}
