@@ -145,7 +145,7 @@ the rows with spiral self-capacitance, both outside CI.
 | pa_combiner | xschem/pa_combiner.sch | D1 D2 OUTC VSS |
 | pa_match | xschem/pa_match.sch | IN OUT VDDPA VSS |
 | pa_bias | xschem/pa_bias.sch | IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VB VCAS VDDD VSS |
-| pa_frame, pa_top | spice/pa_top.spice | pa_top: RFIN RFOUT IREF TRIM4..TRIM0 VDDPA VDDD VSS |
+| pa_frame, pa_top | spice/pa_top.spice | pa_top: RFIN RFOUT IREF TRIM4..TRIM0 VDDPA VDDD VSS VSSPA |
 
 | Pin | Range | Notes |
 |---|---|---|
@@ -155,6 +155,8 @@ the rows with spiral self-capacitance, both outside CI.
 | TRIM4..TRIM0 | VDDD logic levels | binary code, 16 is nominal |
 | VDDPA | 3.0 to 3.6 V | the two cells alone, through the match's feed coil |
 | VDDD | 1.62 to 1.98 V | driver, bias, trim and VCAS |
+| VSS | ground | driver and splitter |
+| VSSPA | ground | cells, bias, combiner and match, joined to VSS on the board only |
 
 The layout script draws the two cells as mirror images about the vertical axis, with Riso on the axis between
 the drain straps, dummy poly at both ends of each finger array, a ptap ring around each cell, and the MIM
@@ -175,6 +177,7 @@ dac_law bench sweeps the 32 codes at every corner and prints the largest departu
 |---|---|---|
 | drive | deck, 0 dBm available from 50 ohm | pout_dbm, peak cascode Vds and Vdg, peak thin-device Vds and Vgs |
 | sparam | `.sp` deck with 50 ohm ports, post in `hydracell/sparam.py` | gain_db, k_min |
+| sparam_package | the same through the package of `doc/package.rst`, ports on the board | gain_db, k_min |
 | odd_loop | deck with antiphase AC injection at G1/G2 and D1/D2, codes 16 and 31, post in `hydracell/odd_loop.py` | loop_gain_max, crossings, odd_margin_deg |
 | large_signal | command, `hydracell/large_signal.py` | trim_code, p1db_dbm, drain_eff_pct, supply_mw, hd3_dbc, output_loss_db, odd_decay |
 | iq_trim | command, `hydracell/iq_trim.py` around the trim procedure `hydracell/trim.py` | iq_midscale_ma, trim_code, iq_error_pct |
@@ -198,3 +201,4 @@ magnitudes meet, which needs no reference and reads the damping of the odd mode 
 - `doc/corners.rst`: the crossings of the specification's ranges and the coil self-capacitance study.
 - `doc/failures.rst`: design failures met so far, with cause and fix.
 - `doc/attempts.rst`: the attempts made on each missed limit and design target.
+- `doc/package.rst`: the package that the macro needs, with K and gain through it.
