@@ -179,3 +179,122 @@ about 0.6 dB more, which would take about 0.6 dB off P1dB at ss_hot and leave it
 line also needs OUTC under 50 ohm, which the match's series DC block cannot step down to, or more capacitance at
 the drain, which raises the arms' loss. We keep 450 ohm: P1dB at low supply serves the specification's
 main figure, and efficiency keeps 1.3 points over its 20 % limit.
+
+Rollett K with the package
+--------------------------
+
+The project row k_factor_package must hold K above 1 from 0.1 to 10 GHz at every corner through the package
+of doc/package.rst. Each attempt below was run on a copy of the project with only that change, as
+``signoff sim signoff/pa.toml sparam_package --corner tt,ss_hot,ss_cold,ff_cold,ff_hot,ss_cold_plow -j 3``
+on 2026-12-21, with the stated package unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Least K over the six corners
+     - Run
+   * - 1
+     - None: one ground pin of 0.2 nH for the whole macro
+     - -0.35 (ff_cold, 0.88 GHz); with the supply wires at 1 pH, -0.37 (ss_hot, 2.60 GHz)
+     - the bench with pa_top as it was, the second with ``--at l_supply=1p``
+   * - 2
+     - Cells, combiner and match on their own ground pin, bias on VSS
+     - -9.65 (ss_cold, 4.95 GHz)
+     - the bench
+   * - 3
+     - Bias on the cells' ground as well
+     - 0.81 (ss_hot, 2.88 GHz); 0.89 at ff_cold, 1.10 GHz
+     - the bench
+   * - 4
+     - 3 with the VDDPA snubber (6.7 ohm, 20 pF)
+     - 0.81 (ss_hot, 2.88 GHz); 1.90 at ff_cold
+     - the bench
+   * - 5
+     - 4 with decoupling from VDDD to VSS at the driver, 5 ohm and 20 pF, or 80 ohm and 20 pF
+     - 1.005 and 0.90 (ss_hot, 2.88 GHz)
+     - the bench, ideal R and C in pa_front
+   * - 6
+     - 4 with the two grounds joined on the die, through 0.01 ohm, 100 ohm, or 5 ohm and 20 pF
+     - 0.95 (ff_cold, 4.90 GHz), 0.69 (ss_hot, 2.88 GHz), -4.95 (tt, 2.19 GHz)
+     - the bench, ideal R and C in pa_top
+   * - 7
+     - 3 with the VDDD damper to VSSPA (48 ohm, 10.9 pF) and no VDDPA snubber
+     - 1.41 (ff_cold, 1.08 GHz); -0.93 with 0.5 nH supply wires
+     - the bench, the second with ``--at l_supply=0.5n``
+   * - kept
+     - 4 with the VDDD damper to VSSPA (48 ohm, 10.9 pF)
+     - 1.87 (ss_cold, 10 GHz)
+     - the bench in the project
+
+Attempt 5 meets the limit by 0.005 at ss_hot, so it was not kept. The damper of the kept design works through
+the driver. On scratch decks at ss_hot with an 80 ohm damper in place, feeding the driver alone from an ideal
+supply referred to VSS took least K back to 0.98, and referred to VSSPA to 0.72. The resistance, not the
+decoupling, takes the path out.
+
+The damper's resistor was sized against the corners of the package range, each a run of the bench with
+``--at``. The last column is the least of the four.
+
+.. list-table::
+   :header-rows: 1
+
+   * - RDAMP (ohm)
+     - Stated package
+     - Ground pins 0.3 nH
+     - Supply pins 0.5 nH
+     - Supply pins 2 nH
+     - Least
+   * - 26
+     - 1.64
+     - 1.53
+     - 2.03
+     - 1.42
+     - 1.42
+   * - 35
+     - 1.75
+     - 1.60
+     - 1.90
+     - 1.49
+     - 1.49
+   * - 43
+     - 1.83
+     - 1.59
+     - 1.77
+     - 1.53
+     - 1.53
+   * - 48, kept
+     - 1.87
+     - 1.56
+     - 1.69
+     - 1.56
+     - 1.56
+   * - 53
+     - 1.90
+     - 1.53
+     - 1.64
+     - 1.57
+     - 1.53
+   * - 64
+     - 1.94
+     - 1.41
+     - 1.53
+     - 1.60
+     - 1.41
+   * - 72
+     - 1.91
+     - 1.32
+     - 1.47
+     - 1.61
+     - 1.32
+   * - 81
+     - 1.81
+     - 1.24
+     - 1.43
+     - 1.62
+     - 1.24
+
+With RDAMP at 48 ohm, CDAMP at 5.5 pF gave 1.85, 1.47 and 1.58 at the stated package, 0.3 nH ground pins and
+0.5 nH supply pins, and 20 pF gave 1.87, 1.60 and 1.74, against 1.87, 1.56 and 1.69 at 10.9 pF. RSNUB at 3.3
+and 13 ohm gave 1.87 and 1.86 with the stated package, and 1.67 and 1.54 with 0.5 nH supply pins. C4 at 10.9 pF
+gave 1.87 with the stated package and 0.84 (ff_cold) with 0.5 nH supply pins.

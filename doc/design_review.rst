@@ -157,6 +157,22 @@ benches. Each finding below has the run or test that covers it in this project. 
      - minor
      - Every figure in a document is copied from the run it names.
      - The README and this record against ``build/signoff/pa/spec/values.csv`` of the full run.
+   * - R21
+     - Stability rested on an ideal ground and ideal supplies. With 0.2 nH between the macro's one VSS and the
+       board ground, where the RF source and load return, K fell to -0.07 near 2.5 GHz at tt (-0.05 at
+       ff_cold) and S11 to -1.2 dB. With the cells and their output network on a ground pin of their own
+       (0.2 nH each) and 1 nH on each supply, K fell to -0.9 to -1.8 near 5 GHz. Into 50 ohm nothing
+       oscillated in a 100 ns transient, so the margin was gone, not the function.
+     - blocks
+     - doc/package.rst states the package: 1 nH and 50 mohm on each supply and signal pin, 0.2 nH and 10 mohm
+       on each ground pin. The cells, their bias and the output network return on VSSPA, and the driver and
+       splitter on VSS. A 6.7 ohm, 20 pF snubber across VDDPA (pa_match) damps its decoupling against the
+       wires, and a 48 ohm, 10.9 pF damper from VDDD to VSSPA (pa_bias) takes the bounce of VSSPA out of the
+       driver. The attempts that did not hold are in doc/attempts.rst.
+     - The bench sparam_package and the goal k_factor_package (K above 1 at every corner), with gain_package
+       (at least 10 dB). ``signoff sim signoff/pa.toml sparam_package --corner
+       tt,ss_hot,ss_cold,ff_cold,ff_hot,ss_cold_plow -j 3`` read least K 1.87 (ss_cold) and gain 22.09 to
+       25.26 dB. The same bench with ``--at`` holds K above 1.5 over the ranges of doc/package.rst.
 
 Reference impedance of the odd-mode figure
 ------------------------------------------
@@ -204,3 +220,13 @@ These departures from the reviewed plan have not been through a review yet.
 - The bias replica's drain is referenced to VDDD through a common-gate pfet, and the trim law is
   I16 (23.7 + code) / 39.7 with its window taken from the law and the 6 % limit.
 - The drawn core is simulated from Magic's extraction with each finger array merged into one device.
+
+Changes made for the package
+----------------------------
+
+These departures from the reviewed plan have not been through a review yet.
+
+- pa_top has a second ground pin, VSSPA, as its last pin. It returns the cells, their bias and the output
+  network, and VSS returns the driver and the splitter. The die-level benches tie both to ground.
+- pa_match has a 6.7 ohm, 20 pF snubber across VDDPA, and pa_bias a 48 ohm, 10.9 pF damper from VDDD to its
+  ground, which is now VSSPA.

@@ -138,3 +138,37 @@ Trim law departure on the extraction
 - Cause: the schematic replica kept the symbol's diffusion squares (nrs = 0.29 / W), while the extraction of the
   drawn cells has none, so the two were degenerated differently and their current ratio moved with the code.
 - Fix: nrd = nrs = 0 on the replica pair, as on the drawn devices. The departure fell to 0.27 % at ff_cold.
+
+No stability margin with a package
+----------------------------------
+
+- Seen: through the package of doc/package.rst, with one ground pin of 0.2 nH for the whole macro, least K read
+  -0.35 at ff_cold (0.88 GHz) and below 0 at all six corners. With ideal supply wires it read -0.37 at ss_hot
+  (2.60 GHz).
+- Cause: the output current returned through the same ground wire as the input, whose source sits on the board
+  ground, so the wire fed the output back to the input. The 29 pF VDDPA decoupling also rang with the supply
+  and ground wires near 0.9 GHz.
+- Fix: the cells, their bias and the output network return on a ground pin of their own (VSSPA), and a
+  6.7 ohm, 20 pF snubber across VDDPA in pa_match damps the ring.
+
+Bias decoupling across two ground pins
+--------------------------------------
+
+- Seen: with the cells and the output network on VSSPA and the bias on VSS, least K read -9.65 at ss_cold
+  (4.95 GHz).
+- Cause: the core decouples VB and VCAS to the cells' ground, while pa_bias holds its own capacitors and wire
+  loads on those nets to VSS. The bias nets then joined the two ground pins through capacitors, which rang
+  with the ground wires near 5 GHz.
+- Fix: pa_bias returns on VSSPA as well. The replica then also shares the cells' ground at DC.
+
+Cells' ground bounce fed back into the driver
+---------------------------------------------
+
+- Seen: with the bias on VSSPA and the VDDPA snubber in, least K still read 0.81 at ss_hot (2.88 GHz), where
+  the gain peaks.
+- Cause: the gate terminations (150 ohm to VB, which is decoupled to VSSPA) carry the bounce of VSSPA into the
+  splitter, and the splitter carries it into the driver's output. The driver's input and pull-down sit on VSS
+  and its pull-up on VDDD, which reached the board only through its 1 nH wire, so nothing on the die damped
+  that path. Decoupling VDDD to VSS at the driver left least K at 1.005 at best (doc/attempts.rst).
+- Fix: a 48 ohm, 10.9 pF damper from VDDD to VSSPA in pa_bias. Least K with the package is now 1.87
+  (ss_cold).

@@ -66,6 +66,7 @@ The project rows below carry goals in `signoff/pa.toml`, which gate CI.
 | Peak thin-device Vgs at 0 dBm drive (V) | at most 1.95 | 1.31 | ss_cold |
 | Odd-mode kick left after ten periods (share) | at most 0.1 | 5.8379e-05 | ss_hot |
 | Loss of combiner and match at 8 dBm (dB) | none | 0.85 | ss_cold |
+| Least Rollett K through the package of doc/package.rst | above 1 | 1.87 | ss_cold |
 
 The drawn core has its own sign-off, `signoff run signoff/pa_core.toml` of the same day, which ended SIGNOFF
 PASS. DRC is clean in the kit's KLayout deck and in Magic's full rules, and LVS matches 11 devices and 7
