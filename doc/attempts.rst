@@ -112,7 +112,7 @@ length of Riso (res_high_po, W 2 um) changed in ``spice/pa_core.spice`` and ``la
      - extracted core
 
 The least worst case, about 0.43, lies at L 1.2 to 1.4 um, and the target is not met. The figure has a floor
-that Riso cannot move. Where the phase of L never crosses zero (ff), the figure is |L| at 0.1 GHz, which is
+that Riso cannot move. Where the phase of L never crosses zero (ff), the figure is abs(L) at 0.1 GHz, which is
 the mismatch of Riso/2 to the 450 ohm reference, so it grows as Riso falls. Near the carrier the core side is
 dominated by its 320 fF, which is far from 450 ohm whatever Riso is, so it grows as Riso rises. The damping,
 read from odd_margin_deg, grows steadily as Riso falls (ss_hot 39 degrees at 2.4 um, 52 at 1.4 um, 56 at
