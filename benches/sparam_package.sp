@@ -5,7 +5,7 @@
 .param vdd=3.3 vddd=1.8
 
 * PACKAGE
-* Every pin reaches the board through its wire and lead (doc/package.rst). Node 0 is the board ground, where the
+* Every pin reaches the board through its wire and lead (the datasheet, Package). Node 0 is the board ground, where the
 * supplies, the reference, the trim sources and both RF ports return.
 .param l_supply=1n r_supply=50m
 .param l_ground=0.2n r_ground=10m

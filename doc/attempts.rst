@@ -184,7 +184,7 @@ Rollett K with the package
 --------------------------
 
 The project row k_factor_package must hold K above 1 from 0.1 to 10 GHz at every corner through the package
-of doc/package.rst. Each attempt below was run on a copy of the project with only that change, as
+of the datasheet (doc/datasheet.rst, Package). Each attempt below was run on a copy of the project with only that change, as
 ``signoff sim signoff/pa.toml sparam_package --corner tt,ss_hot,ss_cold,ff_cold,ff_hot,ss_cold_plow -j 3``
 on 2026-12-21, with the stated package unless the row says otherwise.
 

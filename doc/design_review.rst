@@ -164,7 +164,7 @@ benches. Each finding below has the run or test that covers it in this project. 
        (0.2 nH each) and 1 nH on each supply, K fell to -0.9 to -1.8 near 5 GHz. Into 50 ohm nothing
        oscillated in a 100 ns transient, so the margin was gone, not the function.
      - blocks
-     - doc/package.rst states the package: 1 nH and 50 mohm on each supply and signal pin, 0.2 nH and 10 mohm
+     - The datasheet (doc/datasheet.rst, Package) states the package: 1 nH and 50 mohm on each supply and signal pin, 0.2 nH and 10 mohm
        on each ground pin. The cells, their bias and the output network return on VSSPA, and the driver and
        splitter on VSS. A 6.7 ohm, 20 pF snubber across VDDPA (pa_match) damps its decoupling against the
        wires, and a 48 ohm, 10.9 pF damper from VDDD to VSSPA (pa_bias) takes the bounce of VSSPA out of the
@@ -172,12 +172,12 @@ benches. Each finding below has the run or test that covers it in this project. 
      - The bench sparam_package and the goal k_factor_package (K above 1 at every corner), with gain_package
        (at least 10 dB). ``signoff sim signoff/pa.toml sparam_package --corner
        tt,ss_hot,ss_cold,ff_cold,ff_hot,ss_cold_plow -j 3`` read least K 1.87 (ss_cold) and gain 22.09 to
-       25.26 dB. The same bench with ``--at`` holds K above 1.5 over the ranges of doc/package.rst.
+       25.26 dB. The same bench with ``--at`` holds K above 1.5 over the ranges that the datasheet gives.
    * - M1
-     - Found while building the envelope model. The first large_signal with the model refused every run
-       whose transistors compressed 1 dB or more at the model's 8 dBm drive. A part whose P1dB really lies
-       below 8 dBm, with the model agreeing, then ended as a failed bench and not as an unmet figure, so a
-       planted fault that lowers P1dB could not be caught.
+     - Found while building the envelope model, before the fault was run. The first
+       large_signal with the model refused every run whose transistors compressed 1 dB or more at the model's
+       8 dBm drive. A part whose P1dB really lies below 8 dBm, with the model agreeing, would then end as a
+       failed bench and not as an unmet figure, so a planted fault that lowers P1dB could not be caught.
      - blocks
      - The run is refused only when the model puts P1dB at or above 8 dBm and the transistors compress 1 dB
        at its 8 dBm drive. Otherwise P1dB is bracketed on transistors and printed.
@@ -189,7 +189,8 @@ benches. Each finding below has the run or test that covers it in this project. 
      - minor
      - None needed. At tt and -10.5 dBm drive, near P1dB, the gate voltage differs by 0.11 dB and 3.8
        degrees between the two terminations, and the model's output at its P1dB drive is within
-       MODEL_ERROR_MAX dB of the transistors at every corner.
+       0.24 dB of the transistors at every corner (ff_hot, in the large_signal runs of
+       ``make datasheet``).
      - ``signoff sim studies/model_cut.toml front_termination --corner tt``; model_agreement at tt and the
        same figure at every corner in the full run.
    * - M3

@@ -142,7 +142,7 @@ Trim law departure on the extraction
 No stability margin with a package
 ----------------------------------
 
-- Seen: through the package of doc/package.rst, with one ground pin of 0.2 nH for the whole macro, least K read
+- Seen: through the package of the datasheet (doc/datasheet.rst, Package), with one ground pin of 0.2 nH for the whole macro, least K read
   -0.35 at ff_cold (0.88 GHz) and below 0 at all six corners. With ideal supply wires it read -0.37 at ss_hot
   (2.60 GHz).
 - Cause: the output current returned through the same ground wire as the input, whose source sits on the board
@@ -172,3 +172,27 @@ Cells' ground bounce fed back into the driver
   that path. Decoupling VDDD to VSS at the driver left least K at 1.005 at best (doc/attempts.rst).
 - Fix: a 48 ohm, 10.9 pF damper from VDDD to VSSPA in pa_bias. Least K with the package is now 1.87
   (ss_cold).
+
+Envelope model refused a real P1dB failure
+------------------------------------------
+
+- Seen: while the model's fault was being chosen, before any fault was run. The first form of large_signal
+  would have stopped with "the model is not confirmed" and printed no P1dB for any part whose P1dB lies below
+  8 dBm, even with the model agreeing.
+- Cause: the bench refused every run whose transistors compressed 1 dB or more at the model's 8 dBm drive,
+  which is exactly what a P1dB below 8 dBm does.
+- Fix: the run is refused only when the model puts P1dB at or above 8 dBm and the transistors disagree.
+  Otherwise P1dB is bracketed on transistors and printed, so the row fails by its figure (1.49 dBm in the
+  fault run of ``signoff run signoff/pa.toml``).
+
+Splitter DC block at a tenth stops large_signal
+-----------------------------------------------
+
+- Seen: a trial fault with the splitter's input DC block at a tenth of its value (13.9 um squares) made
+  large_signal at ss_cold_plow stop: the transistors compressed 1.07 dB at the model's 8 dBm drive, where the
+  model put P1dB at 8.51 dBm (``signoff sim signoff/pa.toml large_signal drive --corner ss_cold_plow`` on a
+  copy of the project with that change).
+- Cause: P1dB sat within the model's error of 8 dBm, where the check is meant to stop the bench.
+- Fix: none in the design. The bench stopping there is the intended behaviour, so this slip makes a fault
+  that crashes and is not used. The planted model fault is the match's DC block, which lowers P1dB far below
+  8 dBm and lets the row fail by its figure.

@@ -45,3 +45,16 @@ def test_missing_file_and_header_fail(tmp_path):
     (tmp_path / "values.csv").write_text("a,b\n")
     with pytest.raises(measure.MeasurementError, match="header"):
         characteristics.read_values(tmp_path / "values.csv")
+
+
+def test_table_replaces_only_the_text_between_markers():
+    document = f"Intro\n\n{characteristics.BEGIN}\nold table\n{characteristics.END}\n\nAfter\n"
+    new = characteristics.replace_table(document, f"{characteristics.BEGIN}\nnew\n{characteristics.END}")
+    assert new == f"Intro\n\n{characteristics.BEGIN}\nnew\n{characteristics.END}\n\nAfter\n"
+
+
+@pytest.mark.parametrize("document", ["no markers\n", f"{characteristics.END}\n{characteristics.BEGIN}\n",
+                                      f"{characteristics.BEGIN}\n{characteristics.BEGIN}\n{characteristics.END}\n"])
+def test_missing_or_misplaced_markers_fail(document):
+    with pytest.raises(measure.MeasurementError, match="needs one line"):
+        characteristics.replace_table(document, "table")

@@ -513,7 +513,7 @@ T {48 ohm in three 146 ohm strips, from VDDD to the cells' ground.
 Near 2.9 GHz, where the gain peaks, the bounce of VSSPA came back
 through the gate terminations and the splitter into the driver.
 The driver's pull-up now returns to VSSPA through a resistance, and
-least K with the package rose from 0.81 to 1.87 (doc/package.rst).
+least K with the package rose from 0.81 to 1.87 (the datasheet, Package).
 43 to 53 ohm keep K above 1.5 over the package range, 81 ohm 1.24} 3320 -710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 -700 0 0 {name=CDAMP model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
 C {devices/lab_pin.sym} 4200 -730 0 0 {name=l119 sig_type=std_logic lab=damp}

@@ -48,7 +48,7 @@ C {devices/lab_pin.sym} 980 100 0 0 {name=p17 sig_type=std_logic lab=VSS}
 T {6.7 ohm in sixteen 107 ohm strips, near sqrt(L/C) = 6.4 ohm
 for C2 in series with the 1.2 nH of supply and ground wire,
 which ring near 0.9 GHz. 3.3 ohm holds K as well, and 13 ohm
-leaves 1.54 with 0.5 nH supply wires (doc/package.rst)} 1030 50 0 0 0.25 0.25 {}
+leaves 1.54 with 0.5 nH supply wires (the datasheet, Package)} 1030 50 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 100 0 0 {name=C4 model=cap_mim_m3_1 W=30 L=30 MF=11 spiceprefix=X}
 C {devices/lab_pin.sym} 1900 70 0 0 {name=p18 sig_type=std_logic lab=snub}
 C {devices/lab_pin.sym} 1900 130 0 0 {name=p19 sig_type=std_logic lab=VSS}

@@ -30,30 +30,33 @@ flow and logic fault do not apply to it, and none is built.
 
 ## Results
 
-All figures are from `signoff run signoff/pa.toml` on 2026-12-21 (with pa_core.toml, 2 min 34 s of wall time and 12.3 CPU minutes on 8 cores), read from
-`build/signoff/pa/spec/values.csv`. They are on transistors with the drawn pa_core extracted (Magic,
-capacitance only, finger arrays merged by `layout/merge_fingers.py`) and every other block on its schematic.
-signoff labels such a mixed netlist "schematic" in its table. No figure is from the model.
+All figures are from `signoff run signoff/pa.toml` on 2026-12-21, read from
+`build/signoff/pa/spec/values.csv`. The column "From" says which netlist made each figure. "extracted" means
+transistors, with the drawn pa_core from its Magic extraction (capacitance only, finger arrays merged by
+`layout/merge_fingers.py`) and every other block on its schematic with estimated wire loads; signoff labels
+such a mixed netlist "schematic" in its table. "model" means the envelope model.
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | ss_cold_plow | Status |
-|---|---|---|---|---|---|---|---|---|
-| Output at 0 dBm available drive, tt alone (dBm) | at least 8 | 14.48 |  |  |  |  |  | met |
-| Output at 0 dBm available drive (dBm) | at least 8 | 14.48 | 12.61 | 13.27 | 15.60 | 15.06 | 12.94 | met |
-| Output P1dB (dBm) | at least 8 | 12.52 | 9.29 | 9.33 | 12.69 | 12.88 | 8.55 | met |
-| Drain efficiency at 8 dBm (%) | at least 20 | 23.24 | 25.28 | 25.72 | 21.89 | 21.33 | 26.22 | met |
-| Supply power at 8 dBm (mW) | at most 60, tt | 36.92 |  |  |  |  |  | met |
-| Transducer gain, small signal (dB) | at least 10 | 24.47 | 22.59 | 23.87 | 25.10 | 22.31 | 21.80 | met |
-| Least Rollett K, 0.1 to 10 GHz | above 1 | 3.37 | 2.53 | 2.78 | 4.65 | 4.79 | 4.19 | met |
-| Odd-mode loop gain at a zero-phase crossing | at most 0.5 | 0.371 | 0.390 | 0.369 | 0.432 | 0.420 | 0.434 | met |
-| Odd-mode loop gain, 20 mismatch samples at tt | at most 0.5 | 0.361 to 0.392 | | | | | | met |
-| Driver self-bias loop phase margin (deg) | at least 45 | 90.2 | 82.0 | 81.0 | 98.5 | 96.9 | 81.9 | met |
-| Start-up settling (ns) | at most 1000 | 492 | 540 | 486 | 450 | 513 | 533 | met |
-| Iq error after trim, -20 to 85 C (%) | at most 6 | 1.61 | 0.56 | 0.56 | 0.93 | 0.93 | 1.50 | met |
-| Iq error after trim, 20 mismatch samples at tt and at ff_cold (%) | at most 6 | 2.81 worst | | | 2.00 worst | | | met |
-| Iq at code 16 before trim (mA) | reported | 5.77 | 5.85 | 5.85 | 5.70 | 5.70 | 5.79 | stretch |
-| Iq at code 16, 20 mismatch samples at tt and at ff_cold (mA) | reported | 5.14 to 6.51 | | | 5.06 to 6.44 | | | stretch |
-| Third harmonic at 8 dBm (dBc) | at most -30 | -60.4 | -57.7 | -57.9 | -58.6 | -60.4 | -54.2 | stretch, met |
-| Model against transistors at P1dB (dB) | at most 0.5 | | | | | | | **not measured: no model yet** |
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | ss_cold_plow | From | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| Output at 0 dBm available drive, tt alone (dBm) | at least 8 | 14.48 |  |  |  |  |  | extracted | met |
+| Output at 0 dBm available drive (dBm) | at least 8 | 14.48 | 12.61 | 13.27 | 15.60 | 15.06 | 12.94 | extracted | met |
+| Output P1dB (dBm) | at least 8 | 12.51 | 9.29 | 9.34 | 12.69 | 12.88 | 8.56 | extracted | met |
+| Drain efficiency at 8 dBm (%) | at least 20 | 23.25 | 25.30 | 25.74 | 21.90 | 21.36 | 26.25 | extracted | met |
+| Supply power at 8 dBm (mW) | at most 60, tt | 36.93 |  |  |  |  |  | extracted | met |
+| Model output against transistors at the model's P1dB drive (dB) | at most 0.5, tt | 0.12 |  |  |  |  |  | model and extracted | met |
+| Transducer gain, small signal (dB) | at least 10 | 24.47 | 22.59 | 23.87 | 25.10 | 22.31 | 21.80 | extracted | met |
+| Least Rollett K, 0.1 to 10 GHz | above 1 | 3.37 | 2.53 | 2.78 | 4.65 | 4.79 | 4.19 | extracted | met |
+| Odd-mode loop gain at a zero-phase crossing | at most 0.5 | 0.371 | 0.390 | 0.369 | 0.432 | 0.420 | 0.434 | extracted | met |
+| Odd-mode loop gain, 20 mismatch samples at tt | at most 0.5 | 0.360 to 0.381 | | | | | | extracted | met |
+| Driver self-bias loop phase margin (deg) | at least 45 | 90.2 | 82.0 | 81.0 | 98.5 | 96.9 | 81.9 | extracted | met |
+| Start-up settling (ns) | at most 1000 | 492 | 540 | 487 | 450 | 512 | 532 | extracted | met |
+| Iq error after trim, -20 to 85 C (%) | at most 6 | 1.61 | 0.56 | 0.56 | 0.93 | 0.93 | 1.50 | extracted | met |
+| Iq error after trim, 20 mismatch samples at tt and at ff_cold (%) | at most 6 | 2.14 worst | | | 3.09 worst | | | extracted | met |
+| Iq at code 16 before trim (mA) | reported | 5.77 | 5.85 | 5.85 | 5.70 | 5.70 | 5.79 | extracted | stretch |
+| Iq at code 16, 20 mismatch samples at tt and at ff_cold (mA) | reported | 4.97 to 6.40 | | | 4.88 to 6.33 | | | extracted | stretch |
+| Third harmonic at 8 dBm (dBc) | at most -30 | -60.4 | -57.7 | -57.9 | -58.6 | -60.4 | -54.2 | extracted | stretch, met |
+| Output P1dB (dBm) | reported | 12.86 | 9.85 | 10.11 | 13.36 | 13.49 | 9.50 | model | stretch |
+| Transducer gain, small signal (dB) | reported | 24.72 | 22.68 | 23.91 | 25.33 | 22.64 | 21.94 | model | stretch |
 
 The mismatch runs have 20 samples each, at tt for the odd-mode loop and at tt and ff_cold for the quiescent
 current. ss_cold_plow is ss_cold with the passives low, the least P1dB of the crossings (doc/corners.rst), and
@@ -69,9 +72,10 @@ The project rows below carry goals in `signoff/pa.toml`, which gate CI.
 | Peak cascode Vdg at 0 dBm drive (V) | at most 10.5 | 5.53 | ff_cold |
 | Peak thin-device Vds at 0 dBm drive (V) | at most 1.95 | 1.48 | ff_hot |
 | Peak thin-device Vgs at 0 dBm drive (V) | at most 1.95 | 1.31 | ss_cold |
-| Odd-mode kick left after ten periods (share) | at most 0.1 | 5.8379e-05 | ss_hot |
-| Loss of combiner and match at 8 dBm (dB) | none | 0.85 | ss_cold |
-| Least Rollett K through the package of doc/package.rst | above 1 | 1.87 | ss_cold |
+| Odd-mode kick left after ten periods (share) | at most 0.1 | 5.75e-05 | ss_hot |
+| Loss of combiner and match at 8 dBm (dB) | none | 0.85 | ss_hot and ss_cold |
+| Least Rollett K, 0.1 to 10 GHz, through the package of the datasheet | above 1 | 1.87 | ss_cold |
+| Transducer gain through the same package (dB) | at least 10 | 22.09 | ss_cold_plow |
 
 The drawn core has its own sign-off, `signoff run signoff/pa_core.toml` of the same day, which ended SIGNOFF
 PASS. DRC is clean in the kit's KLayout deck and in Magic's full rules, and LVS matches 11 devices and 7
@@ -85,14 +89,14 @@ the drain plate) is caught by LVS.
 
 | Target | Goal | Figure | |
 |---|---|---|---|
-| P1dB at every corner | at least 9 dBm | 9.29 dBm at ss_hot; 8.55 dBm at ss_cold_plow | met at the five locked corners, **not met** at ss_cold_plow |
-| Drain efficiency at 8 dBm | at least 22 % | 21.33 % at ff_hot | **not met** |
+| P1dB at every corner | at least 9 dBm | 9.29 dBm at ss_hot; 8.56 dBm at ss_cold_plow | met at the five locked corners, **not met** at ss_cold_plow |
+| Drain efficiency at 8 dBm | at least 22 % | 21.36 % at ff_hot | **not met** |
 | Odd-mode loop gain | at most 0.35 | 0.434 at ss_cold_plow, 0.432 at ff_cold | **not met** |
-| Iq error after trim, with the mismatch runs | at most 4.5 % | 2.81 % at tt sample 15 | met |
+| Iq error after trim, with the mismatch runs | at most 4.5 % | 3.09 % at ff_cold sample 16 | met |
 | Small-signal gain | 18 to 26 dB | 21.80 to 25.10 dB | met |
-| Iq at code 16 before trim | 6 mA within 10 % | 5.70 to 5.85 mA over the corners; 5.06 to 6.51 mA over the mismatch samples | met at the corners |
+| Iq at code 16 before trim | 6 mA within 10 % | 5.70 to 5.85 mA over the corners; 4.88 to 6.40 mA over the mismatch samples | met at the corners |
 | Saturated output at ss_hot, 0 dBm drive | at least 9 dBm | 12.61 dBm | met |
-| Supply power at 8 dBm | below 40 mW | 36.92 mW | met |
+| Supply power at 8 dBm | below 40 mW | 36.93 mW | met |
 
 Efficiency at 3.6 V and P1dB at 3.0 V pull the load line apart. We keep 450 ohm, and doc/attempts.rst records
 the trade. The odd-mode loop gain against its fixed 450 ohm reference cannot reach 0.35 on this core for any
@@ -140,14 +144,13 @@ signed off; SIGNOFF OPEN means that every failure is on the pending list, and th
 it is. `make crossings` runs every bench at the crossings of the specification's ranges, and `make coil-study`
 the rows with spiral self-capacitance, both outside CI.
 
-`make datasheet` redraws every figure, the layout plot above and the plots in `doc/plots/` (drawn by
-`hydracell/datasheet.py`). It runs sparam, odd_loop, iq_trim and large_signal at the six corners, and odd_loop
-at tt on a copy of the project in `build/datasheet/riso_removed` with `tests/faults/riso_removed.patch`
-applied, which gives the curves labelled "Riso removed". The plots of output power, gain and drain efficiency
-read `model_curve.csv` and `transistor_points.csv` from each large_signal run. large_signal does not write
-them yet, so the target stops there and names the missing file. The plots of S-parameters, odd-mode loop gain
-and quiescent current in `doc/plots/` are from a run at tt alone, and the other corners come with the next
-`make datasheet`.
+`make datasheet` redraws every figure of the datasheet: the layout plot above and the plots in `doc/plots/`
+(drawn by `hydracell/datasheet.py`). It runs sparam, odd_loop, iq_trim and large_signal at the six corners,
+and odd_loop at tt on a copy of the project in `build/datasheet/riso_removed` with
+`tests/faults/riso_removed.patch` applied, which gives the curves labelled "Riso removed". The plots of output
+power, gain and drain efficiency read `model_curve.csv` and `transistor_points.csv` from each large_signal
+run. The datasheet's table of electrical characteristics is written from a full run by
+`python3 -m hydracell.characteristics build/signoff/pa/spec/values.csv doc/datasheet.rst`.
 
 ## Blocks
 
@@ -199,7 +202,7 @@ The dac_law bench sweeps the 32 codes at every corner and prints the largest dep
 |---|---|---|
 | drive | deck, 0 dBm available from 50 ohm | pout_dbm, peak cascode Vds and Vdg, peak thin-device Vds and Vgs |
 | sparam | `.sp` deck with 50 ohm ports, post in `hydracell/sparam.py` | gain_db, k_min |
-| sparam_package | the same through the package of `doc/package.rst`, ports on the board | gain_db, k_min |
+| sparam_package | the same through the package of the datasheet, ports on the board | gain_db, k_min |
 | odd_loop | deck with antiphase AC injection at G1/G2 and D1/D2, codes 16 and 31, post in `hydracell/odd_loop.py` | loop_gain_max, crossings, odd_margin_deg |
 | large_signal | command, `hydracell/large_signal.py` with the model `hydracell/model.py` | trim_code, model_p1db_dbm, model_gain_db, model_error_db, p1db_dbm, drain_eff_pct, supply_mw, hd3_dbc, output_loss_db, odd_decay |
 | iq_trim | command, `hydracell/iq_trim.py` around the trim procedure `hydracell/trim.py` | iq_midscale_ma, trim_code, iq_error_pct |
@@ -230,4 +233,3 @@ magnitudes meet, which needs no reference and reads the damping of the odd mode 
 - `doc/corners.rst`: the crossings of the specification's ranges and the coil self-capacitance study.
 - `doc/failures.rst`: design failures met so far, with cause and fix.
 - `doc/attempts.rst`: the attempts made on each missed limit and design target.
-- `doc/package.rst`: the package that the macro needs, with K and gain through it.
