@@ -5,20 +5,23 @@
 .param vdd=3.3 vddd=1.8
 
 * PACKAGE
-* Every pin reaches the board through its wire and lead (the datasheet, Package). Node 0 is the board ground, where the
-* supplies, the reference, the trim sources and both RF ports return.
-.param l_supply=1n r_supply=50m
-.param l_ground=0.2n r_ground=10m
+* Every pin reaches the board through its wire and lead, with the stated package of the datasheet (Package) as
+* the default. Node 0 is the board ground, where the supplies, the reference, the trim sources and both RF ports
+* return. The two ground wires meet the board through a common lead, which is a short here and carries a
+* package that joins VSS and VSSPA in one pin.
+.param l_vddpa=1n l_vddd=1n r_supply=50m
+.param l_vss=0.2n l_vsspa=0.2n r_ground=10m
 .param l_signal=1n r_signal=50m
 
-lw_vddpa vddpa_b vddpa_w {l_supply}
+lw_vddpa vddpa_b vddpa_w {l_vddpa}
 rw_vddpa vddpa_w vddpa {r_supply}
-lw_vddd vddd_b vddd_w {l_supply}
+lw_vddd vddd_b vddd_w {l_vddd}
 rw_vddd vddd_w vddd {r_supply}
-lw_vss vss vss_w {l_ground}
-rw_vss vss_w 0 {r_ground}
-lw_vsspa vsspa vsspa_w {l_ground}
-rw_vsspa vsspa_w 0 {r_ground}
+lw_vss vss vss_w {l_vss}
+rw_vss vss_w lead {r_ground}
+lw_vsspa vsspa vsspa_w {l_vsspa}
+rw_vsspa vsspa_w lead {r_ground}
+lw_lead lead 0 1f
 lw_rfin rfin_b rfin_w {l_signal}
 rw_rfin rfin_w rfin {r_signal}
 lw_rfout rfout_b rfout_w {l_signal}
@@ -67,5 +70,29 @@ set num_threads=1
 sp dec 200 0.1g 10g
 wrdata sparams.txt s_1_1 s_1_2 s_2_1 s_2_2
 meas sp s21_db find vdb(s_2_1) at=2.45g
+
+* CHIP-SCALE PACKAGE
+alter lw_vddpa = 0.1n
+alter lw_vddd = 0.1n
+alter lw_vss = 0.05n
+alter lw_vsspa = 0.05n
+sp dec 200 0.1g 10g
+wrdata chipscale.txt s_1_1 s_1_2 s_2_1 s_2_2
+
+* EDGES OF THE GROUND WINDOW
+* Both grounds at the window of the datasheet (0.2 nH) and at the design goal (0.3 nH), each supply wire at
+* either end of its range
+foreach ground 0.2n 0.3n
+  alter lw_vss = $ground
+  alter lw_vsspa = $ground
+  foreach supply_pa 0.1n 2n
+    foreach supply_d 0.1n 2n
+      alter lw_vddpa = $supply_pa
+      alter lw_vddd = $supply_d
+      sp dec 200 0.1g 10g
+      wrdata window_{$ground}_{$supply_pa}_{$supply_d}.txt s_1_1 s_1_2 s_2_1 s_2_2
+    end
+  end
+end
 .endc
 .end

@@ -298,3 +298,95 @@ With RDAMP at 48 ohm, CDAMP at 5.5 pF gave 1.85, 1.47 and 1.58 at the stated pac
 0.5 nH supply pins, and 20 pF gave 1.87, 1.60 and 1.74, against 1.87, 1.56 and 1.69 at 10.9 pF. RSNUB at 3.3
 and 13 ohm gave 1.87 and 1.86 with the stated package, and 1.67 and 1.54 with 0.5 nH supply pins. C4 at 10.9 pF
 gave 1.87 with the stated package and 0.84 (ff_cold) with 0.5 nH supply pins.
+
+Ground window through the package
+---------------------------------
+
+The design goal is K above 1 for every supply wire from 0.1 to 2 nH with each ground wire up to 0.3 nH. The
+window is the largest ground wire at which that holds. Attempts 1 to 6 ran on scratch decks made from the
+sparam_package run of 2026-12-22 at each corner named, with ideal R and C at the pins in place of the on-die
+elements, over supply wires of 0.1, 0.5 and 2 nH and ground wires of 0.05 to 0.3 nH (144 packages a corner).
+Attempts 7 and the kept design ran on the project with kit devices, by ``make package-sweep``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Window, least K inside it (where)
+     - Corners run
+   * - 0
+     - The design before this work: separate grounds, VDDPA 29 pF with a 6.7 ohm snubber, VDDD damper
+     - none, 0.20 at 0.05 nH (ss_hot, 2.32 GHz)
+     - ss_hot
+   * - 1
+     - 1 ohm between VSS and VSSPA on the die
+     - 0.2 nH, 1.19; 0.94 at 0.3 nH
+     - ss_hot
+   * - 2
+     - 0.5 ohm strap, 4 um MIMs at the drains for the gain peak
+     - 0.05 nH, 2.08; 0.94 at 0.1 nH (ff_cold, 4.4 GHz)
+     - tt, ss_hot, ss_cold, ff_cold, ff_hot, ss_cold_plow
+   * - 3
+     - 2 with the VDDPA and VDDD decoupling recast: 72 sets of bare and damped capacitors, 1 to 5 ohm and 30
+       to 120 pF on VDDPA, 1 to 10 ohm and 10 to 30 pF on VDDD, then 60 drawn at random with bare parts
+     - 0.1 nH at best, 1.53; 0.82 at 0.2 nH
+     - ff_cold, ss_hot, tt
+   * - 4
+     - 2 with less gain: a 25 to 100 ohm shunt at RFIN, 30 or 60 ohm splitter arms, a shorter Rf
+     - 0.05 nH, 1.29 to 2.62; no better than 2
+     - ff_cold, ss_hot
+   * - 5
+     - 2 with the splitter on VSSPA, with and without the strap
+     - 0.05 nH, 1.09 at best
+     - ff_cold, ss_hot
+   * - 6
+     - 0.3 ohm strap, 80 pF with 3 ohm on VDDPA, no VDDD decoupling, drain MIMs of 3 to 5 um
+     - 0.2 nH, 1.06; 0.28 at 0.3 nH
+     - every corner
+   * - 7
+     - 6 on kit devices, drain MIMs of 4 um
+     - 0.1 nH, 1.34; 0.93 at 0.2 nH (ff_cold, VDDPA and VDDD at 2 nH)
+     - every corner
+   * - kept
+     - 7 with 4.0 ohm on VDDPA and 5 um drain MIMs
+     - 0.2 nH, 1.08 (ff_cold); 0.3 nH fails at tt and ff_cold
+     - every corner, ``make package-sweep``
+
+The goal of 0.3 nH is not met. The output current must return to the board through the ground wires, and the
+driver and the cells see that bounce with the RF ports on the board. A shunt at the input or less gain in
+the splitter did not move the window, so it is the resonance of the ground wires with the on-die decoupling,
+not the gain, that sets it. The datasheet states 0.2 nH.
+
+Decoupling the driver's supply on the die
+-----------------------------------------
+
+The driver's pull-up current should close on the die, so that the VDDD wire does not carry RF. Each attempt
+was run on the same scratch decks as above, from the design of attempt 6, over every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Least K, grounds to 0.05 nH / grounds to 0.2 nH / stated package
+     - Gain spread over the supply wires
+   * - 1
+     - Bare MIM from VDDD to VSS, 5, 10 or 20 pF
+     - 0.33, -0.58 and -0.03 / -1.27 to -0.91 / -1.00 to 0.93
+     - 0.5 to 0.9 dB
+   * - 2
+     - 20 to 80 pF with 2 to 20 ohm in series, from VDDD to VSS
+     - 1.73 to 2.58 / 0.79 to 0.84 / 0.95 to 1.02
+     - 0.5 to 0.9 dB
+   * - 3
+     - The inverter fed through 5 to 20 ohm from VDDD, with 20 to 100 pF to VSS after it
+     - 1.70 / 0.80 to 0.89 / 0.98 to 1.08
+     - 0.3 dB
+   * - kept
+     - No RF decoupling at the driver
+     - 2.22 / 1.06 / 1.19
+     - 1.2 dB
+
+Attempt 3 takes the VDDD wire out of the gain (0.3 dB of spread) but halves the window. We keep the driver
+without decoupling, so the window is 0.2 nH, and note that its gain moves by up to 1.2 dB with the VDDD wire.

@@ -213,3 +213,22 @@ We stopped the run by hand after three transients at each corner, each of which 
 The rows hold only for coils of the specification's kind, whose self-resonance lies well above the carrier;
 the README states this limit. Bringing the spirals on die would need arms of lower impedance, and so a lower
 load line, which the P1dB and efficiency trade above does not leave room for.
+
+Merged against unmerged extraction
+----------------------------------
+
+Every row simulates the drawn core from its Magic extraction with each finger array merged into one device,
+which keeps the transients some 50 times faster. The kit's nfet cards set rbodymod = 1 with 50 ohm body
+resistors per instance, and the kit's wrapper passes no body resistor through, so a merge must keep one
+instance's body network for each finger. ``layout/merge_fingers.py`` writes each array as one finger repeated
+by m, with mult = m for the mismatch of the whole area.
+
+``make merge-check`` (``python3 studies/merge_check.py``) runs sparam, sparam_package and odd_loop on the
+merged and on the unmerged extraction at the seven corners of ``signoff/pa.toml``. On 2026-12-22, on the
+design of this issue, every figure agreed to within 5e-5: gain, die-level K, K with the stated and the
+chip-scale package and at the window's edges, the odd-mode loop gain and its margin. The merge stays.
+
+The first form of the merge wrote one device of nf = 64, and carried 64 times the array's body resistance.
+On the previous design it read die-level K high by up to 0.37 (2.53 against 2.19 at ss_hot, 4.19 against
+3.82 at ss_cold_plow) and the gain within 0.28 dB, while the odd-mode figures agreed within 0.001
+(``python3 studies/merge_check.py`` of the same day, before the merge was changed).

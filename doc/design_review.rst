@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who saw only the specification and the plan. They
 worked cases by hand and with short calculations; nothing was simulated at review. A second reading of the
 plan added case E1. The first cut was then reviewed as built (R15 to R21), with short runs of the project's
-benches. Each finding below has the run or test that covers it in this project. "The full run" is
+benches, and the drawn core, the model and the datasheet after it (R22 to R27, and R29, R31 and R32 of the
+review of the later plan; R24, R28 and R30 belong to the second match). Each finding below has the run or test that covers it in this project. "The full run" is
 ``signoff run signoff/pa.toml`` of 2026-12-21 on the drawn core, whose figures the README lists.
 
 .. list-table::
@@ -201,6 +202,63 @@ benches. Each finding below has the run or test that covers it in this project. 
      - The P1dB rows take the transistors' figure, bracketed from the model's P1dB drive. The model's P1dB is
        printed beside it as a stretch row, and the datasheet states the difference.
      - model_p1db and p1db in the full run.
+   * - R22
+     - Stability held only inside one narrow package. At ss_hot a chip-scale package (0.1 nH supplies, 0.05 nH
+       grounds) gave K 0.20 at 2.32 GHz, 0.5 nH on VDDD with both grounds at 0.3 nH gave 0.87, and the gain
+       peaked near 2.9 GHz, above the carrier.
+     - blocks a real part
+     - VSS and VSSPA are joined on the die by a 0.3 ohm metal-4 strap, the VDDPA decoupling is 80 pF in series
+       with 4.0 ohm, the VDDD damper is gone, and 5 um MIMs at the drains bring the gain peak to the carrier.
+       The driver keeps no RF decoupling, because each form tried halved the window (doc/attempts.rst).
+     - sparam_package prints K for the stated package, a chip-scale package and the four edges of the 0.2 nH
+       window, each a goal at every corner; gain_peak (at most 1 dB over the carrier's gain) on sparam;
+       ``make package-sweep``.
+   * - R23
+     - The merged extraction was not the extraction at AC: one device of 64 fingers carried 64 times the body
+       resistance, and die-level K read up to 0.37 high.
+     - margin
+     - layout/merge_fingers.py writes each finger array as one finger repeated by m, which keeps the body
+       network of every finger.
+     - ``make merge-check`` (doc/corners.rst) at every corner, and tests/test_merge_fingers.py.
+   * - R25
+     - The trim window accepted 4.10 mA, which ends about 7.4 % low at -20 or 85 C.
+     - minor
+     - The window is the range that code 31 or 0 brings within 3.4 % of the target at 27 C, leaving 1.6 % for
+       the held code's drift and 1.0 % for the law: 4.2066 to 10.3924 mA for 6 mA. It follows the target.
+     - tests/test_trim.py at both edges and just outside, for 6 and 4 mA, and the 4.10 mA case.
+   * - R26
+     - The crossings left sf and fs at the supply ends out. sf at 3.6 V, 1.98 V and 85 C gave less efficiency
+       than any sign-off corner.
+     - margin
+     - sf and fs at both supply ends and both temperatures are crossings. The least efficiency among them
+       (fs_hot_high, fs at 3.6 V, 1.98 V and 85 C) is a corner of signoff/pa.toml.
+     - ``make crossings`` (doc/corners.rst); every row at fs_hot_high in the full run.
+   * - R27
+     - The coil limit named no bound, so an integrator could not choose a coil.
+     - minor
+     - Each coil is given the capacitance that resonates it at a multiple of the carrier, and every row is run
+       at tt, ss_cold_plow and ff_hot. The least multiple at which every row holds is the coil requirement.
+     - ``make coil-study`` (doc/corners.rst and the datasheet, Coils).
+   * - R29
+     - The load-line formula left out the arm coil's resistance, so moving the 8 dBm load line alone cannot
+       meet both the 9 dBm and the 22 % targets.
+     - margin
+     - A second lever is tried and recorded. The match's own repair, as the load-line selector, comes with the
+       second match.
+     - doc/attempts.rst, drain efficiency.
+   * - R31
+     - K over a full package grid cannot hold: the output current returns through the ground wires while the
+       RF ports return on the board.
+     - blocks the plan's K line
+     - The window of ground inductance is found by a sweep and stated (0.2 nH a ground pin). VSS and VSSPA in
+       one pin hold only to 0.1 nH, which the datasheet states.
+     - ``make package-sweep``; the window's edges in CI.
+   * - R32
+     - A full package grid and more corners would overrun CI.
+     - blocks CI's aim
+     - The grid runs outside CI as ``make package-sweep``. CI runs the stated package, the chip-scale package
+       and the four edges of the window in one deck a corner.
+     - CI wall time in the README.
 
 Reference impedance of the odd-mode figure
 ------------------------------------------
@@ -255,6 +313,9 @@ Changes made for the package
 These departures from the reviewed plan have not been through a review yet.
 
 - pa_top has a second ground pin, VSSPA, as its last pin. It returns the cells, their bias and the output
-  network, and VSS returns the driver and the splitter. The die-level benches tie both to ground.
-- pa_match has a 6.7 ohm, 20 pF snubber across VDDPA, and pa_bias a 48 ohm, 10.9 pF damper from VDDD to its
-  ground, which is now VSSPA.
+  network, and VSS returns the driver and the splitter. A metal-4 strap of about 0.3 ohm joins them on the die.
+- The VDDPA decoupling in pa_match is one 80 pF MIM in series with 4.0 ohm. The driver's VDDD has no RF
+  decoupling, and pa_bias has no VDDD damper.
+- The combiner carries a 5 by 5 um MIM at each drain, which the drawn core's drain lacked for the arms' end
+  capacitance.
+- Each finger array of the extraction is merged into one finger repeated by m.

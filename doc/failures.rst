@@ -196,3 +196,58 @@ Splitter DC block at a tenth stops large_signal
 - Fix: none in the design. The bench stopping there is the intended behaviour, so this slip makes a fault
   that crashes and is not used. The planted model fault is the match's DC block, which lowers P1dB far below
   8 dBm and lets the row fail by its figure.
+
+Stable in one package only
+--------------------------
+
+- Seen: with the stated package K was above 1.8, but a chip-scale package (0.1 nH supplies, 0.05 nH grounds)
+  gave 0.20 at ss_hot (2.32 GHz), and 0.3 nH on both grounds with 0.1 nH supplies gave -0.67 at ss_hot
+  (1.82 GHz). Over the grid of ``make package-sweep`` no ground wire of 0.05 nH or more held at every supply.
+- Cause: the cells' sources sit on VSSPA and their gates are held by the splitter on VSS. With inductance on
+  VSSPA and the supply decoupling to VSSPA, the source node turns capacitive above the ring of the two, and a
+  capacitive source gives a negative drain resistance. With ideal supplies, VSSPA at 0.2 nH alone gave K of
+  -1.7 and abs(S22) of 1.75 at ff_cold (scratch decks on the sparam_package run of 2026-12-22).
+- Fix: a metal-4 strap of about 0.3 ohm joins VSS and VSSPA on the die, the VDDPA decoupling is one 80 pF
+  capacitor in series with 4.0 ohm, the VDDD damper is gone, and 5 by 5 um MIMs at the drains bring the gain
+  peak to the carrier. The window of ground inductance is now 0.2 nH (``make package-sweep``).
+
+Driver decoupling shrank the ground window
+------------------------------------------
+
+- Seen: a bare MIM from VDDD to VSS at the driver (5 to 20 pF) took least K below zero with the chip-scale
+  package, and a damped one (40 pF with 3 ohm, or an RC filter of 5 to 20 ohm and 40 to 100 pF feeding the
+  inverter) cut the ground window from 0.2 to 0.1 nH and left 0.98 to 1.08 with the stated package.
+- Cause: the bare capacitor rings with the VDDD wire. Once the inverter's pull-up current closes on the die,
+  it returns through the ground wires with the output current, and the shared ground impedance rises.
+- Fix: none in the circuit. The driver keeps no RF decoupling, and K is shown above 1 for VDDD wires from 0.1
+  to 2 nH inside the window. The attempts are in doc/attempts.rst.
+
+Merged extraction read K high
+-----------------------------
+
+- Seen: die-level K read 2.53 on the merged extraction and 2.19 on the unmerged one at ss_hot, and 4.19
+  against 3.82 at ss_cold_plow (``python3 studies/merge_check.py`` on the previous circuit, 2026-12-22).
+- Cause: the kit's nfet cards set rbodymod = 1 with 50 ohm body resistors per instance, and its wrapper passes
+  no body resistor through, so one device of 64 fingers carried 64 times the array's body resistance.
+- Fix: layout/merge_fingers.py writes each array as one finger repeated by m (mult = m keeps the mismatch of
+  the whole area). Gain, K and the odd-mode figures then agree with the unmerged extraction to the printed
+  digits at every corner (doc/corners.rst).
+
+Typical run printed no table
+----------------------------
+
+- Seen: ``make`` on a fresh clone ended with ``cat: build/signoff/pa.sim.drive+...+sparam_pa/spec/table.md:
+  No such file or directory`` and exited 0.
+- Cause: signoff shortens a long run folder's name, so the path that the Makefile built did not exist, and
+  the target did not check the ``cat``.
+- Fix: the typical run writes to ``build/typical`` by ``--out``, and a missing table fails the target.
+
+Trim window accepted parts that fail over temperature
+-----------------------------------------------------
+
+- Seen: a reading of 4.10 mA was accepted, got code 31 and 5.649 mA (-5.85 % at 27 C), and the held code's
+  drift of up to 1.61 % with the law's departure would take it to about -7.4 % at -20 or 85 C.
+- Cause: the window was the range that some code brings within 6 % at 27 C, with nothing left for the drift
+  or the law.
+- Fix: the window is the range that code 31 or code 0 brings within 3.4 % of the target at 27 C, which leaves
+  1.6 % for the drift and 1.0 % for the law: 4.2066 to 10.3924 mA for 6 mA (tests/test_trim.py).

@@ -5,7 +5,7 @@ from pathlib import Path
 
 from hydracell import measure
 
-CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot", "ss_cold_plow")
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot", "ss_cold_plow", "fs_hot_high")
 TRANSISTORS = "extracted core"
 MODEL = "model"
 
@@ -24,6 +24,10 @@ ROWS = [
     ("k_factor", "Least Rollett K", "0.1 to 10 GHz, die-level ground", TRANSISTORS, 2),
     ("k_factor_package", "Least Rollett K", "0.1 to 10 GHz, in the package", TRANSISTORS, 2),
     ("gain_package", "Transducer gain", "small signal, 2.45 GHz, in the package", TRANSISTORS, 2),
+    ("k_factor_chipscale", "Least Rollett K", "0.1 to 10 GHz, chip-scale package", TRANSISTORS, 2),
+    ("k_factor_window", "Least Rollett K", "0.1 to 10 GHz, grounds at 0.2 nH, supplies at 0.1 and 2 nH", TRANSISTORS, 2),
+    ("k_factor_window_goal", "Least Rollett K", "0.1 to 10 GHz, grounds at 0.3 nH, supplies at 0.1 and 2 nH", TRANSISTORS, 2),
+    ("gain_peak", "Gain peak over the carrier's gain", "0.1 to 10 GHz, die level", TRANSISTORS, 2),
     ("odd_loop_gain", "Odd-mode loop gain", "at a zero-phase crossing, 0.1 to 10 GHz", TRANSISTORS, 3),
     ("odd_loop_gain_mismatch", "Odd-mode loop gain", "20 mismatch samples at tt", TRANSISTORS, 3),
     ("odd_margin", "Odd-mode phase margin", "0.1 to 10 GHz", TRANSISTORS, 1),

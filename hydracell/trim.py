@@ -13,9 +13,20 @@ TRIM_PINS = ("TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0")
 # crossings of the specification's ranges.
 FIXED_UNITS = 23.7
 
-# A reading is accepted when code 31 or code 0 can still bring it within the limit, by the same law.
-READING_MIN_MA = NOMINAL_MA * (1 - LIMIT) * (FIXED_UNITS + MIDSCALE) / (FIXED_UNITS + CODE_MAX)
-READING_MAX_MA = NOMINAL_MA * (1 + LIMIT) * (FIXED_UNITS + MIDSCALE) / FIXED_UNITS
+# The code is picked at 27 C and held, so the error at 27 C must leave room for the held code's drift to -20 and
+# 85 C (at most 1.61 % over the corners in iq_trim) and for the DAC's departure from the law (the dac_law goal).
+TEMPERATURE_DRIFT = 0.016
+LAW_DEPARTURE = 0.010
+ACCEPTED = LIMIT - TEMPERATURE_DRIFT - LAW_DEPARTURE
+
+
+def window(target_ma=NOMINAL_MA):
+    """Readings (mA) that code 31 or code 0 can still bring within ACCEPTED of the target, by the law."""
+    return (target_ma * (1 - ACCEPTED) * (FIXED_UNITS + MIDSCALE) / (FIXED_UNITS + CODE_MAX),
+            target_ma * (1 + ACCEPTED) * (FIXED_UNITS + MIDSCALE) / FIXED_UNITS)
+
+
+READING_MIN_MA, READING_MAX_MA = window()
 
 
 class TrimError(ValueError):
@@ -27,7 +38,7 @@ def law(code):
     return (FIXED_UNITS + code) / (FIXED_UNITS + MIDSCALE)
 
 
-def check_reading(iq_midscale_ma):
+def check_reading(iq_midscale_ma, target_ma=NOMINAL_MA):
     if iq_midscale_ma is None:
         raise TrimError("no VDDPA reading at midscale")
     if isinstance(iq_midscale_ma, bool) or not isinstance(iq_midscale_ma, numbers.Real):
@@ -36,18 +47,19 @@ def check_reading(iq_midscale_ma):
     reading = float(iq_midscale_ma)
     if not math.isfinite(reading):
         raise TrimError(f"VDDPA reading {reading} mA is not finite")
-    if not READING_MIN_MA <= reading <= READING_MAX_MA:
-        raise TrimError(f"VDDPA reading {reading:.4f} mA is outside the trim window {READING_MIN_MA:.4f} to "
-                        f"{READING_MAX_MA:.4f} mA, where no code brings it within {LIMIT:.0%} of {NOMINAL_MA:g} mA")
+    low, high = window(target_ma)
+    if not low <= reading <= high:
+        raise TrimError(f"VDDPA reading {reading:.4f} mA is outside the trim window {low:.4f} to {high:.4f} mA, "
+                        f"where no code brings it within {ACCEPTED:.1%} of {target_ma:g} mA at 27 C")
     return reading
 
 
-def trim_code(iq_midscale_ma):
-    reading = check_reading(iq_midscale_ma)
+def trim_code(iq_midscale_ma, target_ma=NOMINAL_MA):
+    reading = check_reading(iq_midscale_ma, target_ma)
 
     # The law is linear in the code, so the nearest code is a rounding. Halves round up here,
     # where round() would send them to the even code.
-    exact = NOMINAL_MA / reading * (FIXED_UNITS + MIDSCALE) - FIXED_UNITS
+    exact = target_ma / reading * (FIXED_UNITS + MIDSCALE) - FIXED_UNITS
     return min(max(math.floor(exact + 0.5), 0), CODE_MAX)
 
 

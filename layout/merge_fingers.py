@@ -1,8 +1,12 @@
-"""Merge the parallel fingers of an extracted netlist into one multi-finger device each.
+"""Merge the parallel fingers of an extracted netlist into one device each.
 
 Magic gives each finger of a finger array as its own transistor. Fingers that share gate, body, model, length
-and finger width and join the same two nets are one device: widths, diffusion areas and perimeters add, and
-the finger count becomes nf. Every other line, the wiring capacitors among them, is kept as it is.
+and finger width and join the same two nets become one finger repeated by m, with the array's diffusion areas
+and perimeters shared out per finger. Every other line, the wiring capacitors among them, is kept as it is.
+
+The kit's nfet cards hold fixed body resistors (rbodymod = 1) that its wrapper does not scale with nf, so one
+device of nf fingers would carry nf times the array's body resistance. A finger repeated by m keeps each
+finger's own body network, and mult = m keeps the mismatch of the whole array's area.
 
     python3 layout/merge_fingers.py EXTRACTED MERGED
 """
@@ -75,10 +79,11 @@ def merge(text):
             continue
         group = groups[entry]
         drain, source = group["drain"], group["source"]
+        fingers = group["fingers"]
         out.append(f"{group['name']} {drain} {group['gate']} {source} {group['body']} {group['model']} "
-                   f"ad={group['area'][drain]:.6g} pd={group['perimeter'][drain]:.6g} "
-                   f"as={group['area'][source]:.6g} ps={group['perimeter'][source]:.6g} "
-                   f"w={group['w']:.6g} l={group['l']:.6g} nf={group['fingers']}")
+                   f"ad={group['area'][drain] / fingers:.8g} pd={group['perimeter'][drain] / fingers:.8g} "
+                   f"as={group['area'][source] / fingers:.8g} ps={group['perimeter'][source] / fingers:.8g} "
+                   f"w={group['w'] / fingers:.8g} l={group['l']:.6g} mult={fingers} m={fingers}")
     return "\n".join(out) + "\n"
 
 

@@ -5,8 +5,10 @@
 * part at a time.
 
 * GROUNDS
-* VSSPA returns the cells, their bias and the output network, and VSS the driver and the splitter. The two meet
-* only on the board, because a shared ground pin puts the output current's return into the input loop.
+* VSSPA returns the cells, their bias and the output network, and VSS the driver and the splitter. A metal-4
+* strap of about 0.3 ohm joins them on the die. Without it the cells' sources ride on the VSSPA wire while the
+* splitter holds their gates to VSS, and the decoupling on VSSPA turns that into a negative drain resistance
+* (K -1.7 at ff_cold with 0.2 nH on VSSPA alone).
 .subckt pa_frame RFIN RFOUT IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDDPA VDDD VSS G1 G2 VB VCAS D1 D2 VSSPA
 xfront RFIN G1 G2 VDDD VSS pa_front
 xback D1 D2 RFOUT VDDPA VSSPA pa_back
@@ -45,4 +47,5 @@ cwire_vcas VCAS VSS 30f
 .subckt pa_top RFIN RFOUT IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDDPA VDDD VSS VSSPA
 xframe RFIN RFOUT IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDDPA VDDD VSS g1 g2 vb vcas d1 d2 VSSPA pa_frame
 xcore g1 g2 vb vcas d1 d2 VSSPA pa_core
+rstrap VSS VSSPA sky130_fd_pr__res_generic_m4 W=20 L=130
 .ends pa_top

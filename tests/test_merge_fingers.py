@@ -23,21 +23,24 @@ def test_fingers_merge_into_one_device_each():
     assert sorted(merged) == ["X0", "X4"]
     terminals, cascode = merged["X0"]
     assert terminals == ["D", "VCAS", "mid", "VSS"]
-    assert float(cascode["w"]) == pytest.approx(30.0)
-    assert int(cascode["nf"]) == 4
-    # areas follow the net, whichever side of each finger it was on
-    assert float(cascode["ad"]) == pytest.approx(1.0875 + 2.175 + 1.0875 + 0.5)
-    assert float(cascode["as"]) == pytest.approx(1.0875 + 1.0875 + 1.0875 + 2.175)
-    assert float(cascode["pd"]) == pytest.approx(7.79 + 15.58 + 7.79 + 7.79)
-    assert float(cascode["ps"]) == pytest.approx(7.79 + 7.79 + 7.79 + 15.58)
+    # one finger of the array repeated, so each finger keeps its own body resistors
+    assert float(cascode["w"]) == pytest.approx(7.5)
+    assert int(cascode["m"]) == 4 and int(cascode["mult"]) == 4
+    assert "nf" not in cascode
+    # areas follow the net, whichever side of each finger it was on, shared out per finger
+    assert float(cascode["ad"]) == pytest.approx((1.0875 + 2.175 + 1.0875 + 0.5) / 4)
+    assert float(cascode["as"]) == pytest.approx((1.0875 + 1.0875 + 1.0875 + 2.175) / 4)
+    assert float(cascode["pd"]) == pytest.approx((7.79 + 15.58 + 7.79 + 7.79) / 4)
+    assert float(cascode["ps"]) == pytest.approx((7.79 + 7.79 + 7.79 + 15.58) / 4)
 
 
 def test_source_and_drain_swap_with_the_first_finger():
     terminals, thin = devices(merge_fingers.merge(CASE.read_text()))["X4"]
     assert terminals == ["mid", "G", "VSS", "VSS"]
-    assert float(thin["ad"]) == pytest.approx(0.6 + 0.6)
-    assert float(thin["as"]) == pytest.approx(1.2 + 0.3)
-    assert float(thin["w"]) == pytest.approx(7.5)
+    assert float(thin["ad"]) == pytest.approx((0.6 + 0.6) / 2)
+    assert float(thin["as"]) == pytest.approx((1.2 + 0.3) / 2)
+    assert float(thin["w"]) == pytest.approx(3.75)
+    assert int(thin["m"]) == 2
 
 
 def test_other_lines_are_kept():

@@ -130,3 +130,113 @@ def test_garbled_plane_file_fails(tmp_path):
     (tmp_path / "drain_31.txt").unlink()
     with pytest.raises(measure.MeasurementError):
         odd_loop.figures(tmp_path)
+
+
+# GAIN PEAK AND PACKAGE FIGURES
+def peaked_table(peak_at, excess_db):
+    """An amplifier of 20 dB at the carrier whose gain rises by excess_db at peak_at, in wrdata columns."""
+    table = s_table(10.0, 5e9)
+    frequency = table[:, 0]
+    bump = excess_db * np.exp(-((np.log10(frequency) - np.log10(peak_at)) ** 2) / 0.0005)
+    carrier_bump = excess_db * np.exp(-((np.log10(2.45e9) - np.log10(peak_at)) ** 2) / 0.0005)
+    table[:, 7] = 10.0 * 10 ** ((bump - carrier_bump) / 20)
+    return table
+
+
+def test_gain_peak_above_the_carrier():
+    found = sparam.figures(peaked_table(3.0e9, 2.0))
+    assert found["gain_peak_ghz"] == pytest.approx(3.0, rel=0.02)
+    assert found["gain_peak_excess_db"] == pytest.approx(2.0 - 2.0 * np.exp(-np.log10(3.0 / 2.45) ** 2 / 0.0005),
+                                                         abs=0.02)
+    assert found["gain_peak_excess_db"] > 1.5
+
+
+def test_gain_peak_at_the_carrier_reads_zero():
+    found = sparam.figures(peaked_table(2.45e9, 3.0))
+    assert found["gain_peak_excess_db"] == pytest.approx(0.0, abs=0.05)
+
+
+def write_tables(folder, names, s21_at=10.0, peak_at=5e9):
+    for name in names:
+        np.savetxt(folder / f"{name}.txt", s_table(s21_at, peak_at))
+
+
+def edge_names(ground):
+    return [f"window_{ground}_{edge}" for edge in sparam.WINDOW_EDGES]
+
+
+def test_package_figures_take_the_least_window_edge(tmp_path):
+    # a weaker S21 gives a larger K, so the one edge with 10 is the worst of its window
+    write_tables(tmp_path, ["sparams", "chipscale"])
+    write_tables(tmp_path, edge_names("0.2n") + edge_names("0.3n"), 5.0)
+    np.savetxt(tmp_path / "window_0.2n_2n_0.1n.txt", s_table(10.0, 5e9))
+    found = sparam.package_figures(tmp_path)
+    assert found["k_min_window"] == pytest.approx(4.9405, rel=1e-3)
+    assert found["k_min_window_edge"] == 2
+    # S21 of 5: delta = 0.01 - 0.05 and K = (1 - 0.02 + 0.0016) / (2 x 0.01 x 5)
+    assert found["k_min_window_goal"] == pytest.approx(9.816, rel=1e-3)
+    assert found["k_min_chipscale"] == pytest.approx(4.9405, rel=1e-3)
+
+
+def test_package_figures_take_the_least_window_edge_either_order(tmp_path):
+    write_tables(tmp_path, ["sparams", "chipscale"])
+    write_tables(tmp_path, edge_names("0.2n") + edge_names("0.3n"), 5.0)
+    np.savetxt(tmp_path / "window_0.3n_0.1n_0.1n.txt", s_table(10.0, 5e9))
+    found = sparam.package_figures(tmp_path)
+    assert found["k_min_window_goal_edge"] == 0
+    assert found["k_min_window_goal"] == pytest.approx(4.9405, rel=1e-3)
+    assert found["k_min_window"] > 9
+
+
+def test_package_figures_refuse_a_missing_edge(tmp_path):
+    write_tables(tmp_path, ["sparams", "chipscale"] + edge_names("0.2n") + edge_names("0.3n")[:3])
+    with pytest.raises(measure.MeasurementError):
+        sparam.package_figures(tmp_path)
+
+
+def test_package_figures_refuse_a_garbled_file(tmp_path):
+    write_tables(tmp_path, ["sparams"] + edge_names("0.2n") + edge_names("0.3n"))
+    (tmp_path / "chipscale.txt").write_text("1e8 0.1 nan\n")
+    with pytest.raises(measure.MeasurementError):
+        sparam.package_figures(tmp_path)
+
+
+# GROUND WINDOW
+def grid(k_of):
+    return {(supply_pa, supply_d, vss, vsspa): k_of(supply_pa, supply_d, vss, vsspa)
+            for supply_pa in sparam.SUPPLY_WIRES_NH for supply_d in sparam.SUPPLY_WIRES_NH
+            for vss in sparam.GROUND_WIRES_NH for vsspa in sparam.GROUND_WIRES_NH}
+
+
+def test_window_is_the_largest_ground_where_every_supply_holds():
+    assert sparam.window_bound(grid(lambda pa, d, vss, vsspa: 1.5 - max(vss, vsspa) * 2)) == 0.2
+
+
+def test_one_supply_point_closes_the_window():
+    least = grid(lambda pa, d, vss, vsspa: 3.0)
+    least[(2, 0.1, 0.1, 0.05)] = 0.9
+    assert sparam.window_bound(least) == 0.05
+    least = grid(lambda pa, d, vss, vsspa: 3.0)
+    least[(0.1, 2, 0.05, 0.1)] = 0.9
+    assert sparam.window_bound(least) == 0.05
+
+
+def test_no_window_and_a_full_window():
+    assert sparam.window_bound(grid(lambda pa, d, vss, vsspa: 0.5)) == 0.0
+    assert sparam.window_bound(grid(lambda pa, d, vss, vsspa: 2.0)) == 0.5
+
+
+def test_nan_k_closes_the_window():
+    least = grid(lambda pa, d, vss, vsspa: 3.0)
+    least[(0.5, 0.5, 0.3, 0.3)] = float("nan")
+    assert sparam.window_bound(least) == 0.2
+
+
+def test_grid_point_names():
+    assert sparam.grid_point("grid_0.1n_2n_0.05n_0.2n") == (0.1, 2.0, 0.05, 0.2)
+    assert sparam.grid_point("joined_2n_0.5n_0.3n") == (2.0, 0.5, 0.3)
+    for stem in ("grid_0.1_2n", "grid", "grid_0.1n_xn"):
+        with pytest.raises(measure.MeasurementError):
+            sparam.grid_point(stem)
+    with pytest.raises(measure.MeasurementError):
+        sparam.window_bound({})

@@ -21,7 +21,7 @@ def test_law_known_values():
     assert trim.law(31) == pytest.approx(54.7 / 39.7)
 
 
-@pytest.mark.parametrize("iq_ma, code", [(6.0, 16), (4.2, 31), (10.5, 0), (6.0 * 39.7 / 41.7, 18)])
+@pytest.mark.parametrize("iq_ma, code", [(6.0, 16), (4.25, 31), (10.3, 0), (6.0 * 39.7 / 41.7, 18)])
 def test_known_codes(iq_ma, code):
     assert trim_code(iq_ma) == code
 
@@ -36,7 +36,7 @@ def test_reading_high_gives_lower_code():
 
 
 def test_trimmed_current_within_half_step():
-    for hundredth in range(410, 1066):
+    for hundredth in range(421, 1039):
         reading = hundredth / 100
         code = trim_code(reading)
         if 0 < code < 31:
@@ -52,31 +52,62 @@ def test_codes_fall_monotonically():
 
 # WINDOW
 def test_window_values():
-    assert trim.READING_MIN_MA == pytest.approx(5.64 * 39.7 / 54.7)
-    assert trim.READING_MAX_MA == pytest.approx(6.36 * 39.7 / 23.7)
+    assert trim.ACCEPTED == pytest.approx(0.034)
+    assert trim.READING_MIN_MA == pytest.approx(6.0 * 0.966 * 39.7 / 54.7)
+    assert trim.READING_MAX_MA == pytest.approx(6.0 * 1.034 * 39.7 / 23.7)
+    assert trim.READING_MIN_MA == pytest.approx(4.2066, abs=1e-4)
+    assert trim.READING_MAX_MA == pytest.approx(10.3924, abs=1e-4)
 
 
-def test_low_end_of_window_is_accepted_at_the_limit():
+def test_window_follows_the_target():
+    low, high = trim.window(4.0)
+    assert low == pytest.approx(trim.READING_MIN_MA * 4.0 / 6.0)
+    assert high == pytest.approx(trim.READING_MAX_MA * 4.0 / 6.0)
+    assert trim_code(4.0, target_ma=4.0) == 16
+    assert trim_code(6.0, target_ma=4.0) == 3
+    with pytest.raises(TrimError, match="outside the trim window"):
+        trim_code(6.0 * 1.4, target_ma=4.0)
+
+
+def test_low_end_of_window_is_accepted_at_the_budget():
     assert trim_code(trim.READING_MIN_MA) == 31
-    assert error_pct(trim.READING_MIN_MA, 31) == pytest.approx(6.0)
+    assert error_pct(trim.READING_MIN_MA, 31) == pytest.approx(3.4)
 
 
-def test_high_end_of_window_is_accepted_at_the_limit():
+def test_high_end_of_window_is_accepted_at_the_budget():
     assert trim_code(trim.READING_MAX_MA) == 0
-    assert error_pct(trim.READING_MAX_MA, 0) == pytest.approx(6.0)
+    assert error_pct(trim.READING_MAX_MA, 0) == pytest.approx(3.4)
+
+
+def test_review_case_is_refused():
+    # 4.10 mA gets code 31 and 5.649 mA, -5.85 % at 27 C, which the drift over temperature takes past 6 %
+    with pytest.raises(TrimError, match="outside the trim window"):
+        trim_code(4.10)
 
 
 @pytest.mark.parametrize("reading", [trim.READING_MIN_MA * (1 - 1e-6), trim.READING_MAX_MA * (1 + 1e-6)])
 def test_just_outside_window_is_refused_and_no_code_would_do(reading):
-    assert best_error_pct(reading) > 6.0
-    with pytest.raises(TrimError, match=r"outside the trim window 4\.0934 to 10\.6537 mA"):
+    assert best_error_pct(reading) > 3.4
+    with pytest.raises(TrimError, match=r"outside the trim window 4\.2066 to 10\.3924 mA"):
         trim_code(reading)
+
+
+@pytest.mark.parametrize("target", [4.0, 6.0])
+@pytest.mark.parametrize("end", [0, 1])
+def test_both_edges_for_each_target(target, end):
+    edge = trim.window(target)[end]
+    inside = edge * (1.000001 if end == 0 else 0.999999)
+    outside = edge * (0.999999 if end == 0 else 1.000001)
+    code = trim_code(inside, target_ma=target)
+    assert abs(trim.predicted_ma(inside, code) / target - 1) <= trim.ACCEPTED
+    with pytest.raises(TrimError):
+        trim_code(outside, target_ma=target)
 
 
 def test_every_reading_in_window_has_a_code_within_limit():
     for index in range(501):
         reading = trim.READING_MIN_MA + (trim.READING_MAX_MA - trim.READING_MIN_MA) * index / 500
-        assert error_pct(reading, trim_code(reading)) <= 6.0 + 1e-9
+        assert error_pct(reading, trim_code(reading)) <= 3.4 + 1e-9
 
 
 def test_refusal_names_the_reading():

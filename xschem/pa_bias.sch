@@ -499,25 +499,3 @@ T {about 50 kohm at 9.5 uA puts vtop and rdrain
 0.4 to 0.5 V under VDDD. The replica cascode and
 MPOUT then stay over 0.25 V above their knees
 at every corner with VDDD down to 1.62 V} 2520 -710 0 0 0.2 0.2 {}
-T {VDDD DAMPER} 3300 -840 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 3300 -700 0 0 {name=RDAMP
-W=5.73
-L=1.3
-model=res_high_po
-spiceprefix=X
-mult=3}
-C {devices/lab_pin.sym} 3300 -730 0 0 {name=l116 sig_type=std_logic lab=VDDD}
-C {devices/lab_pin.sym} 3300 -670 0 0 {name=l117 sig_type=std_logic lab=damp}
-C {devices/lab_pin.sym} 3280 -700 0 0 {name=l118 sig_type=std_logic lab=VSS}
-T {48 ohm in three 146 ohm strips, from VDDD to the cells' ground.
-Near 2.9 GHz, where the gain peaks, the bounce of VSSPA came back
-through the gate terminations and the splitter into the driver.
-The driver's pull-up now returns to VSSPA through a resistance, and
-least K with the package rose from 0.81 to 1.87 (the datasheet, Package).
-43 to 53 ohm keep K above 1.5 over the package range, 81 ohm 1.24} 3320 -710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 -700 0 0 {name=CDAMP model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
-C {devices/lab_pin.sym} 4200 -730 0 0 {name=l119 sig_type=std_logic lab=damp}
-C {devices/lab_pin.sym} 4200 -670 0 0 {name=l120 sig_type=std_logic lab=VSS}
-T {10.9 pF blocks DC, and its 0.3 GHz corner with RDAMP
-keeps the damper resistive over the band. 5.5 pF lost
-0.09 of K with 0.3 nH ground wires, 20 pF gained 0.04} 4220 -710 0 0 0.2 0.2 {}
