@@ -348,15 +348,28 @@ Attempts 7 and the kept design ran on the project with kit devices, by ``make pa
      - 6 on kit devices, drain MIMs of 4 um
      - 0.1 nH, 1.34; 0.93 at 0.2 nH (ff_cold, VDDPA and VDDD at 2 nH)
      - every corner
-   * - kept
+   * - 8
      - 7 with 4.0 ohm on VDDPA and 5 um drain MIMs
-     - 0.2 nH, 1.08 (ff_cold); 0.3 nH fails at tt and ff_cold
-     - every corner, ``make package-sweep``
+     - 0.2 nH, 1.08 (ff_cold); 0.3 nH fails at tt and ff_cold. With the crossings, 0.1 nH: 0.93 at 0.2 nH
+       (sf, 3.6 V, -20 C)
+     - every corner and crossing, ``make package-sweep``
+   * - 9
+     - 8 with 36 ohm of poly in series with each splitter arm, which lowers the arms' Q to about 4
+     - 0.2 nH with the crossings (1.06 at sf, 3.6 V, -20 C), but P1dB fell to 7.71 dBm at ss_cold_plow
+     - every corner, ``signoff sim signoff/pa.toml ... --out build/try3``
+   * - kept
+     - 8 with the output network of the efficiency work below (L-section arms on the drain's own
+       capacitance, no capacitor at OUTC, no drain MIMs)
+     - 0.3 nH at every sign-off corner, 1.04 at its edge (ff_cold); 0.2 nH with the crossings, where sf and fs
+       at 3.6 V and -20 C hold only to 0.2 nH
+     - every corner and crossing, ``make package-sweep``
 
-The goal of 0.3 nH is not met. The output current must return to the board through the ground wires, and the
-driver and the cells see that bounce with the RF ports on the board. A shunt at the input or less gain in
-the splitter did not move the window, so it is the resonance of the ground wires with the on-die decoupling,
-not the gain, that sets it. The datasheet states 0.2 nH.
+The goal of 0.3 nH holds at the seven sign-off corners but not at every crossing. The output current must
+return to the board through the ground wires, and the driver and the cells see that bounce with the RF ports
+on the board. A shunt at the input did not move the window, and damping the splitter arms did but cost the
+specification's P1dB. The L-section arms of the efficiency work moved it from 0.2 to 0.3 nH. We have not
+isolated which of their changes does it. The datasheet states 0.2 nH for every corner and
+crossing, and 0.3 nH at the sign-off corners.
 
 Decoupling the driver's supply on the die
 -----------------------------------------
@@ -390,3 +403,63 @@ was run on the same scratch decks as above, from the design of attempt 6, over e
 
 Attempt 3 takes the VDDD wire out of the gain (0.3 dB of spread) but halves the window. We keep the driver
 without decoupling, so the window is 0.2 nH, and note that its gain moves by up to 1.2 dB with the VDDD wire.
+
+Drain efficiency with a second lever
+------------------------------------
+
+The design targets are at least 22 % drain efficiency at 8 dBm and at least 9 dBm of P1dB at every sign-off
+corner. Efficiency is least at 3.6 V and 85 C and P1dB at ss_cold_plow, and moving the load line of the pi
+arms alone could not give both. Each attempt ran on a copy of the project with the package work's first
+output network (4 um drain MIMs), as
+``signoff sim studies/crossings.toml large_signal sparam --corner ff_hot,sf_hot_high,ss_cold_plow,tt
+--samples 0 -j 2 --out build/eff_N`` on 2026-12-22.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Efficiency at ff_hot and sf_hot_high
+     - P1dB at ss_cold_plow
+     - Run
+   * - 0
+     - None, pi arms, about 370 ohm at the drain
+     - 21.56 % / 21.37 %
+     - 8.40 dBm
+     - ``build/eff_0``
+   * - 1
+     - Second-harmonic traps from D1 and D2 to VSS: 40.7 nH, 41.8 ohm and a 3.45 um MIM (4.90 GHz), drain
+       MIMs removed
+     - 21.55 % / 21.37 %
+     - 8.46 dBm
+     - ``build/eff_1``
+   * - 2
+     - L-section arms on the drain's own capacitance: OUTC and drain MIMs and the feed tuning MIM removed,
+       arms 10.42 nH and 10.69 ohm, feed 8.56 nH and 8.79 ohm, DC block 28.8 um squares, three; 370 ohm and
+       0.54 dB of network loss
+     - 21.79 % / 21.77 %
+     - 8.59 dBm
+     - ``build/eff_2``
+   * - 3
+     - As 2 at 430 ohm: arms 10.83 nH and 11.11 ohm, feed 8.35 nH and 8.57 ohm, DC block 36.6 um squares
+     - 22.60 % / 22.49 %
+     - 8.88 dBm
+     - ``build/eff_3``
+   * - 4, kept
+     - As 2 at 480 ohm: arms 11.0 nH and 11.29 ohm, feed 8.28 nH and 8.50 ohm, DC block 55 um squares
+     - 23.17 % / 22.98 %
+     - 9.02 dBm
+     - ``build/eff_4``
+
+The trap did nothing, because at 8 dBm the cells still run close to class A and carry little second-harmonic
+current, and it slowed the odd-mode kick's decay ten times. Efficiency there follows the rise of the DC current
+with drive, which falls with less network loss and a higher load line. P1dB at ss_cold_plow rose with the load
+line as well, because the output stage alone compresses only near 10.6 dBm and the soft compression of the
+driver, the splitter and the cells' gates sets the 1 dB point. More output-stage gain needs less gate drive.
+
+On the whole design at the seven sign-off corners (``signoff sim signoff/pa.toml large_signal iq_trim dac_law
+--corner tt,ss_hot,ss_cold,ff_cold,ff_hot,ss_cold_plow,fs_hot_high --samples 0 --out build/try4_ls``), attempt
+4 gave drain efficiency of at least 23.02 % (fs_hot_high) and P1dB of at least 9.15 dBm (ss_cold_plow), so
+both targets are met there. Its costs are a small-signal gain of 26.74 dB at ff_cold, over the 26 dB of the
+gain target, an odd-mode loop gain of 0.457 at ss_hot (0.434 before), and HD3 of -46 dBc (-53 dBc before),
+still far under the stretch row's -30 dBc.

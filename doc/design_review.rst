@@ -183,7 +183,7 @@ review of the later plan; R24, R28 and R30 belong to the second match). Each fin
      - The run is refused only when the model puts P1dB at or above 8 dBm and the transistors compress 1 dB
        at its 8 dBm drive. Otherwise P1dB is bracketed on transistors and printed.
      - ``tests/test_large_signal.py`` (P1dB below 8 dBm on both, model not confirmed); the fault
-       match_block_tenth, below.
+       combiner_arm_decimal.
    * - M2
      - The driver's table is taken with the core's drains on VDDPA, not on the combiner, so the gate voltage
        differs from the whole PA's where the cascode leaves saturation.
@@ -208,10 +208,11 @@ review of the later plan; R24, R28 and R30 belong to the second match). Each fin
        peaked near 2.9 GHz, above the carrier.
      - blocks a real part
      - VSS and VSSPA are joined on the die by a 0.3 ohm metal-4 strap, the VDDPA decoupling is 80 pF in series
-       with 4.0 ohm, the VDDD damper is gone, and 5 um MIMs at the drains bring the gain peak to the carrier.
-       The driver keeps no RF decoupling, because each form tried halved the window (doc/attempts.rst).
-     - sparam_package prints K for the stated package, a chip-scale package and the four edges of the 0.2 nH
-       window, each a goal at every corner; gain_peak (at most 1 dB over the carrier's gain) on sparam;
+       with 4.0 ohm, and the VDDD damper is gone. The combiner's L-section arms keep the gain peak within
+       0.3 dB of the carrier's gain. The driver keeps no RF decoupling, because each form tried halved the
+       window (doc/attempts.rst).
+     - sparam_package prints K for the stated package, a chip-scale package and the edges of the 0.2 and
+       0.3 nH windows, each a goal at every corner; gain_peak (at most 1 dB over the carrier's gain) on sparam;
        ``make package-sweep``.
    * - R23
      - The merged extraction was not the extraction at AC: one device of 64 fingers carried 64 times the body
@@ -243,21 +244,23 @@ review of the later plan; R24, R28 and R30 belong to the second match). Each fin
      - The load-line formula left out the arm coil's resistance, so moving the 8 dBm load line alone cannot
        meet both the 9 dBm and the 22 % targets.
      - margin
-     - A second lever is tried and recorded. The match's own repair, as the load-line selector, comes with the
-       second match.
-     - doc/attempts.rst, drain efficiency.
+     - A second lever is tried and recorded. Less network loss with a higher load line, from L-section arms on
+       the drain's own capacitance, met both targets at every sign-off corner. The match's own repair, as the
+       load-line selector, comes with the second match.
+     - doc/attempts.rst, drain efficiency; p1db and drain_efficiency in the full run.
    * - R31
      - K over a full package grid cannot hold: the output current returns through the ground wires while the
        RF ports return on the board.
      - blocks the plan's K line
-     - The window of ground inductance is found by a sweep and stated (0.2 nH a ground pin). VSS and VSSPA in
-       one pin hold only to 0.1 nH, which the datasheet states.
+     - The window of ground inductance is found by a sweep and stated: 0.3 nH a ground pin at the sign-off
+       corners and 0.2 nH with the crossings. VSS and VSSPA in one pin hold only to 0.1 nH, which the
+       datasheet states.
      - ``make package-sweep``; the window's edges in CI.
    * - R32
      - A full package grid and more corners would overrun CI.
      - blocks CI's aim
      - The grid runs outside CI as ``make package-sweep``. CI runs the stated package, the chip-scale package
-       and the four edges of the window in one deck a corner.
+       and the edges of the window at 0.2 and 0.3 nH in one deck a corner.
      - CI wall time in the README.
 
 Reference impedance of the odd-mode figure
@@ -316,6 +319,6 @@ These departures from the reviewed plan have not been through a review yet.
   network, and VSS returns the driver and the splitter. A metal-4 strap of about 0.3 ohm joins them on the die.
 - The VDDPA decoupling in pa_match is one 80 pF MIM in series with 4.0 ohm. The driver's VDDD has no RF
   decoupling, and pa_bias has no VDDD damper.
-- The combiner carries a 5 by 5 um MIM at each drain, which the drawn core's drain lacked for the arms' end
-  capacitance.
+- The combiner's arms are L sections of 11.0 nH on the drawn drain's own capacitance, with no capacitor at
+  OUTC, which lifts the load line to about 480 ohm. The match is the feed coil (8.28 nH) and an 18 pF DC block.
 - Each finger array of the extraction is merged into one finger repeated by m.

@@ -208,8 +208,19 @@ Stable in one package only
   capacitive source gives a negative drain resistance. With ideal supplies, VSSPA at 0.2 nH alone gave K of
   -1.7 and abs(S22) of 1.75 at ff_cold (scratch decks on the sparam_package run of 2026-12-22).
 - Fix: a metal-4 strap of about 0.3 ohm joins VSS and VSSPA on the die, the VDDPA decoupling is one 80 pF
-  capacitor in series with 4.0 ohm, the VDDD damper is gone, and 5 by 5 um MIMs at the drains bring the gain
-  peak to the carrier. The window of ground inductance is now 0.2 nH (``make package-sweep``).
+  capacitor in series with 4.0 ohm, and the VDDD damper is gone. The combiner's L-section arms (doc/attempts.rst,
+  drain efficiency) keep the gain peak within 0.3 dB of the carrier's gain. The window of ground inductance
+  is 0.3 nH at the sign-off corners and 0.2 nH with the crossings (``make package-sweep``).
+
+Gain peak above the carrier
+---------------------------
+
+- Seen: at tt the die-level gain peaked at 2.85 GHz, 1.03 dB over its value at 2.45 GHz, and the drain's
+  voltage gain at 3.0 GHz.
+- Cause: the pi arms took the drawn drain's capacitance as their end capacitor, and the drain gives less than
+  they were designed for, so the drain node resonated above the carrier with an inductive load.
+- Fix: first 5 um MIMs at each drain, then the L-section arms, which are tuned to the drain as drawn. The row
+  gain_peak now holds the excess to 1 dB at every corner.
 
 Driver decoupling shrank the ground window
 ------------------------------------------
@@ -251,3 +262,17 @@ Trim window accepted parts that fail over temperature
   or the law.
 - Fix: the window is the range that code 31 or code 0 brings within 3.4 % of the target at 27 C, which leaves
   1.6 % for the drift and 1.0 % for the law: 4.2066 to 10.3924 mA for 6 mA (tests/test_trim.py).
+
+Planted match fault no longer failed cleanly
+--------------------------------------------
+
+- Seen: with the L-section output network, the match's DC block at a tenth (17.4 um squares) and then the
+  feed coil's loss at ten times (85 ohm) each left P1dB above 8 dBm at some corners and stopped large_signal
+  at ss_cold_plow, where the model put P1dB just above 8 dBm and the transistors compressed 1 dB at its 8 dBm
+  drive. signoff counts a stopped bench as an error, not as a caught fault. A DC block at a hundredth took the
+  output under 8 dBm altogether, so the model's tables could not place the 8 dBm drive.
+- Cause: the 18 pF block leaves little reactance at a tenth, and the feed coil is a shunt element whose loss
+  moves P1dB by about 1.7 dB, which puts ss_cold_plow on the refusal rule's edge.
+- Fix: the planted model fault is now a slipped decimal point in the second combiner arm (1.10 nH for
+  11.0 nH), which took P1dB to 5.10 dBm at ss_cold_plow with every bench finishing (trial run on a copy,
+  ``signoff sim signoff/pa.toml large_signal`` at the seven corners).

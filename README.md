@@ -4,9 +4,9 @@ hydracell_pa is a 2.45 GHz power-amplifier hard macro for a wearable health-patc
 self-biased inverter drives a lumped Wilkinson-type splitter, which feeds two cascode class-AB cells in
 parallel. Their drains meet in a lumped Wilkinson-type combiner, and an isolation resistor across the two
 drains damps the odd-mode loop that the two cells form through their shared split and combine nodes. The
-combiner's arms turn the 50 ohm load into the cells' 450 ohm load line, the match feeds the drains and blocks
-the DC, and a trimmed bias mirror sets the cells' quiescent current from a bench reference. The main figure is
-at least 8 dBm at 1 dB compression into 50 ohm.
+combiner's arms are L sections on the drains' own capacitance, which give each cell a load line of about
+480 ohm. The match feeds the drains and blocks the DC, and a trimmed bias mirror sets the cells' quiescent
+current from a bench reference. The main figure is at least 8 dBm at 1 dB compression into 50 ohm.
 
 ```
           VDDD (1.62 to 1.98 V)                                 VDDPA (3.0 to 3.6 V)
@@ -15,6 +15,7 @@ at least 8 dBm at 1 dB compression into 50 ohm.
             (Rf self-bias)    | Riso_s   |           | Riso |          (feed coil, DC block)
                               +------G2--[cell 2]--D2--+
  IREF, TRIM4..TRIM0 --[bias mirror, 5-bit DAC, cell replica]-- VB (gates, through 150 ohm), VCAS (from VDDD)
+ VSS: driver, splitter     VSSPA: cells, bias, combiner, match     joined on the die by a 0.3 ohm strap
 ```
 
 The core (the two cells and Riso) is drawn in Magic, and every row of the specification simulates its
@@ -30,77 +31,93 @@ flow and logic fault do not apply to it, and none is built.
 
 ## Results
 
-All figures are from `signoff run signoff/pa.toml` on 2026-12-21, read from
+All figures are from `signoff run signoff/pa.toml` in `.ci/run` on a clean clone on 2026-12-22, read from
 `build/signoff/pa/spec/values.csv`. The column "From" says which netlist made each figure. "extracted" means
-transistors, with the drawn pa_core from its Magic extraction (capacitance only, finger arrays merged by
-`layout/merge_fingers.py`) and every other block on its schematic with estimated wire loads; signoff labels
-such a mixed netlist "schematic" in its table. "model" means the envelope model.
+transistors, with the drawn pa_core from its Magic extraction (capacitance only, each finger array merged into
+one finger repeated by m by `layout/merge_fingers.py`) and every other block on its schematic with estimated
+wire loads; signoff labels such a mixed netlist "schematic" in its table. "model" means the envelope model.
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | ss_cold_plow | From | Status |
-|---|---|---|---|---|---|---|---|---|---|
-| Output at 0 dBm available drive, tt alone (dBm) | at least 8 | 14.48 |  |  |  |  |  | extracted | met |
-| Output at 0 dBm available drive (dBm) | at least 8 | 14.48 | 12.61 | 13.27 | 15.60 | 15.06 | 12.94 | extracted | met |
-| Output P1dB (dBm) | at least 8 | 12.51 | 9.29 | 9.34 | 12.69 | 12.88 | 8.56 | extracted | met |
-| Drain efficiency at 8 dBm (%) | at least 20 | 23.25 | 25.30 | 25.74 | 21.90 | 21.36 | 26.25 | extracted | met |
-| Supply power at 8 dBm (mW) | at most 60, tt | 36.93 |  |  |  |  |  | extracted | met |
-| Model output against transistors at the model's P1dB drive (dB) | at most 0.5, tt | 0.12 |  |  |  |  |  | model and extracted | met |
-| Transducer gain, small signal (dB) | at least 10 | 24.47 | 22.59 | 23.87 | 25.10 | 22.31 | 21.80 | extracted | met |
-| Least Rollett K, 0.1 to 10 GHz | above 1 | 3.37 | 2.53 | 2.78 | 4.65 | 4.79 | 4.19 | extracted | met |
-| Odd-mode loop gain at a zero-phase crossing | at most 0.5 | 0.371 | 0.390 | 0.369 | 0.432 | 0.420 | 0.434 | extracted | met |
-| Odd-mode loop gain, 20 mismatch samples at tt | at most 0.5 | 0.360 to 0.381 | | | | | | extracted | met |
-| Driver self-bias loop phase margin (deg) | at least 45 | 90.2 | 82.0 | 81.0 | 98.5 | 96.9 | 81.9 | extracted | met |
-| Start-up settling (ns) | at most 1000 | 492 | 540 | 487 | 450 | 512 | 532 | extracted | met |
-| Iq error after trim, -20 to 85 C (%) | at most 6 | 1.61 | 0.56 | 0.56 | 0.93 | 0.93 | 1.50 | extracted | met |
-| Iq error after trim, 20 mismatch samples at tt and at ff_cold (%) | at most 6 | 2.14 worst | | | 3.09 worst | | | extracted | met |
-| Iq at code 16 before trim (mA) | reported | 5.77 | 5.85 | 5.85 | 5.70 | 5.70 | 5.79 | extracted | stretch |
-| Iq at code 16, 20 mismatch samples at tt and at ff_cold (mA) | reported | 4.97 to 6.40 | | | 4.88 to 6.33 | | | extracted | stretch |
-| Third harmonic at 8 dBm (dBc) | at most -30 | -60.4 | -57.7 | -57.9 | -58.6 | -60.4 | -54.2 | extracted | stretch, met |
-| Output P1dB (dBm) | reported | 12.86 | 9.85 | 10.11 | 13.36 | 13.49 | 9.50 | model | stretch |
-| Transducer gain, small signal (dB) | reported | 24.72 | 22.68 | 23.91 | 25.33 | 22.64 | 21.94 | model | stretch |
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | ss_cold_plow | fs_hot_high | From | Status |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Output at 0 dBm available drive, tt alone (dBm) | at least 8 | 13.84 |  |  |  |  |  |  | extracted | met |
+| Output at 0 dBm available drive (dBm) | at least 8 | 13.84 | 12.31 | 12.75 | 14.90 | 14.47 | 12.54 | 14.35 | extracted | met |
+| Output P1dB (dBm) | at least 8 | 11.24 | 9.37 | 9.69 | 11.38 | 11.50 | 9.15 | 11.63 | extracted | met |
+| Drain efficiency at 8 dBm (%) | at least 20 | 25.44 | 27.89 | 28.57 | 23.76 | 23.29 | 28.62 | 23.02 | extracted | met |
+| Supply power at 8 dBm (mW) | at most 60, tt | 34.63 |  |  |  |  |  |  | extracted | met |
+| Model output against transistors at the model's P1dB drive (dB) | at most 0.5, tt | 0.31 |  |  |  |  |  |  | model and extracted | met |
+| Transducer gain, small signal (dB) | at least 10 | 26.07 | 24.20 | 25.46 | 26.74 | 23.96 | 23.02 | 24.96 | extracted | met |
+| Least Rollett K, 0.1 to 10 GHz | above 1 | 2.80 | 1.67 | 2.01 | 4.34 | 4.31 | 3.20 | 2.95 | extracted | met |
+| Odd-mode loop gain at a zero-phase crossing | at most 0.5 | 0.385 | 0.457 | 0.435 | 0.436 | 0.424 | 0.439 | 0.409 | extracted | met |
+| Odd-mode loop gain, 20 mismatch samples at tt | at most 0.5 | 0.379 to 0.405 | | | | | | | extracted | met |
+| Driver self-bias loop phase margin (deg) | at least 45 | 90.2 | 82.0 | 81.0 | 98.5 | 96.9 | 81.9 | 92.9 | extracted | met |
+| Start-up settling (ns) | at most 1000 | 492 | 540 | 486 | 451 | 513 | 533 | 546 | extracted | met |
+| Iq error after trim, -20 to 85 C (%) | at most 6 | 1.61 | 1.10 | 1.10 | 0.86 | 0.86 | 1.50 | 0.90 | extracted | met |
+| Iq error after trim, 20 mismatch samples at tt and at ff_cold (%) | at most 6 | 3.19 worst (sample 19) | | | | | | | extracted | met |
+| Iq at code 16 before trim (mA) | reported | 5.77 | 5.59 | 5.59 | 5.96 | 5.96 | 5.54 | 5.58 | extracted | stretch |
+| Iq at code 16, 20 mismatch samples at tt and at ff_cold (mA) | reported | 5.03 to 6.52 over both | | | | | | | extracted | stretch |
+| Third harmonic at 8 dBm (dBc) | at most -30 | -48.7 | -46.0 | -46.5 | -48.9 | -49.6 | -46.2 | -49.3 | extracted | stretch, met |
+| Output P1dB (dBm) | reported | 11.85 | 9.86 | 10.24 | 12.08 | 12.23 | 9.90 | 12.31 | model | stretch |
+| Transducer gain, small signal (dB) | reported | 26.45 | 24.69 | 25.87 | 26.83 | 24.11 | 23.52 | 25.58 | model | stretch |
 
 The mismatch runs have 20 samples each, at tt for the odd-mode loop and at tt and ff_cold for the quiescent
-current. ss_cold_plow is ss_cold with the passives low, the least P1dB of the crossings (doc/corners.rst), and
-a corner of `signoff/pa.toml` beside the five locked ones.
+current. ss_cold_plow is ss_cold with the passives low, the least P1dB of the first crossings, and
+fs_hot_high (fs, 3.6 V, 1.98 V, 85 C) the least drain efficiency of the skewed crossings (doc/corners.rst).
+Both are corners of `signoff/pa.toml` beside the five locked ones.
 
 The project rows below carry goals in `signoff/pa.toml`, which gate CI.
 
 | Project row | Goal | Worst | Where |
 |---|---|---|---|
-| Odd-mode margin (deg) | at least 45 | 55.9 | ss_hot |
-| Trim law departure over 32 codes (%) | at most 1.0 | 0.64 | ss_cold |
-| Peak cascode Vds at 0 dBm drive (V) | at most 10.5 | 6.25 | ff_cold |
-| Peak cascode Vdg at 0 dBm drive (V) | at most 10.5 | 5.53 | ff_cold |
-| Peak thin-device Vds at 0 dBm drive (V) | at most 1.95 | 1.48 | ff_hot |
-| Peak thin-device Vgs at 0 dBm drive (V) | at most 1.95 | 1.31 | ss_cold |
-| Odd-mode kick left after ten periods (share) | at most 0.1 | 5.75e-05 | ss_hot |
-| Loss of combiner and match at 8 dBm (dB) | none | 0.85 | ss_hot and ss_cold |
-| Least Rollett K, 0.1 to 10 GHz, through the package of the datasheet | above 1 | 1.87 | ss_cold |
-| Transducer gain through the same package (dB) | at least 10 | 22.09 | ss_cold_plow |
+| Odd-mode margin (deg) | at least 45 | 51.2 | ss_hot |
+| Trim law departure over 32 codes (%) | at most 1.0 | 0.64 | ff_cold |
+| Peak cascode Vds at 0 dBm drive (V) | at most 10.5 | 6.23 | ff_cold |
+| Peak cascode Vdg at 0 dBm drive (V) | at most 10.5 | 5.55 | ff_cold |
+| Peak thin-device Vds at 0 dBm drive (V) | at most 1.95 | 1.54 | ff_hot |
+| Peak thin-device Vgs at 0 dBm drive (V) | at most 1.95 | 1.33 | fs_hot_high |
+| Odd-mode kick left after ten periods (share) | at most 0.1 | 6.27e-05 | ss_hot |
+| Gain peak over the carrier's gain, 0.1 to 10 GHz (dB) | at most 1 | 0.29 | ss_cold |
+| Least K through the stated package | above 1 | 1.48 | ff_cold |
+| Least K through a chip-scale package (0.1 nH supplies, 0.05 nH grounds) | above 1 | 4.89 | ff_cold |
+| Least K, grounds at 0.2 nH, each supply at 0.1 and 2 nH | above 1 | 1.29 | ss_cold |
+| Least K, grounds at 0.3 nH, each supply at 0.1 and 2 nH | above 1 | 1.04 | ff_cold |
+| Loss of combiner and match at 8 dBm (dB) | none | 0.63 | ss_hot and ss_cold |
+| Transducer gain through the stated package (dB) | at least 10 | 24.81 | ss_cold_plow |
 
-The drawn core has its own sign-off, `signoff run signoff/pa_core.toml` of the same day, which ended SIGNOFF
-PASS. DRC is clean in the kit's KLayout deck and in Magic's full rules, and LVS matches 11 devices and 7
+The drawn core has its own sign-off, `signoff run signoff/pa_core.toml` in the same CI run, which ended
+SIGNOFF PASS. DRC is clean in the kit's KLayout deck and in Magic's full rules, and LVS matches 11 devices and 7
 ports. The area is 17,413 um2. The extraction holds 1,516 fF of wiring capacitance, most of it beside
 the decoupling capacitors (VB to VSS 698 fF, VCAS to VSS 398 fF). Each drain carries 95.5 fF of it and each
-gate 35.3 fF, and the combiner's arms take the drain's share as their own end capacitance. The core's own row,
-odd_loop_gain_core, reads 0.371, 0.390 and 0.432 at tt, ss_hot and ff_cold. Its planted layout fault (the VCAS tap under
-the drain plate) is caught by LVS.
+gate 35.3 fF. Its planted layout fault (the VCAS tap under the drain plate) is caught by LVS.
+
+### Stability in a package
+
+The RF source and load return on the board, so the output current reaches them through the ground wires, and
+the die's ground moves against the board with it. VSS and VSSPA are joined on the die by a metal-4 strap of
+about 0.3 ohm, the VDDPA decoupling is 80 pF in series with 4.0 ohm, and the driver's VDDD carries no RF
+decoupling. `make package-sweep` runs every supply wire at 0.1, 0.5 and 2 nH against every ground wire from
+0.05 to 0.5 nH, set apart, at every corner (225 packages in one deck a corner). On 2026-12-22 K stayed above 1
+for every supply wire with each ground wire up to 0.3 nH at the seven sign-off corners, and up to 0.2 nH with
+the crossings as well, where sf and fs at 3.6 V and -20 C hold only to 0.2 nH. With VSS and VSSPA bonded to one
+pin, that pin must stay at or below 0.1 nH. The datasheet (Package) gives the window and the stated package.
 
 ### Design targets
 
 | Target | Goal | Figure | |
 |---|---|---|---|
-| P1dB at every corner | at least 9 dBm | 9.29 dBm at ss_hot; 8.56 dBm at ss_cold_plow | met at the five locked corners, **not met** at ss_cold_plow |
-| Drain efficiency at 8 dBm | at least 22 % | 21.36 % at ff_hot | **not met** |
-| Odd-mode loop gain | at most 0.35 | 0.434 at ss_cold_plow, 0.432 at ff_cold | **not met** |
-| Iq error after trim, with the mismatch runs | at most 4.5 % | 3.09 % at ff_cold sample 16 | met |
-| Small-signal gain | 18 to 26 dB | 21.80 to 25.10 dB | met |
-| Iq at code 16 before trim | 6 mA within 10 % | 5.70 to 5.85 mA over the corners; 4.88 to 6.40 mA over the mismatch samples | met at the corners |
-| Saturated output at ss_hot, 0 dBm drive | at least 9 dBm | 12.61 dBm | met |
-| Supply power at 8 dBm | below 40 mW | 36.93 mW | met |
+| P1dB at every corner | at least 9 dBm | 9.15 dBm at ss_cold_plow | met at the sign-off corners |
+| Drain efficiency at 8 dBm | at least 22 % | 23.02 % at fs_hot_high | met at the sign-off corners |
+| Odd-mode loop gain | at most 0.35 | 0.457 at ss_hot | **not met** |
+| Iq error after trim, with the mismatch runs | at most 4.5 % | 3.19 % at tt sample 19 | met |
+| Small-signal gain | 18 to 26 dB | 23.02 to 26.74 dB | **not met** at tt (26.07) and ff_cold (26.74) |
+| Iq at code 16 before trim | 6 mA within 10 % | 5.54 to 5.96 mA over the corners; 5.03 to 6.52 mA over the mismatch samples | met at the corners |
+| Saturated output at ss_hot, 0 dBm drive | at least 9 dBm | 12.31 dBm | met |
+| Supply power at 8 dBm | below 40 mW | 34.63 mW | met |
+| Window of ground inductance in a package | at least 0.3 nH | 0.3 nH at the sign-off corners, 0.2 nH with the crossings | **not met** at the crossings |
 
-Efficiency at 3.6 V and P1dB at 3.0 V pull the load line apart. We keep 450 ohm, and doc/attempts.rst records
-the trade. The odd-mode loop gain against its fixed 450 ohm reference cannot reach 0.35 on this core for any
-Riso, also recorded there.
+The output network's L-section arms (doc/attempts.rst, drain efficiency) met the P1dB and efficiency targets,
+which the first network's load line could not give together. They raise the gain and the odd-mode loop gain.
+The odd-mode loop gain against its fixed 450 ohm reference cannot reach 0.35 on this core for any Riso, also
+recorded there.
 
 ### Cell operating point at code 16
 
@@ -109,20 +126,19 @@ From the iq_trim bench of the same run, at each corner's own temperature and sup
 | Corner | Cell current (mA) | VB (V) | Thin drain (V) | VCAS (V) | Code the trim picks |
 |---|---|---|---|---|---|
 | tt | 2.89 | 0.778 | 0.731 | 1.80 | 18 |
-| ss_hot | 2.94 | 0.797 | 0.558 | 1.62 | 17 |
-| ss_cold | 2.91 | 0.843 | 0.493 | 1.62 | 17 |
-| ff_cold | 2.83 | 0.741 | 0.915 | 1.98 | 18 |
-| ff_hot | 2.87 | 0.697 | 0.983 | 1.98 | 18 |
-| ss_cold_plow | 2.88 | 0.843 | 0.494 | 1.62 | 17 |
+| ss_hot | 2.82 | 0.797 | 0.561 | 1.62 | 19 |
+| ss_cold | 2.77 | 0.843 | 0.496 | 1.62 | 19 |
+| ff_cold | 2.97 | 0.741 | 0.913 | 1.98 | 16 |
+| ff_hot | 2.99 | 0.697 | 0.980 | 1.98 | 16 |
+| ss_cold_plow | 2.75 | 0.843 | 0.496 | 1.62 | 19 |
+| fs_hot_high | 2.82 | 0.791 | 0.833 | 1.98 | 19 |
 
 ### Coils
 
-Every coil is an inductor with a series resistor for Q of 15 at 2.45 GHz, as the specification states, and
-nothing else. The largest are the combiner arms (13.2 nH), the splitter arms (11.3 nH) and the feed coil
-(7.19 nH). A kit spiral of that size has about 205 fF across its winding and resonates near 3.5 GHz, and the
-rows do not hold with that capacitance (doc/corners.rst, coil self-capacitance). The rows are therefore valid
-for coils of Q 15 whose self-resonance lies well above the third harmonic, and not for the kit's on-die spirals
-as they are.
+Every coil is an inductor with a series resistor for Q of 15 at 2.45 GHz, as the specification states. The
+coils are the combiner arms (11.0 nH), the splitter arms (11.3 nH) and the feed coil (8.28 nH). A real coil
+also has self-capacitance. `make coil-study` gives each coil the capacitance that resonates it at a multiple m
+of the carrier and runs every bench at tt, ss_cold_plow and ff_hot. COIL_RESULT
 
 ## Use
 
@@ -136,17 +152,23 @@ make test
 ```
 
 On 8 cores `make test` in a fresh clone with an empty HOME and a copy of shared/ beside it (`.ci/run`) took
-10 min 27 s of wall time and 43 CPU minutes on 2026-12-21. Most of it is large_signal, which builds the
-envelope model from 20 block transients at each corner, and its rerun at every corner under the match fault.
+CI_TIME on 2026-12-22. Most of it is large_signal, which builds the envelope model from 20 block transients
+at each corner, and its rerun at every corner under the match fault.
 
 The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice,
 xschem, Magic and the sky130A kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is
 signed off; SIGNOFF OPEN means that every failure is on the pending list, and the macro is not released while
-it is. `make crossings` runs every bench at the crossings of the specification's ranges, and `make coil-study`
-the rows with spiral self-capacitance, both outside CI.
+it is. Four studies run outside CI, each with its results recorded in doc/corners.rst or the datasheet:
+
+| Target | Runs | Writes |
+|---|---|---|
+| `make crossings` | every bench at the crossings of the specification's ranges | build/crossings.log |
+| `make package-sweep` | K over the grid of supply and ground wires at every corner | build/package_sweep/table.rst |
+| `make coil-study` | every bench with each coil resonating at 1.5 to 4 times the carrier | build/coil_study/table.rst |
+| `make merge-check` | the AC benches on the merged and the unmerged extraction | build/merge_check/table.rst |
 
 `make datasheet` redraws every figure of the datasheet: the layout plot above and the plots in `doc/plots/`
-(drawn by `hydracell/datasheet.py`). It runs sparam, odd_loop, iq_trim and large_signal at the six corners,
+(drawn by `hydracell/datasheet.py`). It runs sparam, odd_loop, iq_trim and large_signal at the seven corners,
 and odd_loop at tt on a copy of the project in `build/datasheet/riso_removed` with
 `tests/faults/riso_removed.patch` applied, which gives the curves labelled "Riso removed". The plots of output
 power, gain and drain efficiency read `model_curve.csv` and `transistor_points.csv` from each large_signal
@@ -175,7 +197,7 @@ run. The datasheet's table of electrical characteristics is written from a full 
 | VDDPA | 3.0 to 3.6 V | the two cells alone, through the match's feed coil |
 | VDDD | 1.62 to 1.98 V | driver, bias, trim and VCAS |
 | VSS | ground | driver and splitter |
-| VSSPA | ground | cells, bias, combiner and match, joined to VSS on the board only |
+| VSSPA | ground | cells, bias, combiner and match, joined to VSS on the die by a 0.3 ohm strap |
 
 The layout script draws the two cells as mirror images about the vertical axis, with Riso on the axis between
 the drain straps, dummy poly at both ends of each finger array, a ptap ring around each cell, and the MIM
@@ -192,18 +214,21 @@ $ python3 -m hydracell.trim 5.77
 ```
 
 With no argument it reads one reading a line from standard input, for a lot. The procedure takes the DAC as
-built to give I(code) = I16 (23.7 + code) / 39.7 and picks the nearest code. It accepts exactly the readings
-that code 31 or code 0 can bring within 6 % of 6 mA by that law, 4.093 to 10.654 mA. A reading that is missing,
-not a number, not finite or outside that window gets a one-line error naming it, and the exit status is 1.
-The dac_law bench sweeps the 32 codes at every corner and prints the largest departure from the law.
+built to give I(code) = I16 (23.7 + code) / 39.7 and picks the nearest code. The code is held over
+temperature, and the held current drifts by up to 1.6 % from 27 C to -20 or 85 C, and the DAC departs from the
+law by up to 1.0 % (the dac_law goal). The procedure therefore accepts exactly the readings that code 31 or
+code 0 brings within 3.4 % of 6 mA at 27 C, 4.2066 to 10.3924 mA, so that every accepted part ends within 6 %
+at every temperature. The window follows the target current, `trim_code(reading, target_ma)`. A reading that is
+missing, not a number, not finite or outside the window gets a one-line error naming it, and the exit status
+is 1. The dac_law bench sweeps the 32 codes at every corner and prints the largest departure from the law.
 
 ## Benches
 
 | Bench | Form | Prints |
 |---|---|---|
 | drive | deck, 0 dBm available from 50 ohm | pout_dbm, peak cascode Vds and Vdg, peak thin-device Vds and Vgs |
-| sparam | `.sp` deck with 50 ohm ports, post in `hydracell/sparam.py` | gain_db, k_min |
-| sparam_package | the same through the package of the datasheet, ports on the board | gain_db, k_min |
+| sparam | `.sp` deck with 50 ohm ports, post in `hydracell/sparam.py` | gain_db, k_min, gain_peak_excess_db |
+| sparam_package | the same through a package, ports on the board; the stated package, then a chip-scale package and the window's edges in the same deck by altering the wires | gain_db, k_min, k_min_chipscale, k_min_window, k_min_window_goal |
 | odd_loop | deck with antiphase AC injection at G1/G2 and D1/D2, codes 16 and 31, post in `hydracell/odd_loop.py` | loop_gain_max, crossings, odd_margin_deg |
 | large_signal | command, `hydracell/large_signal.py` with the model `hydracell/model.py` | trim_code, model_p1db_dbm, model_gain_db, model_error_db, p1db_dbm, drain_eff_pct, supply_mw, hd3_dbc, output_loss_db, odd_decay |
 | iq_trim | command, `hydracell/iq_trim.py` around the trim procedure `hydracell/trim.py` | iq_midscale_ma, trim_code, iq_error_pct |
@@ -231,6 +256,7 @@ magnitudes meet, which needs no reference and reads the damping of the odd mode 
 
 - `doc/datasheet.rst`: the datasheet, with its plots in `doc/plots/`.
 - `doc/design_review.rst`: the review table, with the test or run that covers each finding.
-- `doc/corners.rst`: the crossings of the specification's ranges and the coil self-capacitance study.
+- `doc/corners.rst`: the crossings of the specification's ranges, the merged extraction against the unmerged
+  one, and the coil self-resonance sweep.
 - `doc/failures.rst`: design failures met so far, with cause and fix.
 - `doc/attempts.rst`: the attempts made on each missed limit and design target.
