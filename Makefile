@@ -7,7 +7,7 @@ NETLISTS = $(LEAVES:%=build/xschem/%.spice)
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES = drive sparam odd_loop large_signal iq_trim startup driver_loop dac_law sparam_package
 space := $(subst ,, )
-CROSSINGS = ss_hot_plow,ff_hot_low,ff_hot_low_phigh,sf_cold,sf_hot,fs_cold,fs_hot,tt_phigh,tt_plow,sf_cold_low,sf_cold_high,sf_hot_low,sf_hot_high,fs_cold_low,fs_cold_high,fs_hot_low
+CROSSINGS = ss_hot_plow,ff_hot_low,ff_hot_low_phigh,sf_cold,sf_hot,fs_cold,fs_hot,tt_phigh,tt_plow,sf_cold_low,sf_cold_high,sf_hot_low,fs_cold_low,fs_cold_high,fs_hot_low,fs_hot_high
 
 .PHONY: all setup netlists typical test unit signoff clean crossings coil-study merge-check package-sweep
 
@@ -88,7 +88,7 @@ merge-check: netlists extract
 
 # Least K over the grid of supply and ground wires at every corner and crossing, and the ground window
 # (build/package_sweep/table.rst)
-SIGNOFF_CORNERS = tt,ss_hot,ss_cold,ff_cold,ff_hot,ss_cold_plow,fs_hot_high
+SIGNOFF_CORNERS = tt,ss_hot,ss_cold,ff_cold,ff_hot,ss_cold_plow,sf_hot_high
 
 package-sweep: netlists extract
 	$(PYTHON) studies/package_sweep.py --corners $(SIGNOFF_CORNERS),$(CROSSINGS)

@@ -5,8 +5,10 @@ The plan was reviewed before design work by reviewers who saw only the specifica
 worked cases by hand and with short calculations; nothing was simulated at review. A second reading of the
 plan added case E1. The first cut was then reviewed as built (R15 to R21), with short runs of the project's
 benches, and the drawn core, the model and the datasheet after it (R22 to R27, and R29, R31 and R32 of the
-review of the later plan; R24, R28 and R30 belong to the second match). Each finding below has the run or test that covers it in this project. "The full run" is
-``signoff run signoff/pa.toml`` of 2026-12-21 on the drawn core, whose figures the README lists.
+review of the later plan; R24, R28 and R30 belong to the second match). Each finding below has the run or
+test that covers it in this project. "The full run" is ``signoff run signoff/pa.toml`` on the drawn core: of
+2026-12-21 for R1 to R21 and M1 to M3, and in ``.ci/run`` of 2026-12-22, whose figures the README lists, for
+R22 onwards.
 
 .. list-table::
    :header-rows: 1
@@ -232,8 +234,8 @@ review of the later plan; R24, R28 and R30 belong to the second match). Each fin
        than any sign-off corner.
      - margin
      - sf and fs at both supply ends and both temperatures are crossings. The least efficiency among them
-       (fs_hot_high, fs at 3.6 V, 1.98 V and 85 C) is a corner of signoff/pa.toml.
-     - ``make crossings`` (doc/corners.rst); every row at fs_hot_high in the full run.
+       (sf_hot_high, sf at 3.6 V, 1.98 V and 85 C) is a corner of signoff/pa.toml.
+     - ``make crossings`` (doc/corners.rst); every row at sf_hot_high in the full run.
    * - R27
      - The coil limit named no bound, so an integrator could not choose a coil.
      - minor

@@ -5,7 +5,7 @@ from pathlib import Path
 
 from hydracell import measure
 
-CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot", "ss_cold_plow", "fs_hot_high")
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot", "ss_cold_plow", "sf_hot_high")
 TRANSISTORS = "extracted core"
 MODEL = "model"
 

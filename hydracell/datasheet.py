@@ -12,9 +12,9 @@ from matplotlib.figure import Figure
 
 from hydracell import iq_trim, measure, odd_loop, report, sparam, trim
 
-CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot", "ss_cold_plow", "fs_hot_high")
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot", "ss_cold_plow", "sf_hot_high")
 COLOURS = {"tt": "black", "ss_hot": "tab:red", "ss_cold": "tab:blue", "ff_cold": "tab:cyan",
-           "ff_hot": "tab:orange", "ss_cold_plow": "tab:purple", "fs_hot_high": "tab:green"}
+           "ff_hot": "tab:orange", "ss_cold_plow": "tab:purple", "sf_hot_high": "tab:green"}
 SIZE_INCHES = (6.4, 4.2)
 DPI = 100
 STYLE = {"font.size": 8, "axes.titlesize": 9, "figure.titlesize": 10, "legend.fontsize": 7,

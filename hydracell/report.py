@@ -14,3 +14,12 @@ def run(bench, main):
         main()
     except (measure.MeasurementError, model.ModelError, testbench.SimulationError, trim.TrimError) as error:
         sys.exit(f"{bench}: {error}")
+
+
+def list_table(caption, header, rows):
+    """A reStructuredText list-table with one header row."""
+    lines = [f".. list-table:: {caption}", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return "\n".join(lines) + "\n"

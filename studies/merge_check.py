@@ -16,6 +16,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+from hydracell.report import list_table  # noqa: E402
 from layout import merge_fingers  # noqa: E402
 
 CONFIG = Path("signoff/pa.toml")
@@ -137,14 +138,6 @@ def shown(form, number):
     """number in form, with no minus sign on a figure that rounds to zero."""
     text = form.format(number)
     return text.lstrip("-") if float(text) == 0 else text
-
-
-def list_table(caption, header, body_rows):
-    lines = [f".. list-table:: {caption}", "   :header-rows: 1", ""]
-    for row in [header] + body_rows:
-        lines.append(f"   * - {row[0]}")
-        lines += [f"     - {cell}" for cell in row[1:]]
-    return "\n".join(lines) + "\n"
 
 
 def main():

@@ -13,10 +13,11 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from hydracell import measure, sparam  # noqa: E402
+from hydracell.report import list_table  # noqa: E402
 
 OUT = ROOT / "build" / "package_sweep"
 BENCH = ROOT / "benches" / "sparam_package.sp"
-CORNERS = "tt,ss_hot,ss_cold,ff_cold,ff_hot,ss_cold_plow,fs_hot_high"
+CORNERS = "tt,ss_hot,ss_cold,ff_cold,ff_hot,ss_cold_plow,sf_hot_high"
 # studies/crossings.toml holds the sign-off corners and the crossings, so --corners may name either
 PORTS = "s_1_1 s_1_2 s_2_1 s_2_2"
 
@@ -85,14 +86,6 @@ def corner_table(folder):
     if len(grid) != sparam.GRID_POINTS or len(joined) != sparam.JOINED_POINTS:
         raise measure.MeasurementError(f"{folder} holds {len(grid)} grid and {len(joined)} joined points")
     return grid, joined
-
-
-def list_table(title, header, rows):
-    lines = [f".. list-table:: {title}", "   :header-rows: 1", ""]
-    for row in [header] + rows:
-        lines.append(f"   * - {row[0]}")
-        lines += [f"     - {cell}" for cell in row[1:]]
-    return "\n".join(lines) + "\n"
 
 
 def write_tables(corners, run):
