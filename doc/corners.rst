@@ -2,17 +2,20 @@ Corners and crossings
 =====================
 
 The five locked corners are tt (3.3 V, 1.8 V, 27 C), ss_hot and ss_cold (3.0 V, 1.62 V, 85 and -20 C, passives
-high), and ff_cold and ff_hot (3.6 V, 1.98 V, -20 and 85 C, passives low). We add a sixth sign-off corner,
-ss_cold_plow, which is ss_cold with the passives low. It gives the least P1dB of any case we ran, 8.55 dBm,
-because low MIM capacitance detunes the output network at the supply where the swing is shortest. It is
-listed in ``signoff/pa.toml``, so every row holds there in CI.
+high), and ff_cold and ff_hot (3.6 V, 1.98 V, -20 and 85 C, passives low). We add two sign-off corners from the
+crossings. ss_cold_plow is ss_cold with the passives low, which detunes the output network at the supply where
+the swing is shortest, and gave the least P1dB of the first crossings. sf_hot_high (sf, 3.6 V, 1.98 V, 85 C,
+passives typical) gives the least drain efficiency of the crossings. Both are listed in ``signoff/pa.toml``, so
+every row holds there in CI.
 
 Crossings
 ---------
 
 Each bench of ``signoff/pa.toml`` was run once at the crossings of the specification's ranges that the corners
-leave out, with ``make crossings`` on 2026-12-21 (``signoff sim studies/crossings.toml`` with every bench,
-``--samples 0``). The drawn core is extracted, as in the sign-off runs. The supplies are VDDPA / VDDD.
+leave out, with ``make crossings`` on 2026-12-22 on the design of the README (``signoff sim
+studies/crossings.toml`` with every bench, ``--samples 0``). The drawn core is extracted, as in the sign-off
+runs. The supplies are VDDPA / VDDD. In that run fs_hot_high was still a sign-off corner and sf_hot_high a
+crossing; they have since changed places, and fs_hot_high's figures are those of the full run of the same day.
 
 .. list-table::
    :header-rows: 1
@@ -25,14 +28,16 @@ leave out, with ``make crossings`` on 2026-12-21 (``signoff sim studies/crossing
      - ff, 3.0 / 1.62 V, 85 C, low
    * - ff_hot_low_phigh
      - ff, 3.0 / 1.62 V, 85 C, high
-   * - sf_cold, sf_hot
-     - sf, 3.3 / 1.8 V, -20 and 85 C, typical
-   * - fs_cold, fs_hot
-     - fs, 3.3 / 1.8 V, -20 and 85 C, typical
+   * - sf_cold, sf_hot, fs_cold, fs_hot
+     - sf or fs, 3.3 / 1.8 V, -20 and 85 C, typical
    * - tt_phigh, tt_plow
      - tt, 3.3 / 1.8 V, 27 C, high and low
+   * - sf_cold_low, sf_cold_high, sf_hot_low, sf_hot_high
+     - sf, 3.0 / 1.62 V and 3.6 / 1.98 V, -20 and 85 C, typical
+   * - fs_cold_low, fs_cold_high, fs_hot_low, fs_hot_high
+     - fs, 3.0 / 1.62 V and 3.6 / 1.98 V, -20 and 85 C, typical
 
-.. list-table:: Figures at the crossings
+.. list-table::
    :header-rows: 1
 
    * - Row (limit)
@@ -44,77 +49,69 @@ leave out, with ``make crossings`` on 2026-12-21 (``signoff sim studies/crossing
      - fs_cold
      - fs_hot
      - tt_phigh
-     - tt_plow
    * - Output at 0 dBm drive, dBm (at least 8)
-     - 12.24
-     - 12.98
-     - 13.32
-     - 14.85
-     - 14.38
-     - 14.48
-     - 13.85
-     - 14.59
-     - 14.31
+     - 12.05
+     - 12.55
+     - 12.77
+     - 14.14
+     - 13.78
+     - 13.82
+     - 13.36
+     - 13.91
    * - P1dB, dBm (at least 8)
-     - 8.74
-     - 10.76
+     - 9.04
+     - 10.05
+     - 10.11
+     - 11.52
      - 11.36
-     - 13.04
-     - 12.79
-     - 12.23
-     - 11.60
-     - 12.76
-     - 12.32
+     - 11.15
+     - 10.75
+     - 11.23
    * - Drain efficiency at 8 dBm, % (at least 20)
-     - 25.72
-     - 25.58
-     - 25.33
-     - 23.48
-     - 22.91
-     - 23.64
-     - 23.10
-     - 23.22
-     - 23.47
+     - 27.93
+     - 27.92
+     - 27.78
+     - 25.65
+     - 25.22
+     - 26.02
+     - 25.24
+     - 25.76
    * - Transducer gain, dB (at least 10)
-     - 20.55
-     - 20.88
-     - 23.03
-     - 24.93
-     - 22.86
-     - 25.69
-     - 23.30
-     - 25.36
-     - 23.19
+     - 21.82
+     - 22.48
+     - 24.95
+     - 27.07
+     - 25.00
+     - 26.74
+     - 24.37
+     - 27.16
    * - Least K (above 1)
-     - 3.85
-     - 5.78
-     - 3.99
-     - 2.90
-     - 2.66
-     - 4.12
-     - 4.06
-     - 2.83
-     - 4.17
+     - 2.73
+     - 5.17
+     - 3.52
+     - 2.63
+     - 2.29
+     - 3.36
+     - 3.13
+     - 2.31
    * - Odd-mode loop gain (at most 0.5)
-     - 0.422
-     - 0.421
-     - 0.392
-     - 0.376
-     - 0.363
-     - 0.377
-     - 0.364
-     - 0.377
-     - 0.428
+     - 0.426
+     - 0.425
+     - 0.457
+     - 0.380
+     - 0.383
+     - 0.390
+     - 0.412
+     - 0.443
    * - Odd-mode margin, degrees (goal at least 45)
-     - 68.3
-     - 68.1
-     - 55.9
-     - 64.4
-     - 62.4
-     - 63.0
-     - 60.9
-     - 57.2
-     - 69.4
+     - 63.6
+     - 63.6
+     - 51.4
+     - 59.9
+     - 57.8
+     - 58.2
+     - 56.1
+     - 52.5
    * - Driver loop phase margin, degrees (at least 45)
      - 82.6
      - 93.9
@@ -124,95 +121,248 @@ leave out, with ``make crossings`` on 2026-12-21 (``signoff sim studies/crossing
      - 91.7
      - 91.2
      - 90.2
-     - 90.3
    * - Start-up, ns (at most 1000)
      - 603
      - 558
      - 495
      - 441
-     - 490
+     - 491
      - 500
-     - 564
+     - 565
      - 473
-     - 527
    * - Iq error after trim, % (at most 6)
      - 1.50
-     - 1.10
-     - 1.51
-     - 1.17
-     - 1.17
-     - 0.25
-     - 0.25
+     - 0.53
+     - 1.54
+     - 0.55
+     - 0.55
+     - 1.66
+     - 1.66
      - 1.41
-     - 1.00
    * - Trim law departure, % (goal at most 1.0)
-     - 0.57
+     - 0.47
+     - 0.74
+     - 0.74
+     - 0.72
+     - 0.62
+     - 0.84
+     - 0.53
      - 0.37
-     - 0.37
-     - 0.94
-     - 0.59
-     - 0.95
-     - 0.82
-     - 0.37
-     - 0.36
    * - Supply power at 8 dBm, mW (at most 60 at tt)
-     - 29.4
-     - 33.5
-     - 33.8
-     - 34.6
-     - 37.0
-     - 36.9
-     - 38.7
-     - 36.9
-     - 36.7
+     - 27.5
+     - 31.5
+     - 31.7
+     - 32.3
+     - 34.5
+     - 34.5
+     - 36.5
+     - 34.3
+   * - Least K, stated package (goal above 1)
+     - 1.74
+     - 2.21
+     - 2.18
+     - 1.49
+     - 1.72
+     - 1.48
+     - 1.80
+     - 1.60
+   * - Least K, 0.2 nH grounds (goal above 1)
+     - 1.44
+     - 1.76
+     - 1.61
+     - 1.24
+     - 1.36
+     - 1.24
+     - 1.42
+     - 1.27
+   * - Least K, 0.3 nH grounds (goal above 1)
+     - 1.17
+     - 1.38
+     - 1.30
+     - 1.03
+     - 1.13
+     - 1.02
+     - 1.16
+     - 1.06
+   * - Gain peak over the carrier, dB (goal at most 1)
+     - 0.13
+     - 0.03
+     - 0.06
+     - 0.26
+     - 0.23
+     - 0.03
+     - 0.01
+     - 0.12
 
-Every row of the specification and every project goal holds at every crossing. The third harmonic at 8 dBm is
-at most -54.4 dBc and the peak cascode drain-source voltage at most 5.90 V.
-
-- Two fixes came from an earlier pass of the same runs. The slow corners with low passives gave the least P1dB
-  (8.55 dBm cold, 8.74 dBm hot), so ss_cold_plow became a sign-off corner. The trim law's one constant was
-  refitted from 23.4 to 23.7 units, because fs read 1.16 % of departure at code 31 against the goal of 1.0 %;
-  the refit brought it to 0.95 %.
-- The design target of 9 dBm of P1dB is missed at ss_cold_plow and ss_hot_plow. The specification's 8 dBm
-  holds.
-- ff at low supply is the case the review asked for (fast and hot at low supply). It loses gain (20.9 dB) and
-  output, but compression stays above 10.7 dBm because the ff thin device keeps its knee low.
-
-Coil self-capacitance
----------------------
-
-The specification's coil is an inductor with series resistance for Q of 15, and every row uses it. A real
-spiral also has capacitance across its winding and to the substrate. ``make coil-study``
-(``studies/coil_capacitance.py``) gives every coil of the splitter, combiner and match the capacitance of the
-kit spiral nearest its size, never a smaller one, taken from the kit's spiral models, and reruns large_signal
-and sparam at ss_hot and ff_hot on a copy of the project.
-
-.. list-table:: Rows with the kit spirals' capacitance on every coil (``make coil-study``, 2026-12-21)
+.. list-table::
    :header-rows: 1
 
-   * - Figure
-     - ss_hot
-     - ff_hot
-   * - Transducer gain, small signal (dB, limit at least 10)
-     - 8.47
-     - 7.86
-   * - Least K, 0.1 to 10 GHz
-     - 15.9
-     - 22.8
-   * - Output at the secant search's largest drive (dBm)
-     - 1.24 at 7.2 dBm of drive
-     - 3.01 at 6.1 dBm of drive
-   * - P1dB and drain efficiency at 8 dBm
-     - no value
-     - no value
+   * - Row (limit)
+     - tt_plow
+     - sf_cold_low
+     - sf_cold_high
+     - sf_hot_low
+     - sf_hot_high
+     - fs_cold_low
+     - fs_cold_high
+     - fs_hot_low
+   * - Output at 0 dBm drive, dBm (at least 8)
+     - 13.73
+     - 13.12
+     - 15.02
+     - 12.75
+     - 14.66
+     - 12.57
+     - 14.79
+     - 12.09
+   * - P1dB, dBm (at least 8)
+     - 11.25
+     - 10.59
+     - 12.10
+     - 10.43
+     - 12.06
+     - 9.82
+     - 11.82
+     - 9.22
+   * - Drain efficiency at 8 dBm, % (at least 20)
+     - 25.48
+     - 28.45
+     - 23.34
+     - 27.90
+     - 22.96
+     - 28.42
+     - 23.70
+     - 27.58
+   * - Transducer gain, dB (at least 10)
+     - 24.64
+     - 25.54
+     - 27.92
+     - 23.99
+     - 25.62
+     - 25.64
+     - 27.48
+     - 23.52
+   * - Least K (above 1)
+     - 3.51
+     - 2.79
+     - 2.51
+     - 2.42
+     - 2.19
+     - 3.64
+     - 3.17
+     - 3.39
+   * - Odd-mode loop gain (at most 0.5)
+     - 0.432
+     - 0.381
+     - 0.380
+     - 0.385
+     - 0.381
+     - 0.392
+     - 0.387
+     - 0.414
+   * - Odd-mode margin, degrees (goal at least 45)
+     - 64.8
+     - 59.8
+     - 59.9
+     - 57.7
+     - 57.8
+     - 58.1
+     - 58.4
+     - 56.0
+   * - Driver loop phase margin, degrees (at least 45)
+     - 90.3
+     - 85.6
+     - 92.2
+     - 86.0
+     - 90.7
+     - 88.7
+     - 94.0
+     - 89.2
+   * - Start-up, ns (at most 1000)
+     - 527
+     - 459
+     - 426
+     - 508
+     - 474
+     - 517
+     - 483
+     - 586
+   * - Iq error after trim, % (at most 6)
+     - 1.00
+     - 0.98
+     - 1.35
+     - 0.98
+     - 1.35
+     - 1.58
+     - 0.90
+     - 1.58
+   * - Trim law departure, % (goal at most 1.0)
+     - 0.36
+     - 0.77
+     - 0.69
+     - 0.66
+     - 0.60
+     - 0.76
+     - 0.90
+     - 0.48
+   * - Supply power at 8 dBm, mW (at most 60 at tt)
+     - 34.6
+     - 26.3
+     - 39.8
+     - 28.5
+     - 41.7
+     - 28.3
+     - 42.6
+     - 30.3
+   * - Least K, stated package (goal above 1)
+     - 1.58
+     - 1.69
+     - 1.38
+     - 1.86
+     - 1.63
+     - 1.63
+     - 1.39
+     - 1.94
+   * - Least K, 0.2 nH grounds (goal above 1)
+     - 1.34
+     - 1.38
+     - 1.17
+     - 1.46
+     - 1.31
+     - 1.35
+     - 1.18
+     - 1.52
+   * - Least K, 0.3 nH grounds (goal above 1)
+     - 1.09
+     - 1.13
+     - 0.97
+     - 1.19
+     - 1.09
+     - 1.10
+     - 0.97
+     - 1.23
+   * - Gain peak over the carrier, dB (goal at most 1)
+     - 0.07
+     - 0.35
+     - 0.22
+     - 0.27
+     - 0.21
+     - 0.04
+     - 0.02
+     - 0.01
 
-The nearest kit spiral at least as large as each of the five coils is the kit's largest, ind_05_220 (9.92 nH),
-so each coil got 205 fF across it and 224 fF to the substrate at each end. The combiner arms then resonate near 2.5 GHz, the gain falls under the
-specification's 10 dB and the output saturates far under 8 dBm, so large_signal never reaches its 8 dBm drive.
-We stopped the run by hand after three transients at each corner, each of which took about ten CPU minutes.
-The rows hold only for coils of the specification's kind, whose self-resonance lies well above the carrier;
-the README states this limit. Bringing the spirals on die would need arms of lower impedance, and so a lower
-load line, which the P1dB and efficiency trade above does not leave room for.
+Every row of the specification holds at every crossing, and so does every project goal but one:
+
+- K with both grounds at 0.3 nH, the design goal of the window, reads 0.973 at sf_cold_high and 0.975 at
+  fs_cold_high, the two crossings of highest gain (27.9 and 27.5 dB). This is listed here as a miss. The
+  datasheet states the window as 0.2 nH, which holds at every crossing (1.17 at worst), and 0.3 nH only at
+  the sign-off corners.
+- The least drain efficiency is 22.96 % at sf_hot_high, against 23.02 % at fs_hot_high in the full run, so
+  sf_hot_high is now the sign-off corner. P1dB is at least 9.04 dBm (ss_hot_plow), so the design targets of
+  22 % and 9 dBm hold at every crossing too.
+- The trim law departs by at most 0.90 % (fs_cold_high), within the goal of 1.0 %. Before the merge kept each
+  finger's body network, fs at 3.0 V and -20 C read 1.005 %.
+- The third harmonic at 8 dBm is at most -45.8 dBc and the peak cascode drain-source voltage at most 6.37 V.
 
 Merged against unmerged extraction
 ----------------------------------
@@ -225,10 +375,79 @@ by m, with mult = m for the mismatch of the whole area.
 
 ``make merge-check`` (``python3 studies/merge_check.py``) runs sparam, sparam_package and odd_loop on the
 merged and on the unmerged extraction at the seven corners of ``signoff/pa.toml``. On 2026-12-22, on the
-design of this issue, every figure agreed to within 5e-5: gain, die-level K, K with the stated and the
+design of the README, every figure agreed to within 1e-4: gain, die-level K, K with the stated and the
 chip-scale package and at the window's edges, the odd-mode loop gain and its margin. The merge stays.
 
 The first form of the merge wrote one device of nf = 64, and carried 64 times the array's body resistance.
 On the previous design it read die-level K high by up to 0.37 (2.53 against 2.19 at ss_hot, 4.19 against
 3.82 at ss_cold_plow) and the gain within 0.28 dB, while the odd-mode figures agreed within 0.001
 (``python3 studies/merge_check.py`` of the same day, before the merge was changed).
+
+Coil self-resonance
+-------------------
+
+The specification's coil is an inductor with a series resistor for Q of 15, and every row uses it. A real coil
+also has capacitance across its winding. ``make coil-study`` (``studies/coil_capacitance.py``) gives every coil
+of the splitter, combiner and match the capacitance that resonates it at m times the carrier, across the coil
+and its loss resistor, and runs every bench at tt, ss_cold_plow and ff_hot on a copy of the project. The worst
+of the three corners is shown for the rows that move (``make coil-study`` of 2026-12-22 on the design of the
+README; the full table is in ``build/coil_study/table.rst``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (limit)
+     - m = 1.5
+     - m = 2
+     - m = 2.5
+     - m = 3
+     - m = 4
+   * - Output at 0 dBm drive, dBm (at least 8)
+     - 8.58
+     - 10.85
+     - 11.56
+     - 11.89
+     - 12.19
+   * - P1dB, dBm (at least 8)
+     - no value
+     - **7.92, missed**
+     - 8.73
+     - 8.99
+     - 9.12
+   * - Drain efficiency at 8 dBm, % (at least 20)
+     - no value
+     - 23.59
+     - 23.79
+     - 23.71
+     - 23.56
+   * - Model against transistors, dB (at most 0.5 at tt)
+     - no value
+     - **0.52, missed**
+     - 0.42
+     - 0.36
+     - 0.33
+   * - Least K, die level (above 1)
+     - **-158.9, missed**
+     - **-106.2, missed**
+     - 4.46
+     - 3.95
+     - 3.44
+   * - Least K, 0.2 nH grounds (goal above 1)
+     - **0.80, missed**
+     - 1.06
+     - 1.64
+     - 1.54
+     - 1.42
+   * - Gain peak over the carrier, dB (goal at most 1)
+     - **4.89, missed**
+     - 0.86
+     - 0.22
+     - 0.07
+     - 0.07
+
+Every row holds at the three corners from m = 2.5 up, so each coil must resonate at 6.1 GHz or above: at most
+60 fF across each splitter arm (11.3 nH), 61 fF across each combiner arm (11.0 nH) and 82 fF across the feed
+coil (8.28 nH). At m = 1.5 the output saturates near 8.6 dBm and large_signal cannot place its 8 dBm drive.
+Below m = 2.5 the die-level K fails near the coils' resonance. The mismatch rows were not run in this study.
+The datasheet states the requirement (Coils). The earlier study with the kit's largest spiral on every coil
+(205 fF, resonance near 1.4 times the carrier) lies below this range.

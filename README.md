@@ -138,7 +138,10 @@ From the iq_trim bench of the same run, at each corner's own temperature and sup
 Every coil is an inductor with a series resistor for Q of 15 at 2.45 GHz, as the specification states. The
 coils are the combiner arms (11.0 nH), the splitter arms (11.3 nH) and the feed coil (8.28 nH). A real coil
 also has self-capacitance. `make coil-study` gives each coil the capacitance that resonates it at a multiple m
-of the carrier and runs every bench at tt, ss_cold_plow and ff_hot. COIL_RESULT
+of the carrier and runs every bench at tt, ss_cold_plow and ff_hot. On 2026-12-22 every row held from 2.5 times
+the carrier up and failed at 2 times (P1dB 7.92 dBm at ss_cold_plow, die-level K below zero), so each coil
+must resonate at 6.1 GHz or above (doc/corners.rst, coil self-resonance). A kit spiral of this size carries
+about 205 fF and resonates near 3.3 GHz, so the rows do not hold for the kit's on-die spirals as they are.
 
 ## Use
 
