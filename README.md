@@ -37,31 +37,31 @@ transistors, with the drawn pa_core from its Magic extraction (capacitance only,
 one finger repeated by m by `layout/merge_fingers.py`) and every other block on its schematic with estimated
 wire loads; signoff labels such a mixed netlist "schematic" in its table. "model" means the envelope model.
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | ss_cold_plow | fs_hot_high | From | Status |
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | ss_cold_plow | sf_hot_high | From | Status |
 |---|---|---|---|---|---|---|---|---|---|---|
 | Output at 0 dBm available drive, tt alone (dBm) | at least 8 | 13.84 |  |  |  |  |  |  | extracted | met |
-| Output at 0 dBm available drive (dBm) | at least 8 | 13.84 | 12.31 | 12.75 | 14.90 | 14.47 | 12.54 | 14.35 | extracted | met |
-| Output P1dB (dBm) | at least 8 | 11.24 | 9.37 | 9.69 | 11.38 | 11.50 | 9.15 | 11.63 | extracted | met |
-| Drain efficiency at 8 dBm (%) | at least 20 | 25.44 | 27.89 | 28.57 | 23.76 | 23.29 | 28.62 | 23.02 | extracted | met |
+| Output at 0 dBm available drive (dBm) | at least 8 | 13.84 | 12.31 | 12.75 | 14.90 | 14.47 | 12.54 | 14.66 | extracted | met |
+| Output P1dB (dBm) | at least 8 | 11.24 | 9.37 | 9.69 | 11.38 | 11.50 | 9.15 | 12.06 | extracted | met |
+| Drain efficiency at 8 dBm (%) | at least 20 | 25.44 | 27.89 | 28.57 | 23.76 | 23.29 | 28.62 | 22.96 | extracted | met |
 | Supply power at 8 dBm (mW) | at most 60, tt | 34.63 |  |  |  |  |  |  | extracted | met |
 | Model output against transistors at the model's P1dB drive (dB) | at most 0.5, tt | 0.31 |  |  |  |  |  |  | model and extracted | met |
-| Transducer gain, small signal (dB) | at least 10 | 26.07 | 24.20 | 25.46 | 26.74 | 23.96 | 23.02 | 24.96 | extracted | met |
-| Least Rollett K, 0.1 to 10 GHz | above 1 | 2.80 | 1.67 | 2.01 | 4.34 | 4.31 | 3.20 | 2.95 | extracted | met |
-| Odd-mode loop gain at a zero-phase crossing | at most 0.5 | 0.385 | 0.457 | 0.435 | 0.436 | 0.424 | 0.439 | 0.409 | extracted | met |
+| Transducer gain, small signal (dB) | at least 10 | 26.07 | 24.20 | 25.46 | 26.74 | 23.96 | 23.02 | 25.62 | extracted | met |
+| Least Rollett K, 0.1 to 10 GHz | above 1 | 2.80 | 1.67 | 2.01 | 4.34 | 4.31 | 3.20 | 2.19 | extracted | met |
+| Odd-mode loop gain at a zero-phase crossing | at most 0.5 | 0.385 | 0.457 | 0.435 | 0.436 | 0.424 | 0.439 | 0.381 | extracted | met |
 | Odd-mode loop gain, 20 mismatch samples at tt | at most 0.5 | 0.379 to 0.405 | | | | | | | extracted | met |
-| Driver self-bias loop phase margin (deg) | at least 45 | 90.2 | 82.0 | 81.0 | 98.5 | 96.9 | 81.9 | 92.9 | extracted | met |
-| Start-up settling (ns) | at most 1000 | 492 | 540 | 486 | 451 | 513 | 533 | 546 | extracted | met |
-| Iq error after trim, -20 to 85 C (%) | at most 6 | 1.61 | 1.10 | 1.10 | 0.86 | 0.86 | 1.50 | 0.90 | extracted | met |
+| Driver self-bias loop phase margin (deg) | at least 45 | 90.2 | 82.0 | 81.0 | 98.5 | 96.9 | 81.9 | 90.7 | extracted | met |
+| Start-up settling (ns) | at most 1000 | 492 | 540 | 486 | 451 | 513 | 533 | 474 | extracted | met |
+| Iq error after trim, -20 to 85 C (%) | at most 6 | 1.61 | 1.10 | 1.10 | 0.86 | 0.86 | 1.50 | 1.35 | extracted | met |
 | Iq error after trim, 20 mismatch samples at tt and at ff_cold (%) | at most 6 | 3.19 worst (sample 19) | | | | | | | extracted | met |
-| Iq at code 16 before trim (mA) | reported | 5.77 | 5.59 | 5.59 | 5.96 | 5.96 | 5.54 | 5.58 | extracted | stretch |
+| Iq at code 16 before trim (mA) | reported | 5.77 | 5.59 | 5.59 | 5.96 | 5.96 | 5.54 | 6.07 | extracted | stretch |
 | Iq at code 16, 20 mismatch samples at tt and at ff_cold (mA) | reported | 5.03 to 6.52 over both | | | | | | | extracted | stretch |
-| Third harmonic at 8 dBm (dBc) | at most -30 | -48.7 | -46.0 | -46.5 | -48.9 | -49.6 | -46.2 | -49.3 | extracted | stretch, met |
-| Output P1dB (dBm) | reported | 11.85 | 9.86 | 10.24 | 12.08 | 12.23 | 9.90 | 12.31 | model | stretch |
-| Transducer gain, small signal (dB) | reported | 26.45 | 24.69 | 25.87 | 26.83 | 24.11 | 23.52 | 25.58 | model | stretch |
+| Third harmonic at 8 dBm (dBc) | at most -30 | -48.7 | -46.0 | -46.5 | -48.9 | -49.6 | -46.2 | -50.6 | extracted | stretch, met |
+| Output P1dB (dBm) | reported | 11.85 | 9.86 | 10.24 | 12.08 | 12.23 | 9.90 | 12.81 | model | stretch |
+| Transducer gain, small signal (dB) | reported | 26.45 | 24.69 | 25.87 | 26.83 | 24.11 | 23.52 | 25.70 | model | stretch |
 
 The mismatch runs have 20 samples each, at tt for the odd-mode loop and at tt and ff_cold for the quiescent
 current. ss_cold_plow is ss_cold with the passives low, the least P1dB of the first crossings, and
-fs_hot_high (fs, 3.6 V, 1.98 V, 85 C) the least drain efficiency of the skewed crossings (doc/corners.rst).
+sf_hot_high (sf, 3.6 V, 1.98 V, 85 C) the least drain efficiency of the crossings (doc/corners.rst).
 Both are corners of `signoff/pa.toml` beside the five locked ones.
 
 The project rows below carry goals in `signoff/pa.toml`, which gate CI.
@@ -72,8 +72,8 @@ The project rows below carry goals in `signoff/pa.toml`, which gate CI.
 | Trim law departure over 32 codes (%) | at most 1.0 | 0.64 | ff_cold |
 | Peak cascode Vds at 0 dBm drive (V) | at most 10.5 | 6.23 | ff_cold |
 | Peak cascode Vdg at 0 dBm drive (V) | at most 10.5 | 5.55 | ff_cold |
-| Peak thin-device Vds at 0 dBm drive (V) | at most 1.95 | 1.54 | ff_hot |
-| Peak thin-device Vgs at 0 dBm drive (V) | at most 1.95 | 1.33 | fs_hot_high |
+| Peak thin-device Vds at 0 dBm drive (V) | at most 1.95 | 1.59 | sf_hot_high |
+| Peak thin-device Vgs at 0 dBm drive (V) | at most 1.95 | 1.30 | ss_cold |
 | Odd-mode kick left after ten periods (share) | at most 0.1 | 6.27e-05 | ss_hot |
 | Gain peak over the carrier's gain, 0.1 to 10 GHz (dB) | at most 1 | 0.29 | ss_cold |
 | Least K through the stated package | above 1 | 1.48 | ff_cold |
@@ -104,12 +104,12 @@ pin, that pin must stay at or below 0.1 nH. The datasheet (Package) gives the wi
 
 | Target | Goal | Figure | |
 |---|---|---|---|
-| P1dB at every corner | at least 9 dBm | 9.15 dBm at ss_cold_plow | met at the sign-off corners |
-| Drain efficiency at 8 dBm | at least 22 % | 23.02 % at fs_hot_high | met at the sign-off corners |
+| P1dB at every corner | at least 9 dBm | 9.15 dBm at ss_cold_plow | met at the sign-off corners and crossings |
+| Drain efficiency at 8 dBm | at least 22 % | 22.96 % at sf_hot_high | met at the sign-off corners and crossings |
 | Odd-mode loop gain | at most 0.35 | 0.457 at ss_hot | **not met** |
 | Iq error after trim, with the mismatch runs | at most 4.5 % | 3.19 % at tt sample 19 | met |
 | Small-signal gain | 18 to 26 dB | 23.02 to 26.74 dB | **not met** at tt (26.07) and ff_cold (26.74) |
-| Iq at code 16 before trim | 6 mA within 10 % | 5.54 to 5.96 mA over the corners; 5.03 to 6.52 mA over the mismatch samples | met at the corners |
+| Iq at code 16 before trim | 6 mA within 10 % | 5.54 to 6.07 mA over the corners; 5.03 to 6.52 mA over the mismatch samples | met at the corners |
 | Saturated output at ss_hot, 0 dBm drive | at least 9 dBm | 12.31 dBm | met |
 | Supply power at 8 dBm | below 40 mW | 34.63 mW | met |
 | Window of ground inductance in a package | at least 0.3 nH | 0.3 nH at the sign-off corners, 0.2 nH with the crossings | **not met** at the crossings |
@@ -131,7 +131,7 @@ From the iq_trim bench of the same run, at each corner's own temperature and sup
 | ff_cold | 2.97 | 0.741 | 0.913 | 1.98 | 16 |
 | ff_hot | 2.99 | 0.697 | 0.980 | 1.98 | 16 |
 | ss_cold_plow | 2.75 | 0.843 | 0.496 | 1.62 | 19 |
-| fs_hot_high | 2.82 | 0.791 | 0.833 | 1.98 | 19 |
+| sf_hot_high | 3.04 | 0.702 | 1.016 | 1.98 | 16 |
 
 ### Coils
 
@@ -155,7 +155,7 @@ make test
 ```
 
 On 8 cores `make test` in a fresh clone with an empty HOME and a copy of shared/ beside it (`.ci/run`) took
-6 min 18 s of wall time on 2026-12-22. Most of it is large_signal, which builds the envelope model from 20
+5 min 30 s of wall time on 2026-12-22. Most of it is large_signal, which builds the envelope model from 20
 block transients at each corner, and its rerun at every corner under the combiner fault.
 
 The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice,
