@@ -21,6 +21,7 @@ C {devices/lab_pin.sym} 400 -170 0 0 {name=p6 sig_type=std_logic lab=OUTC}
 T {No end capacitor at OUTC and no drain trim. Without the pi's second capacitor
 the coil is 2.2 nH smaller and the network loses 0.15 dB less at a 30 % higher load line} 100 -150 0 0 0.25 0.25 {}
 T {ARM 2} 100 -60 0 0 0.4 0.4 {}
+T {mirror of arm 1, same L section and Q of 15. Carries cell 2 DC} 330 50 0 0 0.25 0.25 {}
 C {devices/ind.sym} 300 100 0 0 {name=L2
 m=1
 value=11.0n}
