@@ -2,7 +2,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hydracell import measure, model, report, testbench, trim
+from hydracell import coils, measure, model, report, testbench, trim
 from hydracell.testbench import CARRIER, Run
 
 TARGET_DBM = 8.0
@@ -13,19 +13,27 @@ EXTRA_LEVELS = 2
 GATE_SOURCE_FACTOR = 1.1       # the core's gate source loses about 6 % in its 5 ohm, so its top level covers the driver's
 LADDER_STEP_DB = 1.0
 LADDER_RUNS = 3                # past the model's P1dB drive
+MAPPED_SHIFT_DB = 6.0          # most that the package's start may move from the model's P1dB drive
 PERIODS = 10
 SETTLE = 40e-9
 KICK_VECTORS = ["v(rfout)", "i(vpa)", "i(vdd_d)", "v(d1)", "v(d2)", "i(vsd1)", "i(vsd2)"]
+PACKAGE_VECTORS = ["v(rfout)", "i(vpa)", "i(vdd_d)"]
 
 
-def point(setup, drive_dbm, code, runs, kick=False):
-    """Fundamental output, supply powers, HD3 and drain power at one drive level; transients are reused."""
+def point(setup, drive_dbm, code, runs, kick=False, packaged=False):
+    """Fundamental output, supply powers, HD3 and drain power at one drive level; transients are reused.
+
+    In the integration environment the output is taken at the board's load and the supplies at the board, and the
+    drains are not probed.
+    """
     key = (round(drive_dbm, 3), kick)
     if key in runs:
         return runs[key]
     stop = SETTLE + PERIODS / CARRIER
-    run = Run(f"drive_{len(runs):02d}" + "_kick" * kick, code=code, drive_dbm=drive_dbm, vectors=KICK_VECTORS,
-              stop=stop + (PERIODS + 2) / CARRIER if kick else stop, kick=stop if kick else None)
+    prefix = "package" if packaged else "drive"
+    run = Run(f"{prefix}_{len(runs):02d}" + "_kick" * kick, code=code, drive_dbm=drive_dbm,
+              vectors=PACKAGE_VECTORS if packaged else KICK_VECTORS,
+              stop=stop + (PERIODS + 2) / CARRIER if kick else stop, kick=stop if kick else None, packaged=packaged)
     table = testbench.simulate(setup, run)
     time = table[:, 0]
     if kick:
@@ -39,12 +47,13 @@ def point(setup, drive_dbm, code, runs, kick=False):
     third = measure.phasor(time, table[:, 1], CARRIER, 3)
     cells_w = -measure.average(time, table[:, 2], start, end) * setup.vdd
     driver_w = -measure.average(time, table[:, 3], start, end) * setup.vddd
-    drains_w = sum(0.5 * (measure.phasor(time, table[:, 4 + side], CARRIER)
-                          * np.conj(measure.phasor(time, table[:, 6 + side], CARRIER))).real for side in (0, 1))
     out_w = abs(output) ** 2 / (2 * 50.0)
     found = {"drive_dbm": drive_dbm, "pout_dbm": measure.dbm(out_w), "hd3_dbc": measure.load_power_dbm(third, 50) - measure.dbm(out_w),
-             "drain_eff_pct": 100 * out_w / cells_w, "supply_mw": (cells_w + driver_w) * 1e3,
-             "output_loss_db": 10 * np.log10(drains_w / out_w) if drains_w > 0 else float("nan")}
+             "drain_eff_pct": 100 * out_w / cells_w, "supply_mw": (cells_w + driver_w) * 1e3}
+    if not packaged:
+        drains_w = sum(0.5 * (measure.phasor(time, table[:, 4 + side], CARRIER)
+                              * np.conj(measure.phasor(time, table[:, 6 + side], CARRIER))).real for side in (0, 1))
+        found["output_loss_db"] = 10 * np.log10(drains_w / out_w) if drains_w > 0 else float("nan")
     if kick:
         found["odd_decay"] = decay
     runs[key] = found
@@ -101,38 +110,88 @@ def characterise(setup, code, first_guess_dbm):
             add(first_guess_dbm + TABLE_OFFSETS_DB[-1] + TABLE_STEP_DB * (extra + 1))
 
 
-def bracket_compression(points, start, gain, measure_at):
-    """P1dB interpolated between two transistor runs at most 1 dB of drive apart, from at most LADDER_RUNS more.
+def ladder(points, start, value, target, measure_at):
+    """Two runs at most 1 dB of drive apart whose value brackets target, from at most LADDER_RUNS more.
 
-    The ladder starts at the run at the model's P1dB drive and steps 1 dB at a time towards the side where 1 dB
-    of compression lies.
+    value rises with drive. The ladder steps 1 dB at a time from start towards the side where target lies.
     """
-    ladder = sorted(points + [start], key=lambda found: found["drive_dbm"])
-
-    def compression(found):
-        return gain - (found["pout_dbm"] - found["drive_dbm"])
+    runs = sorted(points + [start], key=lambda found: found["drive_dbm"])
 
     def bracket():
-        for low, high in zip(ladder, ladder[1:]):
-            if compression(low) <= 1.0 <= compression(high) and high["drive_dbm"] - low["drive_dbm"] <= 1.0 + 1e-6:
+        for low, high in zip(runs, runs[1:]):
+            if value(low) <= target <= value(high) and high["drive_dbm"] - low["drive_dbm"] <= 1.0 + 1e-6:
                 return low, high
         return None
 
     current = start
     for added in range(LADDER_RUNS + 1):
-        if bracket():
-            break
+        found = bracket()
+        if found:
+            return found
         if added == LADDER_RUNS:
             raise measure.MeasurementError(
-                f"1 dB of compression is not bracketed within 1 dB of drive after {added} ladder transients: "
-                f"{compression(current):.3g} dB at {current['drive_dbm']:.4g} dBm drive, {current['pout_dbm']:.4g} dBm out")
-        step = LADDER_STEP_DB if compression(current) < 1.0 else -LADDER_STEP_DB
+                f"{target:g} is not bracketed within 1 dB of drive after {added} ladder transients: "
+                f"{value(current):.4g} at {current['drive_dbm']:.4g} dBm drive, {current['pout_dbm']:.4g} dBm out")
+        step = LADDER_STEP_DB if value(current) < target else -LADDER_STEP_DB
         current = measure_at(current["drive_dbm"] + step)
-        ladder = sorted(ladder + [current], key=lambda found: found["drive_dbm"])
+        runs = sorted(runs + [current], key=lambda found: found["drive_dbm"])
 
-    low, high = bracket()
-    print(f"p1db_drive_span_db = {high['drive_dbm'] - low['drive_dbm']:.6g}")
+
+def bracket_compression(points, start, gain, measure_at, name="p1db_drive_span_db"):
+    """P1dB interpolated between two transistor runs at most 1 dB of drive apart, from at most LADDER_RUNS more.
+
+    The ladder starts at the run at the model's P1dB drive and steps 1 dB at a time towards the side where 1 dB
+    of compression lies.
+    """
+    low, high = ladder(points, start, lambda found: gain - (found["pout_dbm"] - found["drive_dbm"]), 1.0, measure_at)
+    print(f"{name} = {high['drive_dbm'] - low['drive_dbm']:.6g}")
     return measure.compression_point([low["drive_dbm"], high["drive_dbm"]], [low["pout_dbm"], high["pout_dbm"]], gain)
+
+
+def mapped_start(envelope, runs, gain, fallback):
+    """The model's P1dB drive, moved by the drive that the package shifts the compression curve.
+
+    The highest package run's compression is found on the die-level model's curve, and the model's P1dB drive
+    moves by the difference of the two drives, at most MAPPED_SHIFT_DB. A run compressed too little to place on
+    the curve, or past 1 dB, leaves fallback.
+    """
+    if not runs:
+        return fallback
+    top = max(runs, key=lambda found: found["drive_dbm"])
+    compression = gain - (top["pout_dbm"] - top["drive_dbm"])
+    if not 0.05 <= compression < 1.0:
+        return fallback
+    try:
+        drive, _ = envelope.compression(compression)
+    except model.ModelError:
+        return fallback
+    shift = drive - top["drive_dbm"]
+    return float(fallback - np.clip(shift, -MAPPED_SHIFT_DB, MAPPED_SHIFT_DB))
+
+
+def integration(setup, code, envelope, drive8, p1db_drive):
+    """P1dB and the figures at 8 dBm in the integration environment, from transistor transients of the whole PA.
+
+    The ladder for 8 dBm output starts at the die-level model's 8 dBm drive. The ladder for 1 dB of compression
+    starts at the model's P1dB drive, moved by the shift of the compression curve that the package's runs show.
+    """
+    runs = {}
+
+    def measure_at(drive):
+        return point(setup, drive, code, runs, packaged=True)
+
+    gain = measure_at(REFERENCE_DRIVE_DBM)["pout_dbm"] - REFERENCE_DRIVE_DBM
+    print(f"package_gain_reference_db = {gain:.6g}")
+    low, high = ladder([], measure_at(drive8), lambda found: found["pout_dbm"], TARGET_DBM, measure_at)
+    outputs = [low["pout_dbm"], high["pout_dbm"]]
+    for name in ("drain_eff_pct", "supply_mw", "hd3_dbc"):
+        print(f"package_{name} = {measure.interpolate_at(TARGET_DBM, outputs, [low[name], high[name]]):.6g}")
+    done = [found for key, found in runs.items() if key[0] != round(REFERENCE_DRIVE_DBM, 3)]
+    start = mapped_start(envelope, done, gain, p1db_drive)
+    print(f"package_p1db_start_dbm = {start:.6g}")
+    p1db = bracket_compression(done, measure_at(start), gain, measure_at, "package_p1db_drive_span_db")
+    print(f"package_p1db_dbm = {p1db:.6g}")
+    print(f"package_transients = {len(runs)}")
 
 
 def write_records(folder, envelope, low_dbm, runs):
@@ -204,6 +263,15 @@ def main():
     print(f"p1db_dbm = {p1db:.6g}")
     print(f"transients = {len(runs) + 1 + 2 * levels}")
     write_records(setup.folder, envelope, first_guess + TABLE_OFFSETS_DB[0], runs)
+
+    # INTEGRATION ENVIRONMENT
+    if coils.has_self_capacitance(setup.netlist.read_text()):
+        resonance = "its self-resonance in the netlist"
+    else:
+        resonance = f"{coils.LEAST_SELF_RESONANCE:g} times the carrier"
+    print("# figures named package_ come from transistor transients of the whole PA in the stated package, with every "
+          f"coil at its carrier inductance and Q and resonating at {resonance}")
+    integration(setup, code, envelope, drive8, p1db_drive)
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from hydracell import measure, trim
+from hydracell import coils, measure, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 CARRIER = 2.45e9
@@ -52,6 +52,7 @@ class Run:
     vectors: list = field(default_factory=lambda: ["v(rfout)", "i(vpa)", "i(vdd_d)"])
     block: str = "pa"              # pa, front (driver and splitter into the core) or back (core onwards)
     gate_peak: float = None        # back: open-circuit peak of the gate source
+    packaged: bool = False         # pa only: the integration environment in place of the pads
 
 
 def emf_peak(drive_dbm):
@@ -86,16 +87,40 @@ def back(amplitude, gate_peak):
             "xback d1n d2n rfout vddpa 0 pa_back", "rload rfout 0 50"]
 
 
-BLOCKS = {"pa": whole, "front": front, "back": back}
+def packaged(amplitude, gate_peak):
+    # The board's source, load, supplies and trim sources reach the die through the stated package
+    return [f"vrf src 0 dc 0 sin(0 {amplitude:.6g} {CARRIER:g})", f"rsrc src rfin {SOURCE_OHM:g}", "rload rfout 0 50",
+            "xpackage rfin rfout iref trim4 trim3 trim2 trim1 trim0 vddpa vddd pa_package"]
+
+
+BLOCKS = {"pa": whole, "front": front, "back": back, "package": packaged}
+
+
+def integration_netlist(setup):
+    """The cells' netlist with every coil at the datasheet's least self-resonance, L and Q held at the carrier.
+
+    A netlist whose coils already carry their self-capacitance (a coil study's copy) is taken as it is.
+    """
+    text = setup.netlist.read_text()
+    if coils.has_self_capacitance(text):
+        return setup.netlist
+    path = setup.folder / "cells_integration.spice"
+    path.write_text(coils.hold_coils(text, coils.LEAST_SELF_RESONANCE)[0])
+    return path
 
 
 def deck(setup, run):
     """The text of one deck."""
+    if run.packaged and run.block != "pa":
+        raise SimulationError(f"{run.name}: only the whole PA runs in the integration environment")
+    netlist = integration_netlist(setup) if run.packaged else setup.netlist
     lines = [f"* {run.name}", f".include {setup.header}"]
     if run.temperature is not None:
         lines.append(f".temp {run.temperature:g}")
-    lines += [f".include {setup.netlist}", f".include {ROOT / 'spice' / 'pa_top.spice'}"]
-    if not re.search(r"(?im)^\s*\.subckt\s+pa_core\s", setup.netlist.read_text()):
+    lines += [f".include {netlist}", f".include {ROOT / 'spice' / 'pa_top.spice'}"]
+    if run.packaged:
+        lines.append(f".include {ROOT / 'spice' / 'pa_package.spice'}")
+    if not re.search(r"(?im)^\s*\.subckt\s+pa_core\s", netlist.read_text()):
         # the core comes from its own schematic where the netlist carries no drawn one
         lines.append(f".include {ROOT / 'spice' / 'pa_core.spice'}")
     lines.append("")
@@ -107,7 +132,8 @@ def deck(setup, run):
     for bit, level in zip((4, 3, 2, 1, 0), trim.code_to_pins(run.code)):
         lines += [f"vt{bit} t{bit} 0 {level * setup.vddd:g}", f"rt{bit} t{bit} trim{bit} 1k"]
     amplitude = 0.0 if run.drive_dbm is None else emf_peak(run.drive_dbm)
-    lines += ["", "* RF SOURCE, LOAD AND CORE PINS"] + BLOCKS[run.block](amplitude, run.gate_peak)
+    block = "package" if run.packaged else run.block
+    lines += ["", "* RF SOURCE, LOAD AND CORE PINS"] + BLOCKS[block](amplitude, run.gate_peak)
     if run.kick is not None:
         # Antiphase current pulses, 1 mA for 100 ps, excite the odd mode alone
         pulse = f"pulse(0 1m {run.kick:.6g} 20p 20p 60p 1)"

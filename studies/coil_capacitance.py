@@ -1,7 +1,6 @@
 import argparse
 import csv
 import math
-import re
 import shutil
 import subprocess
 import sys
@@ -10,59 +9,55 @@ from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from hydracell import coils  # noqa: E402
+from hydracell.report import list_table  # noqa: E402
+
 STUDY = ROOT / "build" / "coil_study"
 CONFIG = "signoff/pa.toml"
-CARRIER = 2.45e9
+CARRIER = coils.CARRIER
 MULTIPLES = "1.5,2,2.5,3,4"
-CORNERS = "tt,ss_cold_plow,ff_hot"
+CORNERS = "tt,ss_hot,ss_cold_plow,ff_hot,sf_hot_high"
 BENCHES = ("drive", "sparam", "sparam_package", "odd_loop", "large_signal", "iq_trim", "startup", "driver_loop",
            "dac_law")
 COILED = ("pa_splitter", "pa_combiner", "pa_match")
 SIM_CORES = 3                  # the design machines are shared
+HELD = 1e-3                    # share of its impedance at the carrier that a held coil may depart by
 RUN = "build/signoff/coil_sweep"
 HEADER = ["row", "where", "value", "unit", "netlist"]
 
 
-# SELF-CAPACITANCE ON THE COILS
-def spice_number(text):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?[a-z]*", text.strip(), re.I)
-    if not match:
-        raise ValueError(f"not a SPICE number: {text!r}")
-    return float(match[1]) * scale.get((match[2] or "").lower(), 1.0)
+# COILS HELD AT THE CARRIER
+@dataclass
+class Coil:
+    block: str
+    name: str
+    inductance: float          # at the carrier, self-capacitance included
+    q: float
+    inner_inductance: float
+    inner_resistance: float
+    capacitance: float
 
 
-def self_capacitance(inductance, multiple):
-    return 1 / ((2 * math.pi * multiple * CARRIER) ** 2 * inductance)
+def carrier_coil(block, name, inductance, resistance, inner_inductance, inner_resistance, capacitance):
+    """One entry of hold_coils as the coil reads at the carrier, checked against the netlist's L and R."""
+    omega = 2 * math.pi * CARRIER
+    held = coils.impedance(inner_inductance, inner_resistance, capacitance)
+    wanted = complex(resistance, omega * inductance)
+    if abs(held - wanted) > HELD * abs(wanted):
+        raise ValueError(f"{block} {name} reads {held.real:.4g} + j{held.imag:.4g} ohm at the carrier in place of "
+                         f"{wanted.real:.4g} + j{wanted.imag:.4g} ohm")
+    q = held.imag / held.real if held.real > 0 else math.inf
+    return Coil(block, name, held.imag / omega, q, inner_inductance, inner_resistance, capacitance)
 
 
-def add_self_capacitance(netlist, multiple):
-    """The netlist with a capacitor across each coil and its loss resistor, and [(coil, L, C)]."""
-    lines = netlist.splitlines()
-    coils = [line.split() for line in lines if re.match(r"L\w*\s", line, re.I)]
-    losses = [line.split() for line in lines if re.match(r"R\w*_loss\s", line, re.I)]
-    added, found = [], []
-    for words in coils:
-        name, ends = words[0], words[1:3]
-        series = [loss for loss in losses if set(loss[1:3]) & set(ends)]
-        if len(series) != 1 or len(set(series[0][1:3]) & set(ends)) != 1:
-            raise ValueError(f"coil {name} needs exactly one loss resistor in series with it")
-        loss = series[0]
-        joint = (set(loss[1:3]) & set(ends)).pop()
-        start = ends[1] if ends[0] == joint else ends[0]
-        end = loss[2] if loss[1] == joint else loss[1]
-        inductance = spice_number(words[3])
-        capacitance = self_capacitance(inductance, multiple)
-        added.append(f"cself_{name} {start} {end} {capacitance:.6g}")
-        found.append((name, inductance, capacitance))
-    if not found or len(found) != len(losses):
-        raise ValueError(f"{len(found)} coils against {len(losses)} loss resistors")
-
-    ends = [number for number, line in enumerate(lines) if re.match(r"\**\.ends\b", line, re.I)]
-    if len(ends) != 1:
-        raise ValueError("the netlist needs exactly one .ends line")
-    lines[ends[0]:ends[0]] = [f"* SELF-RESONANCE AT {multiple:g} TIMES THE CARRIER (coil study)", *added]
-    return "\n".join(lines) + "\n", found
+def hold(netlist, multiple):
+    """The netlist with each coil resonating at multiple times the carrier at its own L and Q there, and [Coil]."""
+    if coils.has_self_capacitance(netlist):
+        raise ValueError("the netlist already carries self-capacitance (cself_ lines)")
+    text, found = coils.hold_coils(netlist, multiple)
+    return text, [carrier_coil(*entry) for entry in found]
 
 
 # LIMITS AND VALUES
@@ -84,31 +79,49 @@ class Limit:
 
 
 def read_limits(config, root):
-    """Rows with min or max in the configuration and its includes, and the names of mismatch rows left out.
+    """Rows with a bound in the configuration and its includes, and the names of mismatch rows left out.
 
-    A stretch row counts only where a goal gates it, because it gates nothing on its own.
+    A stretch row gates nothing on its own, so it counts only where a goal on spec.ROW bounds it, and with the
+    goal's bound.
     """
-    entries, goals = [], set()
+    entries, goals = [], {}
 
     def load(path):
-        with open(path, "rb") as stream:
-            settings = tomllib.load(stream)
+        path = Path(path)
+        if not path.is_file():
+            raise ValueError(f"{path} is missing")
+        try:
+            with open(path, "rb") as stream:
+                settings = tomllib.load(stream)
+        except tomllib.TOMLDecodeError as error:
+            raise ValueError(f"{path} is not TOML: {error}") from None
         included = settings.get("include", [])
         for name in [included] if isinstance(included, str) else included:
             load(Path(root) / name)
         entries.extend(settings.get("spec", []))
-        goals.update(goal["figure"].removeprefix("spec.") for goal in settings.get("goal", []))
+        for goal in settings.get("goal", []):
+            if goal.get("figure", "").startswith("spec."):
+                goals.setdefault(goal["figure"].removeprefix("spec."), []).append(goal)
 
     load(config)
 
+    if not all(isinstance(entry.get("name"), str) and entry["name"] for entry in entries):
+        raise ValueError(f"{config} has a spec row without a name")
+    unknown = sorted(set(goals) - {entry["name"] for entry in entries})
+    if unknown:
+        raise ValueError(f"{config} has goals on rows that it does not hold: {', '.join(unknown)}")
+
     limits, mismatch = [], []
     for entry in entries:
-        if ("min" not in entry and "max" not in entry) or (entry.get("stretch") and entry["name"] not in goals):
+        bounds = [*([] if entry.get("stretch") else [entry]), *goals.get(entry["name"], [])]
+        lows = [bound["min"] for bound in bounds if "min" in bound]
+        highs = [bound["max"] for bound in bounds if "max" in bound]
+        if not lows and not highs:
             continue
         if entry.get("samples"):
             mismatch.append(entry["name"])
             continue
-        limits.append(Limit(entry["name"], entry.get("unit", ""), entry.get("min"), entry.get("max"),
+        limits.append(Limit(entry["name"], entry.get("unit", ""), max(lows, default=None), min(highs, default=None),
                             tuple(entry.get("corners", ()))))
     if not limits:
         raise ValueError(f"{config} has no row with a limit")
@@ -191,7 +204,8 @@ def table(limits, cells, multiples, corners, mismatch):
         if limit.corners:
             label += f", {', '.join(limit.corners)} only"
         rows.append([label, limit.text, *(cells[multiple][limit.name].text for multiple in multiples)])
-    title = f"Worst of {', '.join(corners)} with each coil resonating at m times {CARRIER / 1e9:g} GHz"
+    title = (f"Worst of {', '.join(corners)} with each coil resonating at m times {CARRIER / 1e9:g} GHz, its L and Q "
+             "held there")
     lines = [f".. list-table:: {title}", "   :header-rows: 1", "   :stub-columns: 1", ""]
     for row in rows:
         lines += [f"   * - {row[0]}", *(f"     - {cell}" for cell in row[1:])]
@@ -210,15 +224,24 @@ def table(limits, cells, multiples, corners, mismatch):
     return "\n".join(lines) + "\n"
 
 
-def coil_table(coils, multiples):
-    rows = [["Coil", "L (nH)", *(f"C at m = {multiple:g} (fF)" for multiple in multiples)]]
-    for cell, name, inductance in coils[multiples[0]]:
-        capacitances = [self_capacitance(inductance, multiple) for multiple in multiples]
-        rows.append([f"{cell} {name}", f"{inductance * 1e9:.3g}", *(f"{value * 1e15:.1f}" for value in capacitances)])
-    lines = [".. list-table:: Capacitance across each coil and its loss resistor", "   :header-rows: 1", ""]
-    for row in rows:
-        lines += [f"   * - {row[0]}", *(f"     - {cell}" for cell in row[1:])]
-    return "\n".join(lines) + "\n"
+def coil_table(held, multiples):
+    """Each coil's L and Q at the carrier, and at each multiple its inner L and R and its self-capacitance."""
+    first = held[multiples[0]]
+    names = [(coil.block, coil.name) for coil in first]
+    for multiple in multiples:
+        if [(coil.block, coil.name) for coil in held[multiple]] != names:
+            raise ValueError(f"the coils at m = {multiple:g} are not those at m = {multiples[0]:g}")
+
+    carrier = f"{CARRIER / 1e9:g} GHz"
+    rows = [["Coil", f"L at {carrier} (nH)", f"Q at {carrier}",
+             *(f"Inner L, R and C at m = {multiple:g}" for multiple in multiples)]]
+    for index, coil in enumerate(first):
+        inner = [held[multiple][index] for multiple in multiples]
+        rows.append([f"{coil.block} {coil.name}", f"{coil.inductance * 1e9:.2f}", f"{coil.q:.1f}",
+                     *(f"{one.inner_inductance * 1e9:.2f} nH, {one.inner_resistance:.2f} ohm, "
+                       f"{one.capacitance * 1e15:.1f} fF" for one in inner)])
+    return list_table(f"Each coil at {carrier}, and the branch inside its self-capacitance at each multiple", rows[0],
+                      rows[1:])
 
 
 # COPIES OF THE PROJECT
@@ -243,12 +266,17 @@ def sweep_one(source, multiple, corners):
     if step(["make", "netlists", "extract"], folder, "make.log"):
         sys.exit(f"make netlists extract failed in {folder}; see {folder / 'make.log'}")
 
-    coils = []
+    held = []
     for cell in COILED:
         path = folder / "build" / "xschem" / f"{cell}.spice"
-        text, found = add_self_capacitance(path.read_text(), multiple)
+        if not path.is_file():
+            sys.exit(f"{path} is missing after make netlists")
+        try:
+            text, found = hold(path.read_text(), multiple)
+        except ValueError as error:
+            sys.exit(f"{path}: {error}")
         path.write_text(text)
-        coils += [(cell, name, inductance) for name, inductance, _ in found]
+        held += found
 
     command = ["signoff", "sim", CONFIG, *BENCHES, "--corner", ",".join(corners), "--samples", "0",
                "-j", str(SIM_CORES), "--out", RUN]
@@ -260,7 +288,7 @@ def sweep_one(source, multiple, corners):
         sys.exit(f"signoff sim exit status {status} at m = {multiple:g}; see {folder / 'sim.log'}")
     values = read_values(folder / RUN / "spec" / "values.csv")
     print(f"m = {multiple:g}: signoff sim exit status {status}, {len(values)} rows with values", flush=True)
-    return values, coils
+    return values, held
 
 
 def main():
@@ -268,10 +296,15 @@ def main():
     parser.add_argument("--multiples", default=MULTIPLES, help=f"multiples of the carrier (default {MULTIPLES})")
     parser.add_argument("--corners", default=CORNERS, help=f"corners (default {CORNERS})")
     args = parser.parse_args()
-    multiples = sorted({float(word) for word in args.multiples.split(",")})
-    corners = args.corners.split(",")
-    if not multiples or min(multiples) <= 1:
+    try:
+        multiples = sorted({float(word) for word in args.multiples.split(",")})
+    except ValueError:
+        sys.exit(f"--multiples {args.multiples!r} is not a list of numbers")
+    corners = [corner for corner in args.corners.split(",") if corner]
+    if not all(math.isfinite(multiple) and multiple > 1 for multiple in multiples):
         sys.exit("--multiples takes a list of numbers above 1")
+    if not corners:
+        sys.exit("--corners takes a list of corners")
     limits, mismatch = read_limits(ROOT / CONFIG, ROOT)
 
     # ONE SNAPSHOT FOR EVERY MULTIPLE
@@ -282,13 +315,13 @@ def main():
     snapshot(source)
 
     # SWEEP
-    cells, coils = {}, {}
+    cells, held = {}, {}
     for multiple in multiples:
-        values, coils[multiple] = sweep_one(source, multiple, corners)
+        values, held[multiple] = sweep_one(source, multiple, corners)
         cells[multiple] = {limit.name: worst(limit, values, corners) for limit in limits}
 
     # TABLES
-    text = table(limits, cells, multiples, corners, mismatch) + "\n" + coil_table(coils, multiples)
+    text = table(limits, cells, multiples, corners, mismatch) + "\n" + coil_table(held, multiples)
     (STUDY / "table.rst").write_text(text)
     print(text, end="")
 

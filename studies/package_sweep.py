@@ -32,15 +32,15 @@ def grid_control():
 set num_threads=1
 foreach supply_pa {nh(sparam.SUPPLY_WIRES_NH)}
   foreach supply_d {nh(sparam.SUPPLY_WIRES_NH)}
-    alter lw_vddpa = $supply_pa
-    alter lw_vddd = $supply_d
+    alter l.xpackage.lw_vddpa = $supply_pa
+    alter l.xpackage.lw_vddd = $supply_d
 
     * GROUNDS APART
-    alter lw_lead = 1f
+    alter l.xpackage.lw_lead = 1f
     foreach ground_s {nh(sparam.GROUND_WIRES_NH)}
       foreach ground_pa {nh(sparam.GROUND_WIRES_NH)}
-        alter lw_vss = $ground_s
-        alter lw_vsspa = $ground_pa
+        alter l.xpackage.lw_vss = $ground_s
+        alter l.xpackage.lw_vsspa = $ground_pa
         sp dec 200 0.1g 10g
         wrdata grid_{{$supply_pa}}_{{$supply_d}}_{{$ground_s}}_{{$ground_pa}}.txt {PORTS}
         destroy all
@@ -48,10 +48,10 @@ foreach supply_pa {nh(sparam.SUPPLY_WIRES_NH)}
     end
 
     * GROUNDS IN ONE PIN
-    alter lw_vss = 1f
-    alter lw_vsspa = 1f
+    alter l.xpackage.lw_vss = 1f
+    alter l.xpackage.lw_vsspa = 1f
     foreach lead {nh(sparam.GROUND_WIRES_NH)}
-      alter lw_lead = $lead
+      alter l.xpackage.lw_lead = $lead
       sp dec 200 0.1g 10g
       wrdata joined_{{$supply_pa}}_{{$supply_d}}_{{$lead}}.txt {PORTS}
       destroy all

@@ -46,19 +46,24 @@ def saturation_for(offset_db, smoothness=1.0):
 
 @pytest.fixture
 def synthetic(monkeypatch, tmp_path):
-    """Runs the bench's main on the synthetic PA; returns the transistor drives it ran."""
-    ran = []
+    """Runs the bench's main on the synthetic PA; returns the transistor drives it ran at the pads."""
+    ran, packaged_ran = [], []
 
-    def run(saturation_dbm, smoothness, transistor_offset_db=0.0, transistor_saturation_dbm=None):
+    def run(saturation_dbm, smoothness, transistor_offset_db=0.0, transistor_saturation_dbm=None, package_loss_db=0.5,
+            package_input_db=0.0):
         transistor_saturation = transistor_saturation_dbm or saturation_dbm
 
-        def point(setup, drive_dbm, code, runs, kick=False):
+        def point(setup, drive_dbm, code, runs, kick=False, packaged=False):
+            # In the package the same PA gains package_input_db ahead of the driver and loses package_loss_db
+            # behind the match, and its efficiency is another line
             key = (round(drive_dbm, 3), kick)
             if key not in runs:
-                ran.append(drive_dbm)
-                pout = cascade_dbm(drive_dbm, transistor_saturation, smoothness) + transistor_offset_db
-                runs[key] = {"drive_dbm": drive_dbm, "pout_dbm": pout, "drain_eff_pct": 3 * pout, "supply_mw": 30 + pout,
-                             "hd3_dbc": -60 + pout, "output_loss_db": 0.8, "odd_decay": 0.01}
+                (packaged_ran if packaged else ran).append(drive_dbm)
+                inside = drive_dbm + (package_input_db if packaged else 0.0)
+                pout = cascade_dbm(inside, transistor_saturation, smoothness) + transistor_offset_db
+                pout -= package_loss_db if packaged else 0.0
+                runs[key] = {"drive_dbm": drive_dbm, "pout_dbm": pout, "drain_eff_pct": (2.5 if packaged else 3) * pout,
+                             "supply_mw": 30 + pout, "hd3_dbc": -60 + pout, "output_loss_db": 0.8, "odd_decay": 0.01}
             return runs[key]
 
         def front_point(setup, drive_dbm, code, name):
@@ -72,10 +77,14 @@ def synthetic(monkeypatch, tmp_path):
         monkeypatch.setattr(large_signal, "point", point)
         monkeypatch.setattr(large_signal, "front_point", front_point)
         monkeypatch.setattr(large_signal, "back_point", back_point)
-        monkeypatch.setattr(testbench.Setup, "from_environment", classmethod(lambda cls: SimpleNamespace(folder=tmp_path)))
+        netlist = tmp_path / "cells.spice"
+        netlist.write_text("* cells of the synthetic PA\n")
+        monkeypatch.setattr(testbench.Setup, "from_environment",
+                            classmethod(lambda cls: SimpleNamespace(folder=tmp_path, netlist=netlist)))
         monkeypatch.setattr(testbench, "idle_current_ma", lambda *args, **kwargs: 6.0)
         return large_signal.main
 
+    run.packaged_ran = packaged_ran
     return run, ran
 
 
@@ -163,9 +172,58 @@ def test_ladder_out_of_count_fails(synthetic):
 def test_p1db_below_8dbm_on_both_is_printed_not_refused(synthetic, capsys):
     # a Rapp curve of smoothness 2 and 9 dBm saturation compresses 1 dB at 6.8 dBm out
     run, ran = synthetic
-    run(9.0, 2.0)()
+    run(9.0, 2.0, package_loss_db=0.0)()
     text = capsys.readouterr().out
     _, drive1 = drives_of(9.0, 2.0)
     assert printed(text, "model_p1db_dbm") == pytest.approx(6.8, abs=0.15)
     assert printed(text, "p1db_dbm") == pytest.approx(6.8, abs=0.1)
     assert printed(text, "compression_at_model_8dbm_drive_db") > 1.0
+
+
+# INTEGRATION ENVIRONMENT
+@pytest.mark.parametrize("loss_db", [0.5, 1.6])
+def test_package_figures_follow_a_known_loss(synthetic, capsys, loss_db):
+    saturation = saturation_for(4.3)
+    run, ran = synthetic
+    run(saturation, 1.0, package_loss_db=loss_db)()
+    text = capsys.readouterr().out
+    _, drive1 = drives_of(saturation, 1.0)
+    reference = large_signal.REFERENCE_DRIVE_DBM
+    assert printed(text, "package_gain_reference_db") == pytest.approx(
+        cascade_dbm(reference, saturation, 1.0) - reference - loss_db, abs=0.01)
+    assert printed(text, "package_p1db_dbm") == pytest.approx(cascade_dbm(drive1, saturation, 1.0) - loss_db, abs=0.05)
+    assert printed(text, "package_drain_eff_pct") == pytest.approx(20.0, abs=0.05)  # 2.5 x 8 dBm in the package
+    assert printed(text, "drain_eff_pct") == pytest.approx(24.0, abs=0.05)
+    assert printed(text, "package_transients") == len(run.packaged_ran)
+    assert len(run.packaged_ran) <= 1 + 2 + 1 + 2
+
+
+def test_package_ladder_starts_at_the_model_drives(synthetic, capsys):
+    run, ran = synthetic
+    run(saturation_for(4.3), 1.0, package_loss_db=1.6)()
+    text = capsys.readouterr().out
+    assert run.packaged_ran[0] == large_signal.REFERENCE_DRIVE_DBM
+    assert run.packaged_ran[1] == pytest.approx(printed(text, "model_drive_8dbm_dbm"), abs=1e-3)
+    assert printed(text, "package_p1db_start_dbm") == pytest.approx(printed(text, "model_p1db_drive_dbm"), abs=0.2)
+    assert printed(text, "package_p1db_start_dbm") in [pytest.approx(drive, abs=1e-3) for drive in run.packaged_ran]
+    assert max(run.packaged_ran) > printed(text, "model_drive_8dbm_dbm") + 0.99  # 1.6 dB down needs a step up
+
+
+def test_package_out_of_reach_fails(synthetic):
+    run, ran = synthetic
+    with pytest.raises(measure.MeasurementError, match="not bracketed within 1 dB"):
+        run(saturation_for(4.3), 1.0, package_loss_db=5.0)()
+
+
+@pytest.mark.parametrize("input_db", [1.7, -1.2])
+def test_package_ladder_follows_a_shifted_curve(synthetic, capsys, input_db):
+    # gain ahead of the driver moves the whole compression curve to lower drive, by exactly input_db
+    saturation = saturation_for(4.3)
+    run, ran = synthetic
+    run(saturation, 1.0, package_loss_db=1.0, package_input_db=input_db)()
+    text = capsys.readouterr().out
+    _, drive1 = drives_of(saturation, 1.0)
+    assert printed(text, "package_p1db_start_dbm") == pytest.approx(printed(text, "model_p1db_drive_dbm") - input_db,
+                                                                    abs=0.2)
+    assert printed(text, "package_p1db_dbm") == pytest.approx(cascade_dbm(drive1, saturation, 1.0) - 1.0, abs=0.05)
+    assert len(run.packaged_ran) <= 1 + (1 + large_signal.LADDER_RUNS) + 2

@@ -1,0 +1,5 @@
+include = "pa.limits.toml"
+
+[[spec]
+name = "odd_margin"
+min = 45
