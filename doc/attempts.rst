@@ -463,3 +463,111 @@ On the whole design at the seven sign-off corners (``signoff sim signoff/pa.toml
 both targets are met there. Its costs are a small-signal gain of 26.74 dB at ff_cold, over the 26 dB of the
 gain target, an odd-mode loop gain of 0.457 at ss_hot (0.434 before), and HD3 of -46 dBc (-53 dBc before),
 still far under the stretch row's -30 dBc.
+
+P1dB in the integration environment
+-----------------------------------
+
+The project rows ask for at least 8 dBm of P1dB and 20 % drain efficiency at 8 dBm in the integration
+environment (the stated package on every pin, the RF source and load on the board, and every coil resonating at
+2.5 times the carrier at its own L and Q there), and the design target is 9 dBm there as at the pads. With the
+18 pF DC block the package put 8.65 dBm at ss_hot and 8.81 dBm at ss_cold_plow against 9.37 and 9.15 dBm at the
+pads (``signoff sim signoff/pa.toml large_signal --corner tt,ss_hot,ss_cold_plow,sf_hot_high --out
+build/ls_base``). The rows were met, the target was not.
+
+To find where the package spends the margin, the wires were set to 1 pH group by group at ss_hot with a scratch
+command bench. It runs the package ladder of large_signal (the same ``point`` and ``ladder`` functions) without
+the model, through ``signoff sim`` on a scratch configuration that includes ``signoff/pa.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wires of the stated package kept
+     - P1dB at ss_hot (dBm)
+   * - none (the pads)
+     - 9.37
+   * - RFIN and RFOUT leads
+     - 8.99
+   * - RF leads and both grounds
+     - 8.83
+   * - RF leads and VDDD
+     - 9.01
+   * - RF leads and VDDPA
+     - 8.97
+   * - every wire but the RF leads
+     - 9.23
+   * - every wire
+     - 8.68
+
+The RF leads cost 0.38 dB and the ground wires 0.16 dB. The VDDPA wire, which takes the feed coil's cold end
+off the ideal supply, costs 0.02 dB. The output lead adds about +j15 ohm to the load, which raises the cells'
+load line from about 490 to 630 ohm by hand. Each attempt below is the same scratch bench on a copy of the
+project with one change in ``xschem/pa_match.sch``, at the pads and in the package, on 2026-12-22
+(``signoff sim build/scratch/explore.toml explore --corner ss_hot,sf_hot_high,ss_cold_plow`` in
+``build/var/NAME``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - P1dB at ss_hot, pads / package (dBm)
+     - P1dB at ss_cold_plow, pads / package (dBm)
+     - Efficiency at sf_hot_high, pads / package (%)
+     - Run
+   * - 0
+     - None: 18 pF DC block, decoupling 80 pF in series with 4.0 ohm at VDDPA
+     - 9.37 / 8.68
+     - 9.15 / 8.81
+     - 22.96 / 24.21
+     - ``build/ls_base``, ``build/ls_base2``
+   * - 1
+     - Feed coil's cold end held on die: the 80 pF MIM bare on the cold end, the 4.0 ohm resistor between it
+       and the VDDPA pin
+     - 9.28 / 8.53
+     - not run
+     - 22.96 / 24.27
+     - ``build/var/v1``
+   * - 2
+     - As 1 with a 6 pF DC block
+     - 9.29 / 8.87
+     - not run
+     - 22.37 / 23.75
+     - ``build/var/v2``
+   * - 3
+     - As 1 with a 4.5 pF DC block
+     - 9.26 / 9.00
+     - not run
+     - 22.09 / 23.50
+     - ``build/var/v3``
+   * - 4
+     - 4.5 pF DC block alone
+     - 9.34 / 9.12
+     - 8.76 / 8.95
+     - 22.08 / 23.39
+     - ``build/var/v4``
+   * - 5
+     - 3.5 pF DC block, which takes back the whole lead
+     - 9.27 / 9.23
+     - 8.54 / 8.86
+     - 21.73 / 23.07
+     - ``build/var/v5``
+   * - 6
+     - 6 pF DC block
+     - 9.37 / 9.00
+     - 8.91 / 8.96
+     - 22.36 / 23.64
+     - ``build/var/v6``
+   * - 7
+     - 8 pF DC block
+     - 9.38 / 8.90
+     - 9.01 / 8.94
+     - 22.57 / 23.82
+     - ``build/var/v7``
+
+Holding the cold end did not help. The 4.0 ohm resistor in the supply drops about 35 mV and costs 0.09 dB at
+the pads, more than the 0.02 dB that the VDDPA wire takes. Taking back the lead with a smaller DC block raises
+P1dB in the package at ss_hot by 0.55 dB at 3.5 pF, but at ss_cold_plow the pads lose 0.6 dB, because there
+the soft compression of the driver and the cells' gates sets the 1 dB point and a lower load line needs more
+gate drive. In the package at ss_cold_plow P1dB stays between 8.86 and 8.96 dBm for every block from 3.5 to
+8 pF. We keep 7 pF, between attempts 6 and 7, and do not reach the 9 dBm target at ss_cold_plow at the pads or
+in the package. The kept network's figures at every corner are in doc/corners.rst (integration environment).

@@ -15,7 +15,9 @@ LADDER_STEP_DB = 1.0
 LADDER_RUNS = 3                # past the model's P1dB drive
 MAPPED_SHIFT_DB = 6.0          # most that the package's start may move from the model's P1dB drive
 PERIODS = 10
-SETTLE = 40e-9
+# Settling ahead of the measured periods, for the whole PA and the blocks alike. make settling shows every figure
+# within its tolerance from 20 ns on at tt and ss_cold (doc/corners.rst, settling).
+SETTLE = 20e-9
 KICK_VECTORS = ["v(rfout)", "i(vpa)", "i(vdd_d)", "v(d1)", "v(d2)", "i(vsd1)", "i(vsd2)"]
 PACKAGE_VECTORS = ["v(rfout)", "i(vpa)", "i(vdd_d)"]
 
@@ -43,16 +45,16 @@ def point(setup, drive_dbm, code, runs, kick=False, packaged=False):
         print(f"odd_kick_peak_v = {np.max(np.abs(table[after, 4] - table[after, 5])):.6g}")
         table, time = table[keep], time[keep]
     start, end = measure.window(time, PERIODS, CARRIER)
-    output = measure.phasor(time, table[:, 1], CARRIER)
-    third = measure.phasor(time, table[:, 1], CARRIER, 3)
+    output = measure.phasor(time, table[:, 1], CARRIER, periods=PERIODS)
+    third = measure.phasor(time, table[:, 1], CARRIER, 3, PERIODS)
     cells_w = -measure.average(time, table[:, 2], start, end) * setup.vdd
     driver_w = -measure.average(time, table[:, 3], start, end) * setup.vddd
     out_w = abs(output) ** 2 / (2 * 50.0)
     found = {"drive_dbm": drive_dbm, "pout_dbm": measure.dbm(out_w), "hd3_dbc": measure.load_power_dbm(third, 50) - measure.dbm(out_w),
              "drain_eff_pct": 100 * out_w / cells_w, "supply_mw": (cells_w + driver_w) * 1e3}
     if not packaged:
-        drains_w = sum(0.5 * (measure.phasor(time, table[:, 4 + side], CARRIER)
-                              * np.conj(measure.phasor(time, table[:, 6 + side], CARRIER))).real for side in (0, 1))
+        drains_w = sum(0.5 * (measure.phasor(time, table[:, 4 + side], CARRIER, periods=PERIODS)
+                              * np.conj(measure.phasor(time, table[:, 6 + side], CARRIER, periods=PERIODS))).real for side in (0, 1))
         found["output_loss_db"] = 10 * np.log10(drains_w / out_w) if drains_w > 0 else float("nan")
     if kick:
         found["odd_decay"] = decay
@@ -64,17 +66,19 @@ def point(setup, drive_dbm, code, runs, kick=False, packaged=False):
 
 def front_point(setup, drive_dbm, code, name):
     """Incident wave at RFIN and the mean gate phasor, driver and splitter into the core."""
-    run = Run(name, code=code, drive_dbm=drive_dbm, block="front", vectors=["v(src)", "v(g1)", "v(g2)"])
+    run = Run(name, code=code, drive_dbm=drive_dbm, block="front", vectors=["v(src)", "v(g1)", "v(g2)"],
+              stop=SETTLE + PERIODS / CARRIER)
     table = testbench.simulate(setup, run)
-    incident, gate1, gate2 = (measure.phasor(table[:, 0], table[:, column], CARRIER) for column in (1, 2, 3))
+    incident, gate1, gate2 = (measure.phasor(table[:, 0], table[:, column], CARRIER, periods=PERIODS) for column in (1, 2, 3))
     return incident / 2, (gate1 + gate2) / 2
 
 
 def back_point(setup, source_peak, code, name):
     """Mean gate phasor and the output phasor, core with combiner and match driven at its gates."""
-    run = Run(name, code=code, gate_peak=source_peak, block="back", vectors=["v(g1)", "v(g2)", "v(rfout)"])
+    run = Run(name, code=code, gate_peak=source_peak, block="back", vectors=["v(g1)", "v(g2)", "v(rfout)"],
+              stop=SETTLE + PERIODS / CARRIER)
     table = testbench.simulate(setup, run)
-    gate1, gate2, output = (measure.phasor(table[:, 0], table[:, column], CARRIER) for column in (1, 2, 3))
+    gate1, gate2, output = (measure.phasor(table[:, 0], table[:, column], CARRIER, periods=PERIODS) for column in (1, 2, 3))
     return (gate1 + gate2) / 2, output
 
 
