@@ -5,7 +5,9 @@ The plan was reviewed before design work by reviewers who saw only the specifica
 worked cases by hand and with short calculations; nothing was simulated at review. A second reading of the
 plan added case E1. The first cut was then reviewed as built (R15 to R21), with short runs of the project's
 benches, and the drawn core, the model and the datasheet after it (R22 to R27, and R29, R31 and R32 of the
-review of the later plan; R24, R28 and R30 belong to the second match). Each finding below has the run or
+review of the later plan; R24, R28 and R30 belong to the second match), and the package work as built (R36 to
+R40 and R44 of the fourth review and of the review of the integration plan; R41 to R43 belong to the second
+match). Each finding below has the run or
 test that covers it in this project. "The full run" is ``signoff run signoff/pa.toml`` on the drawn core: of
 2026-12-21 for R1 to R21 and M1 to M3, and in ``.ci/run`` of 2026-12-22, whose figures the README lists, for
 R22 onwards.
@@ -264,6 +266,50 @@ R22 onwards.
      - The grid runs outside CI as ``make package-sweep``. CI runs the stated package, the chip-scale package
        and the edges of the window at 0.2 and 0.3 nH in one deck a corner.
      - CI wall time in the README.
+   * - R36
+     - The main figure's margin was spent in the stated package: with the RF leads, supply and ground wires
+       the whole PA gave 8.46 dBm of P1dB at ss_hot against 9.37 dBm at the pads.
+     - margin
+     - The benches run the whole PA in the integration environment (``spice/pa_package.spice`` on every pin,
+       coils at their least self-resonance), and large_signal runs a transistor ladder there from the
+       die-level model's drives. The DC block is 7 pF (-j9.3 ohm) in place of 18 pF, which takes back part of
+       the output lead. Holding the feed coil's cold end on die was tried and cost P1dB (doc/attempts.rst).
+     - Project rows p1db_package (at least 8 dBm) and drain_efficiency_package (at least 20 %), each with a
+       goal, at tt, ss_hot, ss_cold_plow and sf_hot_high in the full run; ``make integration`` at every corner
+       and crossing (doc/corners.rst).
+   * - R37
+     - A second mode would overrun CI: 16 min 10 s with one mode on a slower machine, most of it large_signal
+       and the combiner fault's rerun of p1db at seven corners.
+     - blocks CI's aim
+     - The combiner fault is caught by odd_loop_gain, an AC bench. Transients settle 20 ns in place of 40 ns,
+       as ``make settling`` shows. The configurations run side by side.
+     - CI wall time and each bench's CPU time a corner in the README; ``make settling`` (doc/corners.rst).
+   * - R38
+     - The pending list said nothing was open while the second output match was not built.
+     - minor
+     - signoff/pending lists the second output match for 5 dBm under a key with no colon.
+     - signoff/pending as ``.ci/run`` prints it.
+   * - R39
+     - The odd-mode figure has a narrow window in Riso: 20 % high read 0.527 at ss_hot.
+     - margin
+     - None for the rows, because the kit's corners and the mismatch run stay inside the window. The run is
+       repeated when the arms or the core change.
+     - ``make riso-spread`` (doc/corners.rst): at 0.8 times Riso 0.516 at ss_cold_plow, at 1.2 times 0.531 at
+       ss_hot, both over 0.5, with the kept network.
+   * - R40
+     - The coil requirement let an integrator buy coils that fail the main figure, because the study gave each
+       coil its design inductance with a capacitor across it, which reads 19 % more inductance at the carrier.
+     - blocks a real part
+     - A coil is stated by its inductance and Q at 2.45 GHz and its least self-resonance. ``hydracell/coils.py``
+       holds each coil at its L and Q at the carrier while its self-capacitance resonates it at the multiple,
+       and both the coil study and the integration environment use it.
+     - tests/test_coils.py; ``make coil-study`` (doc/corners.rst and the datasheet, Coils).
+   * - R44
+     - Two modes and integration rows would overrun CI if the integration rows built a model of their own.
+     - blocks CI's aim
+     - The integration figures are a transistor ladder inside large_signal that starts from the die-level
+       model's drives, five or six transients a corner.
+     - package_transients in the full run; CI time in the README.
 
 Reference impedance of the odd-mode figure
 ------------------------------------------
@@ -324,3 +370,13 @@ These departures from the reviewed plan have not been through a review yet.
 - The combiner's arms are L sections of 11.0 nH on the drawn drain's own capacitance, with no capacitor at
   OUTC, which lifts the load line to about 480 ohm. The match is the feed coil (8.28 nH) and an 18 pF DC block.
 - Each finger array of the extraction is merged into one finger repeated by m.
+
+Changes made for the integration environment
+--------------------------------------------
+
+These departures from the reviewed plan have not been through a review yet.
+
+- The match's DC block is 7 pF in place of 18 pF. It takes back part of the package's output lead, which moves
+  the load line at the pads down and in the package up less than before.
+- The feed coil's cold end stays on the VDDPA pin's damped decoupling. The plan's second lever, holding it on
+  die, cost P1dB.

@@ -276,3 +276,34 @@ Planted match fault no longer failed cleanly
 - Fix: the planted model fault is now a slipped decimal point in the second combiner arm (1.10 nH for
   11.0 nH), which took P1dB to 5.10 dBm at ss_cold_plow with every bench finishing (trial run on a copy,
   ``signoff sim signoff/pa.toml large_signal`` at the seven corners).
+
+Package ladder did not bracket its P1dB
+---------------------------------------
+
+- Seen: the first integration run started the package's P1dB ladder at the die-level model's P1dB drive, and
+  at tt and sf_hot_high three 1 dB steps down still left 1.25 and 1.53 dB of compression, so large_signal
+  stopped (``build/ls_base``).
+- Cause: the RFIN lead resonates part of the driver's input capacitance, so the package has 1.5 to 1.8 dB more
+  small-signal gain than the pads and its compression curve lies about 3 dB lower in drive.
+- Fix: the package ladder starts at the model's P1dB drive moved by the shift of the curve, found by placing
+  the compression of the package's highest 8 dBm run on the model's curve (``mapped_start``, with tests of a
+  curve shifted by a known drive in both directions). Every corner now brackets within two steps.
+
+Holding the feed coil's cold end cost P1dB
+------------------------------------------
+
+- Seen: with the 80 pF MIM bare on the feed coil's cold end and the 4.0 ohm resistor moved into the supply
+  path, P1dB in the package at ss_hot fell from 8.68 to 8.53 dBm and at the pads from 9.37 to 9.28 dBm.
+- Cause: the cells' 9 mA drop about 35 mV in the resistor, while the VDDPA wire itself costs only 0.02 dB of
+  P1dB. The package's cost lies in the RF leads (0.38 dB) and the ground wires (0.16 dB).
+- Fix: the decoupling stays as it was, and the DC block takes back part of the output lead
+  (doc/attempts.rst, P1dB in the integration environment).
+
+Block transients did not follow the settling time
+-------------------------------------------------
+
+- Seen: the settling study found that the model's block transients took the deck's default stop of 40 ns of
+  settling whatever large_signal's SETTLE said, so a cut would have reached the whole-PA runs only.
+- Cause: front_point and back_point built their runs without a stop time.
+- Fix: both take SETTLE and PERIODS from large_signal, and the phasors use the same number of periods as the
+  averaging window.
