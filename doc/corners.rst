@@ -12,8 +12,10 @@ Crossings
 ---------
 
 Each bench of ``signoff/pa.toml`` was run once at the crossings of the specification's ranges that the corners
-leave out, with ``make crossings`` on 2026-12-22 on the design of the README (``signoff sim
-studies/crossings.toml`` with every bench, ``--samples 0``). The drawn core is extracted, as in the sign-off
+leave out, with ``make crossings`` on 2026-12-22 on the network with the former 18 pF DC block (``signoff sim
+studies/crossings.toml`` with every bench, ``--samples 0``). It was not repeated with the 7 pF block. The
+large-signal figures at every crossing on the present network, at the pads and in the package, are in the
+integration table below, and the AC benches do not see the block's change beyond 0.01 in K. The drawn core is extracted, as in the sign-off
 runs. The supplies are VDDPA / VDDD. In that run fs_hot_high was still a sign-off corner and sf_hot_high a
 crossing; they have since changed places, and fs_hot_high's figures are those of the full run of the same day.
 
@@ -383,15 +385,274 @@ On the previous design it read die-level K high by up to 0.37 (2.53 against 2.19
 3.82 at ss_cold_plow) and the gain within 0.28 dB, while the odd-mode figures agreed within 0.001
 (``python3 studies/merge_check.py`` of the same day, before the merge was changed).
 
+Integration environment
+-----------------------
+
+The integration environment is the datasheet's stated package on every pin (``spice/pa_package.spice``: 1 nH
+and 50 mohm on RFIN, RFOUT, VDDPA, VDDD, IREF and the trim pins, 0.2 nH and 10 mohm on VSS and VSSPA), with the
+RF source, the load and the supplies on the board, and every coil resonating at 2.5 times the carrier at its
+own L and Q there. large_signal runs a transistor ladder of the whole PA there from the die-level model's
+drives. ``make integration`` (``studies/integration.py``) ran it at the seven sign-off corners and the sixteen
+crossings on 2026-12-22 on the design of the README. The figures come from transistors, with the drawn core
+extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - P1dB at the pads (dBm)
+     - Drain efficiency at the pads (%)
+     - P1dB in the package (dBm)
+     - Drain efficiency in the package at 8 dBm (%)
+     - Gain in the package (dB)
+   * - tt
+     - 11.51
+     - 24.92
+     - 10.28
+     - 26.35
+     - 27.72
+   * - ss_hot
+     - 9.34
+     - 27.37
+     - 8.94
+     - 28.97
+     - 25.81
+   * - ss_cold
+     - 9.59
+     - 28.06
+     - 9.31
+     - 29.68
+     - 27.12
+   * - ff_cold
+     - 11.67
+     - 23.20
+     - 10.52
+     - 24.60
+     - 28.22
+   * - ff_hot
+     - 11.88
+     - 22.72
+     - 10.64
+     - 24.14
+     - 25.25
+   * - ss_cold_plow
+     - 8.91
+     - 27.95
+     - 8.90
+     - 29.68
+     - 24.79
+   * - sf_hot_high
+     - 12.42
+     - 22.51
+     - 10.93
+     - 23.81
+     - 27.05
+   * - ss_hot_plow
+     - 8.91
+     - 27.24
+     - 8.76
+     - 28.96
+     - 23.54
+   * - ff_hot_low
+     - 10.26
+     - 27.22
+     - 9.38
+     - 28.91
+     - 23.92
+   * - ff_hot_low_phigh
+     - 10.33
+     - 27.26
+     - 9.23
+     - 28.83
+     - 26.30
+   * - sf_cold
+     - 11.78
+     - 25.16
+     - 10.48
+     - 26.56
+     - 28.68
+   * - sf_hot
+     - 11.67
+     - 24.69
+     - 10.33
+     - 26.15
+     - 26.41
+   * - fs_cold
+     - 11.39
+     - 25.47
+     - 10.24
+     - 26.96
+     - 28.43
+   * - fs_hot
+     - 10.97
+     - 24.69
+     - 10.00
+     - 26.13
+     - 25.99
+   * - tt_phigh
+     - 11.50
+     - 25.28
+     - 10.17
+     - 26.75
+     - 28.57
+   * - tt_plow
+     - 11.54
+     - 24.88
+     - 10.40
+     - 26.35
+     - 26.33
+   * - sf_cold_low
+     - 10.71
+     - 27.90
+     - 9.79
+     - 29.51
+     - 27.05
+   * - sf_cold_high
+     - 12.40
+     - 22.91
+     - 10.96
+     - 24.12
+     - 29.58
+   * - sf_hot_low
+     - 10.63
+     - 27.33
+     - 9.58
+     - 28.98
+     - 25.37
+   * - fs_cold_low
+     - 9.82
+     - 27.83
+     - 9.31
+     - 29.44
+     - 27.42
+   * - fs_cold_high
+     - 12.14
+     - 23.22
+     - 10.76
+     - 24.55
+     - 29.19
+   * - fs_hot_low
+     - 9.21
+     - 26.98
+     - 8.88
+     - 28.54
+     - 25.26
+   * - fs_hot_high
+     - 11.97
+     - 22.53
+     - 10.69
+     - 23.83
+     - 26.59
+
+The least P1dB in the package is 8.76 dBm (ss_hot_plow, a crossing) and 8.90 dBm at the sign-off corners
+(ss_cold_plow). The least drain efficiency at 8 dBm is 23.81 % (sf_hot_high). The project rows (at least 8 dBm
+and 20 %) hold at every corner and crossing. The design target of 9 dBm is missed in the package at ss_hot,
+ss_cold_plow, ss_hot_plow and fs_hot_low, and at the pads at ss_cold_plow and ss_hot_plow (8.91 dBm). The
+attempts to reach it are in doc/attempts.rst.
+
+Settling of the large-signal transients
+---------------------------------------
+
+``make settling`` (``studies/settling.py``) runs each kind of transient that large_signal makes for 400 ns of
+settling plus ten periods: the whole PA at the pads and in the package at the model's 8 dBm and P1dB drives,
+and the model's front and back blocks at the top of their tables. It takes the figures over ten periods
+starting at 10 to 400 ns, and finds the least settling from which each figure stays within its tolerance of
+the value at 400 ns, in every window 2 ns apart. The tolerances are 0.03 dB on power, 0.1 points on drain
+efficiency, 0.4 % on supply power, 0.5 degree on phase and 0.5 dB on HD3, each a small share of the tightest
+margin that the figure feeds. The run of 2026-12-22 at tt and ss_cold (``signoff sim studies/settling.toml
+settling --corner tt,ss_cold``) found every run settled from 20 ns (ss_cold, the pads at the P1dB drive) and
+every block run from 10 ns, so SETTLE is 20 ns in place of 40 ns. At tighter tolerances (0.01 dB, 0.05 points,
+0.2 %) the same run needs 80 ns for the whole PA and 150 ns for the back block, because the bias settles with
+a time constant of about 100 ns.
+
+The cut, large_signal before (40 ns, ``build/net7p``) and after (20 ns, ``build/settle20``) on the same design:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold_plow
+     - sf_hot_high
+   * - P1dB at the pads, dBm
+     - 11.52 / 11.51
+     - 9.38 / 9.34
+     - 8.96 / 8.91
+     - 12.43 / 12.42
+   * - Drain efficiency at the pads, %
+     - 24.90 / 24.92
+     - 27.34 / 27.37
+     - 27.91 / 27.95
+     - 22.49 / 22.51
+   * - P1dB in the package, dBm
+     - 10.26 / 10.28
+     - 8.96 / 8.94
+     - 8.95 / 8.90
+     - 10.94 / 10.93
+   * - Model against transistors, dB
+     - 0.293 / 0.294
+     - 0.207 / 0.216
+     - 0.302 / 0.313
+     - 0.349 / 0.350
+
+P1dB moves by up to 0.05 dB, more than the 0.03 dB on output power, because the gain falls slowly with drive
+there and a small change of output moves the 1 dB point further. The cut halves large_signal's time (112 s to
+56 s at tt for the run's simulations).
+
+Isolation resistor spread
+-------------------------
+
+``make riso-spread`` (``studies/riso_spread.py``) runs odd_loop on copies of the project whose Riso is drawn
+at 0.71 and 1.69 um in place of 1.2 um, re-extracted, which gives 0.795 to 0.803 and 1.197 to 1.205 times the
+drawn resistance over the corners (read from an operating point of each copy). The run of 2026-12-22 on the
+design of the README:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Loop gain, 0.8 / 1.0 / 1.2 times Riso
+     - Margin (deg), 0.8 / 1.0 / 1.2 times Riso
+   * - tt
+     - 0.460 / 0.385 / 0.467
+     - 68.0 / 58.1 / 50.1
+   * - ss_hot
+     - 0.409 / 0.457 / 0.531
+     - 61.4 / 51.2 / 43.4
+   * - ss_cold
+     - 0.420 / 0.435 / 0.509
+     - 63.3 / 53.3 / 45.6
+   * - ff_cold
+     - 0.514 / 0.436 / 0.391
+     - 74.7 / 65.7 / 57.8
+   * - ff_hot
+     - 0.505 / 0.424 / 0.413
+     - 73.2 / 63.7 / 55.6
+   * - ss_cold_plow
+     - 0.516 / 0.438 / 0.391
+     - 74.7 / 65.6 / 57.6
+   * - sf_hot_high
+     - 0.454 / 0.381 / 0.465
+     - 67.9 / 57.8 / 49.7
+
+At 0.8 times Riso the loop gain reaches 0.516 (ss_cold_plow) and at 1.2 times 0.531 (ss_hot), both over the
+specification's 0.5, and the margin falls to 43.4 degrees at 1.2 times (ss_hot). The kit's corners and the
+mismatch run stay inside this window (0.457 at worst), so no row fails, but a spread of Riso beyond about
+15 % would. The match does not enter the odd mode, so the run on the 18 pF network gave the same table.
+
 Coil self-resonance
 -------------------
 
-The specification's coil is an inductor with a series resistor for Q of 15, and every row uses it. A real coil
-also has capacitance across its winding. ``make coil-study`` (``studies/coil_capacitance.py``) gives every coil
-of the splitter, combiner and match the capacitance that resonates it at m times the carrier, across the coil
-and its loss resistor, and runs every bench at tt, ss_cold_plow and ff_hot on a copy of the project. The worst
-of the three corners is shown for the rows that move (``make coil-study`` of 2026-12-22 on the design of the
-README; the full table is in ``build/coil_study/table.rst``).
+The specification's coil is an inductor with a series resistor for Q of 15, and every row at the pads uses it.
+A real coil also has capacitance across its winding, and it is bought by its inductance and Q at 2.45 GHz with a
+least self-resonance. ``make coil-study`` (``studies/coil_capacitance.py``) gives every coil of the splitter,
+combiner and match a self-capacitance that resonates it at m times the carrier, and shrinks the inductor and
+its loss resistor inside that capacitance so that the coil still reads its own L and Q at 2.45 GHz
+(``hydracell/coils.py``). Every bench then runs at tt, ss_hot, ss_cold_plow, ff_hot and sf_hot_high on a copy
+of the project, and the integration rows take the study's coils. The table gives the worst of the five corners
+for the rows that move or miss (``make coil-study COIL_MULTIPLES=1.5,2,2.5,3`` of 2026-12-22 on the design of
+the README; the full table is in ``build/coil_study/table.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -401,53 +662,68 @@ README; the full table is in ``build/coil_study/table.rst``).
      - m = 2
      - m = 2.5
      - m = 3
-     - m = 4
-   * - Output at 0 dBm drive, dBm (at least 8)
-     - 8.58
-     - 10.85
-     - 11.56
-     - 11.89
-     - 12.19
-   * - P1dB, dBm (at least 8)
-     - no value
-     - **7.92, missed**
-     - 8.73
-     - 8.99
-     - 9.12
-   * - Drain efficiency at 8 dBm, % (at least 20)
-     - no value
-     - 23.59
-     - 23.79
-     - 23.71
-     - 23.56
-   * - Model against transistors, dB (at most 0.5 at tt)
-     - no value
-     - **0.52, missed**
-     - 0.42
-     - 0.36
-     - 0.33
+   * - P1dB at the pads, dBm (at least 8)
+     - 9.68
+     - 9.42
+     - 9.25
+     - 9.15
+   * - P1dB in the package, dBm (goal at least 8)
+     - 9.13
+     - 9.01
+     - 8.90
+     - 8.83
+   * - Drain efficiency in the package, % (goal at least 20)
+     - 24.19
+     - 24.18
+     - 23.81
+     - 23.81
    * - Least K, die level (above 1)
-     - **-158.9, missed**
-     - **-106.2, missed**
-     - 4.46
-     - 3.95
-     - 3.44
+     - **-159, missed**
+     - **-284, missed**
+     - 1.76
+     - 1.74
+   * - Odd-mode loop gain (at most 0.5)
+     - **0.520, missed**
+     - 0.497
+     - 0.484
+     - 0.477
    * - Least K, 0.2 nH grounds (goal above 1)
-     - **0.80, missed**
-     - 1.06
-     - 1.64
-     - 1.54
-     - 1.42
-   * - Gain peak over the carrier, dB (goal at most 1)
-     - **4.89, missed**
-     - 0.86
-     - 0.22
-     - 0.07
-     - 0.07
+     - **0.52, missed**
+     - **0.88, missed**
+     - 1.35
+     - 1.33
+   * - Least K, 0.3 nH grounds (goal above 1)
+     - **0.84, missed**
+     - **0.98, missed**
+     - 1.09
+     - 1.08
 
-Every row holds at the three corners from m = 2.5 up, so each coil must resonate at 6.1 GHz or above: at most
-60 fF across each splitter arm (11.3 nH), 61 fF across each combiner arm (11.0 nH) and 82 fF across the feed
-coil (8.28 nH). At m = 1.5 the output saturates near 8.6 dBm and large_signal cannot place its 8 dBm drive.
-Below m = 2.5 the die-level K fails near the coils' resonance. The mismatch rows were not run in this study.
-The datasheet states the requirement (Coils). The earlier study with the kit's largest spiral on every coil
-(205 fF, resonance near 1.4 times the carrier) lies below this range.
+Every row holds at the five corners from m = 2.5 up, so each coil must resonate at 6.12 GHz or above while
+it reads its inductance and Q of 15 at 2.45 GHz. Held at its carrier inductance, a coil's self-resonance no
+longer detunes the network: P1dB rises slightly as the resonance falls, because the coils' capacitance lowers
+the impedance that the drains see at the harmonics. Below 2.5 times the carrier the coils resonate inside the
+band of the K rows, and die-level K fails there. The mismatch rows were not run in this study.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Coil
+     - L at 2.45 GHz
+     - Q at 2.45 GHz
+     - At m = 2.5: inner L, inner R, self-capacitance
+   * - pa_splitter L1, L2
+     - 11.30 nH
+     - 15.0
+     - 9.50 nH, 8.19 ohm, 71.1 fF
+   * - pa_combiner L1, L2
+     - 11.00 nH
+     - 15.0
+     - 9.25 nH, 7.97 ohm, 73.0 fF
+   * - pa_match L1 (feed)
+     - 8.28 nH
+     - 15.0
+     - 6.96 nH, 6.00 ohm, 97.0 fF
+
+An earlier form of the study put the capacitance across the coil as drawn, which raised its inductance at the
+carrier by 1 / (1 - 1 / m^2), 19 % at m = 2.5, and so detuned the network instead of testing the coil.
+

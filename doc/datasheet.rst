@@ -12,8 +12,9 @@ A resistively self-biased CMOS inverter takes the input from a 50 ohm source and
 Wilkinson-type splitter. The splitter feeds the gates of two cascode class-AB cells in parallel, each an
 nfet_01v8 (240 um, L 0.15 um) under an nfet_g5v0d10v5 cascode (480 um, L 0.5 um). Their drains meet in a
 lumped Wilkinson-type combiner. Each arm is an L section, an 11.0 nH coil on the drawn drain's own
-capacitance, which gives the cell a load line of about 480 ohm. The match feeds VDDPA to the drains through an
-8.28 nH coil and blocks the DC to RFOUT with 18 pF.
+capacitance. The match feeds VDDPA to the drains through an 8.28 nH coil and blocks the DC to RFOUT with 7 pF,
+which gives each cell a load line of about 440 ohm at the pads and about 575 ohm behind the stated package's
+output lead (hand figures from the network's elements).
 
 Two paralleled cells can oscillate in the odd mode, in the loop through their shared split and combine nodes,
 while a K-factor check sees only the even mode. A poly isolation resistor Riso (about 395 ohm) across the two
@@ -141,65 +142,79 @@ samples; typ is tt. The corner or sample that gives each extreme is in parenthes
      - From
    * - Output power
      - 0 dBm available drive
-     - 12.31 (ss_hot)
-     - 13.84
-     - 14.90 (ff_cold)
+     - 12.48 (ss_hot)
+     - 14.11
+     - 15.24 (ff_cold)
      - dBm
      - extracted core
    * - Output P1dB
      - 
-     - 9.15 (ss_cold_plow)
-     - 11.24
-     - 12.06 (sf_hot_high)
+     - 8.91 (ss_cold_plow)
+     - 11.51
+     - 12.42 (sf_hot_high)
      - dBm
      - extracted core
    * - Output P1dB
      - 
-     - 9.86 (ss_hot)
-     - 11.85
-     - 12.81 (sf_hot_high)
+     - 9.79 (ss_cold_plow)
+     - 12.11
+     - 13.14 (sf_hot_high)
      - dBm
      - model
    * - Model output against transistors
      - at the model's P1dB drive, tt
-     - 0.31 (tt)
-     - 0.31
-     - 0.31 (tt)
+     - 0.29 (tt)
+     - 0.29
+     - 0.29 (tt)
      - dB
      - model and extracted core
    * - Drain efficiency
      - 8 dBm output
-     - 23.0 (sf_hot_high)
-     - 25.4
-     - 28.6 (ss_cold_plow)
+     - 22.5 (sf_hot_high)
+     - 24.9
+     - 28.1 (ss_cold)
+     - %
+     - extracted core
+   * - Output P1dB
+     - integration environment
+     - 8.90 (ss_cold_plow)
+     - 10.28
+     - 10.93 (sf_hot_high)
+     - dBm
+     - extracted core
+   * - Drain efficiency
+     - 8 dBm output, integration environment
+     - 23.8 (sf_hot_high)
+     - 26.3
+     - 29.7 (ss_cold_plow)
      - %
      - extracted core
    * - Supply power, driver and bias included
      - 8 dBm output, tt
-     - 34.6 (tt)
-     - 34.6
-     - 34.6 (tt)
+     - 35.2 (tt)
+     - 35.2
+     - 35.2 (tt)
      - mW
      - extracted core
    * - Third harmonic
      - 8 dBm output
-     - -50.6 (sf_hot_high)
-     - -48.7
-     - -45.9 (ss_hot)
+     - -51.1 (sf_hot_high)
+     - -48.9
+     - -46.0 (ss_cold_plow)
      - dBc
      - extracted core
    * - Transducer gain
      - small signal, 2.45 GHz
-     - 23.02 (ss_cold_plow)
-     - 26.07
-     - 26.74 (ff_cold)
+     - 22.56 (ss_cold_plow)
+     - 25.66
+     - 26.31 (ff_cold)
      - dB
      - extracted core
    * - Transducer gain
      - small signal, 2.45 GHz
-     - 23.52 (ss_cold_plow)
-     - 26.45
-     - 26.83 (ff_cold)
+     - 23.05 (ss_cold_plow)
+     - 26.04
+     - 26.41 (ff_cold)
      - dB
      - model
    * - Least Rollett K
@@ -218,9 +233,9 @@ samples; typ is tt. The corner or sample that gives each extreme is in parenthes
      - extracted core
    * - Transducer gain
      - small signal, 2.45 GHz, in the package
-     - 24.81 (ss_cold_plow)
-     - 27.75
-     - 28.59 (ff_cold)
+     - 24.42 (ss_cold_plow)
+     - 27.45
+     - 28.26 (ff_cold)
      - dB
      - extracted core
    * - Least Rollett K
@@ -246,9 +261,9 @@ samples; typ is tt. The corner or sample that gives each extreme is in parenthes
      - extracted core
    * - Gain peak over the carrier's gain
      - 0.1 to 10 GHz, die level
-     - 0.02 (ff_cold)
-     - 0.10
-     - 0.29 (ss_cold)
+     - 0.01 (ff_cold)
+     - 0.11
+     - 0.32 (ss_cold)
      - dB
      - extracted core
    * - Odd-mode loop gain
@@ -309,7 +324,7 @@ samples; typ is tt. The corner or sample that gives each extreme is in parenthes
      - extracted core
    * - Start-up settling
      - supply ramp to 1 % of final
-     - 451 (ff_cold)
+     - 450 (ff_cold)
      - 492
      - 540 (ss_hot)
      - ns
@@ -331,10 +346,10 @@ The specification's limits are:
    :width: 560
 
 The curves are the model and the points are transistor transients of the whole PA at the same corner. The
-model's output at its own P1dB drive lies 0.19 (ss_cold) to 0.37 dB (sf_hot_high) above the transistors at the
+model's output at its own P1dB drive lies 0.21 (ss_cold) to 0.36 dB (ff_hot) above the transistors at the
 seven corners, from the large_signal runs of ``make datasheet`` of 2026-12-22. Where the gain falls slowly with
-drive, that small error moves the drive at which 1 dB is reached, so the model's P1dB lies 0.49 (ss_hot) to
-0.76 dB (ss_cold_plow) above the transistors' in the full run. The P1dB rows use the transistors' figure.
+drive, that small error moves the drive at which 1 dB is reached, so the model's P1dB lies 0.55 (ss_hot) to
+0.88 dB (ss_cold_plow) above the transistors' in the full run. The P1dB rows use the transistors' figure.
 
 .. image:: plots/drain_efficiency.png
    :width: 560
@@ -472,43 +487,43 @@ and each supply wire at 0.1 and at 2 nH.
      - Least K, 0.2 nH edges
      - Least K, 0.3 nH edges
    * - tt
-     - 27.75
+     - 27.45
      - 1.58
      - 5.09
      - 1.29
      - 1.07
    * - ss_hot
-     - 25.70
-     - 1.74
+     - 25.40
+     - 1.73
      - 5.44
      - 1.31
      - 1.11
    * - ss_cold
-     - 27.04
+     - 26.76
      - 1.62
      - 4.94
      - 1.29
      - 1.09
    * - ff_cold
-     - 28.59
+     - 28.26
      - 1.48
      - 4.89
      - 1.29
      - 1.04
    * - ff_hot
-     - 25.61
+     - 25.25
      - 1.91
      - 7.10
      - 1.56
      - 1.24
    * - ss_cold_plow
-     - 24.81
+     - 24.42
      - 1.63
      - 6.29
      - 1.39
      - 1.13
    * - sf_hot_high
-     - 27.39
+     - 27.04
      - 1.63
      - 5.38
      - 1.31
@@ -520,16 +535,100 @@ gain_package (at least 10 dB) in ``signoff/pa.toml`` hold these figures at every
 mutual inductance between wires and no board decoupling. Each supply is an ideal source behind 0.1 ohm at the
 board end of its wire.
 
+Large signal in the package
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The large-signal figures below come from transistor transients of the whole PA in the integration
+environment: the stated package on every pin, the RF source and the 50 ohm load on the board, and every coil
+at its least self-resonance with its inductance and Q at 2.45 GHz held (Coils). The pads' figures are beside
+them. Both are from ``make integration`` of 2026-12-22 (doc/corners.rst), whose sign-off corners equal the
+full run's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - P1dB, pads (dBm)
+     - P1dB, package (dBm)
+     - Drain efficiency at 8 dBm, pads (%)
+     - Drain efficiency at 8 dBm, package (%)
+   * - tt
+     - 11.51
+     - 10.28
+     - 24.92
+     - 26.35
+   * - ss_hot
+     - 9.34
+     - 8.94
+     - 27.37
+     - 28.97
+   * - ss_cold
+     - 9.59
+     - 9.31
+     - 28.06
+     - 29.68
+   * - ff_cold
+     - 11.67
+     - 10.52
+     - 23.20
+     - 24.60
+   * - ff_hot
+     - 11.88
+     - 10.64
+     - 22.72
+     - 24.14
+   * - ss_cold_plow
+     - 8.91
+     - 8.90
+     - 27.95
+     - 29.68
+   * - sf_hot_high
+     - 12.42
+     - 10.93
+     - 22.51
+     - 23.81
+
+The package's RFOUT lead puts about +j15 ohm in series with the load and raises the cells' load line. The
+match's 7 pF DC block takes back part of it, which puts the load line at about 440 ohm at the pads and 575 ohm
+in the package, against 490 and 630 ohm with the former 18 pF block. The project rows p1db_package (at least 8 dBm) and drain_efficiency_package
+(at least 20 %) hold these figures at tt, ss_hot, ss_cold_plow and sf_hot_high in every CI run. Over the
+sixteen crossings the least P1dB in the package is 8.76 dBm (ss_hot_plow). The design target of 9 dBm is not
+met at 3.0 V (ss_hot and ss_cold_plow in the package, ss_cold_plow at the pads).
+
 Coils
 -----
 
-Every coil is an inductor with a series resistor for Q of 15 at 2.45 GHz, placed outside the drawn core: the
-combiner arms (11.0 nH), the splitter arms (11.3 nH) and the feed coil (8.28 nH). Each coil must resonate at
-6.1 GHz or above, 2.5 times the carrier: at most 60 fF across a splitter arm, 61 fF across a combiner arm and
-82 fF across the feed coil. With every coil at that resonance the rows hold at tt, ss_cold_plow and ff_hot, and
-P1dB falls to 8.73 dBm at ss_cold_plow. At twice the carrier P1dB falls to 7.92 dBm and K on the die below zero
-(``make coil-study`` of 2026-12-22, doc/corners.rst). A kit spiral of this size carries about 205 fF and
-resonates near 3.3 GHz, so the kit's on-die spirals do not meet the requirement as they are.
+Every coil is placed outside the drawn core and is stated, bought and modelled by its inductance and Q at
+2.45 GHz together with its least self-resonance. The rows at the pads use the specification's coil, an inductor
+with a series resistor for Q of 15. The integration environment gives each coil its self-resonance at
+2.5 times the carrier while it keeps that inductance and Q at 2.45 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Coil
+     - Inductance at 2.45 GHz
+     - Q at 2.45 GHz
+     - Least self-resonance
+   * - Splitter arms (two)
+     - 11.3 nH
+     - at least 15
+     - 6.12 GHz
+   * - Combiner arms (two)
+     - 11.0 nH
+     - at least 15
+     - 6.12 GHz
+   * - Feed coil
+     - 8.28 nH
+     - at least 15
+     - 6.12 GHz
+
+The least self-resonance comes from ``make coil-study`` of 2026-12-22 (doc/corners.rst): with every coil held
+at its carrier inductance and Q, every row holds at tt, ss_hot, ss_cold_plow, ff_hot and sf_hot_high from
+2.5 times the carrier up, and at twice the carrier die-level K and K at the ground window's edges fall below 1.
+Note that the requirement is on the inductance measured at 2.45 GHz. A coil of 11.0 nH design inductance that
+resonates at 6.12 GHz reads 13.1 nH at the carrier, and detunes the network. A kit spiral of this size carries
+about 205 fF and resonates near 3.3 GHz, so the kit's on-die spirals do not meet the requirement as they are.
 
 Sign-off status
 ---------------
@@ -551,12 +650,13 @@ SIGNOFF PASS in ``.ci/run`` on 2026-12-22.
      - pass: 14 of 14 rows at every corner and every mismatch sample
    * - 
      - goals
-     - pass: 13 of 13 (odd-mode decay and margin, device stress, trim law, gain peak, K through the stated
-       and chip-scale packages and at the window's edges, gain through the package)
+     - pass: 15 of 15 (odd-mode decay and margin, device stress, trim law, gain peak, K through the stated
+       and chip-scale packages and at the window's edges, gain through the package, P1dB and drain efficiency
+       in the integration environment)
    * - 
      - faults
      - pass: riso_removed caught by odd_loop_gain (1.000 at ss_hot, every corner outside);
-       combiner_arm_decimal caught by p1db (5.10 dBm at ss_cold_plow, three corners outside)
+       combiner_arm_decimal caught by odd_loop_gain (0.884 at ss_cold_plow, every corner outside)
    * - 
      - logic, liberty, arcs, reference
      - not applicable: the macro has no logic and no timing arcs
@@ -570,7 +670,8 @@ SIGNOFF PASS in ``.ci/run`` on 2026-12-22.
      - faults
      - pass: layout_vcas_on_drain (the VCAS tap under the drain plate) caught by LVS
 
-Two design targets that are tighter than the specification are not met, and are recorded in the README with
-their attempts: an odd-mode loop gain of 0.35 (0.457 at ss_hot) and a small-signal gain of at most 26 dB
-(26.74 dB at ff_cold). The window of ground inductance reaches the goal of 0.3 nH at the sign-off corners but
-not at two crossings. Every limit of the specification is met.
+Design targets that are tighter than the specification and are not met are recorded in the README with their
+attempts: an odd-mode loop gain of 0.35 (0.457 at ss_hot), a small-signal gain of at most 26 dB (26.31 dB at
+ff_cold), P1dB of 9 dBm at 3.0 V (8.91 dBm at ss_cold_plow at the pads, 8.90 dBm in the package), and the
+window of ground inductance of 0.3 nH at two crossings. Every limit of the specification and every project row
+is met.

@@ -17,6 +17,8 @@ ROWS = [
     ("model_p1db", "Output P1dB", "", MODEL, 2),
     ("model_agreement", "Model output against transistors", "at the model's P1dB drive, tt", f"{MODEL} and {TRANSISTORS}", 2),
     ("drain_efficiency", "Drain efficiency", "8 dBm output", TRANSISTORS, 1),
+    ("p1db_package", "Output P1dB", "integration environment", TRANSISTORS, 2),
+    ("drain_efficiency_package", "Drain efficiency", "8 dBm output, integration environment", TRANSISTORS, 1),
     ("supply_power", "Supply power, driver and bias included", "8 dBm output, tt", TRANSISTORS, 1),
     ("hd3", "Third harmonic", "8 dBm output", TRANSISTORS, 1),
     ("gain", "Transducer gain", "small signal, 2.45 GHz", TRANSISTORS, 2),

@@ -4,8 +4,9 @@ hydracell_pa is a 2.45 GHz power-amplifier hard macro for a wearable health-patc
 self-biased inverter drives a lumped Wilkinson-type splitter, which feeds two cascode class-AB cells in
 parallel. Their drains meet in a lumped Wilkinson-type combiner, and an isolation resistor across the two
 drains damps the odd-mode loop that the two cells form through their shared split and combine nodes. The
-combiner's arms are L sections on the drains' own capacitance, which give each cell a load line of about
-480 ohm. The match feeds the drains and blocks the DC, and a trimmed bias mirror sets the cells' quiescent
+combiner's arms are L sections on the drains' own capacitance, and with the match's 7 pF DC block each cell
+sees a load line of about 440 ohm at the pads and 575 ohm behind the package's output lead. The match feeds the
+drains and blocks the DC, and a trimmed bias mirror sets the cells' quiescent
 current from a bench reference. The main figure is at least 8 dBm at 1 dB compression into 50 ohm.
 
 ```
@@ -39,49 +40,65 @@ wire loads; signoff labels such a mixed netlist "schematic" in its table. "model
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | ss_cold_plow | sf_hot_high | From | Status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| Output at 0 dBm available drive, tt alone (dBm) | at least 8 | 13.84 |  |  |  |  |  |  | extracted | met |
-| Output at 0 dBm available drive (dBm) | at least 8 | 13.84 | 12.31 | 12.75 | 14.90 | 14.47 | 12.54 | 14.66 | extracted | met |
-| Output P1dB (dBm) | at least 8 | 11.24 | 9.37 | 9.69 | 11.38 | 11.50 | 9.15 | 12.06 | extracted | met |
-| Drain efficiency at 8 dBm (%) | at least 20 | 25.44 | 27.89 | 28.57 | 23.76 | 23.29 | 28.62 | 22.96 | extracted | met |
-| Supply power at 8 dBm (mW) | at most 60, tt | 34.63 |  |  |  |  |  |  | extracted | met |
-| Model output against transistors at the model's P1dB drive (dB) | at most 0.5, tt | 0.31 |  |  |  |  |  |  | model and extracted | met |
-| Transducer gain, small signal (dB) | at least 10 | 26.07 | 24.20 | 25.46 | 26.74 | 23.96 | 23.02 | 25.62 | extracted | met |
+| Output at 0 dBm available drive, tt alone (dBm) | at least 8 | 14.11 |  |  |  |  |  |  | extracted | met |
+| Output at 0 dBm available drive (dBm) | at least 8 | 14.11 | 12.48 | 12.98 | 15.24 | 14.77 | 12.77 | 14.94 | extracted | met |
+| Output P1dB (dBm) | at least 8 | 11.51 | 9.34 | 9.59 | 11.67 | 11.88 | 8.91 | 12.42 | extracted | met |
+| Drain efficiency at 8 dBm (%) | at least 20 | 24.92 | 27.37 | 28.06 | 23.20 | 22.72 | 27.95 | 22.51 | extracted | met |
+| Supply power at 8 dBm (mW) | at most 60, tt | 35.15 |  |  |  |  |  |  | extracted | met |
+| Model output against transistors at the model's P1dB drive (dB) | at most 0.5, tt | 0.29 |  |  |  |  |  |  | model and extracted | met |
+| Transducer gain, small signal (dB) | at least 10 | 25.66 | 23.80 | 25.08 | 26.31 | 23.51 | 22.56 | 25.21 | extracted | met |
 | Least Rollett K, 0.1 to 10 GHz | above 1 | 2.80 | 1.67 | 2.01 | 4.34 | 4.31 | 3.20 | 2.19 | extracted | met |
 | Odd-mode loop gain at a zero-phase crossing | at most 0.5 | 0.385 | 0.457 | 0.435 | 0.436 | 0.424 | 0.439 | 0.381 | extracted | met |
 | Odd-mode loop gain, 20 mismatch samples at tt | at most 0.5 | 0.379 to 0.405 | | | | | | | extracted | met |
 | Driver self-bias loop phase margin (deg) | at least 45 | 90.2 | 82.0 | 81.0 | 98.5 | 96.9 | 81.9 | 90.7 | extracted | met |
-| Start-up settling (ns) | at most 1000 | 492 | 540 | 486 | 451 | 513 | 533 | 474 | extracted | met |
+| Start-up settling (ns) | at most 1000 | 492 | 540 | 486 | 450 | 512 | 533 | 474 | extracted | met |
 | Iq error after trim, -20 to 85 C (%) | at most 6 | 1.61 | 1.10 | 1.10 | 0.86 | 0.86 | 1.50 | 1.35 | extracted | met |
-| Iq error after trim, 20 mismatch samples at tt and at ff_cold (%) | at most 6 | 3.19 worst (sample 19) | | | | | | | extracted | met |
+| Iq error after trim, 20 mismatch samples at tt and at ff_cold (%) | at most 6 | 3.19 worst (tt sample 19) | | | | | | | extracted | met |
 | Iq at code 16 before trim (mA) | reported | 5.77 | 5.59 | 5.59 | 5.96 | 5.96 | 5.54 | 6.07 | extracted | stretch |
 | Iq at code 16, 20 mismatch samples at tt and at ff_cold (mA) | reported | 5.03 to 6.52 over both | | | | | | | extracted | stretch |
-| Third harmonic at 8 dBm (dBc) | at most -30 | -48.7 | -46.0 | -46.5 | -48.9 | -49.6 | -46.2 | -50.6 | extracted | stretch, met |
-| Output P1dB (dBm) | reported | 11.85 | 9.86 | 10.24 | 12.08 | 12.23 | 9.90 | 12.81 | model | stretch |
-| Transducer gain, small signal (dB) | reported | 26.45 | 24.69 | 25.87 | 26.83 | 24.11 | 23.52 | 25.70 | model | stretch |
+| Third harmonic at 8 dBm (dBc) | at most -30 | -48.9 | -46.1 | -46.5 | -49.0 | -50.0 | -46.0 | -51.1 | extracted | stretch, met |
+| Output P1dB (dBm) | reported | 12.11 | 9.89 | 10.23 | 12.36 | 12.61 | 9.79 | 13.14 | model | stretch |
+| Transducer gain, small signal (dB) | reported | 26.04 | 24.30 | 25.49 | 26.41 | 23.66 | 23.05 | 25.30 | model | stretch |
 
 The mismatch runs have 20 samples each, at tt for the odd-mode loop and at tt and ff_cold for the quiescent
 current. ss_cold_plow is ss_cold with the passives low, the least P1dB of the first crossings, and
 sf_hot_high (sf, 3.6 V, 1.98 V, 85 C) the least drain efficiency of the crossings (doc/corners.rst).
 Both are corners of `signoff/pa.toml` beside the five locked ones.
 
-The project rows below carry goals in `signoff/pa.toml`, which gate CI.
+### In the package
+
+The specification's rows are judged at the die's pads. The integration environment is the datasheet's stated
+package on every pin (`spice/pa_package.spice`), with the RF source, the load and the supplies on the board, and
+every coil resonating at its least self-resonance (2.5 times the carrier) while it keeps its inductance and Q
+at 2.45 GHz (`hydracell/coils.py`). large_signal runs transistor transients of the whole PA there, on a ladder
+of drives that starts from the die-level model's drives. These are project rows with goals, from the same run.
+
+| Project row | Goal | tt | ss_hot | ss_cold_plow | sf_hot_high | From |
+|---|---|---|---|---|---|---|
+| Output P1dB in the integration environment (dBm) | at least 8 | 10.28 | 8.94 | 8.90 | 10.93 | extracted |
+| Drain efficiency at 8 dBm in the integration environment (%) | at least 20 | 26.35 | 28.97 | 29.68 | 23.81 | extracted |
+
+`make integration` ran the same ladder at every corner and crossing (doc/corners.rst): the least P1dB in the
+package is 8.76 dBm (ss_hot_plow) and the least efficiency 23.81 % (sf_hot_high).
+
+The other project rows below also carry goals in `signoff/pa.toml`, which gate CI.
 
 | Project row | Goal | Worst | Where |
 |---|---|---|---|
 | Odd-mode margin (deg) | at least 45 | 51.2 | ss_hot |
 | Trim law departure over 32 codes (%) | at most 1.0 | 0.64 | ff_cold |
-| Peak cascode Vds at 0 dBm drive (V) | at most 10.5 | 6.23 | ff_cold |
-| Peak cascode Vdg at 0 dBm drive (V) | at most 10.5 | 5.55 | ff_cold |
-| Peak thin-device Vds at 0 dBm drive (V) | at most 1.95 | 1.59 | sf_hot_high |
+| Peak cascode Vds at 0 dBm drive (V) | at most 10.5 | 6.12 | ff_cold |
+| Peak cascode Vdg at 0 dBm drive (V) | at most 10.5 | 5.42 | ff_cold |
+| Peak thin-device Vds at 0 dBm drive (V) | at most 1.95 | 1.57 | sf_hot_high |
 | Peak thin-device Vgs at 0 dBm drive (V) | at most 1.95 | 1.30 | ss_cold |
-| Odd-mode kick left after ten periods (share) | at most 0.1 | 6.27e-05 | ss_hot |
-| Gain peak over the carrier's gain, 0.1 to 10 GHz (dB) | at most 1 | 0.29 | ss_cold |
+| Odd-mode kick left after ten periods (share) | at most 0.1 | 6.01e-05 | ss_hot |
+| Gain peak over the carrier's gain, 0.1 to 10 GHz (dB) | at most 1 | 0.32 | ss_cold |
 | Least K through the stated package | above 1 | 1.48 | ff_cold |
 | Least K through a chip-scale package (0.1 nH supplies, 0.05 nH grounds) | above 1 | 4.89 | ff_cold |
 | Least K, grounds at 0.2 nH, each supply at 0.1 and 2 nH | above 1 | 1.29 | ss_cold |
 | Least K, grounds at 0.3 nH, each supply at 0.1 and 2 nH | above 1 | 1.04 | ff_cold |
-| Loss of combiner and match at 8 dBm (dB) | none | 0.63 | ss_hot and ss_cold |
-| Transducer gain through the stated package (dB) | at least 10 | 24.81 | ss_cold_plow |
+| Loss of combiner and match at 8 dBm (dB) | none | 0.60 | ss_hot and ss_cold |
+| Transducer gain through the stated package (dB) | at least 10 | 24.42 | ss_cold_plow |
 
 The drawn core has its own sign-off, `signoff run signoff/pa_core.toml` in the same CI run, which ended
 SIGNOFF PASS. DRC is clean in the kit's KLayout deck and in Magic's full rules, and LVS matches 11 devices and 7
@@ -104,20 +121,27 @@ pin, that pin must stay at or below 0.1 nH. The datasheet (Package) gives the wi
 
 | Target | Goal | Figure | |
 |---|---|---|---|
-| P1dB at every corner | at least 9 dBm | 9.15 dBm at ss_cold_plow | met at the sign-off corners and crossings |
-| Drain efficiency at 8 dBm | at least 22 % | 22.96 % at sf_hot_high | met at the sign-off corners and crossings |
+| P1dB at every corner, at the pads | at least 9 dBm | 8.91 dBm at ss_cold_plow (and at the crossing ss_hot_plow) | **not met** at 3.0 V with the passives low |
+| P1dB at every corner, in the package | at least 9 dBm | 8.90 dBm at ss_cold_plow; 8.76 dBm at the crossing ss_hot_plow | **not met** at ss_hot, ss_cold_plow and two crossings |
+| Drain efficiency at 8 dBm | at least 22 % | 22.51 % at sf_hot_high | met at the sign-off corners and crossings |
 | Odd-mode loop gain | at most 0.35 | 0.457 at ss_hot | **not met** |
 | Iq error after trim, with the mismatch runs | at most 4.5 % | 3.19 % at tt sample 19 | met |
-| Small-signal gain | 18 to 26 dB | 23.02 to 26.74 dB | **not met** at tt (26.07) and ff_cold (26.74) |
+| Small-signal gain | 18 to 26 dB | 22.56 to 26.31 dB | **not met** at ff_cold (26.31) |
 | Iq at code 16 before trim | 6 mA within 10 % | 5.54 to 6.07 mA over the corners; 5.03 to 6.52 mA over the mismatch samples | met at the corners |
-| Saturated output at ss_hot, 0 dBm drive | at least 9 dBm | 12.31 dBm | met |
-| Supply power at 8 dBm | below 40 mW | 34.63 mW | met |
-| Window of ground inductance in a package | at least 0.3 nH | 0.3 nH at the sign-off corners, 0.2 nH with the crossings | **not met** at the crossings |
+| Saturated output at ss_hot, 0 dBm drive | at least 9 dBm | 12.48 dBm | met |
+| Supply power at 8 dBm | below 40 mW | 35.15 mW | met |
+| Window of ground inductance in a package | at least 0.3 nH | 0.3 nH at the sign-off corners, 0.2 nH with the crossings (on the 18 pF network) | **not met** at the crossings |
 
-The output network's L-section arms (doc/attempts.rst, drain efficiency) met the P1dB and efficiency targets,
-which the first network's load line could not give together. They raise the gain and the odd-mode loop gain.
-The odd-mode loop gain against its fixed 450 ohm reference cannot reach 0.35 on this core for any Riso, also
-recorded there.
+The output network's L-section arms (doc/attempts.rst, drain efficiency) met the P1dB and efficiency targets at
+the pads, which the first network's load line could not give together. They raise the gain and the odd-mode
+loop gain. The odd-mode loop gain against its fixed 450 ohm reference cannot reach 0.35 on this core for any
+Riso, also recorded there. In the stated package the output lead raises the load line, and the DC block of
+7 pF in place of 18 pF takes back part of it. That raised the least P1dB over the pads and the package from
+8.65 to 8.90 dBm, but at ss_cold_plow neither place reaches 9 dBm for any DC block from 3.5 to 18 pF, because
+there the soft compression of the driver and the cells' gates sets the 1 dB point (doc/attempts.rst, P1dB in the
+integration environment). The package sweep that gives the window was run on the 18 pF network and not repeated;
+K through the stated package, the chip-scale package and the window's edges in CI moved by at most 0.01 with
+the new block.
 
 ### Cell operating point at code 16
 
@@ -135,13 +159,16 @@ From the iq_trim bench of the same run, at each corner's own temperature and sup
 
 ### Coils
 
-Every coil is an inductor with a series resistor for Q of 15 at 2.45 GHz, as the specification states. The
-coils are the combiner arms (11.0 nH), the splitter arms (11.3 nH) and the feed coil (8.28 nH). A real coil
-also has self-capacitance. `make coil-study` gives each coil the capacitance that resonates it at a multiple m
-of the carrier and runs every bench at tt, ss_cold_plow and ff_hot. On 2026-12-22 every row held from 2.5 times
-the carrier up and failed at 2 times (P1dB 7.92 dBm at ss_cold_plow, die-level K below zero), so each coil
-must resonate at 6.1 GHz or above (doc/corners.rst, coil self-resonance). A kit spiral of this size carries
-about 205 fF and resonates near 3.3 GHz, so the rows do not hold for the kit's on-die spirals as they are.
+Every coil is an inductor with a series resistor for Q of 15 at 2.45 GHz, as the specification states, and the
+rows at the pads use it. The coils are the combiner arms (11.0 nH), the splitter arms (11.3 nH) and the feed
+coil (8.28 nH). A real coil is bought by its inductance and Q at 2.45 GHz and its least self-resonance.
+`make coil-study` gives each coil a self-capacitance that resonates it at a multiple m of the carrier while it
+keeps its inductance and Q at 2.45 GHz, and runs every bench at tt, ss_hot, ss_cold_plow, ff_hot and
+sf_hot_high. On 2026-12-22 every row held from 2.5 times the carrier up, and at twice the carrier die-level K
+and K at the window's edges fell below 1, so each coil must resonate at 6.12 GHz or above (doc/corners.rst,
+coil self-resonance). The integration environment takes that least self-resonance. A kit spiral of this size
+carries about 205 fF and resonates near 3.3 GHz, so the rows do not hold for the kit's on-die spirals as they
+are.
 
 ## Use
 
@@ -155,20 +182,42 @@ make test
 ```
 
 On 8 cores `make test` in a fresh clone with an empty HOME and a copy of shared/ beside it (`.ci/run`) took
-5 min 30 s of wall time on 2026-12-22. Most of it is large_signal, which builds the envelope model from 20
-block transients at each corner, and its rerun at every corner under the combiner fault.
+2 min 24 s of wall time and 13.9 CPU minutes on 2026-12-22. The two configurations run side by side, so the
+drawn core's DRC, LVS and extraction fill the cores that the models' mismatch samples leave idle. Both planted
+circuit faults are caught by odd_loop, an AC bench, so the fault phase takes seconds. The CPU time of each bench
+at tt, from `make bench-times` of the same day (one `signoff sim` a bench, side by side, each including
+signoff's own set-up of about 1 s):
+
+| Bench | CPU time at tt (s) | Runs a corner |
+|---|---|---|
+| large_signal | 70.7 | 32 or 33 transients: 27 for the trim reading, the pads and the model (20 of them block runs), then 5 or 6 in the package, each with 20 ns of settling |
+| drive | 11.9 | one 104 ns transient |
+| iq_trim | 5.0 | idle transients at 27 C and both temperature ends |
+| dac_law | 4.6 | the 32 codes in one deck |
+| sparam_package | 3.5 | six S-parameter sweeps |
+| startup | 3.5 | one supply ramp |
+| odd_loop | 3.4 | AC injection at both planes, two codes |
+| sparam | 3.1 | one S-parameter sweep |
+| driver_loop | 2.9 | AC injection on three copies |
+
+large_signal sets the wall time: its seven corners run at once, then the mismatch samples of iq_trim and
+odd_loop. On a machine 2.5 times slower, as one review's was, the run would take about 6 min.
 
 The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice,
 xschem, Magic and the sky130A kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is
 signed off; SIGNOFF OPEN means that every failure is on the pending list, and the macro is not released while
-it is. Four studies run outside CI, each with its results recorded in doc/corners.rst or the datasheet:
+it is. These studies run outside CI, each with its results recorded in doc/corners.rst or the datasheet:
 
 | Target | Runs | Writes |
 |---|---|---|
 | `make crossings` | every bench at the crossings of the specification's ranges | build/crossings.log |
+| `make integration` | large_signal in the integration environment at every corner and crossing | build/integration/table.rst |
 | `make package-sweep` | K over the grid of supply and ground wires at every corner | build/package_sweep/table.rst |
-| `make coil-study` | every bench with each coil resonating at 1.5 to 4 times the carrier | build/coil_study/table.rst |
+| `make coil-study` | every bench with each coil resonating at 1.5 to 4 times the carrier, its L and Q held at 2.45 GHz | build/coil_study/table.rst |
+| `make riso-spread` | odd_loop with Riso drawn at 0.8 and 1.2 times its value, at every corner | build/riso_spread/table.rst |
+| `make settling` | long transients of each kind that large_signal makes, at tt and ss_cold | build/settling/table.rst |
 | `make merge-check` | the AC benches on the merged and the unmerged extraction | build/merge_check/table.rst |
+| `make bench-times` | each bench at one corner, timed | build/bench_times.log |
 
 `make datasheet` redraws every figure of the datasheet: the layout plot above and the plots in `doc/plots/`
 (drawn by `hydracell/datasheet.py`). It runs sparam, odd_loop, iq_trim and large_signal at the seven corners,
@@ -190,6 +239,7 @@ run. The datasheet's table of electrical characteristics is written from a full 
 | pa_match | xschem/pa_match.sch | IN OUT VDDPA VSS |
 | pa_bias | xschem/pa_bias.sch | IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VB VCAS VDDD VSS |
 | pa_frame, pa_top | spice/pa_top.spice | pa_top: RFIN RFOUT IREF TRIM4..TRIM0 VDDPA VDDD VSS VSSPA |
+| pa_package (bench environment) | spice/pa_package.spice | the stated package around pa_top, board side: RFIN RFOUT IREF TRIM4..TRIM0 VDDPA VDDD, board ground 0 |
 
 | Pin | Range | Notes |
 |---|---|---|
@@ -233,7 +283,7 @@ is 1. The dac_law bench sweeps the 32 codes at every corner and prints the large
 | sparam | `.sp` deck with 50 ohm ports, post in `hydracell/sparam.py` | gain_db, k_min, gain_peak_excess_db |
 | sparam_package | the same through a package, ports on the board; the stated package, then a chip-scale package and the window's edges in the same deck by altering the wires | gain_db, k_min, k_min_chipscale, k_min_window, k_min_window_goal |
 | odd_loop | deck with antiphase AC injection at G1/G2 and D1/D2, codes 16 and 31, post in `hydracell/odd_loop.py` | loop_gain_max, crossings, odd_margin_deg |
-| large_signal | command, `hydracell/large_signal.py` with the model `hydracell/model.py` | trim_code, model_p1db_dbm, model_gain_db, model_error_db, p1db_dbm, drain_eff_pct, supply_mw, hd3_dbc, output_loss_db, odd_decay |
+| large_signal | command, `hydracell/large_signal.py` with the model `hydracell/model.py` | trim_code, model_p1db_dbm, model_gain_db, model_error_db, p1db_dbm, drain_eff_pct, supply_mw, hd3_dbc, output_loss_db, odd_decay, package_p1db_dbm, package_drain_eff_pct |
 | iq_trim | command, `hydracell/iq_trim.py` around the trim procedure `hydracell/trim.py` | iq_midscale_ma, trim_code, iq_error_pct |
 | dac_law | command, `hydracell/dac_law.py`, all 32 codes in one deck | law_departure_pct |
 | startup | deck, supplies ramped in 100 ns with no RF, post in `hydracell/startup.py` | settle_ns |
@@ -248,7 +298,12 @@ and 1 dB either side, which bracket 8.0 dBm for efficiency, supply power and HD3
 drive, which gives model_error_db. P1dB on transistors is bracketed within 1 dB of drive by at most three 1 dB
 steps from the model's P1dB drive. If the transistors compress 1 dB or more at the model's 8 dBm drive while
 the model puts P1dB above 8 dBm, the model is not confirmed and the bench fails. Figures named `model_` come
-from the model and the rest from transistors. Each run leaves `model_curve.csv` and `transistor_points.csv` for
+from the model and the rest from transistors. The figures named `package_` come from transistor transients of the whole PA in the integration environment
+(`Run(packaged=True)` in `hydracell/testbench.py`): the same deck with `pa_package` between the board and the
+pins, and the cells' netlist with every coil held at its carrier L and Q and resonating at 2.5 times the carrier.
+A ladder of 1 dB steps from the model's 8 dBm drive brackets 8.0 dBm for the efficiency, and a ladder from the
+model's P1dB drive, moved by the shift of the compression curve that the package's runs show, brackets 1 dB of
+compression against the package's own -30 dBm gain. Each run leaves `model_curve.csv` and `transistor_points.csv` for
 the datasheet's plots.
 
 odd_loop takes the wave loop gain against the splitter's and combiner's port impedances (150 and 450 ohm),
@@ -260,6 +315,7 @@ magnitudes meet, which needs no reference and reads the damping of the odd mode 
 - `doc/datasheet.rst`: the datasheet, with its plots in `doc/plots/`.
 - `doc/design_review.rst`: the review table, with the test or run that covers each finding.
 - `doc/corners.rst`: the crossings of the specification's ranges, the merged extraction against the unmerged
-  one, and the coil self-resonance sweep.
+  one, the integration environment at every corner and crossing, the settling of the large-signal transients,
+  the spread of Riso and the coil self-resonance sweep.
 - `doc/failures.rst`: design failures met so far, with cause and fix.
 - `doc/attempts.rst`: the attempts made on each missed limit and design target.
