@@ -377,7 +377,8 @@ by m, with mult = m for the mismatch of the whole area.
 
 ``make merge-check`` (``python3 studies/merge_check.py``) runs sparam, sparam_package and odd_loop on the
 merged and on the unmerged extraction at the seven corners of ``signoff/pa.toml``. On 2026-12-22, on the
-design of the README, every figure agreed to within 1e-4: gain, die-level K, K with the stated and the
+design of the README (7 pF DC block), every figure agreed to the digits that the study prints (0.01 dB, 0.001 in
+K and loop gain, 0.1 degree): gain, die-level K, K with the stated and the
 chip-scale package and at the window's edges, the odd-mode loop gain and its margin. The merge stays.
 
 The first form of the merge wrote one device of nf = 64, and carried 64 times the array's body resistance.
