@@ -182,7 +182,7 @@ make test
 ```
 
 On 8 cores `make test` in a fresh clone with an empty HOME and a copy of shared/ beside it (`.ci/run`) took
-2 min 24 s of wall time and 13.9 CPU minutes on 2026-12-22. The two configurations run side by side, so the
+2 min 53 s of wall time and 17.0 CPU minutes on 2026-12-22 (2 min 24 s in an earlier run of the same circuit). The two configurations run side by side, so the
 drawn core's DRC, LVS and extraction fill the cores that the models' mismatch samples leave idle. Both planted
 circuit faults are caught by odd_loop, an AC bench, so the fault phase takes seconds. The CPU time of each bench
 at tt, from `make bench-times` of the same day (one `signoff sim` a bench, side by side, each including
@@ -201,7 +201,7 @@ signoff's own set-up of about 1 s):
 | driver_loop | 2.9 | AC injection on three copies |
 
 large_signal sets the wall time: its seven corners run at once, then the mismatch samples of iq_trim and
-odd_loop. On a machine 2.5 times slower, as one review's was, the run would take about 6 min.
+odd_loop. On a machine 2.5 times slower, as one review's was, the run would take about 7 min.
 
 The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice,
 xschem, Magic and the sky130A kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is
