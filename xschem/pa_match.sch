@@ -20,9 +20,9 @@ C {devices/lab_pin.sym} 200 -170 0 0 {name=p4 sig_type=std_logic lab=VDDPA}
 T {SERIES MIM} 100 -60 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 100 0 0 {name=C1 model=cap_mim_m3_1 W=59 L=59 MF=1 spiceprefix=X}
 T {7 pF DC block, -9.3 ohm at 2.45 GHz. It takes back part of the package's
-RFOUT lead (+15 ohm), which raises the load line to about 640 ohm behind an
-18 pF block. 6 pF puts P1dB at ss_cold_plow under 8.9 dBm at the pads and
-8 pF under 8.9 dBm at ss_hot in the package} 130 50 0 0 0.25 0.25 {}
+RFOUT lead (+15 ohm), which raises the load line to about 630 ohm behind an
+18 pF block. A smaller block lowers P1dB at ss_cold_plow at the pads, a larger
+one at ss_hot in the package} 130 50 0 0 0.25 0.25 {}
 C {devices/lab_pin.sym} 100 70 0 0 {name=p7 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 100 130 0 0 {name=p8 sig_type=std_logic lab=OUT}
 C {devices/iopin.sym} -200 -360 0 0 {name=p9 lab=IN}
