@@ -3,8 +3,8 @@
 * Every pin reaches the board through its bond wire and lead, modelled as L and R. Node 0 is the board ground,
 * where the supplies, the reference, the trim sources and both RF ports return. The two ground wires meet the
 * board through a common lead, which is a short here and carries the inductance of a package that bonds VSS and
-* VSSPA to one pin. An instance can set each wire by its parameter, and a
-* bench alters them by their flat names, l.xpackage.lw_vddpa and so on.
+* VSSPA to one pin. An instance can set each wire by its parameter, and a bench alters them by their flat names
+* (l.xpackage.lw_vddpa and so on).
 .subckt pa_package RFIN RFOUT IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDDPA VDDD
 + l_vddpa=1n l_vddd=1n l_vss=0.2n l_vsspa=0.2n l_rf=1n l_pin=1n r_supply=50m r_ground=10m r_signal=50m
 

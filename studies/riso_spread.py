@@ -12,6 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from hydracell.report import list_table  # noqa: E402
+from studies.coil_capacitance import snapshot  # noqa: E402
 
 STUDY = ROOT / "build" / "riso_spread"
 CONFIG = Path("signoff/pa.toml")
@@ -86,16 +87,6 @@ def extracted_riso(text):
 
 
 # COPIES OF THE PROJECT
-def snapshot(target):
-    """Copy the files that git lists, tracked or new, as they stand in the checkout."""
-    listed = subprocess.run(["git", "ls-files", "-z", "--cached", "--others", "--exclude-standard"], cwd=ROOT,
-                            capture_output=True, check=True).stdout.decode().split("\0")
-    for name in filter(None, listed):
-        if (ROOT / name).is_file():
-            (target / name).parent.mkdir(parents=True, exist_ok=True)
-            shutil.copy2(ROOT / name, target / name)
-
-
 def folder_of(factor):
     return STUDY / f"x{factor:.1f}"
 
