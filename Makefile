@@ -2,7 +2,7 @@ SHELL := bash
 PYTHON ?= python3
 XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM_FLAGS = -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
-LEAVES = pa_driver pa_splitter pa_cell pa_combiner pa_match pa_bias
+LEAVES = pa_driver pa_splitter pa_cell pa_combiner pa_match pa_match_5dbm pa_bias
 NETLISTS = $(LEAVES:%=build/xschem/%.spice)
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES = drive sparam odd_loop large_signal iq_trim startup driver_loop dac_law sparam_package

@@ -1,5 +1,6 @@
 * drive: output power at 0 dBm available drive, 2.45 GHz
 .include ../spice/pa_top.spice
+.include ../spice/pa_back.spice
 .include ../spice/pa_core.spice
 
 .param vdd=3.3 vddd=1.8
@@ -12,7 +13,7 @@ vpa vdd_src 0 {vdd}
 rpa vdd_src vddpa 0.1
 vdd_d vddd_src 0 {vddd}
 rdd vddd_src vddd 0.1
-iref vddd iref 100u
+iref vddd iref {pa_iref}
 rref vddd iref 1meg
 
 * TRIM AT MIDSCALE

@@ -1,6 +1,7 @@
 driver self-bias loop phase margin
 
 .include ../spice/pa_top.spice
+.include ../spice/pa_back.spice
 .include ../spice/pa_core.spice
 
 .param vdd=3.3 vddd=1.8
@@ -13,11 +14,11 @@ vt3 trim3 0 0
 vt2 trim2 0 0
 vt1 trim1 0 0
 vt0 trim0 0 0
-irefa vddd irefa 100u
+irefa vddd irefa {pa_iref}
 rrefa vddd irefa 1meg
-irefb vddd irefb 100u
+irefb vddd irefb {pa_iref}
 rrefb vddd irefb 1meg
-irefc vddd irefc 100u
+irefc vddd irefc {pa_iref}
 rrefc vddd irefc 1meg
 
 * Three copies of the whole PA, each with a 50 ohm source and load, so the driver

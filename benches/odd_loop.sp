@@ -1,5 +1,6 @@
 * odd_loop: odd-mode wave loop gain at the core's gate and drain pins, trim codes 16 and 31
 .include ../spice/pa_top.spice
+.include ../spice/pa_back.spice
 .include ../spice/pa_core.spice
 
 * BLOCKS AROUND THE CORE
@@ -17,6 +18,9 @@
 .subckt pa_match IN OUT VDDPA VSS
 .include ../build/xschem/pa_match.spice
 .ends pa_match
+.subckt pa_match_5dbm IN OUT VDDPA VSS
+.include ../build/xschem/pa_match_5dbm.spice
+.ends pa_match_5dbm
 .subckt pa_bias IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VB VCAS VDDD VSS
 .include ../build/xschem/pa_bias.spice
 .ends pa_bias
@@ -30,7 +34,7 @@ vpa vdd_src 0 {vdd}
 rpa vdd_src vddpa 0.1
 vdd_d vddd_src 0 {vddd}
 rdd vddd_src vddd 0.1
-iref vddd iref 100u
+iref vddd iref {pa_iref}
 rref vddd iref 1meg
 
 * TRIM CODE

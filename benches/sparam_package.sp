@@ -1,5 +1,6 @@
 * sparam_package: S-parameters through the stated package, 50 ohm ports on the board at RFIN and RFOUT, 0.1 to 10 GHz
 .include ../spice/pa_top.spice
+.include ../spice/pa_back.spice
 .include ../spice/pa_core.spice
 .include ../spice/pa_package.spice
 
@@ -15,7 +16,7 @@ vpa vdd_src 0 {vdd}
 rpa vdd_src vddpa_b 0.1
 vdd_d vddd_src 0 {vddd}
 rdd vddd_src vddd_b 0.1
-iref vddd_b iref_b 100u
+iref vddd_b iref_b {pa_iref}
 rref vddd_b iref_b 1meg
 
 * TRIM AT MIDSCALE

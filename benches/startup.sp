@@ -1,5 +1,6 @@
 * startup: supplies ramped from zero with no RF, settling of the driver bias and the quiescent current
 .include ../spice/pa_top.spice
+.include ../spice/pa_back.spice
 .include ../spice/pa_core.spice
 
 .param vdd=3.3 vddd=1.8
@@ -11,7 +12,7 @@ vpa vdd_src 0 pwl(0 0 {ramp} {vdd})
 rpa vdd_src vddpa 0.1
 vdd_d vddd_src 0 pwl(0 0 {ramp} {vddd})
 rdd vddd_src vddd 0.1
-iref vddd iref pwl(0 0 {ramp} 100u)
+iref vddd iref pwl(0 0 {ramp} {pa_iref})
 rref vddd iref 1meg
 
 * TRIM AT MIDSCALE, RISING WITH VDDD

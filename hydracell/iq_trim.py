@@ -22,7 +22,8 @@ def main():
         again = testbench.idle_current_ma(setup, trim.MIDSCALE, TRIM_TEMPERATURE, name="reading_again")
         if abs(again - reading) > 1e-6 * abs(reading):
             raise testbench.SimulationError(f"two runs of one sample read {reading:.6g} and {again:.6g} mA")
-    code = trim.trim_code(reading)
+    target = setup.mode.iq_ma
+    code = trim.trim_code(reading, target)
     print(f"trim_code = {code}")
 
     # HELD CODE OVER TEMPERATURE
@@ -30,7 +31,7 @@ def main():
     for temperature in CHECK_TEMPERATURES:
         current = testbench.idle_current_ma(setup, code, temperature, name=f"held_{temperature:g}C")
         print(f"{held_name(temperature)} = {current:.6g}")
-        worst = max(worst, abs(current - trim.NOMINAL_MA) / trim.NOMINAL_MA * 100)
+        worst = max(worst, abs(current - target) / target * 100)
     print(f"iq_error_pct = {worst:.6g}")
 
     # CELL OPERATING POINT AT THE CORNER, MIDSCALE

@@ -5,9 +5,8 @@ import numpy as np
 from hydracell import coils, measure, model, report, testbench, trim
 from hydracell.testbench import CARRIER, Run
 
-TARGET_DBM = 8.0
 REFERENCE_DRIVE_DBM = -30.0
-TABLE_OFFSETS_DB = (-14, -8, -4, -2, 0, 2, 4, 6, 8, 10)   # block levels about the small-signal guess of the 8 dBm drive
+TABLE_OFFSETS_DB = (-14, -8, -4, -2, 0, 2, 4, 6, 8, 10)   # block levels about the small-signal guess of the target drive
 TABLE_STEP_DB = 2.0
 EXTRA_LEVELS = 2
 GATE_SOURCE_FACTOR = 1.1       # the core's gate source loses about 6 % in its 5 ohm, so its top level covers the driver's
@@ -173,10 +172,10 @@ def mapped_start(envelope, runs, gain, fallback):
     return float(fallback - np.clip(shift, -MAPPED_SHIFT_DB, MAPPED_SHIFT_DB))
 
 
-def integration(setup, code, envelope, drive8, p1db_drive):
-    """P1dB and the figures at 8 dBm in the integration environment, from transistor transients of the whole PA.
+def integration(setup, code, envelope, drive_target, p1db_drive):
+    """P1dB and the figures at the mode's output in the integration environment, from transients of the whole PA.
 
-    The ladder for 8 dBm output starts at the die-level model's 8 dBm drive. The ladder for 1 dB of compression
+    The ladder for the mode's output starts at the die-level model's drive for it. The ladder for 1 dB of compression
     starts at the model's P1dB drive, moved by the shift of the compression curve that the package's runs show.
     """
     runs = {}
@@ -186,10 +185,11 @@ def integration(setup, code, envelope, drive8, p1db_drive):
 
     gain = measure_at(REFERENCE_DRIVE_DBM)["pout_dbm"] - REFERENCE_DRIVE_DBM
     print(f"package_gain_reference_db = {gain:.6g}")
-    low, high = ladder([], measure_at(drive8), lambda found: found["pout_dbm"], TARGET_DBM, measure_at)
+    target = setup.mode.target_dbm
+    low, high = ladder([], measure_at(drive_target), lambda found: found["pout_dbm"], target, measure_at)
     outputs = [low["pout_dbm"], high["pout_dbm"]]
     for name in ("drain_eff_pct", "supply_mw", "hd3_dbc"):
-        print(f"package_{name} = {measure.interpolate_at(TARGET_DBM, outputs, [low[name], high[name]]):.6g}")
+        print(f"package_{name} = {measure.interpolate_at(target, outputs, [low[name], high[name]]):.6g}")
     done = [found for key, found in runs.items() if key[0] != round(REFERENCE_DRIVE_DBM, 3)]
     start = mapped_start(envelope, done, gain, p1db_drive)
     print(f"package_p1db_start_dbm = {start:.6g}")
@@ -215,9 +215,13 @@ def write_records(folder, envelope, low_dbm, runs):
 def main():
     setup = testbench.Setup.from_environment()
 
+    target = setup.mode.target_dbm
+    print(f"# mode {setup.mode.name}: {setup.mode.match}, output figures at {target:g} dBm, "
+          f"quiescent current trimmed to {setup.mode.iq_ma:g} mA with IREF {setup.mode.iref_a * 1e6:g} uA")
+
     # TRIM AT 27 C
     reading = testbench.idle_current_ma(setup, testbench.NOMINAL_CODE, temperature=27, name="trim_reading")
-    code = trim.trim_code(reading)
+    code = trim.trim_code(reading, setup.mode.iq_ma)
     print(f"iq_midscale_ma = {reading:.6g}")
     print(f"trim_code = {code}")
 
@@ -228,33 +232,34 @@ def main():
     print(f"gain_reference_db = {gain:.6g}")
 
     # ENVELOPE MODEL FROM BLOCK TRANSIENTS
-    first_guess = TARGET_DBM - gain
+    first_guess = target - gain
     envelope, levels = characterise(setup, code, first_guess)
-    drive8 = envelope.drive_for(TARGET_DBM)
+    drive_target = envelope.drive_for(target)
     p1db_drive, model_p1db = envelope.compression()
     small_phase = envelope.phase_deg(first_guess + TABLE_OFFSETS_DB[0] - 20)
     print("# figures named model_ come from the envelope model; the others from transistor transients of the whole PA")
     print(f"model_table_levels = {levels}")
     print(f"model_gain_db = {envelope.small_signal_gain_db:.6g}")
-    print(f"model_drive_8dbm_dbm = {drive8:.6g}")
+    print(f"model_drive_target_dbm = {drive_target:.6g}")
     print(f"model_p1db_drive_dbm = {p1db_drive:.6g}")
     print(f"model_p1db_dbm = {model_p1db:.6g}")
     print(f"model_am_pm_p1db_deg = {float((envelope.phase_deg(p1db_drive) - small_phase + 180) % 360 - 180):.6g}")
 
-    # TRANSISTORS AT THE MODEL'S 8 DBM DRIVE
-    chosen = [point(setup, drive8 - 1, code, runs), point(setup, drive8, code, runs, kick=True), point(setup, drive8 + 1, code, runs)]
-    at_drive8 = chosen[1]
-    compressed = gain - (at_drive8["pout_dbm"] - drive8)
-    print(f"pout_at_model_8dbm_drive_dbm = {at_drive8['pout_dbm']:.6g}")
-    print(f"compression_at_model_8dbm_drive_db = {compressed:.6g}")
-    if compressed >= 1.0 and model_p1db >= TARGET_DBM:
-        raise measure.MeasurementError(f"the transistors compress {compressed:.3g} dB at the model's 8 dBm drive "
-                                       f"({drive8:.4g} dBm), where the model puts P1dB at {model_p1db:.4g} dBm, so the "
+    # TRANSISTORS AT THE MODEL'S DRIVE FOR THE MODE'S OUTPUT
+    chosen = [point(setup, drive_target - 1, code, runs), point(setup, drive_target, code, runs, kick=True),
+              point(setup, drive_target + 1, code, runs)]
+    at_target = chosen[1]
+    compressed = gain - (at_target["pout_dbm"] - drive_target)
+    print(f"pout_at_model_target_drive_dbm = {at_target['pout_dbm']:.6g}")
+    print(f"compression_at_model_target_drive_db = {compressed:.6g}")
+    if compressed >= 1.0 and model_p1db >= target:
+        raise measure.MeasurementError(f"the transistors compress {compressed:.3g} dB at the model's {target:g} dBm drive "
+                                       f"({drive_target:.4g} dBm), where the model puts P1dB at {model_p1db:.4g} dBm, so the "
                                        "model is not confirmed")
     outputs = [found["pout_dbm"] for found in chosen]
     for name in ("drain_eff_pct", "supply_mw", "hd3_dbc", "output_loss_db"):
-        print(f"{name} = {measure.interpolate_at(TARGET_DBM, outputs, [found[name] for found in chosen]):.6g}")
-    print(f"odd_decay = {at_drive8['odd_decay']:.6g}")
+        print(f"{name} = {measure.interpolate_at(target, outputs, [found[name] for found in chosen]):.6g}")
+    print(f"odd_decay = {at_target['odd_decay']:.6g}")
 
     # MODEL AGAINST TRANSISTORS AT THE MODEL'S P1DB DRIVE
     at_p1db = point(setup, p1db_drive, code, runs)
@@ -275,7 +280,7 @@ def main():
         resonance = f"{coils.LEAST_SELF_RESONANCE:g} times the carrier"
     print("# figures named package_ come from transistor transients of the whole PA in the stated package, with every "
           f"coil at its carrier inductance and Q and resonating at {resonance}")
-    integration(setup, code, envelope, drive8, p1db_drive)
+    integration(setup, code, envelope, drive_target, p1db_drive)
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from hydracell import coils, measure, trim
+from hydracell import coils, measure, modes, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 CARRIER = 2.45e9
@@ -27,6 +27,8 @@ class Setup:
     vdd: float
     vddd: float
     corner: str = ""
+    mode: modes.Mode = modes.MAIN
+    iref_a: float = None       # None takes the mode's IREF, pa_iref of its file in the header
 
     @classmethod
     def from_environment(cls):
@@ -35,7 +37,9 @@ class Setup:
         if missing:
             raise SimulationError(f"not run by signoff: {', '.join(missing)} unset")
         return cls(Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]),
-                   float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDD"]), os.environ.get("SIGNOFF_CORNER", ""))
+                   float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDD"]), os.environ.get("SIGNOFF_CORNER", ""),
+                   modes.from_header(Path(os.environ["SIGNOFF_HEADER"]).read_text()))
+
 
 
 @dataclass
@@ -60,14 +64,14 @@ def emf_peak(drive_dbm):
     return math.sqrt(8 * SOURCE_OHM * 1e-3 * 10 ** (drive_dbm / 10))
 
 
-def whole(amplitude, gate_peak):
+def whole(amplitude, gate_peak, mode):
     return [f"vrf src 0 dc 0 sin(0 {amplitude:.6g} {CARRIER:g})", f"rsrc src rfin {SOURCE_OHM:g}", "rload rfout 0 50",
             "xframe rfin rfout iref trim4 trim3 trim2 trim1 trim0 vddpa vddd 0 g1 g2 vb vcas d1n d2n 0 pa_frame",
             "xcore g1 g2 vb vcas d1 d2 0 pa_core",
             "vsd1 d1 d1n dc 0", "vsd2 d2 d2n dc 0"]
 
 
-def front(amplitude, gate_peak):
+def front(amplitude, gate_peak, mode):
     # The drains sit on the cell supply, which leaves the gates loaded by the real core. The cascode keeps the
     # drain's swing off the gate.
     return [f"vrf src 0 dc 0 sin(0 {amplitude:.6g} {CARRIER:g})", f"rsrc src rfin {SOURCE_OHM:g}",
@@ -76,7 +80,7 @@ def front(amplitude, gate_peak):
             "xcore g1 g2 vb vcas vddpa vddpa 0 pa_core"]
 
 
-def back(amplitude, gate_peak):
+def back(amplitude, gate_peak, mode):
     # One source drives both gates in phase through 5 ohm and 20 pF, well below the gate's own impedance, so
     # the gates see almost the source's sine. The gate bias still arrives through each cell's feed resistor.
     return [f"vgate gsrc 0 dc 0 sin(0 {gate_peak or 0.0:.6g} {CARRIER:g})",
@@ -87,7 +91,7 @@ def back(amplitude, gate_peak):
             "xback d1n d2n rfout vddpa 0 pa_back", "rload rfout 0 50"]
 
 
-def packaged(amplitude, gate_peak):
+def packaged(amplitude, gate_peak, mode):
     # The board's source, load, supplies and trim sources reach the die through the stated package
     return [f"vrf src 0 dc 0 sin(0 {amplitude:.6g} {CARRIER:g})", f"rsrc src rfin {SOURCE_OHM:g}", "rload rfout 0 50",
             "xpackage rfin rfout iref trim4 trim3 trim2 trim1 trim0 vddpa vddd pa_package"]
@@ -109,31 +113,52 @@ def integration_netlist(setup):
     return path
 
 
+def has_subckt(netlist, name):
+    return bool(re.search(rf"(?im)^\s*\.subckt\s+{name}\s", netlist.read_text()))
+
+
+def output_match(netlist):
+    """The match that the run's pa_back instantiates: the netlist's own, or spice/pa_back.spice's."""
+    text = netlist.read_text() if has_subckt(netlist, "pa_back") else (ROOT / "spice" / "pa_back.spice").read_text()
+    body = re.search(r"(?ims)^\s*\.subckt\s+pa_back\s.*?^\s*\.ends\b", text)
+    found = re.findall(r"(?im)^\s*xmatch\s.*\s(\S+)\s*$", body[0]) if body else []
+    if len(found) != 1:
+        raise SimulationError(f"pa_back in {netlist} has {len(found)} xmatch instances in place of one")
+    return found[0]
+
+
 def deck(setup, run):
     """The text of one deck."""
     if run.packaged and run.block != "pa":
         raise SimulationError(f"{run.name}: only the whole PA runs in the integration environment")
     netlist = integration_netlist(setup) if run.packaged else setup.netlist
+    match = output_match(setup.netlist)
+    if match != setup.mode.match:
+        raise SimulationError(f"{run.name}: the header's mode is {setup.mode.name}, whose match is {setup.mode.match}, "
+                              f"but pa_back instantiates {match}")
     lines = [f"* {run.name}", f".include {setup.header}"]
     if run.temperature is not None:
         lines.append(f".temp {run.temperature:g}")
     lines += [f".include {netlist}", f".include {ROOT / 'spice' / 'pa_top.spice'}"]
+    if not has_subckt(netlist, "pa_back"):
+        # the main mode's output network, where the configuration binds no other
+        lines.append(f".include {ROOT / 'spice' / 'pa_back.spice'}")
     if run.packaged:
         lines.append(f".include {ROOT / 'spice' / 'pa_package.spice'}")
-    if not re.search(r"(?im)^\s*\.subckt\s+pa_core\s", netlist.read_text()):
+    if not has_subckt(netlist, "pa_core"):
         # the core comes from its own schematic where the netlist carries no drawn one
         lines.append(f".include {ROOT / 'spice' / 'pa_core.spice'}")
     lines.append("")
     lines += ["* SUPPLIES AND REFERENCE",
               f"vpa vdd_src 0 {setup.vdd:g}", "rpa vdd_src vddpa 0.1",
               f"vdd_d vddd_src 0 {setup.vddd:g}", "rdd vddd_src vddd 0.1",
-              "iref vddd iref 100u", "rref vddd iref 1meg", ""]
+              "iref vddd iref " + ("{pa_iref}" if setup.iref_a is None else f"{setup.iref_a * 1e6:.6g}u"), "rref vddd iref 1meg", ""]
     lines.append("* TRIM CODE")
     for bit, level in zip((4, 3, 2, 1, 0), trim.code_to_pins(run.code)):
         lines += [f"vt{bit} t{bit} 0 {level * setup.vddd:g}", f"rt{bit} t{bit} trim{bit} 1k"]
     amplitude = 0.0 if run.drive_dbm is None else emf_peak(run.drive_dbm)
     block = "package" if run.packaged else run.block
-    lines += ["", "* RF SOURCE, LOAD AND CORE PINS"] + BLOCKS[block](amplitude, run.gate_peak)
+    lines += ["", "* RF SOURCE, LOAD AND CORE PINS"] + BLOCKS[block](amplitude, run.gate_peak, setup.mode)
     if run.kick is not None:
         # Antiphase current pulses, 1 mA for 100 ps, excite the odd mode alone
         pulse = f"pulse(0 1m {run.kick:.6g} 20p 20p 60p 1)"

@@ -29,13 +29,9 @@ cwire_g2 G2 VSS 10f
 .ends pa_front
 
 * COMBINER AND MATCH
-.subckt pa_back D1 D2 RFOUT VDDPA VSS
-xcombiner D1 D2 outc VSS pa_combiner
-xmatch outc RFOUT VDDPA VSS pa_match
-cwire_d1 D1 VSS 12f
-cwire_d2 D2 VSS 12f
-cwire_outc outc VSS 20f
-.ends pa_back
+* pa_back, the combiner with the output match, is the mode's: spice/pa_back.spice with pa_match in the main mode,
+* and spice/pa_back_5dbm.spice with pa_match_5dbm, to which signoff/pa_5dbm.toml binds pa_back. pa_top read with
+* the second is the 5 dBm mode's top level, pa_top_5dbm, and every bench runs it unchanged.
 
 * BIAS
 .subckt pa_feed IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VB VCAS VDDD VSS

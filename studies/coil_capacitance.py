@@ -21,7 +21,7 @@ MULTIPLES = "1.5,2,2.5,3,4"
 CORNERS = "tt,ss_hot,ss_cold_plow,ff_hot,sf_hot_high"
 BENCHES = ("drive", "sparam", "sparam_package", "odd_loop", "large_signal", "iq_trim", "startup", "driver_loop",
            "dac_law")
-COILED = ("pa_splitter", "pa_combiner", "pa_match")
+COILED = ("pa_splitter", "pa_combiner", "pa_match", "pa_match_5dbm")
 SIM_CORES = 3                  # the design machines are shared
 HELD = 1e-3                    # share of its impedance at the carrier that a held coil may depart by
 RUN = "build/signoff/coil_sweep"

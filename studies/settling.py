@@ -302,14 +302,14 @@ def main():
 
     # TRIM AT 27 C
     reading = testbench.idle_current_ma(setup, testbench.NOMINAL_CODE, temperature=27, name="trim_reading")
-    code = trim.trim_code(reading)
+    code = trim.trim_code(reading, setup.mode.iq_ma)
     print(f"trim_code = {code}")
 
     # DRIVES FROM THE ENVELOPE MODEL
     reference = large_signal.point(setup, large_signal.REFERENCE_DRIVE_DBM, code, {})
-    first_guess = large_signal.TARGET_DBM - (reference["pout_dbm"] - large_signal.REFERENCE_DRIVE_DBM)
+    first_guess = setup.mode.target_dbm - (reference["pout_dbm"] - large_signal.REFERENCE_DRIVE_DBM)
     envelope, levels = large_signal.characterise(setup, code, first_guess)
-    drive8 = envelope.drive_for(large_signal.TARGET_DBM)
+    drive8 = envelope.drive_for(setup.mode.target_dbm)
     p1db_drive, _ = envelope.compression()
     top_drive = float(model.load_dbm(envelope.front.top))
     print(f"drive_8dbm_dbm = {drive8:.6g}")

@@ -14,7 +14,8 @@ LEAVES = ("pa_driver", "pa_splitter", "pa_cell", "pa_combiner", "pa_match", "pa_
 def typical(tmp_path, monkeypatch):
     header = tmp_path / "header.spice"
     header.write_text(f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
-                      ".temp 27\n.param vdd=3.3 vddd=1.8\n")
+                      ".temp 27\n.param vdd=3.3 vddd=1.8\n"
+                      f".include {ROOT / 'spice' / 'mode_8dbm.spice'}\n")
     netlist = tmp_path / "cells.spice"
     texts = []
     for name in LEAVES:
@@ -33,7 +34,7 @@ def typical(tmp_path, monkeypatch):
 def test_open_reference_is_refused(typical, monkeypatch):
     # The tester's reference is left open: only the 1 Mohm leak reaches IREF.
     whole = testbench.deck
-    monkeypatch.setattr(testbench, "deck", lambda setup, run: whole(setup, run).replace("iref vddd iref 100u\n", ""))
+    monkeypatch.setattr(testbench, "deck", lambda setup, run: whole(setup, run).replace("iref vddd iref {pa_iref}\n", ""))
     with pytest.raises(trim.TrimError):
         iq_trim.main()
     assert "iref vddd iref" not in (typical / "reading.sp").read_text()

@@ -5,7 +5,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from hydracell import large_signal, measure, model, testbench
+from hydracell import large_signal, measure, model, modes, testbench
 
 # The bench around a synthetic PA in place of transistors: a linear driver (12 dB) ahead of a Rapp core (10 dB),
 # 22 dB in all. The transistor transients follow the same curve, shifted by an offset or with another
@@ -28,7 +28,7 @@ def cascade_dbm(drive_dbm, saturation_dbm, smoothness):
 def drives_of(saturation_dbm, smoothness):
     """Drives for 8 dBm out and for 1 dB of compression, in closed form."""
     limit = 10 ** (saturation_dbm / 20)
-    target = 10 ** (large_signal.TARGET_DBM / 20)
+    target = 10 ** (modes.MAIN.target_dbm / 20)
     linear8 = (target ** (-2 * smoothness) - limit ** (-2 * smoothness)) ** (-1 / (2 * smoothness))
     linear1 = limit * (10 ** (smoothness / 10) - 1) ** (1 / (2 * smoothness))
     return 20 * math.log10(linear8) - GAIN_DB, 20 * math.log10(linear1) - GAIN_DB
@@ -80,7 +80,7 @@ def synthetic(monkeypatch, tmp_path):
         netlist = tmp_path / "cells.spice"
         netlist.write_text("* cells of the synthetic PA\n")
         monkeypatch.setattr(testbench.Setup, "from_environment",
-                            classmethod(lambda cls: SimpleNamespace(folder=tmp_path, netlist=netlist)))
+                            classmethod(lambda cls: SimpleNamespace(folder=tmp_path, netlist=netlist, mode=modes.MAIN)))
         monkeypatch.setattr(testbench, "idle_current_ma", lambda *args, **kwargs: 6.0)
         return large_signal.main
 
@@ -100,7 +100,7 @@ def test_model_and_transistors_agree_on_a_known_curve(synthetic, capsys, tmp_pat
     run, ran = synthetic
     run(saturation, 1.0)()
     text = capsys.readouterr().out
-    assert printed(text, "model_drive_8dbm_dbm") == pytest.approx(drive8, abs=0.05)
+    assert printed(text, "model_drive_target_dbm") == pytest.approx(drive8, abs=0.05)
     assert printed(text, "model_p1db_drive_dbm") == pytest.approx(drive1, abs=0.1)
     assert printed(text, "model_p1db_dbm") == pytest.approx(cascade_dbm(drive1, saturation, 1.0), abs=0.1)
     assert printed(text, "model_gain_db") == pytest.approx(GAIN_DB, abs=0.05)  # the soft curve's lowest level is 0.03 dB down
@@ -177,7 +177,7 @@ def test_p1db_below_8dbm_on_both_is_printed_not_refused(synthetic, capsys):
     _, drive1 = drives_of(9.0, 2.0)
     assert printed(text, "model_p1db_dbm") == pytest.approx(6.8, abs=0.15)
     assert printed(text, "p1db_dbm") == pytest.approx(6.8, abs=0.1)
-    assert printed(text, "compression_at_model_8dbm_drive_db") > 1.0
+    assert printed(text, "compression_at_model_target_drive_db") > 1.0
 
 
 # INTEGRATION ENVIRONMENT
@@ -203,10 +203,10 @@ def test_package_ladder_starts_at_the_model_drives(synthetic, capsys):
     run(saturation_for(4.3), 1.0, package_loss_db=1.6)()
     text = capsys.readouterr().out
     assert run.packaged_ran[0] == large_signal.REFERENCE_DRIVE_DBM
-    assert run.packaged_ran[1] == pytest.approx(printed(text, "model_drive_8dbm_dbm"), abs=1e-3)
+    assert run.packaged_ran[1] == pytest.approx(printed(text, "model_drive_target_dbm"), abs=1e-3)
     assert printed(text, "package_p1db_start_dbm") == pytest.approx(printed(text, "model_p1db_drive_dbm"), abs=0.2)
     assert printed(text, "package_p1db_start_dbm") in [pytest.approx(drive, abs=1e-3) for drive in run.packaged_ran]
-    assert max(run.packaged_ran) > printed(text, "model_drive_8dbm_dbm") + 0.99  # 1.6 dB down needs a step up
+    assert max(run.packaged_ran) > printed(text, "model_drive_target_dbm") + 0.99  # 1.6 dB down needs a step up
 
 
 def test_package_out_of_reach_fails(synthetic):

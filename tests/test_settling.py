@@ -6,7 +6,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from hydracell import large_signal, measure, testbench
+from hydracell import large_signal, measure, modes, testbench
 from studies import settling
 
 CASES = Path(__file__).parent / "cases" / "settling"
@@ -247,7 +247,7 @@ def bench(monkeypatch, tmp_path):
         envelope = SimpleNamespace(drive_for=lambda pout: -18.3, compression=lambda: (-13.6, 11.8),
                                    front=SimpleNamespace(top=0.1))
         monkeypatch.setattr(testbench.Setup, "from_environment",
-                            classmethod(lambda cls: SimpleNamespace(folder=folder, vdd=VDD, vddd=VDDD, corner="tt")))
+                            classmethod(lambda cls: SimpleNamespace(folder=folder, vdd=VDD, vddd=VDDD, corner="tt", mode=modes.MAIN)))
         monkeypatch.setattr(testbench, "idle_current_ma", lambda *args, **kwargs: 5.77)
         monkeypatch.setattr(testbench, "simulate", simulate)
         monkeypatch.setattr(large_signal, "point", lambda *args, **kwargs: {"pout_dbm": -3.7})
