@@ -128,6 +128,17 @@ settling: netlists extract
 	rm -rf build/settling
 	signoff sim studies/settling.toml settling --corner $(SETTLING_CORNERS) --samples 0 -j 2 --out build/settling/run
 
+# The 5 dBm mode's operating point: transients over the match's load line and the quiescent current at the pads
+# and in the integration environment, one corner a job (build/mode_sweep/table.rst)
+MODE_SWEEP_CORNERS = tt,ss_hot,ss_cold_plow,ff_hot,sf_hot_high
+
+.PHONY: mode-sweep
+
+mode-sweep: netlists extract
+	rm -rf build/mode_sweep
+	signoff sim studies/mode_sweep.toml mode_sweep --corner $(MODE_SWEEP_CORNERS) --samples 0 -j 5 --out build/mode_sweep/run
+	$(PYTHON) -m studies.mode_sweep --table
+
 # CPU time of each bench at one corner, one signoff sim a bench, all side by side (build/bench_times.log)
 TIME_CORNER ?= tt
 

@@ -10,7 +10,7 @@ import numpy as np
 from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 
-from hydracell import iq_trim, measure, odd_loop, report, sparam, trim
+from hydracell import iq_trim, measure, modes, odd_loop, report, sparam, trim
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot", "ss_cold_plow", "sf_hot_high")
 COLOURS = {"tt": "black", "ss_hot": "tab:red", "ss_cold": "tab:blue", "ff_cold": "tab:cyan",
@@ -22,6 +22,7 @@ STYLE = {"font.size": 8, "axes.titlesize": 9, "figure.titlesize": 10, "legend.fo
 
 ODD_LOOP_CODE = 16
 EFFICIENCY_FROM_DBM = 0.0
+EFFICIENCY_BOUND_PCT = {"8dbm": 20.0, "5dbm": 15.0}   # the rows' least drain efficiency at each mode's output
 ODD_LOOP_CORNER = "tt"
 MODEL_COLUMNS = ("drive_dbm", "pout_dbm", "gain_db", "phase_deg")
 POINT_COLUMNS = ("drive_dbm", "pout_dbm", "gain_db", "drain_eff_pct", "supply_mw", "hd3_dbc")
@@ -150,6 +151,10 @@ def transistor_points_of(folder):
 
 # DRAWING
 
+def titled(title, mode):
+    return title if mode is modes.MAIN else f"{title}, {mode.target_dbm:g} dBm mode"
+
+
 @contextlib.contextmanager
 def drawing(path, title, panels=1):
     """A figure of the datasheet's size with its panels, saved to path when the block ends without an error."""
@@ -175,9 +180,9 @@ def corner_style(corner):
     return {"color": COLOURS.get(corner, "tab:gray"), "linewidth": 1.6 if corner == "tt" else 1.0}
 
 
-def s_parameters(runs, corners, path):
+def s_parameters(runs, corners, path, mode=modes.MAIN):
     found = {corner: s_parameters_of(runs.folder("sparam", corner)) for corner in corners}
-    with drawing(path, "S-parameters and Rollett K, 50 ohm ports, extracted core", 2) as (gains, stability):
+    with drawing(path, titled("S-parameters and Rollett K, 50 ohm ports, extracted core", mode), 2) as (gains, stability):
         for corner, (frequency, s11, s12, s21, s22) in found.items():
             ghz = frequency / 1e9
             for s, dashes in ((s21, "-"), (s11, "--"), (s22, ":")):
@@ -224,35 +229,36 @@ def odd_loop_gain(runs, riso_removed, path):
     return path
 
 
-def quiescent_current(runs, corners, path):
+def quiescent_current(runs, corners, path, mode=modes.MAIN):
     names = [iq_trim.held_name(temperature) for temperature in iq_trim.CHECK_TEMPERATURES]
     found = {}
     for corner in corners:
         figures = read_figures(runs.folder("iq_trim", corner) / "command.log", [*names, "trim_code"])
         found[corner] = ([figures[name] for name in names], int(figures["trim_code"]))
-    with drawing(path, "Total quiescent current after trim, extracted core") as (axes,):
+    with drawing(path, titled("Total quiescent current after trim, extracted core", mode)) as (axes,):
         for corner, (currents, code) in found.items():
             axes.plot(iq_trim.CHECK_TEMPERATURES, currents, "o-", label=f"{corner}, code {code}", **corner_style(corner))
+        target = mode.iq_ma
         for bound in (1 - trim.LIMIT, 1 + trim.LIMIT):
-            axes.axhline(trim.NOMINAL_MA * bound, color="gray", linestyle="--", linewidth=0.8)
-        axes.axhline(trim.NOMINAL_MA, color="gray", linewidth=0.5)
-        axes.text(iq_trim.CHECK_TEMPERATURES[0], trim.NOMINAL_MA * (1 + trim.LIMIT),
-                  f" limits {trim.NOMINAL_MA:g} mA \u00b1 {trim.LIMIT:.0%}", va="bottom", color="gray")
+            axes.axhline(target * bound, color="gray", linestyle="--", linewidth=0.8)
+        axes.axhline(target, color="gray", linewidth=0.5)
+        axes.text(iq_trim.CHECK_TEMPERATURES[0], target * (1 + trim.LIMIT),
+                  f" limits {target:g} mA \u00b1 {trim.LIMIT:.0%}", va="bottom", color="gray")
         axes.set_xticks(iq_trim.CHECK_TEMPERATURES)
         axes.set_xlabel("Temperature (\u00b0C)")
         axes.set_ylabel("Current from VDDPA (mA)")
-        axes.set_ylim(trim.NOMINAL_MA * (1 - 1.6 * trim.LIMIT), trim.NOMINAL_MA * (1 + 1.6 * trim.LIMIT))
+        axes.set_ylim(target * (1 - 1.6 * trim.LIMIT), target * (1 + 1.6 * trim.LIMIT))
         axes.legend(loc="lower right", ncols=2)
     return path
 
 
-def output_power(runs, corners, path):
+def output_power(runs, corners, path, mode=modes.MAIN):
     found = {}
     for corner in corners:
         folder = runs.folder("large_signal", corner)
         found[corner] = (model_curve_of(folder), transistor_points_of(folder))
     title = f"Output power and gain at {sparam.CARRIER / 1e9:g} GHz, model (lines) and extracted core (points)"
-    with drawing(path, title, 2) as (power, gain):
+    with drawing(path, titled(title, mode), 2) as (power, gain):
         for corner, (model, points) in found.items():
             style = corner_style(corner)
             power.plot(model["drive_dbm"], model["pout_dbm"], **style)
@@ -267,16 +273,17 @@ def output_power(runs, corners, path):
     return path
 
 
-def drain_efficiency(runs, corners, path):
+def drain_efficiency(runs, corners, path, mode=modes.MAIN):
     found = {corner: transistor_points_of(runs.folder("large_signal", corner)) for corner in corners}
-    with drawing(path, f"Drain efficiency at {sparam.CARRIER / 1e9:g} GHz, extracted core") as (axes,):
+    with drawing(path, titled(f"Drain efficiency at {sparam.CARRIER / 1e9:g} GHz, extracted core", mode)) as (axes,):
         for corner, points in found.items():
             # the gain reference at -30 dBm drive would only stretch the axis
             order = [index for index in np.argsort(points["pout_dbm"]) if points["pout_dbm"][index] >= EFFICIENCY_FROM_DBM]
             axes.plot(points["pout_dbm"][order], points["drain_eff_pct"][order], "o-", markersize=4, label=corner,
                       **corner_style(corner))
-        axes.axhline(20.0, color="grey", linestyle="--", linewidth=0.8, label="20 % at 8 dBm")
-        axes.axvline(8.0, color="grey", linestyle=":", linewidth=0.8)
+        bound = EFFICIENCY_BOUND_PCT[mode.name]
+        axes.axhline(bound, color="grey", linestyle="--", linewidth=0.8, label=f"{bound:g} % at {mode.target_dbm:g} dBm")
+        axes.axvline(mode.target_dbm, color="grey", linestyle=":", linewidth=0.8)
         axes.set_xlabel("Output power (dBm)")
         axes.set_ylabel("Drain efficiency (%)")
         axes.set_ylim(bottom=0)
@@ -298,7 +305,10 @@ def main(argv=None):
     parser.add_argument("--corners", default=",".join(CORNERS), help="corners to draw, with commas between them")
     parser.add_argument("--only", help="these plots, with commas between them: " + ", ".join(PLOTS))
     parser.add_argument("--out", default="doc/plots", help="folder for the PNG files")
+    parser.add_argument("--mode", default=modes.MAIN.name, choices=sorted(modes.MODES),
+                        help="the mode of the runs; a mode other than the main one adds its name to each file's")
     args = parser.parse_args(argv)
+    mode = modes.by_name(args.mode)
     chosen = args.only.split(",") if args.only else list(PLOTS)
     if unknown := [name for name in chosen if name not in PLOTS]:
         parser.error(f"there is no plot {', '.join(unknown)}")
@@ -312,11 +322,11 @@ def main(argv=None):
     riso_removed = Runs([args.riso_removed]) if args.riso_removed else None
     out = Path(args.out)
     for name in chosen:
-        path = out / f"{name}.png"
+        path = out / (f"{name}.png" if mode is modes.MAIN else f"{name}_{mode.name}.png")
         if name == "odd_loop_gain":
             odd_loop_gain(runs, riso_removed, path)
         else:
-            PLOTS[name](runs, corners, path)
+            PLOTS[name](runs, corners, path, mode)
         print(f"wrote {path}")
 
 

@@ -50,7 +50,8 @@ def point(setup, drive_dbm, code, runs, kick=False, packaged=False):
     driver_w = -measure.average(time, table[:, 3], start, end) * setup.vddd
     out_w = abs(output) ** 2 / (2 * 50.0)
     found = {"drive_dbm": drive_dbm, "pout_dbm": measure.dbm(out_w), "hd3_dbc": measure.load_power_dbm(third, 50) - measure.dbm(out_w),
-             "drain_eff_pct": 100 * out_w / cells_w, "supply_mw": (cells_w + driver_w) * 1e3}
+             "drain_eff_pct": 100 * out_w / cells_w, "supply_mw": (cells_w + driver_w) * 1e3,
+             "vddpa_ma": cells_w / setup.vdd * 1e3}
     if not packaged:
         drains_w = sum(0.5 * (measure.phasor(time, table[:, 4 + side], CARRIER, periods=PERIODS)
                               * np.conj(measure.phasor(time, table[:, 6 + side], CARRIER, periods=PERIODS))).real for side in (0, 1))

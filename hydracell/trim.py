@@ -1,7 +1,9 @@
 import math
 import numbers
 
-NOMINAL_MA = 6.0
+from hydracell import modes
+
+NOMINAL_MA = modes.MAIN.iq_ma
 LIMIT = 0.06  # trimmed error allowed by the specification
 MIDSCALE = 16
 CODE_MAX = 31
@@ -87,7 +89,7 @@ def pins_to_code(levels):
 
 # TESTER PROCEDURE
 
-def parse_reading(text):
+def parse_reading(text, target_ma=NOMINAL_MA):
     words = text.split()
     if not words:
         raise TrimError("missing VDDPA reading")
@@ -97,19 +99,44 @@ def parse_reading(text):
         value = float(words[0])
     except ValueError:
         raise TrimError(f"VDDPA reading {words[0]!r} is not a number") from None
-    return check_reading(value)
+    return check_reading(value, target_ma)
 
 
-def procedure_line(text):
+def procedure_line(text, target_ma=NOMINAL_MA):
     """The tester's line for one midscale reading in mA: code and the five pin levels."""
-    reading = parse_reading(text)
-    code = trim_code(reading)
+    reading = parse_reading(text, target_ma)
+    code = trim_code(reading, target_ma)
     levels = " ".join(f"{pin}={level}" for pin, level in zip(TRIM_PINS, code_to_pins(code)))
     return f"{reading:.4f} mA: code {code:2d}  {levels}  expected {predicted_ma(reading, code):.3f} mA"
 
 
+def split_mode(arguments):
+    """(mode name, the other arguments) from --mode NAME or --mode=NAME anywhere; the main mode where none is given."""
+    rest, name = [], modes.MAIN.name
+    words = iter(arguments)
+    for word in words:
+        if word == "--mode":
+            name = next(words, None)
+            if name is None:
+                raise modes.ModeError("--mode needs a mode name")
+        elif word.startswith("--mode="):
+            name = word.removeprefix("--mode=")
+        else:
+            rest.append(word)
+    return modes.by_name(name), rest
+
+
 def main(arguments, lines, out, errors):
-    """One reading from the arguments, or one a line from standard input for a lot. Returns the exit status."""
+    """One reading from the arguments, or one a line from standard input for a lot. Returns the exit status.
+
+    --mode NAME (8dbm, the main mode, or 5dbm) trims to that mode's quiescent current, with the window computed
+    for it; an unknown name is refused with status 2.
+    """
+    try:
+        mode, arguments = split_mode(arguments)
+    except modes.ModeError as error:
+        errors.write(f"trim: {error}\n")
+        return 2
     if len(arguments) > 1:
         errors.write(f"trim: one reading at a time, not {len(arguments)}; a lot comes one a line on standard input\n")
         return 2
@@ -120,7 +147,7 @@ def main(arguments, lines, out, errors):
     status = 0
     for number, text in enumerate(readings, 1):
         try:
-            out.write(procedure_line(text) + "\n")
+            out.write(procedure_line(text, mode.iq_ma) + "\n")
         except TrimError as error:
             where = f"line {number}: " if not arguments else ""
             errors.write(f"trim: {where}{error}\n")

@@ -58,3 +58,26 @@ def test_table_replaces_only_the_text_between_markers():
 def test_missing_or_misplaced_markers_fail(document):
     with pytest.raises(measure.MeasurementError, match="needs one line"):
         characteristics.replace_table(document, "table")
+
+
+def test_each_mode_replaces_its_own_table():
+    begin, end = characteristics.markers("5dbm")
+    document = (f"Intro\n\n{characteristics.BEGIN}\nmain\n{characteristics.END}\n\nModes\n\n{begin}\nfive\n{end}\n")
+    main = characteristics.replace_table(document, f"{characteristics.BEGIN}\nnew main\n{characteristics.END}")
+    assert "new main" in main and "\nfive\n" in main and "\nmain\n" not in main
+    five = characteristics.replace_table(document, f"{begin}\nnew five\n{end}", "5dbm")
+    assert "new five" in five and "\nmain\n" in five and "\nfive\n" not in five
+
+
+def test_a_mode_without_its_markers_is_refused():
+    document = f"{characteristics.BEGIN}\nmain\n{characteristics.END}\n"
+    with pytest.raises(measure.MeasurementError, match="5dbm"):
+        characteristics.replace_table(document, "table", "5dbm")
+
+
+def test_5dbm_rows_are_rows_of_its_configuration():
+    import tomllib
+    from pathlib import Path
+    with open(Path(__file__).resolve().parent.parent / "signoff" / "pa_5dbm.toml", "rb") as stream:
+        names = {entry["name"] for entry in tomllib.load(stream)["spec"]}
+    assert {row[0] for row in characteristics.ROWS_5DBM} <= names

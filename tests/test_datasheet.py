@@ -49,6 +49,18 @@ def test_command_draws_every_plot(case, tmp_path):
     assert sorted(path.stem for path in (tmp_path / "plots").glob("*.png")) == sorted(datasheet.PLOTS)
 
 
+def test_a_second_mode_names_its_files(case, tmp_path):
+    datasheet.main([str(case / "run"), "--corners", ",".join(CORNERS), "--mode", "5dbm", "--only",
+                    "output_power,drain_efficiency,quiescent_current", "--out", str(tmp_path / "plots")])
+    assert sorted(path.stem for path in (tmp_path / "plots").glob("*.png")) == [
+        "drain_efficiency_5dbm", "output_power_5dbm", "quiescent_current_5dbm"]
+
+
+def test_unknown_mode_is_refused(case, tmp_path):
+    with pytest.raises(SystemExit):
+        datasheet.main([str(case / "run"), "--mode", "9dbm", "--out", str(tmp_path / "plots")])
+
+
 # REFUSED INPUT
 
 MISSING = [

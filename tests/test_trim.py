@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from hydracell import trim
+from hydracell import modes, trim
 from hydracell.trim import TrimError, code_to_pins, pins_to_code, trim_code
 
 
@@ -192,3 +192,40 @@ def test_tester_reads_a_lot_and_flags_each_bad_line():
 def test_tester_with_no_reading_fails():
     done = procedure()
     assert done.returncode == 1 and "missing" in done.stderr
+
+
+# MODES
+@pytest.mark.parametrize("mode", sorted(modes.MODES))
+@pytest.mark.parametrize("end", [0, 1])
+def test_tester_takes_each_modes_window(mode, end):
+    target = modes.by_name(mode).iq_ma
+    edge = trim.window(target)[end]
+    inside = edge * (1.0001 if end == 0 else 0.9999)
+    outside = edge * (0.9999 if end == 0 else 1.0001)
+    done = procedure("--mode", mode, f"{inside:.6f}")
+    assert done.returncode == 0, done.stderr
+    code = int(done.stdout.split("code")[1].split()[0])
+    assert abs(trim.predicted_ma(inside, code) / target - 1) <= trim.ACCEPTED
+    done = procedure(f"--mode={mode}", f"{outside:.6f}")
+    assert done.returncode == 1 and "outside the trim window" in done.stderr and len(done.stderr.splitlines()) == 1
+
+
+def test_5dbm_mode_known_codes():
+    # 3 mA target: a midscale reading on target keeps code 16; 2.5 mA needs 3 / 2.5 x 39.7 - 23.7 = 23.94, code 24
+    assert procedure("--mode", "5dbm", "3.0").stdout.split("code")[1].split()[0] == "16"
+    assert procedure("--mode", "5dbm", "2.5").stdout.split("code")[1].split()[0] == "24"
+    assert modes.by_name("5dbm").iq_ma == 3.0
+
+
+def test_5dbm_reading_is_refused_in_the_main_mode():
+    # 3 mA is inside the 5 dBm mode's window and far under the main mode's
+    assert procedure("3.0").returncode == 1
+    assert procedure("--mode", "5dbm", "6.0").returncode == 1
+
+
+@pytest.mark.parametrize("arguments", [("--mode", "9dbm", "3.0"), ("--mode=", "3.0"), ("3.0", "--mode")])
+def test_unknown_mode_fails_with_one_line(arguments):
+    done = procedure(*arguments)
+    assert done.returncode == 2
+    assert done.stdout == ""
+    assert len(done.stderr.splitlines()) == 1 and done.stderr.startswith("trim: ")
