@@ -57,6 +57,7 @@ ROWS_5DBM = [
     ("k_factor_chipscale", "Least Rollett K", "0.1 to 10 GHz, chip-scale package", TRANSISTORS, 2),
     ("k_factor_window", "Least Rollett K", "0.1 to 10 GHz, grounds at 0.2 nH, supplies at 0.1 and 2 nH", TRANSISTORS, 2),
     ("k_factor_window_goal", "Least Rollett K", "0.1 to 10 GHz, grounds at 0.3 nH, supplies at 0.1 and 2 nH", TRANSISTORS, 2),
+    ("gain_peak", "Gain peak over the carrier's gain", "0.1 to 10 GHz, die level", TRANSISTORS, 2),
     ("odd_loop_gain", "Odd-mode loop gain", "at a zero-phase crossing, 0.1 to 10 GHz", TRANSISTORS, 3),
     ("odd_margin", "Odd-mode phase margin", "0.1 to 10 GHz", TRANSISTORS, 1),
     ("drain_load", "Load line at each drain", "small signal, at the pads", TRANSISTORS, 0),

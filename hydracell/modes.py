@@ -31,7 +31,7 @@ class Mode:
 
 MODES = {
     "8dbm": Mode("8dbm", "pa_match", 8.0, 6.0),
-    "5dbm": Mode("5dbm", "pa_match_5dbm", 5.0, 3.0),
+    "5dbm": Mode("5dbm", "pa_match_5dbm", 5.0, 3.5),
 }
 MAIN = MODES["8dbm"]
 

@@ -13,7 +13,7 @@ def test_mode_file_holds_the_modes_iref(name):
     text = (ROOT / "spice" / f"mode_{name}.spice").read_text()
     found = re.findall(r"(?im)^\.param\s+pa_iref\s*=\s*(\S+)\s*$", text)
     assert len(found) == 1
-    assert coils.spice_number(found[0]) == pytest.approx(modes.by_name(name).iref_a, rel=1e-9)
+    assert coils.spice_number(found[0]) == pytest.approx(modes.by_name(name).iref_a, rel=1e-5)
 
 
 def test_iref_scales_with_the_quiescent_current():

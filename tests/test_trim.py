@@ -211,19 +211,20 @@ def test_tester_takes_each_modes_window(mode, end):
 
 
 def test_5dbm_mode_known_codes():
-    # 3 mA target: a midscale reading on target keeps code 16; 2.5 mA needs 3 / 2.5 x 39.7 - 23.7 = 23.94, code 24
-    assert procedure("--mode", "5dbm", "3.0").stdout.split("code")[1].split()[0] == "16"
-    assert procedure("--mode", "5dbm", "2.5").stdout.split("code")[1].split()[0] == "24"
-    assert modes.by_name("5dbm").iq_ma == 3.0
+    # 3.5 mA target: a midscale reading on target keeps code 16; 3.0 mA needs 3.5 / 3.0 x 39.7 - 23.7 = 22.62,
+    # code 23
+    assert procedure("--mode", "5dbm", "3.5").stdout.split("code")[1].split()[0] == "16"
+    assert procedure("--mode", "5dbm", "3.0").stdout.split("code")[1].split()[0] == "23"
+    assert modes.by_name("5dbm").iq_ma == 3.5
 
 
 def test_5dbm_reading_is_refused_in_the_main_mode():
-    # 3 mA is inside the 5 dBm mode's window and far under the main mode's
-    assert procedure("3.0").returncode == 1
-    assert procedure("--mode", "5dbm", "6.0").returncode == 1
+    # 3.5 mA is inside the 5 dBm mode's window and far under the main mode's
+    assert procedure("3.5").returncode == 1
+    assert procedure("--mode", "5dbm", "7.0").returncode == 1
 
 
-@pytest.mark.parametrize("arguments", [("--mode", "9dbm", "3.0"), ("--mode=", "3.0"), ("3.0", "--mode")])
+@pytest.mark.parametrize("arguments", [("--mode", "9dbm", "1.5"), ("--mode=", "1.5"), ("1.5", "--mode")])
 def test_unknown_mode_fails_with_one_line(arguments):
     done = procedure(*arguments)
     assert done.returncode == 2

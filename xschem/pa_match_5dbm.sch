@@ -8,7 +8,10 @@ T {FEED COIL} 100 -360 0 0 0.4 0.4 {}
 C {devices/ind.sym} 100 -200 0 0 {name=L1
 m=1
 value=7.27n}
-T {DC feed and shunt arm of the L-section} 130 -250 0 0 0.25 0.25 {}
+T {DC feed and shunt arm of the L-section. With the series coil it puts
+34 + j26 ohm at OUTC, a 700 ohm load line at each drain, the highest
+line of the mode's sweep that keeps P1dB at 6 dBm in the package at
+3.5 mA; the drain stays resonated as in the 8 dBm mode} 130 -250 0 0 0.25 0.25 {}
 C {devices/lab_pin.sym} 100 -230 0 0 {name=p1 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 100 -170 0 0 {name=p2 sig_type=std_logic lab=coil}
 C {devices/res.sym} 200 -200 0 0 {name=R1_loss
@@ -21,7 +24,8 @@ T {SERIES COIL} 500 -360 0 0 0.4 0.4 {}
 C {devices/ind.sym} 500 -200 0 0 {name=L2
 m=1
 value=1.63n}
-T {series arm of the L-section} 530 -250 0 0 0.25 0.25 {}
+T {series arm of the L-section, +j25 ohm
+ahead of the DC block} 530 -250 0 0 0.25 0.25 {}
 C {devices/lab_pin.sym} 500 -230 0 0 {name=p20 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 500 -170 0 0 {name=p21 sig_type=std_logic lab=series}
 C {devices/res.sym} 600 -200 0 0 {name=R2_loss
