@@ -139,16 +139,19 @@ mode-sweep: netlists extract
 	signoff sim studies/mode_sweep.toml mode_sweep --corner $(MODE_SWEEP_CORNERS) --samples 0 -j 5 --out build/mode_sweep/run
 	$(PYTHON) -m studies.mode_sweep --table
 
-# CPU time of each bench at one corner, one signoff sim a bench, all side by side (build/bench_times.log)
+# CPU time of each bench at one corner, one signoff sim a bench, all side by side (build/bench_times.log). The 5 dBm
+# mode's: make bench-times TIME_CONFIG=signoff/pa_5dbm.toml TIME_BENCHES="drive drain_load sparam ..."
 TIME_CORNER ?= tt
+TIME_CONFIG ?= signoff/pa.toml
+TIME_BENCHES ?= $(BENCHES)
 
 .PHONY: bench-times
 
 bench-times: netlists extract
 	@rm -f build/bench_times.log; \
-	for bench in $(BENCHES); do \
+	for bench in $(TIME_BENCHES); do \
 	  ( /usr/bin/time -f "$$bench $(TIME_CORNER) %U s user %S s system %e s wall" -a -o build/bench_times.log \
-	    signoff sim signoff/pa.toml $$bench --corner $(TIME_CORNER) --samples 0 --out build/bench_times/$$bench \
+	    signoff sim $(TIME_CONFIG) $$bench --corner $(TIME_CORNER) --samples 0 --out build/bench_times/$$bench \
 	    > /dev/null 2>&1 || echo "$$bench failed" >> build/bench_times.log ) & \
 	done; wait; sort build/bench_times.log
 

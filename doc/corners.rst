@@ -728,3 +728,67 @@ band of the K rows, and die-level K fails there. The mismatch rows were not run 
 An earlier form of the study put the capacitance across the coil as drawn, which raised its inductance at the
 carrier by 1 / (1 - 1 / m^2), 19 % at m = 2.5, and so detuned the network instead of testing the coil.
 
+
+5 dBm mode sweep
+----------------
+
+The 5 dBm mode's operating point comes from ``make mode-sweep`` (``studies/mode_sweep.py``), run on 2026-12-22
+before the match was set. Each point is a copy of the corner's netlist with pa_match_5dbm's feed and series
+coils set by the hand design for one load line at the pads, with the drain's parallel reactance held at the
+8 dBm mode's, and IREF scaled for one quiescent current, trimmed at 27 C. At the pads and in the integration
+environment a ladder of transients of the whole PA runs from 3 dB under the small-signal 5 dBm drive to 1 dB
+of compression. The grid was 600 to 750 ohm by 2.5 to 3.5 mA at tt, ss_hot, ss_cold_plow, ff_hot and
+sf_hot_high, and four further runs of the same study added 2.0 mA (650 and 700 ohm), 1.5 mA (700 and 750 ohm),
+800 and 850 ohm at 1.5 mA, and 900 ohm at 1.5 mA at ss_hot and ss_cold_plow. Points at 1.0 mA were tried and
+dropped: at ff_hot the small-signal gain at -30 dBm had fallen so far that the ladder's first run already gave
+7 dBm. doc/mode_sweep.rst holds every point.
+
+The rule was the most drain efficiency at 5 dBm that keeps P1dB at 6 dBm or more at every corner at the pads
+and in the package, and gain of 10 dB. Efficiency rises as the current falls, and P1dB in the package falls
+as the load line rises:
+
+.. list-table:: Worst over the five corners and both places (doc/mode_sweep.rst)
+   :header-rows: 1
+
+   * - Load line (ohm)
+     - Iq (mA)
+     - Least P1dB (dBm)
+     - Least drain efficiency (%)
+     - Least die-level K (doc/failures.rst)
+   * - 700
+     - 3.5
+     - 6.41 (ss_hot, package)
+     - 19.36 (ff_hot, pads)
+     - 1.35
+   * - 750
+     - 3.5
+     - 5.96 (ss_hot, package)
+     - 19.66 (ff_hot, pads)
+     - 1.44
+   * - 700
+     - 3.0
+     - 6.48 (ss_hot, package)
+     - 20.88 (ff_hot, pads)
+     - 0.96
+   * - 700
+     - 2.0
+     - 7.22 (ss_cold_plow, package)
+     - 23.88 (ff_hot, pads)
+     - -0.42
+   * - 850
+     - 1.5
+     - 6.50 (ss_cold_plow, package)
+     - 26.88 (ff_hot, pads)
+     - -1.27 (sf_hot_high; below 1 at all seven corners)
+   * - 900
+     - 1.5
+     - 5.65 (ss_cold_plow, package)
+     - ss_hot and ss_cold_plow only
+     -
+
+By that rule alone the point would be 850 ohm at 1.5 mA, but there die-level K is below 1 at the carrier, and
+it stays below 1 up to 3.0 mA at 700 ohm. The built point is 700 ohm at 3.5 mA. At tt there the VDDPA current
+at 5 dBm is 4.43 mA and the supply power 24.15 mW (sweep) against the 5.5 mA and 28 mW lines. The mode's own
+run gives 24.16 mW, drain efficiency 19.41 % at ff_hot and 21.68 % at tt, and P1dB 6.40 dBm at ss_hot in the
+package (README, 5 dBm mode). The studies of the main mode (crossings, coil self-resonance, package sweep,
+Riso spread, settling) were not repeated in the 5 dBm mode.

@@ -5,9 +5,9 @@ The plan was reviewed before design work by reviewers who saw only the specifica
 worked cases by hand and with short calculations; nothing was simulated at review. A second reading of the
 plan added case E1. The first cut was then reviewed as built (R15 to R21), with short runs of the project's
 benches, and the drawn core, the model and the datasheet after it (R22 to R27, and R29, R31 and R32 of the
-review of the later plan; R24, R28 and R30 belong to the second match), and the package work as built (R36 to
-R40 and R44 of the fourth review and of the review of the integration plan; R41 to R43 belong to the second
-match). Each finding below has the run or
+review of the later plan), the package work as built (R36 to R40 and R44 of the fourth review and of the
+review of the integration plan), and the second match as built (R24, R28, R29, R30 and R41 to R43). Each
+finding below has the run or
 test that covers it in this project. "The full run" is ``signoff run signoff/pa.toml`` on the drawn core: of
 2026-12-21 for R1 to R21 and M1 to M3, and in ``.ci/run`` of 2026-12-22, whose figures the README lists, for
 R22 onwards.
@@ -250,8 +250,55 @@ R22 onwards.
      - margin
      - A second lever is tried and recorded. Less network loss with a higher load line, from L-section arms on
        the drain's own capacitance, met both targets at every sign-off corner. The match's own repair, as the
-       load-line selector, comes with the second match.
-     - doc/attempts.rst, drain efficiency; p1db and drain_efficiency in the full run.
+       load-line selector, comes with the second match. The drain_load bench prints the load line as
+       abs(Z)^2 / Re Z of the arm with its coil's resistance, with the loss of arms and match, in both modes
+       at every corner.
+     - doc/attempts.rst, drain efficiency; p1db and drain_efficiency in the full run; drain_load in both
+       configurations (README, 5 dBm mode).
+   * - R24
+     - The documents' load line was not the circuit's, and the match was a bias tee.
+     - minor
+     - The drain_load bench prints the drain load, Z_OUTC and the loss of arms and match for each mode at every
+       corner, and the documents carry its figures: 428 to 444 ohm at the pads in the 8 dBm mode, 682 to 706
+       ohm in the 5 dBm mode, whose match is an L-section (feed coil and series coil) that selects the load
+       line.
+     - drain_load in ``signoff run signoff/pa.toml`` and ``signoff/pa_5dbm.toml``; tests/test_drain_load.py.
+   * - R28
+     - The 5 dBm mode's efficiency was a hand figure.
+     - blocks the mode
+     - A recorded transient sweep over the load line and the quiescent current at tt, ss_hot, ss_cold_plow,
+       ff_hot and sf_hot_high, at the pads and in the integration environment, chose the point. The sweep
+       favoured 1.5 mA and 850 ohm, where K falls below 1 at the carrier, so the built point is 3.5 mA and
+       700 ohm, with drain efficiency 19.41 % at least (ff_hot) and 21.68 % at tt against the 18 % target.
+     - ``make mode-sweep`` (doc/mode_sweep.rst, doc/corners.rst); drain_efficiency and
+       drain_efficiency_target in ``signoff run signoff/pa_5dbm.toml``.
+   * - R30
+     - A 3 to 4 mA target was mostly out of the DAC's reach.
+     - blocks the trim
+     - IREF is scaled with the mode's target, 58.3 uA for 3.5 mA, so code 16 sits on the target and the
+       window is computed for it (2.4539 to 6.0622 mA). The datasheet states the mode's IREF.
+     - tests/test_trim.py (each mode's window edges, an unknown mode); iq_trimmed and iq_trimmed_mismatch in
+       ``signoff/pa_5dbm.toml`` (4.02 % worst, tt sample 19).
+   * - R41
+     - The 5 dBm point at 950 ohm fails in the package.
+     - blocks the mode as planned
+     - The sweep ran from 600 to 900 ohm and judged P1dB in the package. At 3.5 mA P1dB in the package falls
+       under 6 dBm above 700 ohm (5.96 dBm at 750 ohm, ss_hot); at 1.5 mA it does above 850 ohm (5.65 dBm at
+       900 ohm, ss_cold_plow). The built network loses 0.94 to 0.96 dB at the pads and 1.09 to 1.12 dB
+       behind the lead, inside the 1.0 and 1.55 dB lines.
+     - doc/mode_sweep.rst; p1db_package and network_loss_package in ``signoff/pa_5dbm.toml``.
+   * - R42
+     - The 28 mW supply line needs less quiescent current than the DAC reaches.
+     - margin
+     - IREF is scaled from the start of the sweep. At 3.5 mA and 700 ohm the VDDPA current at 5 dBm at tt is
+       4.43 mA against 5.5 mA, and the supply power 24.16 mW.
+     - doc/mode_sweep.rst; supply_power in ``signoff/pa_5dbm.toml``.
+   * - R43
+     - The mode's sweep omitted the corner that bounds P1dB in the package.
+     - margin
+     - ss_hot is a sweep corner and an integration corner of the mode. It bounds P1dB in the package at the
+       built point (6.40 dBm).
+     - doc/mode_sweep.rst; p1db_package at ss_hot in ``signoff/pa_5dbm.toml``.
    * - R31
      - K over a full package grid cannot hold: the output current returns through the ground wires while the
        RF ports return on the board.
@@ -287,7 +334,8 @@ R22 onwards.
    * - R38
      - The pending list said nothing was open while the second output match was not built.
      - minor
-     - signoff/pending lists the second output match for 5 dBm under a key with no colon.
+     - signoff/pending listed the second output match for 5 dBm under a key with no colon until it was built
+       with signoff/pa_5dbm.toml; the list is now empty.
      - signoff/pending as ``.ci/run`` prints it.
    * - R39
      - The odd-mode figure has a narrow window in Riso: 20 % high read 0.527 at ss_hot.
@@ -368,7 +416,8 @@ These departures from the reviewed plan have not been through a review yet.
 - The VDDPA decoupling in pa_match is one 80 pF MIM in series with 4.0 ohm. The driver's VDDD has no RF
   decoupling, and pa_bias has no VDDD damper.
 - The combiner's arms are L sections of 11.0 nH on the drawn drain's own capacitance, with no capacitor at
-  OUTC, which lifts the load line to about 480 ohm. The match is the feed coil (8.28 nH) and an 18 pF DC block.
+  OUTC. With the match's feed coil (8.28 nH) and, since the integration work, a 7 pF DC block, the drain_load
+  bench reads 428 to 444 ohm at the drains at the pads, in place of the design figure of about 480 ohm.
 - Each finger array of the extraction is merged into one finger repeated by m.
 
 Changes made for the integration environment
@@ -380,3 +429,14 @@ These departures from the reviewed plan have not been through a review yet.
   the load line at the pads down and in the package up less than before.
 - The feed coil's cold end stays on the VDDPA pin's damped decoupling. The plan's second lever, holding it on
   die, cost P1dB.
+
+Changes made for the 5 dBm mode
+-------------------------------
+
+- pa_match_5dbm (7.27 nH feed coil, 1.63 nH series coil, the 7 pF DC block and the same VDDPA decoupling)
+  replaces pa_match. ``signoff/pa_5dbm.toml`` binds pa_back to ``spice/pa_back_5dbm.spice`` and includes
+  ``spice/mode_5dbm.spice`` (IREF 58.3 uA), so the benches are shared.
+- The mode idles at 3.5 mA. The sweep's most efficient points, at 1.5 to 2.5 mA, have die-level K under 1 at the
+  carrier.
+- large_signal, iq_trim, the trim procedure, the characteristics table and the plots take the mode's target.
+- gain_peak is a row of the mode, which catches its planted fault (the feed coil at a tenth).

@@ -307,3 +307,72 @@ Block transients did not follow the settling time
 - Cause: front_point and back_point built their runs without a stop time.
 - Fix: both take SETTLE and PERIODS from large_signal, and the phasors use the same number of periods as the
   averaging window.
+
+Mode chosen by .if broke the kit's models
+-----------------------------------------
+
+- Seen: with each bench's top instance under ``.if (pa_mode == 5)``, every deck at every corner stopped with
+  "Undefined parameter" and "Cannot compute substitute" in the kit's model files.
+- Cause: with any ``.if`` in the deck ngspice evaluates every ``.param`` line of the combined SKY130 models at
+  once, and some of them name parameters that the corner's files never define.
+- Fix: the mode is chosen by the configuration. ``signoff/pa_5dbm.toml`` binds pa_back to
+  ``spice/pa_back_5dbm.spice``, signoff drops the decks' own pa_back, and ``spice/mode_NAME.spice`` brings the
+  mode's IREF through ``[spice] include``. A first form, with pa_frame in the included file, left every block
+  out of the run, because signoff supplies only the blocks that the deck's own instances reach.
+
+Sweep ladder ran out at 3.6 V and low current
+---------------------------------------------
+
+- Seen: the first mode sweep stopped at ff_hot and sf_hot_high, 600 ohm and 2.5 mA: no 1 dB of compression after
+  12 runs of 1 dB, 12.3 dBm out.
+- Cause: toward class B the gain rises with drive before it falls, so the 1 dB point lies some 8 dB of drive
+  above the 5 dBm drive.
+- Fix: the ladder takes 2 dB steps once the output passes 6 dBm and adds one run between the last two, at most
+  20 runs.
+
+Most efficient 5 dBm point is potentially unstable
+--------------------------------------------------
+
+- Seen: at the sweep's best point (850 ohm, 1.5 mA, least drain efficiency 26.9 %), die-level K was below 1 at
+  2.37 to 2.45 GHz at all seven corners (-1.27 at sf_hot_high to 0.81 at ff_hot); abs(S22) read 1.011 at the carrier at tt.
+- Cause: at low idle current the cells' output reflection exceeds 1 near the carrier. K rose with the current
+  and, at a given current, with the load line. An S-parameter scan of the mode at the seven corners, on the
+  project with pa_iref and the two coils changed, gave the least K below:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Load line (ohm)
+       - 2.0 mA
+       - 2.5 mA
+       - 3.0 mA
+       - 3.5 mA
+       - 4.0 mA
+     * - 650
+       - -0.56
+       - 0.32
+       - 0.84
+       -
+       -
+     * - 700
+       - -0.42
+       - 0.46
+       - 0.96
+       - 1.35
+       - 1.65
+     * - 750
+       -
+       -
+       - 1.07
+       - 1.44
+       - 1.73
+     * - 850
+       - -0.09
+       - 0.77
+       - 1.24
+       -
+       -
+
+- Fix: the mode idles at 3.5 mA, the least current whose least K is above 1.3 at 700 ohm, and the load line is
+  the sweep's highest at 3.5 mA with P1dB of 6 dBm in the package (700 ohm). The rows k_factor to
+  k_factor_window_goal of ``signoff/pa_5dbm.toml`` hold it.

@@ -5,9 +5,11 @@ self-biased inverter drives a lumped Wilkinson-type splitter, which feeds two ca
 parallel. Their drains meet in a lumped Wilkinson-type combiner, and an isolation resistor across the two
 drains damps the odd-mode loop that the two cells form through their shared split and combine nodes. The
 combiner's arms are L sections on the drains' own capacitance, and with the match's 7 pF DC block each cell
-sees a load line of about 440 ohm at the pads and 575 ohm behind the package's output lead. The match feeds the
-drains and blocks the DC, and a trimmed bias mirror sets the cells' quiescent
-current from a bench reference. The main figure is at least 8 dBm at 1 dB compression into 50 ohm.
+sees a load line of 428 to 444 ohm at the pads and 557 to 578 ohm behind the package's output lead (drain_load
+bench, every corner). The match feeds the drains and blocks the DC, and a trimmed bias mirror sets the cells'
+quiescent current from a bench reference. The main figure is at least 8 dBm at 1 dB compression into 50 ohm.
+A second output match, chosen at integration, gives the 5 dBm mode with a higher load line and a third of the
+idle current's power (see 5 dBm mode below).
 
 ```
           VDDD (1.62 to 1.98 V)                                 VDDPA (3.0 to 3.6 V)
@@ -170,6 +172,71 @@ coil self-resonance). The integration environment takes that least self-resonanc
 carries about 205 fF and resonates near 3.3 GHz, so the rows do not hold for the kit's on-die spirals as they
 are.
 
+## 5 dBm mode
+
+The second mode keeps the driver, splitter, drawn core, combiner and bias and replaces pa_match with
+pa_match_5dbm, whose feed coil and series coil form an L-section that puts 34 + j26 ohm at OUTC. Each drain
+then sees 682 to 706 ohm at the pads and 863 to 890 ohm behind the RF lead, against 428 to 444 and 557 to 578
+ohm in the 8 dBm mode. The cells idle at 3.5 mA in place of 6 mA. IREF is scaled with it, to 58.3 uA, so the
+trim DAC works about midscale as in the main mode, and the trim takes the mode's target
+(`python3 -m hydracell.trim --mode 5dbm READING`). `signoff/pa_5dbm.toml` binds pa_back (the combiner and the
+match) to `spice/pa_back_5dbm.spice` and includes `spice/mode_5dbm.spice` (pa_iref), so every bench runs the
+mode unchanged, and pa_top read that way is pa_top_5dbm.
+
+| Mode | Match | Z_OUTC at tt (ohm) | Load line at the drain, pads and behind the RF lead (ohm) | Network loss, pads and lead (dB) | Iq (mA) | IREF (uA) |
+|---|---|---|---|---|---|---|
+| 8 dBm | pa_match: 8.28 nH feed coil, 7 pF block | 48.5 + j9.5 | 428 to 444, 557 to 578 | 0.59 to 0.60, 0.69 to 0.70 | 6.0 | 100 |
+| 5 dBm | pa_match_5dbm: 7.27 nH feed coil, 1.63 nH series coil, 7 pF block | 34.5 + j26.4 | 682 to 706, 863 to 890 | 0.94 to 0.96, 1.09 to 1.12 | 3.5 | 58.3 |
+
+The operating point comes from `make mode-sweep` (doc/mode_sweep.rst, discussed in doc/corners.rst): transients
+of the whole PA over the load line (600 to 900 ohm) and the quiescent current (1.5 to 3.5 mA) at tt, ss_hot,
+ss_cold_plow, ff_hot and sf_hot_high, at the pads and in the integration environment. Efficiency rises as the
+cells go toward class B, and the highest line that keeps P1dB at 6 dBm in the package at 1.5 mA is 850 ohm
+(26.9 % at ff_hot, 6.50 dBm at ss_cold_plow in the package). That point has K below 1 at the carrier at all
+seven corners: the cells' output reflection passes 1 at low current (doc/failures.rst). An S-parameter scan over IREF
+and the load line put the least die-level K above 1.3 only from 3.5 mA. At 3.5 mA the sweep's highest line with
+6 dBm in the package is 700 ohm (6.41 dBm at ss_hot in the package, 19.4 % at ff_hot), which is the built
+point.
+
+All figures below are from `signoff run signoff/pa_5dbm.toml` in `.ci/run` on a clean clone on 2026-12-22,
+read from `build/signoff/pa_5dbm/spec/values.csv`, every core extracted as in the main mode. The limits are
+the project's own for this mode.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | ss_cold_plow | sf_hot_high | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| Output P1dB (dBm) | at least 5 | 9.59 | 8.28 | 8.38 | 9.91 | 10.10 | 8.32 | 10.49 | met |
+| Output P1dB in the integration environment (dBm) | at least 5 | 7.34 | 6.40 |  |  |  | 6.75 | 8.13 | met |
+| Drain efficiency at 5 dBm (%) | at least 15 | 21.68 | 23.35 | 24.17 | 19.83 | 19.41 | 24.05 | 19.54 | met |
+| Drain efficiency at 5 dBm, integration environment (%) | at least 15 | 22.71 | 24.22 |  |  |  | 25.26 | 20.60 | met |
+| Drain efficiency at 5 dBm against the 18 % design target (%) | at least 18, tt | 21.68 |  |  |  |  |  |  | stretch, met |
+| Supply power at 5 dBm, driver and bias included (mW) | at most 28, tt | 24.16 |  |  |  |  |  |  | met |
+| Model output against transistors at the model's P1dB drive (dB) | at most 0.5, tt | 0.42 |  |  |  |  |  |  | met |
+| Transducer gain, small signal (dB) | at least 10 | 24.34 | 22.33 | 23.91 | 25.18 | 22.07 | 21.33 | 23.77 | met |
+| Least Rollett K, die level | above 1 | 2.39 | 1.35 | 1.68 | 3.83 | 3.74 | 2.87 | 1.61 | met |
+| Least Rollett K, stated package | above 1 | 1.88 | 2.11 | 1.87 | 1.73 | 2.30 | 1.96 | 1.87 | met |
+| Least Rollett K, chip-scale package | above 1 | 5.18 | 4.33 | 5.42 | 5.06 | 6.84 | 5.98 | 4.51 | met |
+| Least Rollett K, grounds at 0.2 nH, supplies at 0.1 and 2 nH | above 1 | 1.48 | 1.50 | 1.47 | 1.45 | 1.82 | 1.64 | 1.43 | met |
+| Least Rollett K, grounds at 0.3 nH, supplies at 0.1 and 2 nH | above 1 | 1.21 | 1.26 | 1.20 | 1.17 | 1.41 | 1.29 | 1.18 | met |
+| Gain peak over the carrier's gain (dB) | at most 1 | 0.11 | 0.07 | 0.21 | 0.09 | 0.05 | 0.19 | 0.33 | met |
+| Odd-mode loop gain at a zero-phase crossing | at most 0.5 | 0.384 | 0.462 | 0.437 | 0.434 | 0.422 | 0.437 | 0.379 | met |
+| Odd-mode phase margin (deg) | at least 45 | 57.5 | 50.4 | 52.6 | 65.3 | 63.2 | 65.2 | 57.2 | met |
+| Iq error after trim from 3.5 mA, -20 to 85 C (%) | at most 6 | 1.66 | 1.06 | 1.06 | 0.50 | 0.50 | 2.04 | 0.04 | met |
+| Iq error after trim, 20 mismatch samples at tt and at ff_cold (%) | at most 6 | 4.02 worst (tt sample 19) | | | | | | | met |
+| Iq at code 16 before trim (mA) | reported | 3.38 | 3.25 | 3.25 | 3.51 | 3.51 | 3.22 | 3.59 | stretch |
+| Iq at code 16, 20 mismatch samples at tt and at ff_cold (mA) | reported | 2.88 to 3.90 over both | | | | | | | stretch |
+| Peak cascode Vds at 0 dBm drive (V) | at most 10.5 | 5.85 | 5.19 | 5.42 | 6.38 | 6.09 | 5.29 | 6.22 | met |
+| Peak cascode Vdg at 0 dBm drive (V) | at most 10.5 | 5.17 | 4.48 | 4.63 | 5.74 | 5.51 | 4.47 | 5.72 | met |
+| Peak thin-device Vds at 0 dBm drive (V) | at most 1.95 | 1.28 | 1.03 | 0.96 | 1.56 | 1.60 | 0.94 | 1.67 | met |
+| Peak thin-device Vgs at 0 dBm drive (V) | at most 1.95 | 1.23 | 1.17 | 1.24 | 1.24 | 1.12 | 1.15 | 1.17 | met |
+| Third harmonic at 5 dBm (dBc) | at most -30 | -54.0 | -51.8 | -51.2 | -54.0 | -56.2 | -51.6 | -58.3 | stretch, met |
+| Output P1dB, model (dBm) | reported | 10.32 | 8.87 | 9.06 | 10.75 | 10.94 | 9.18 | 11.45 | stretch |
+
+At tt the VDDPA current at 5 dBm out is 4.43 mA, against the 5.5 mA that the 28 mW line leaves beside the
+driver and bias (mode sweep, 700 ohm and 3.5 mA). The mode's planted fault, the feed coil at a tenth of its
+value (`tests/faults/match_5dbm_feed_decimal.patch`), is caught by gain_peak in the sparam bench. The driver's
+own rows (self-bias loop, start-up) and the trim law are judged in the main mode only, because those blocks are
+shared.
+
 ## Use
 
 The first command sets up a fresh machine (pip packages, xschem's folder), netlists the schematics, draws and
@@ -182,11 +249,12 @@ make test
 ```
 
 On 8 cores `make test` in a fresh clone with an empty HOME and a copy of shared/ beside it (`.ci/run`) took
-2 min 53 s of wall time and 17.0 CPU minutes on 2026-12-22 (2 min 24 s in an earlier run of the same circuit). The two configurations run side by side, so the
-drawn core's DRC, LVS and extraction fill the cores that the models' mismatch samples leave idle. Both planted
-circuit faults are caught by odd_loop, an AC bench, so the fault phase takes seconds. The CPU time of each bench
-at tt, from `make bench-times` of the same day (one `signoff sim` a bench, side by side, each including
-signoff's own set-up of about 1 s):
+4 min 51 s of wall time and 31.1 CPU minutes on 2026-12-22, with the three configurations (pa, pa_5dbm and
+pa_core) run side by side, so the drawn core's DRC, LVS and extraction fill the cores that the models' mismatch
+samples leave idle. Before the 5 dBm mode it took 2 min 23 s to 2 min 53 s. Every planted circuit fault is
+caught by an AC bench (odd_loop or sparam), so the fault phases take seconds. The CPU time of each bench at tt,
+from `make bench-times` of the same day (one `signoff sim` a bench, side by side, each including signoff's own
+set-up of about 1 s), main mode:
 
 | Bench | CPU time at tt (s) | Runs a corner |
 |---|---|---|
@@ -200,8 +268,21 @@ signoff's own set-up of about 1 s):
 | sparam | 3.1 | one S-parameter sweep |
 | driver_loop | 2.9 | AC injection on three copies |
 
-large_signal sets the wall time: its seven corners run at once, then the mismatch samples of iq_trim and
-odd_loop. On a machine 2.5 times slower, as one review's was, the run would take about 7 min.
+In the 5 dBm mode (`make bench-times TIME_CONFIG=signoff/pa_5dbm.toml TIME_BENCHES="drive drain_load sparam
+sparam_package odd_loop large_signal iq_trim"`, the same day):
+
+| Bench | CPU time at tt (s) | Runs a corner |
+|---|---|---|
+| large_signal | 90.0 | 33 transients: 27 for the trim reading, the pads and the model (20 of them block runs), then 6 in the package |
+| drive | 16.6 | one 104 ns transient |
+| iq_trim | 5.8 | idle transients at 27 C and both temperature ends |
+| odd_loop | 4.4 | AC injection at both planes, two codes |
+| sparam | 4.1 | one S-parameter sweep |
+| sparam_package | 4.1 | six S-parameter sweeps |
+| drain_load | 1.2 | one AC point sweep of pa_back, at the pads and behind the lead |
+
+large_signal sets the wall time: the two modes' fourteen corners share the cores, then the mismatch samples of
+iq_trim and odd_loop. On a machine 2.5 times slower, as one review's was, the run would take about 12 min, inside the 25 min budget.
 
 The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice,
 xschem, Magic and the sky130A kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is
@@ -218,6 +299,7 @@ it is. These studies run outside CI, each with its results recorded in doc/corne
 | `make settling` | long transients of each kind that large_signal makes, at tt and ss_cold | build/settling/table.rst |
 | `make merge-check` | the AC benches on the merged and the unmerged extraction | build/merge_check/table.rst |
 | `make bench-times` | each bench at one corner, timed | build/bench_times.log |
+| `make mode-sweep` | transients of the whole PA over the 5 dBm match's load line and the quiescent current, pads and package | build/mode_sweep/table.rst, doc/mode_sweep.rst |
 
 `make datasheet` redraws every figure of the datasheet: the layout plot above and the plots in `doc/plots/`
 (drawn by `hydracell/datasheet.py`). It runs sparam, odd_loop, iq_trim and large_signal at the seven corners,
@@ -237,6 +319,9 @@ run. The datasheet's table of electrical characteristics is written from a full 
 | pa_core | spice/pa_core.spice, drawn by layout/pa_core.tcl | G1 G2 VB VCAS D1 D2 VSS |
 | pa_combiner | xschem/pa_combiner.sch | D1 D2 OUTC VSS |
 | pa_match | xschem/pa_match.sch | IN OUT VDDPA VSS |
+| pa_match_5dbm | xschem/pa_match_5dbm.sch | IN OUT VDDPA VSS |
+| pa_back, one a mode | spice/pa_back.spice (pa_match), spice/pa_back_5dbm.spice (pa_match_5dbm) | D1 D2 RFOUT VDDPA VSS |
+| mode parameters | spice/mode_8dbm.spice, spice/mode_5dbm.spice (pa_iref), through each configuration's [spice] include | |
 | pa_bias | xschem/pa_bias.sch | IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VB VCAS VDDD VSS |
 | pa_frame, pa_top | spice/pa_top.spice | pa_top: RFIN RFOUT IREF TRIM4..TRIM0 VDDPA VDDD VSS VSSPA |
 | pa_package (bench environment) | spice/pa_package.spice | the stated package around pa_top, board side: RFIN RFOUT IREF TRIM4..TRIM0 VDDPA VDDD, board ground 0 |
@@ -245,7 +330,7 @@ run. The datasheet's table of electrical characteristics is written from a full 
 |---|---|---|
 | RFIN | 50 ohm source | AC-coupled inside |
 | RFOUT | 50 ohm load | DC-blocked inside |
-| IREF | 100 uA sunk | bench reference with 1 Mohm in parallel |
+| IREF | 100 uA sunk (58.3 uA in the 5 dBm mode) | bench reference with 1 Mohm in parallel |
 | TRIM4..TRIM0 | VDDD logic levels | binary code, 16 is nominal |
 | VDDPA | 3.0 to 3.6 V | the two cells alone, through the match's feed coil |
 | VDDD | 1.62 to 1.98 V | driver, bias, trim and VCAS |
@@ -274,6 +359,8 @@ code 0 brings within 3.4 % of 6 mA at 27 C, 4.2066 to 10.3924 mA, so that every 
 at every temperature. The window follows the target current, `trim_code(reading, target_ma)`. A reading that is
 missing, not a number, not finite or outside the window gets a one-line error naming it, and the exit status
 is 1. The dac_law bench sweeps the 32 codes at every corner and prints the largest departure from the law.
+`--mode 5dbm` trims to the 5 dBm mode's 3.5 mA, with the window 2.4539 to 6.0622 mA computed for it; an
+unknown mode is refused with a one-line error and status 2.
 
 ## Benches
 
@@ -288,6 +375,7 @@ is 1. The dac_law bench sweeps the 32 codes at every corner and prints the large
 | dac_law | command, `hydracell/dac_law.py`, all 32 codes in one deck | law_departure_pct |
 | startup | deck, supplies ramped in 100 ns with no RF, post in `hydracell/startup.py` | settle_ns |
 | driver_loop | deck, double injection at the end of Rf on three copies of the PA | phase_margin_deg |
+| drain_load | `.ac` deck, pa_back driven in the even mode, 1 A into each drain, at the pads and behind the RF lead, post in `hydracell/drain_load.py` | drain_load_ohm (abs(Z)^2 / Re Z of the arm), z_outc_re_ohm, z_outc_im_ohm, arm_loss_db, match_loss_db, network_loss_db and the same behind the lead |
 
 large_signal trims the part with the product procedure at 27 C and takes a gain reference from a transistor
 transient at -30 dBm. It then builds the envelope model from two sets of ten block transients: the driver with
@@ -303,7 +391,8 @@ from the model and the rest from transistors. The figures named `package_` come 
 pins, and the cells' netlist with every coil held at its carrier L and Q and resonating at 2.5 times the carrier.
 A ladder of 1 dB steps from the model's 8 dBm drive brackets 8.0 dBm for the efficiency, and a ladder from the
 model's P1dB drive, moved by the shift of the compression curve that the package's runs show, brackets 1 dB of
-compression against the package's own -30 dBm gain. Each run leaves `model_curve.csv` and `transistor_points.csv` for
+compression against the package's own -30 dBm gain. In the 5 dBm mode every 8 dBm above is 5 dBm, and the
+trim aims at the mode's 3.5 mA. Each run leaves `model_curve.csv` and `transistor_points.csv` for
 the datasheet's plots.
 
 odd_loop takes the wave loop gain against the splitter's and combiner's port impedances (150 and 450 ohm),
@@ -319,3 +408,4 @@ magnitudes meet, which needs no reference and reads the damping of the odd mode 
   the spread of Riso and the coil self-resonance sweep.
 - `doc/failures.rst`: design failures met so far, with cause and fix.
 - `doc/attempts.rst`: the attempts made on each missed limit and design target.
+- `doc/mode_sweep.rst`: the 5 dBm mode's sweep tables, written by `python3 -m studies.mode_sweep --table`.
