@@ -161,10 +161,10 @@ bench-times: netlists extract
 # copy takes every file that git lists, tracked or new, and is made afresh each time.
 # signoff sim exits 1 while a row is unmet, as odd_loop_gain always is in the copy, so only a higher status is
 # fatal here. The plotting then refuses any run file that is missing or garbled.
-DATASHEET_BENCHES = sparam odd_loop iq_trim large_signal
+DATASHEET_BENCHES = sparam odd_loop iq_trim large_signal enable
 DATASHEET_CORNERS = $(SIGNOFF_CORNERS)
 DATASHEET_RUN = build/signoff/pa.sim.$(subst $(space),+,$(DATASHEET_BENCHES))
-DATASHEET_5DBM_BENCHES = iq_trim large_signal
+DATASHEET_5DBM_BENCHES = iq_trim large_signal enable
 DATASHEET_5DBM_RUN = build/signoff/pa_5dbm.sim.$(subst $(space),+,$(DATASHEET_5DBM_BENCHES))
 RISO_REMOVED = build/datasheet/riso_removed
 # Three simulations at a time, because the design machines are shared
@@ -189,5 +189,5 @@ datasheet: netlists extract layout-png
 	@signoff sim signoff/pa_5dbm.toml $(DATASHEET_5DBM_BENCHES) --corner $(DATASHEET_CORNERS) --samples 0 -j $(SIM_CORES) \
 	  | tee build/datasheet/runs_5dbm.log; status=$${PIPESTATUS[0]}; \
 	echo "signoff sim exit status $$status"; test $$status -le 1
-	$(PYTHON) -m hydracell.datasheet --mode 5dbm --only output_power,drain_efficiency,quiescent_current \
+	$(PYTHON) -m hydracell.datasheet --mode 5dbm --only output_power,drain_efficiency,quiescent_current,turn_on \
 	  --corners $(DATASHEET_CORNERS) --out doc/plots $(DATASHEET_5DBM_RUN)

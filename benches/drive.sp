@@ -28,12 +28,15 @@ rt2 t2 trim2 1k
 rt1 t1 trim1 1k
 rt0 t0 trim0 1k
 
+* ENABLED
+ren vddd en 1k
+
 * RF SOURCE AND LOAD
 vrf src 0 dc 0 sin(0 {vrf} {freq})
 rsrc src rfin 50
 rload rfout 0 50
 
-xpa rfin rfout iref trim4 trim3 trim2 trim1 trim0 vddpa vddd 0 0 pa_top
+xpa rfin rfout iref trim4 trim3 trim2 trim1 trim0 en vddpa vddd 0 0 pa_top
 
 .save v(rfout) i(vpa) i(vdd_d) v(xpa.d1) v(xpa.d2) v(xpa.vcas) v(xpa.g1) v(xpa.g2)
 + v(xpa.xcore.xcell1_mid) v(xpa.xcore.xcell2_mid)

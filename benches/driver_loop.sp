@@ -21,6 +21,9 @@ rrefb vddd irefb 1meg
 irefc vddd irefc {pa_iref}
 rrefc vddd irefc 1meg
 
+* ENABLED
+ren vddd en 1k
+
 * Three copies of the whole PA, each with a 50 ohm source and load, so the driver
 * sees the real splitter and cells. The loop is inside pa_driver, where no break can
 * be drawn: a series source at the gate end of Rf is replaced by its Norton form, a
@@ -30,19 +33,19 @@ rrefc vddd irefc 1meg
 * VOLTAGE INJECTION COPY
 rsa ina 0 50
 rla outa_rf 0 50
-xpaa ina outa_rf irefa trim4 trim3 trim2 trim1 trim0 vddpa vddd 0 0 pa_top
+xpaa ina outa_rf irefa trim4 trim3 trim2 trim1 trim0 en vddpa vddd 0 0 pa_top
 ifloat xpaa.xframe.xfront.drv_out xpaa.xframe.xfront.xdriver.gate dc 0 ac 1
 
 * CURRENT INJECTION COPY
 rsb inb 0 50
 rlb outb_rf 0 50
-xpab inb outb_rf irefb trim4 trim3 trim2 trim1 trim0 vddpa vddd 0 0 pa_top
+xpab inb outb_rf irefb trim4 trim3 trim2 trim1 trim0 en vddpa vddd 0 0 pa_top
 ishunt 0 xpab.xframe.xfront.xdriver.gate dc 0 ac 1
 
 * RF RESISTANCE COPY
 rsc inc 0 50
 rlc outc_rf 0 50
-xpac inc outc_rf irefc trim4 trim3 trim2 trim1 trim0 vddpa vddd 0 0 pa_top
+xpac inc outc_rf irefc trim4 trim3 trim2 trim1 trim0 en vddpa vddd 0 0 pa_top
 itest 0 xpac.xframe.xfront.xdriver.gate dc 100u
 
 .control

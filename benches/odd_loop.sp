@@ -6,7 +6,7 @@
 * BLOCKS AROUND THE CORE
 * xschem writes each block as a top level, so the deck wraps it in its subcircuit. Where the
 * block is a listed cell, signoff drops this copy and supplies its own.
-.subckt pa_driver IN OUT VDDD VSS
+.subckt pa_driver IN OUT DON VDDD VSS
 .include ../build/xschem/pa_driver.spice
 .ends pa_driver
 .subckt pa_splitter IN G1 G2 VSS
@@ -21,7 +21,7 @@
 .subckt pa_match_5dbm IN OUT VDDPA VSS
 .include ../build/xschem/pa_match_5dbm.spice
 .ends pa_match_5dbm
-.subckt pa_bias IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VB VCAS VDDD VSS
+.subckt pa_bias IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 EN VB VCAS DON VDDD VSS
 .include ../build/xschem/pa_bias.spice
 .ends pa_bias
 
@@ -49,13 +49,16 @@ rt2 t2 trim2 1k
 rt1 t1 trim1 1k
 rt0 t0 trim0 1k
 
+* ENABLED
+ren vddd en 1k
+
 * RF PORTS
 rsrc rfin 0 50
 rload rfout 0 50
 
 * PLANES
 * Sensing sources sit between the network and the core's pins; the injection is on the core side.
-xframe rfin rfout iref trim4 trim3 trim2 trim1 trim0 vddpa vddd 0 g1n g2n vb vcas d1n d2n 0 pa_frame
+xframe rfin rfout iref trim4 trim3 trim2 trim1 trim0 en vddpa vddd 0 g1n g2n vb vcas d1n d2n 0 pa_frame
 xcore g1 g2 vb vcas d1 d2 0 pa_core
 vsg1 g1 g1n dc 0
 vsg2 g2 g2n dc 0

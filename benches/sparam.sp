@@ -25,11 +25,14 @@ rt2 t2 trim2 1k
 rt1 t1 trim1 1k
 rt0 t0 trim0 1k
 
+* ENABLED
+ren vddd en 1k
+
 * PORTS
 vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 vp2 rfout 0 dc 0 ac 1 portnum 2 z0 50
 
-xpa rfin rfout iref trim4 trim3 trim2 trim1 trim0 vddpa vddd 0 0 pa_top
+xpa rfin rfout iref trim4 trim3 trim2 trim1 trim0 en vddpa vddd 0 0 pa_top
 
 .control
 sp dec 200 0.1g 10g

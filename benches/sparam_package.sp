@@ -9,7 +9,7 @@
 * PACKAGE
 * The stated package of the datasheet (Package) between the pins and the board. Node 0 is the board ground, where
 * the supplies, the reference, the trim sources and both RF ports return.
-xpackage rfin_b rfout_b iref_b trim4_b trim3_b trim2_b trim1_b trim0_b vddpa_b vddd_b pa_package
+xpackage rfin_b rfout_b iref_b trim4_b trim3_b trim2_b trim1_b trim0_b en_b vddpa_b vddd_b pa_package
 
 * SUPPLIES AND REFERENCE ON THE BOARD
 vpa vdd_src 0 {vdd}
@@ -30,6 +30,9 @@ rt3 t3 trim3_b 1k
 rt2 t2 trim2_b 1k
 rt1 t1 trim1_b 1k
 rt0 t0 trim0_b 1k
+
+* ENABLED
+ren vddd_b en_b 1k
 
 * PORTS ON THE BOARD
 vp1 rfin_b 0 dc 0 ac 1 portnum 1 z0 50

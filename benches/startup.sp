@@ -22,10 +22,13 @@ rt2 0 trim2 1k
 rt1 0 trim1 1k
 rt0 0 trim0 1k
 
+* ENABLED
+ren vddd en 1k
+
 rsrc rfin 0 50
 rload rfout 0 50
 
-xpa rfin rfout iref trim4 trim3 trim2 trim1 trim0 vddpa vddd 0 0 pa_top
+xpa rfin rfout iref trim4 trim3 trim2 trim1 trim0 en vddpa vddd 0 0 pa_top
 
 .save v(xpa.xframe.xfront.drv_out) i(vpa) i(vdd_d)
 .tran 0.5n 3u 0 1n uic

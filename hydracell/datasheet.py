@@ -10,7 +10,7 @@ import numpy as np
 from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 
-from hydracell import iq_trim, measure, modes, odd_loop, report, sparam, trim
+from hydracell import enable, iq_trim, measure, modes, odd_loop, report, sparam, trim
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot", "ss_cold_plow", "sf_hot_high")
 COLOURS = {"tt": "black", "ss_hot": "tab:red", "ss_cold": "tab:blue", "ff_cold": "tab:cyan",
@@ -27,6 +27,10 @@ ODD_LOOP_CORNER = "tt"
 MODEL_COLUMNS = ("drive_dbm", "pout_dbm", "gain_db", "phase_deg")
 POINT_COLUMNS = ("drive_dbm", "pout_dbm", "gain_db", "drain_eff_pct", "supply_mw", "hd3_dbc")
 FIGURE_LINE = re.compile(r"(\w+) = (\S+)")
+TURN_ON_LIMIT_US = 2.0   # the turnon row's limit in both modes
+TURN_ON_SPAN_US = (-0.1, 2.2)
+POWER_FLOOR_DBM = -60.0   # a copy that is off is drawn here, not down to its last nanowatt
+COPIES = (("a", "-", "IREF driven throughout"), ("b", "--", "IREF started with EN"))
 
 
 # RUN FOLDERS
@@ -147,6 +151,30 @@ def model_curve_of(folder):
 def transistor_points_of(folder):
     table = read_csv(folder / "transistor_points.csv", POINT_COLUMNS)
     return dict(zip(POINT_COLUMNS, table[np.argsort(table[:, 0])].T))
+
+
+def turn_on_of(folder):
+    """{copy: (time from its EN rising in us, current from VDDPA in mA, output power in dBm)} over the plotted span."""
+    path = folder / "enable.txt"
+    found = {}
+    with named(path):
+        data = enable.columns(measure.read_wrdata(path, 1 + len(enable.COLUMNS)))
+        time = data["time"]
+        if np.any(np.diff(time) <= 0):
+            raise measure.MeasurementError("the time does not increase from row to row")
+        for copy, _, _ in COPIES:
+            rising, _ = enable.edges(time, data[f"en_{copy}"])
+            if len(rising) != 1:
+                raise measure.MeasurementError(f"EN of copy {copy} rises {len(rising)} times, not once")
+            since = (time - rising[0]) * 1e6
+            if since[0] > TURN_ON_SPAN_US[0] or since[-1] < TURN_ON_LIMIT_US:
+                raise measure.MeasurementError(f"the run does not reach from {-TURN_ON_SPAN_US[0]:g} us before EN of "
+                                               f"copy {copy} rises to {TURN_ON_LIMIT_US:g} us after")
+            shown = (since >= TURN_ON_SPAN_US[0]) & (since <= TURN_ON_SPAN_US[1])
+            watts = enable.amplitude(data[f"i_{copy}"], data[f"q_{copy}"]) ** 2 / (2 * enable.LOAD_OHM)
+            power = 10 * np.log10(np.maximum(watts / 1e-3, 10 ** (POWER_FLOOR_DBM / 10)))
+            found[copy] = (since[shown], data[f"vddpa_{copy}"][shown] * 1e3, power[shown])
+    return found
 
 
 # DRAWING
@@ -291,8 +319,33 @@ def drain_efficiency(runs, corners, path, mode=modes.MAIN):
     return path
 
 
+def turn_on(runs, corners, path, mode=modes.MAIN):
+    found = {corner: turn_on_of(runs.folder("enable", corner)) for corner in corners}
+    with drawing(path, titled("Turn-on from EN rising, 0 dBm at RFIN, extracted core", mode), 2) as (current, power):
+        for corner, copies in found.items():
+            for copy, dashes, _ in COPIES:
+                since, supply_ma, output_dbm = copies[copy]
+                current.plot(since, supply_ma, dashes, **corner_style(corner))
+                power.plot(since, output_dbm, dashes, label=corner if copy == "a" else None, **corner_style(corner))
+        for _, dashes, name in COPIES:
+            current.plot([], [], dashes, color="gray", label=name)
+        for axes in (current, power):
+            axes.axvline(TURN_ON_LIMIT_US, color="grey", linewidth=0.8)
+            axes.text(TURN_ON_LIMIT_US, 0.5, f"limit {TURN_ON_LIMIT_US:g} \u00b5s ", transform=axes.get_xaxis_transform(),
+                      rotation=90, ha="right", va="center", color="grey")
+            axes.set_xlim(*TURN_ON_SPAN_US)
+            axes.set_xlabel("Time from EN rising (\u00b5s)")
+        current.set_ylabel("Current from VDDPA (mA)")
+        current.set_ylim(bottom=0)
+        current.legend(loc="lower right")
+        power.set_ylabel("Output power (dBm)")
+        power.set_ylim(bottom=POWER_FLOOR_DBM)
+        power.legend(loc="lower right")
+    return path
+
+
 PLOTS = {"s_parameters": s_parameters, "odd_loop_gain": odd_loop_gain, "quiescent_current": quiescent_current,
-         "output_power": output_power, "drain_efficiency": drain_efficiency}
+         "output_power": output_power, "drain_efficiency": drain_efficiency, "turn_on": turn_on}
 
 
 # COMMAND LINE

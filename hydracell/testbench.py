@@ -66,7 +66,7 @@ def emf_peak(drive_dbm):
 
 def whole(amplitude, gate_peak, mode):
     return [f"vrf src 0 dc 0 sin(0 {amplitude:.6g} {CARRIER:g})", f"rsrc src rfin {SOURCE_OHM:g}", "rload rfout 0 50",
-            "xframe rfin rfout iref trim4 trim3 trim2 trim1 trim0 vddpa vddd 0 g1 g2 vb vcas d1n d2n 0 pa_frame",
+            "xframe rfin rfout iref trim4 trim3 trim2 trim1 trim0 en vddpa vddd 0 g1 g2 vb vcas d1n d2n 0 pa_frame",
             "xcore g1 g2 vb vcas d1 d2 0 pa_core",
             "vsd1 d1 d1n dc 0", "vsd2 d2 d2n dc 0"]
 
@@ -75,8 +75,8 @@ def front(amplitude, gate_peak, mode):
     # The drains sit on the cell supply, which leaves the gates loaded by the real core. The cascode keeps the
     # drain's swing off the gate.
     return [f"vrf src 0 dc 0 sin(0 {amplitude:.6g} {CARRIER:g})", f"rsrc src rfin {SOURCE_OHM:g}",
-            "xfront rfin g1 g2 vddd 0 pa_front",
-            "xfeed iref trim4 trim3 trim2 trim1 trim0 vb vcas vddd 0 pa_feed",
+            "xfront rfin g1 g2 don vddd 0 pa_front",
+            "xfeed iref trim4 trim3 trim2 trim1 trim0 en vb vcas don vddd 0 pa_feed",
             "xcore g1 g2 vb vcas vddpa vddpa 0 pa_core"]
 
 
@@ -85,7 +85,7 @@ def back(amplitude, gate_peak, mode):
     # the gates see almost the source's sine. The gate bias still arrives through each cell's feed resistor.
     return [f"vgate gsrc 0 dc 0 sin(0 {gate_peak or 0.0:.6g} {CARRIER:g})",
             "rgs1 gsrc gc1 5", "cgs1 gc1 g1 20p", "rgs2 gsrc gc2 5", "cgs2 gc2 g2 20p",
-            "xfeed iref trim4 trim3 trim2 trim1 trim0 vb vcas vddd 0 pa_feed",
+            "xfeed iref trim4 trim3 trim2 trim1 trim0 en vb vcas don vddd 0 pa_feed",
             "xcore g1 g2 vb vcas d1 d2 0 pa_core",
             "vsd1 d1 d1n dc 0", "vsd2 d2 d2n dc 0",
             "xback d1n d2n rfout vddpa 0 pa_back", "rload rfout 0 50"]
@@ -94,7 +94,7 @@ def back(amplitude, gate_peak, mode):
 def packaged(amplitude, gate_peak, mode):
     # The board's source, load, supplies and trim sources reach the die through the stated package
     return [f"vrf src 0 dc 0 sin(0 {amplitude:.6g} {CARRIER:g})", f"rsrc src rfin {SOURCE_OHM:g}", "rload rfout 0 50",
-            "xpackage rfin rfout iref trim4 trim3 trim2 trim1 trim0 vddpa vddd pa_package"]
+            "xpackage rfin rfout iref trim4 trim3 trim2 trim1 trim0 en vddpa vddd pa_package"]
 
 
 BLOCKS = {"pa": whole, "front": front, "back": back, "package": packaged}
@@ -156,6 +156,7 @@ def deck(setup, run):
     lines.append("* TRIM CODE")
     for bit, level in zip((4, 3, 2, 1, 0), trim.code_to_pins(run.code)):
         lines += [f"vt{bit} t{bit} 0 {level * setup.vddd:g}", f"rt{bit} t{bit} trim{bit} 1k"]
+    lines += ["", "* ENABLED", "ren vddd en 1k"]
     amplitude = 0.0 if run.drive_dbm is None else emf_peak(run.drive_dbm)
     block = "package" if run.packaged else run.block
     lines += ["", "* RF SOURCE, LOAD AND CORE PINS"] + BLOCKS[block](amplitude, run.gate_peak, setup.mode)

@@ -5,7 +5,7 @@
 * board through a common lead, which is a short here and carries the inductance of a package that bonds VSS and
 * VSSPA to one pin. An instance can set each wire by its parameter, and a bench alters them by their flat names
 * (l.xpackage.lw_vddpa and so on).
-.subckt pa_package RFIN RFOUT IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDDPA VDDD
+.subckt pa_package RFIN RFOUT IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 EN VDDPA VDDD
 + l_vddpa=1n l_vddd=1n l_vss=0.2n l_vsspa=0.2n l_rf=1n l_pin=1n r_supply=50m r_ground=10m r_signal=50m
 
 * SUPPLIES
@@ -21,7 +21,7 @@ lw_vsspa vsspa_die vsspa_w {l_vsspa}
 rw_vsspa vsspa_w lead {r_ground}
 lw_lead lead 0 1f
 
-* RF, REFERENCE AND TRIM
+* RF, REFERENCE, TRIM AND ENABLE
 lw_rfin RFIN rfin_w {l_rf}
 rw_rfin rfin_w rfin_die {r_signal}
 lw_rfout RFOUT rfout_w {l_rf}
@@ -38,7 +38,9 @@ lw_trim1 TRIM1 trim1_w {l_pin}
 rw_trim1 trim1_w trim1_die {r_signal}
 lw_trim0 TRIM0 trim0_w {l_pin}
 rw_trim0 trim0_w trim0_die {r_signal}
+lw_en EN en_w {l_pin}
+rw_en en_w en_die {r_signal}
 
-xdie rfin_die rfout_die iref_die trim4_die trim3_die trim2_die trim1_die trim0_die vddpa_die vddd_die vss_die
+xdie rfin_die rfout_die iref_die trim4_die trim3_die trim2_die trim1_die trim0_die en_die vddpa_die vddd_die vss_die
 + vsspa_die pa_top
 .ends pa_package

@@ -9,10 +9,10 @@
 * strap of about 0.3 ohm joins them on the die. Without it the cells' sources ride on the VSSPA wire while the
 * splitter holds their gates to VSS, and the decoupling on VSSPA turns that into a negative drain resistance
 * (K -1.7 at ff_cold with 0.2 nH on VSSPA alone).
-.subckt pa_frame RFIN RFOUT IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDDPA VDDD VSS G1 G2 VB VCAS D1 D2 VSSPA
-xfront RFIN G1 G2 VDDD VSS pa_front
+.subckt pa_frame RFIN RFOUT IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 EN VDDPA VDDD VSS G1 G2 VB VCAS D1 D2 VSSPA
+xfront RFIN G1 G2 DON VDDD VSS pa_front
 xback D1 D2 RFOUT VDDPA VSSPA pa_back
-xfeed IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VB VCAS VDDD VSSPA pa_feed
+xfeed IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 EN VB VCAS DON VDDD VSSPA pa_feed
 .ends pa_frame
 
 * ESTIMATED WIRE LOADS
@@ -20,8 +20,8 @@ xfeed IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VB VCAS VDDD VSSPA pa_feed
 * wiring comes from its extraction.
 
 * DRIVER AND SPLITTER
-.subckt pa_front RFIN G1 G2 VDDD VSS
-xdriver RFIN drv_out VDDD VSS pa_driver
+.subckt pa_front RFIN G1 G2 DON VDDD VSS
+xdriver RFIN drv_out DON VDDD VSS pa_driver
 xsplitter drv_out G1 G2 VSS pa_splitter
 cwire_drv drv_out VSS 15f
 cwire_g1 G1 VSS 10f
@@ -34,14 +34,15 @@ cwire_g2 G2 VSS 10f
 * the second is the 5 dBm mode's top level, pa_top_5dbm, and every bench runs it unchanged.
 
 * BIAS
-.subckt pa_feed IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VB VCAS VDDD VSS
-xbias IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VB VCAS VDDD VSS pa_bias
+.subckt pa_feed IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 EN VB VCAS DON VDDD VSS
+xbias IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 EN VB VCAS DON VDDD VSS pa_bias
 cwire_vb VB VSS 30f
 cwire_vcas VCAS VSS 30f
+cwire_don DON VSS 20f
 .ends pa_feed
 
-.subckt pa_top RFIN RFOUT IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDDPA VDDD VSS VSSPA
-xframe RFIN RFOUT IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDDPA VDDD VSS g1 g2 vb vcas d1 d2 VSSPA pa_frame
+.subckt pa_top RFIN RFOUT IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 EN VDDPA VDDD VSS VSSPA
+xframe RFIN RFOUT IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 EN VDDPA VDDD VSS g1 g2 vb vcas d1 d2 VSSPA pa_frame
 xcore g1 g2 vb vcas d1 d2 VSSPA pa_core
 rstrap VSS VSSPA sky130_fd_pr__res_generic_m4 W=20 L=130
 .ends pa_top

@@ -81,7 +81,7 @@ def setup_in(tmp_path, netlist_text):
 def test_packaged_deck_takes_the_package_and_held_coils(tmp_path):
     setup = setup_in(tmp_path, (CASES / "match.spice").read_text())
     text = testbench.deck(setup, Run("package_00", drive_dbm=-10, packaged=True))
-    assert "xpackage rfin rfout iref trim4 trim3 trim2 trim1 trim0 vddpa vddd pa_package" in text
+    assert "xpackage rfin rfout iref trim4 trim3 trim2 trim1 trim0 en vddpa vddd pa_package" in text
     assert "pa_package.spice" in text and "xcore" not in text
     assert f".include {tmp_path / 'cells_integration.spice'}" in text
     assert coils.has_self_capacitance((tmp_path / "cells_integration.spice").read_text())

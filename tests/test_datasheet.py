@@ -4,6 +4,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from hydracell import datasheet, measure
@@ -51,9 +52,9 @@ def test_command_draws_every_plot(case, tmp_path):
 
 def test_a_second_mode_names_its_files(case, tmp_path):
     datasheet.main([str(case / "run"), "--corners", ",".join(CORNERS), "--mode", "5dbm", "--only",
-                    "output_power,drain_efficiency,quiescent_current", "--out", str(tmp_path / "plots")])
+                    "output_power,drain_efficiency,quiescent_current,turn_on", "--out", str(tmp_path / "plots")])
     assert sorted(path.stem for path in (tmp_path / "plots").glob("*.png")) == [
-        "drain_efficiency_5dbm", "output_power_5dbm", "quiescent_current_5dbm"]
+        "drain_efficiency_5dbm", "output_power_5dbm", "quiescent_current_5dbm", "turn_on_5dbm"]
 
 
 def test_unknown_mode_is_refused(case, tmp_path):
@@ -114,6 +115,31 @@ def test_garbled_input_is_named(name, garbled, garble, case, tmp_path):
     with pytest.raises(measure.MeasurementError) as error:
         draw(name, case, tmp_path)
     assert str(path) in str(error.value) and "\n" not in str(error.value)
+
+
+def set_column(path, column, value):
+    table = np.loadtxt(path)
+    table[:, column] = value
+    np.savetxt(path, table, fmt="%.4g")
+
+
+ENABLE_GARBLED = {
+    "missing": lambda path: path.unlink(),
+    "text": lambda path: replace_line(path, 40, "1.95e-07 0.6119 0.5154 * 0 1.8 0 0.014 0.005 2e-07 3e-07 -0.0001"),
+    "short row": lambda path: replace_line(path, 300, "1.5e-06 0.6119 0.5154 0 0 1.8 1.8 0.014 0.005 0.01 0.004"),
+    "EN of copy b held low": lambda path: set_column(path, 6, 0.0),
+    "cut before the limit": lambda path: path.write_text("".join(path.read_text().splitlines(True)[:300])),
+}
+
+
+@pytest.mark.parametrize("garble", list(ENABLE_GARBLED))
+def test_turn_on_refuses_missing_or_garbled_table(garble, case, tmp_path):
+    path = case / "run/spec/enable/ss_hot/enable.txt"
+    ENABLE_GARBLED[garble](path)
+    with pytest.raises(measure.MeasurementError) as error:
+        draw("turn_on", case, tmp_path)
+    assert str(path) in str(error.value) and "\n" not in str(error.value)
+    assert not (tmp_path / "turn_on.png").exists()
 
 
 def test_bench_in_two_run_folders_is_refused(case, tmp_path):

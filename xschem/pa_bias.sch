@@ -13,8 +13,10 @@ C {devices/ipin.sym} 0 -740 0 0 {name=p3 lab=TRIM3}
 C {devices/ipin.sym} 0 -710 0 0 {name=p4 lab=TRIM2}
 C {devices/ipin.sym} 0 -680 0 0 {name=p5 lab=TRIM1}
 C {devices/ipin.sym} 0 -650 0 0 {name=p6 lab=TRIM0}
+C {devices/ipin.sym} 0 -620 0 0 {name=p11 lab=EN}
 C {devices/opin.sym} 120 -800 0 0 {name=p7 lab=VB}
 C {devices/opin.sym} 120 -770 0 0 {name=p8 lab=VCAS}
+C {devices/opin.sym} 120 -755 0 0 {name=p12 lab=DON}
 C {devices/iopin.sym} 120 -740 0 0 {name=p9 lab=VDDD}
 C {devices/iopin.sym} 120 -710 0 0 {name=p10 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MSREF
@@ -73,7 +75,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 -30 0 1 {name=l9 sig_type=std_logic lab=dac}
+C {devices/lab_pin.sym} 420 -30 0 1 {name=l9 sig_type=std_logic lab=dacl}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l10 sig_type=std_logic lab=VDDD}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l11 sig_type=std_logic lab=nfix}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l12 sig_type=std_logic lab=VSS}
@@ -111,7 +113,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 -30 0 1 {name=l17 sig_type=std_logic lab=dac}
+C {devices/lab_pin.sym} 620 -30 0 1 {name=l17 sig_type=std_logic lab=dacl}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l18 sig_type=std_logic lab=TRIM0}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l19 sig_type=std_logic lab=n0}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l20 sig_type=std_logic lab=VSS}
@@ -149,7 +151,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 -30 0 1 {name=l25 sig_type=std_logic lab=dac}
+C {devices/lab_pin.sym} 820 -30 0 1 {name=l25 sig_type=std_logic lab=dacl}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l26 sig_type=std_logic lab=TRIM1}
 C {devices/lab_pin.sym} 820 30 0 1 {name=l27 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l28 sig_type=std_logic lab=VSS}
@@ -187,7 +189,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1020 -30 0 1 {name=l33 sig_type=std_logic lab=dac}
+C {devices/lab_pin.sym} 1020 -30 0 1 {name=l33 sig_type=std_logic lab=dacl}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l34 sig_type=std_logic lab=TRIM2}
 C {devices/lab_pin.sym} 1020 30 0 1 {name=l35 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 1020 0 0 1 {name=l36 sig_type=std_logic lab=VSS}
@@ -225,7 +227,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 -30 0 1 {name=l41 sig_type=std_logic lab=dac}
+C {devices/lab_pin.sym} 1220 -30 0 1 {name=l41 sig_type=std_logic lab=dacl}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l42 sig_type=std_logic lab=TRIM3}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l43 sig_type=std_logic lab=n3}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l44 sig_type=std_logic lab=VSS}
@@ -263,7 +265,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1420 -30 0 1 {name=l49 sig_type=std_logic lab=dac}
+C {devices/lab_pin.sym} 1420 -30 0 1 {name=l49 sig_type=std_logic lab=dacl}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l50 sig_type=std_logic lab=TRIM4}
 C {devices/lab_pin.sym} 1420 30 0 1 {name=l51 sig_type=std_logic lab=n4}
 C {devices/lab_pin.sym} 1420 0 0 1 {name=l52 sig_type=std_logic lab=VSS}
@@ -492,10 +494,247 @@ L=150
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 2500 -730 0 0 {name=l113 sig_type=std_logic lab=VDDD}
+C {devices/lab_pin.sym} 2500 -730 0 0 {name=l113 sig_type=std_logic lab=vrt}
 C {devices/lab_pin.sym} 2500 -670 0 0 {name=l114 sig_type=std_logic lab=vtop}
 C {devices/lab_pin.sym} 2480 -700 0 0 {name=l115 sig_type=std_logic lab=VSS}
 T {about 50 kohm at 9.5 uA puts vtop and rdrain
 0.4 to 0.5 V under VDDD. The replica cascode and
 MPOUT then stay over 0.25 V above their knees
 at every corner with VDDD down to 1.62 V} 2520 -710 0 0 0.2 0.2 {}
+T {POWER-DOWN} 2900 -840 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 -700 0 0 {name=MDACEN
+W=40
+L=0.15
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2920 -730 0 1 {name=l201 sig_type=std_logic lab=dac}
+C {devices/lab_pin.sym} 2880 -700 0 0 {name=l202 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 2920 -670 0 1 {name=l203 sig_type=std_logic lab=dacl}
+C {devices/lab_pin.sym} 2920 -700 0 1 {name=l204 sig_type=std_logic lab=VSS}
+T {opens the DAC line with EN low; in series with the unit
+sources, so its 40 um costs headroom only} 2860 -650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3300 -700 0 0 {name=MDACUP
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3320 -730 0 1 {name=l205 sig_type=std_logic lab=VDDD}
+C {devices/lab_pin.sym} 3280 -700 0 0 {name=l206 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 3320 -670 0 1 {name=l207 sig_type=std_logic lab=dac}
+C {devices/lab_pin.sym} 3320 -700 0 1 {name=l208 sig_type=std_logic lab=VDDD}
+T {holds the mirror gates at VDDD with EN low} 3260 -650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3700 -700 0 0 {name=MTOP
+W=4
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3720 -730 0 1 {name=l209 sig_type=std_logic lab=VDDD}
+C {devices/lab_pin.sym} 3680 -700 0 0 {name=l210 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 3720 -670 0 1 {name=l211 sig_type=std_logic lab=vrt}
+C {devices/lab_pin.sym} 3720 -700 0 1 {name=l212 sig_type=std_logic lab=VDDD}
+T {opens the level-shift leg; 0.6 kohm in
+series with RTOP's 50 kohm} 3660 -650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 -400 0 0 {name=MVBOFF
+W=4
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2920 -430 0 1 {name=l213 sig_type=std_logic lab=VB}
+C {devices/lab_pin.sym} 2880 -400 0 0 {name=l214 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 2920 -370 0 1 {name=l215 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2920 -400 0 1 {name=l216 sig_type=std_logic lab=VSS}
+T {pulls VB to VSS with EN low. The cells' current
+falls a decade for each 80 mV of VB, so VB is
+taken down in about 20 ns from its 16 pF} 2860 -350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3300 -400 0 0 {name=MENP
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3320 -430 0 1 {name=l217 sig_type=std_logic lab=VDDD}
+C {devices/lab_pin.sym} 3280 -400 0 0 {name=l218 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 3320 -370 0 1 {name=l219 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 3320 -400 0 1 {name=l220 sig_type=std_logic lab=VDDD}
+T {EN inverter} 3260 -350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 -250 0 0 {name=MENN
+W=0.5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3320 -280 0 1 {name=l221 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 3280 -250 0 0 {name=l222 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 3320 -220 0 1 {name=l223 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3320 -250 0 1 {name=l224 sig_type=std_logic lab=VSS}
+T {} 3260 -200 0 0 0.2 0.2 {}
+T {DRIVER SEQUENCE} 2900 -100 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 100 0 0 {name=MVBSENSE
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2920 70 0 1 {name=l225 sig_type=std_logic lab=nsense}
+C {devices/lab_pin.sym} 2880 100 0 0 {name=l226 sig_type=std_logic lab=VB}
+C {devices/lab_pin.sym} 2920 130 0 1 {name=l227 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2920 100 0 1 {name=l228 sig_type=std_logic lab=VSS}
+T {a cell's thin device in small, at its density, so DON
+rises once the cells conduct about a tenth of their
+current, VB within 0.1 V of its value} 2860 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 -30 0 0 {name=MENSENSE
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2920 -60 0 1 {name=l229 sig_type=std_logic lab=donb}
+C {devices/lab_pin.sym} 2880 -30 0 0 {name=l230 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 2920 0 0 1 {name=l231 sig_type=std_logic lab=nsense}
+C {devices/lab_pin.sym} 2920 -30 0 1 {name=l232 sig_type=std_logic lab=VSS}
+T {} 2860 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3300 0 0 0 {name=MENPU
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3320 -30 0 1 {name=l233 sig_type=std_logic lab=VDDD}
+C {devices/lab_pin.sym} 3280 0 0 0 {name=l234 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 3320 30 0 1 {name=l235 sig_type=std_logic lab=donb}
+C {devices/lab_pin.sym} 3320 0 0 1 {name=l236 sig_type=std_logic lab=VDDD}
+T {turns the driver off at once with EN low,
+before VB falls} 3260 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3700 0 0 0 {name=MLOAD
+W=0.42
+L=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3720 -30 0 1 {name=l237 sig_type=std_logic lab=VDDD}
+C {devices/lab_pin.sym} 3680 0 0 0 {name=l238 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3720 30 0 1 {name=l239 sig_type=std_logic lab=donb}
+C {devices/lab_pin.sym} 3720 0 0 1 {name=l240 sig_type=std_logic lab=VDDD}
+T {weak load, about 1 uA, drawn only with EN high} 3660 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4100 0 0 0 {name=MDONP
+W=8
+L=0.15
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4120 -30 0 1 {name=l241 sig_type=std_logic lab=VDDD}
+C {devices/lab_pin.sym} 4080 0 0 0 {name=l242 sig_type=std_logic lab=donb}
+C {devices/lab_pin.sym} 4120 30 0 1 {name=l243 sig_type=std_logic lab=DON}
+C {devices/lab_pin.sym} 4120 0 0 1 {name=l244 sig_type=std_logic lab=VDDD}
+T {drives the foot switch's 1 pF in a few ns} 4060 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4100 200 0 0 {name=MDONN
+W=4
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4120 170 0 1 {name=l245 sig_type=std_logic lab=DON}
+C {devices/lab_pin.sym} 4080 200 0 0 {name=l246 sig_type=std_logic lab=donb}
+C {devices/lab_pin.sym} 4120 230 0 1 {name=l247 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 4120 200 0 1 {name=l248 sig_type=std_logic lab=VSS}
+T {} 4060 250 0 0 0.2 0.2 {}

@@ -9,3 +9,6 @@ in them is synthetic and none comes from a simulation. They are written by `make
   drains in `riso_removed/`.
 - The large-signal curve is a Rapp curve (smoothness 2) of the corner's gain and saturated power,
   in 0.25 dB steps of drive. The transistor points lie on it, 0.15 dB low at ss_hot.
+- The enable tables (`run/spec/enable/CORNER/enable.txt`, written by `make_enable_case.py`) turn copy a off at
+  0.2 us and both copies on at 1.3 us, each supply current and output settling exponentially, with a small hump
+  on copy b's VDDPA current.
