@@ -24,7 +24,8 @@ drains damps that loop, and the odd-mode loop gain shows it (see Stability below
 A bias mirror sets the cells' gate bias VB from a 100 uA reference current. Its output is a scaled replica of a
 whole cell, cascode included, so the quiescent current follows the cells over temperature. A 5-bit binary DAC
 on the static pins TRIM4 to TRIM0 trims the current by about -40 to +38 % of its value at code 16. VCAS comes
-from VDDD. The macro has no logic.
+from VDDD. The enable pin EN powers the macro down between packets (Power-down, below). The macro has no
+logic: EN and the driver's sequencing are kit transistors in the driver and the bias.
 
 VSS returns the driver and the splitter and VSSPA the cells, their bias, the combiner and the match. A metal-4
 strap of about 0.3 ohm joins them on the die, so the cells' gates and sources share one ground whatever the
@@ -88,6 +89,10 @@ Pins
      - static logic inputs
      - 0 or VDDD
      - binary trim code, MSB first; 16 (TRIM4 high) is midscale
+   * - EN
+     - logic input
+     - 0 or VDDD
+     - high is on; low powers the macro down (Power-down, below)
 
 
 Absolute maximum ratings

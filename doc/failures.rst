@@ -376,3 +376,24 @@ Most efficient 5 dBm point is potentially unstable
 - Fix: the mode idles at 3.5 mA, the least current whose least K is above 1.3 at 700 ohm, and the load line is
   the sweep's highest at 3.5 mA with P1dB of 6 dBm in the package (700 ohm). The rows k_factor to
   k_factor_window_goal of ``signoff/pa_5dbm.toml`` hold it.
+
+Driver foot switch cost half a decibel of gain
+----------------------------------------------
+
+- Seen: with a 240 um foot switch under the inverter's nfet the small-signal gain at tt fell from 25.66 to
+  25.10 dB (sparam at tt on the schematic driver), though the output at 0 dBm drive moved only 0.03 dB.
+- Cause: the switch's on-resistance, a few ohm, degenerates M1, which gives about half the inverter's gm.
+- Fix: the switch is 480 um (six times M1's width), which gives 25.37 dB. A switch in the gate path instead
+  would hold the inverter's output low while off, and its rise on turn-on would push VB up through the
+  splitter's DC block, which the bias can drain only through MSINK's 2.4 uA.
+
+Power-down current read from an aliased carrier
+-----------------------------------------------
+
+- Seen: the first enable bench read 3.3 uA from VDDD with EN low at tt, with the sign changing from sample to
+  sample on copy b, while an operating point gave 1.4 nA.
+- Cause: with EN low the carrier at RFIN still drives about 1.2 mA of ripple into VDDD through the driver's
+  gate pull-up, and the table's 1 ns grid sampled it out of phase.
+- Fix: 100 nF of board decoupling on each supply and a filter on each sensed current. A first filter of two
+  20 ns sections added a 52 ns pole that made turn-off read 0.53 us, most of it the filter; one 5 ns section
+  leaves 0.1 uA of ripple and about 0.1 us of lag.

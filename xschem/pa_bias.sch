@@ -619,7 +619,7 @@ C {devices/lab_pin.sym} 3320 -280 0 1 {name=l221 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 3280 -250 0 0 {name=l222 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 3320 -220 0 1 {name=l223 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3320 -250 0 1 {name=l224 sig_type=std_logic lab=VSS}
-T {} 3260 -200 0 0 0.2 0.2 {}
+T {EN inverter, least width} 3260 -200 0 0 0.2 0.2 {}
 T {DRIVER SEQUENCE} 2900 -100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2900 100 0 0 {name=MVBSENSE
 W=2
@@ -639,9 +639,8 @@ C {devices/lab_pin.sym} 2920 70 0 1 {name=l225 sig_type=std_logic lab=nsense}
 C {devices/lab_pin.sym} 2880 100 0 0 {name=l226 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} 2920 130 0 1 {name=l227 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2920 100 0 1 {name=l228 sig_type=std_logic lab=VSS}
-T {a cell's thin device in small, at its density, so DON
-rises once the cells conduct about a tenth of their
-current, VB within 0.1 V of its value} 2860 150 0 0 0.2 0.2 {}
+T {a cell's thin device in small, against MLOAD, so DON
+rises once VB is within about 0.2 V of its value} 2860 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2900 -30 0 0 {name=MENSENSE
 W=2
 L=0.15
@@ -660,7 +659,8 @@ C {devices/lab_pin.sym} 2920 -60 0 1 {name=l229 sig_type=std_logic lab=donb}
 C {devices/lab_pin.sym} 2880 -30 0 0 {name=l230 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 2920 0 0 1 {name=l231 sig_type=std_logic lab=nsense}
 C {devices/lab_pin.sym} 2920 -30 0 1 {name=l232 sig_type=std_logic lab=VSS}
-T {} 2860 20 0 0 0.2 0.2 {}
+T {in series with the sense,
+so DON stays low with EN low} 2860 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3300 0 0 0 {name=MENPU
 W=2
 L=0.15
@@ -737,4 +737,63 @@ C {devices/lab_pin.sym} 4120 170 0 1 {name=l245 sig_type=std_logic lab=DON}
 C {devices/lab_pin.sym} 4080 200 0 0 {name=l246 sig_type=std_logic lab=donb}
 C {devices/lab_pin.sym} 4120 230 0 1 {name=l247 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 4120 200 0 1 {name=l248 sig_type=std_logic lab=VSS}
-T {} 4060 250 0 0 0.2 0.2 {}
+T {DON's pull-down, half of MDONP} 4060 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 250 0 0 {name=MHOLD
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3320 220 0 1 {name=l261 sig_type=std_logic lab=nsense}
+C {devices/lab_pin.sym} 3280 250 0 0 {name=l262 sig_type=std_logic lab=DON}
+C {devices/lab_pin.sym} 3320 280 0 1 {name=l263 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3320 250 0 1 {name=l264 sig_type=std_logic lab=VSS}
+T {holds DON once it has risen, until EN falls, so the
+VB dip of the driver's own turn-on cannot turn it off} 3260 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4500 -30 0 0 {name=MBOOSTEN
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4520 -60 0 1 {name=l265 sig_type=std_logic lab=VDDD}
+C {devices/lab_pin.sym} 4480 -30 0 0 {name=l266 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 4520 0 0 1 {name=l267 sig_type=std_logic lab=nboost}
+C {devices/lab_pin.sym} 4520 -30 0 1 {name=l268 sig_type=std_logic lab=VDDD}
+T {charges VB from VDDD while EN is high and DON
+still low; MSHIFT alone gives VB only 15 uA} 4460 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4500 150 0 0 {name=MBOOST
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4520 120 0 1 {name=l269 sig_type=std_logic lab=nboost}
+C {devices/lab_pin.sym} 4480 150 0 0 {name=l270 sig_type=std_logic lab=DON}
+C {devices/lab_pin.sym} 4520 180 0 1 {name=l271 sig_type=std_logic lab=VB}
+C {devices/lab_pin.sym} 4520 150 0 1 {name=l272 sig_type=std_logic lab=VDDD}
+T {} 4460 200 0 0 0.2 0.2 {}

@@ -17,7 +17,8 @@ idle current's power (see 5 dBm mode below).
  RFIN --[C]-+-[inverter]--[splitter]--G1--[cell 1]--D1--[combiner]--OUTC--[match]-- RFOUT
             (Rf self-bias)    | Riso_s   |           | Riso |          (feed coil, DC block)
                               +------G2--[cell 2]--D2--+
- IREF, TRIM4..TRIM0 --[bias mirror, 5-bit DAC, cell replica]-- VB (gates, through 150 ohm), VCAS (from VDDD)
+ IREF, TRIM4..TRIM0, EN --[bias mirror, 5-bit DAC, cell replica]-- VB (gates, through 150 ohm), VCAS (from VDDD)
+                          \-- DON to the driver once VB has risen
  VSS: driver, splitter     VSSPA: cells, bias, combiner, match     joined on the die by a 0.3 ohm strap
 ```
 
@@ -27,8 +28,10 @@ extraction. The other blocks are schematics with estimated wire loads. A Python 
 the large-signal rows are shown by transistor transients at the drives that it predicts. The datasheet is
 `doc/datasheet.rst`.
 
-The macro has no logic. The trim code arrives on five static pins, so the specification's logic bench, logic
-flow and logic fault do not apply to it, and none is built.
+The macro has no logic. The trim code arrives on five static pins, and the enable pin EN switches kit
+transistors in the driver and the bias directly, with the driver's turn-on sequenced by a transistor whose
+gate follows VB (Power-down, below). No part of it is standard cells, so the specification's logic bench,
+logic flow and logic fault do not apply to it, and none is built.
 
 ![pa_core layout](doc/pa_core_layout.png)
 
@@ -313,7 +316,7 @@ run. The datasheet's table of electrical characteristics is written from a full 
 
 | Block | Entry | Ports |
 |---|---|---|
-| pa_driver | xschem/pa_driver.sch | IN OUT VDDD VSS |
+| pa_driver | xschem/pa_driver.sch | IN OUT DON VDDD VSS |
 | pa_splitter | xschem/pa_splitter.sch | IN G1 G2 VSS |
 | pa_cell | xschem/pa_cell.sch | G VB VCAS D VSS |
 | pa_core | spice/pa_core.spice, drawn by layout/pa_core.tcl | G1 G2 VB VCAS D1 D2 VSS |
@@ -322,9 +325,9 @@ run. The datasheet's table of electrical characteristics is written from a full 
 | pa_match_5dbm | xschem/pa_match_5dbm.sch | IN OUT VDDPA VSS |
 | pa_back, one a mode | spice/pa_back.spice (pa_match), spice/pa_back_5dbm.spice (pa_match_5dbm) | D1 D2 RFOUT VDDPA VSS |
 | mode parameters | spice/mode_8dbm.spice, spice/mode_5dbm.spice (pa_iref), through each configuration's [spice] include | |
-| pa_bias | xschem/pa_bias.sch | IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VB VCAS VDDD VSS |
-| pa_frame, pa_top | spice/pa_top.spice | pa_top: RFIN RFOUT IREF TRIM4..TRIM0 VDDPA VDDD VSS VSSPA |
-| pa_package (bench environment) | spice/pa_package.spice | the stated package around pa_top, board side: RFIN RFOUT IREF TRIM4..TRIM0 VDDPA VDDD, board ground 0 |
+| pa_bias | xschem/pa_bias.sch | IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 EN VB VCAS DON VDDD VSS |
+| pa_frame, pa_top | spice/pa_top.spice | pa_top: RFIN RFOUT IREF TRIM4..TRIM0 EN VDDPA VDDD VSS VSSPA |
+| pa_package (bench environment) | spice/pa_package.spice | the stated package around pa_top, board side: RFIN RFOUT IREF TRIM4..TRIM0 EN VDDPA VDDD, board ground 0 |
 
 | Pin | Range | Notes |
 |---|---|---|
@@ -332,6 +335,7 @@ run. The datasheet's table of electrical characteristics is written from a full 
 | RFOUT | 50 ohm load | DC-blocked inside |
 | IREF | 100 uA sunk (58.3 uA in the 5 dBm mode) | bench reference with 1 Mohm in parallel |
 | TRIM4..TRIM0 | VDDD logic levels | binary code, 16 is nominal |
+| EN | VDDD logic levels | high is on; low powers the macro down while IREF still flows |
 | VDDPA | 3.0 to 3.6 V | the two cells alone, through the match's feed coil |
 | VDDD | 1.62 to 1.98 V | driver, bias, trim and VCAS |
 | VSS | ground | driver and splitter |
@@ -376,6 +380,7 @@ unknown mode is refused with a one-line error and status 2.
 | startup | deck, supplies ramped in 100 ns with no RF, post in `hydracell/startup.py` | settle_ns |
 | driver_loop | deck, double injection at the end of Rf on three copies of the PA | phase_margin_deg |
 | drain_load | `.ac` deck, pa_back driven in the even mode, 1 A into each drain, at the pads and behind the RF lead, post in `hydracell/drain_load.py` | drain_load_ohm (abs(Z)^2 / Re Z of the arm), z_outc_re_ohm, z_outc_im_ohm, arm_loss_db, match_loss_db, network_loss_db and the same behind the lead |
+| enable | deck, two copies of the PA with 0 dBm at RFIN: copy a with IREF driven throughout, EN falling at 0.2 us and rising at 1.3 us; copy b powered down with its IREF line grounded, IREF and EN rising together at 1.3 us; post in `hydracell/enable.py` | off_current_ua (the larger of VDDPA and VDDD with EN low, IREF left out), off_vddd_ua, off_vddpa_ua, off_iref_ua, turnoff_us, turnon_us (the later copy), turnon_driven_us, turnon_iref_us, turnon_peak_ratio, isolation_db, and the thin devices' Vgs and Vgd and the cascodes' Vds and Vdg through both edges |
 
 large_signal trims the part with the product procedure at 27 C and takes a gain reference from a transistor
 transient at -30 dBm. It then builds the envelope model from two sets of ten block transients: the driver with
@@ -394,6 +399,11 @@ model's P1dB drive, moved by the shift of the compression curve that the package
 compression against the package's own -30 dBm gain. In the 5 dBm mode every 8 dBm above is 5 dBm, and the
 trim aims at the mode's 3.5 mA. Each run leaves `model_curve.csv` and `transistor_points.csv` for
 the datasheet's plots.
+
+enable measures the supply currents behind 100 nF of board decoupling and a 5 ns filter, and the output's
+amplitude by mixing it with the carrier's cosine and sine through 5 ns filters, on a 1 ns grid. A cell current
+or output still moving at the end of the run is refused, and a supply current that never falls under 1 uA with
+EN low reads the whole 1.1 us off window as its turn-off time.
 
 odd_loop takes the wave loop gain against the splitter's and combiner's port impedances (150 and 450 ohm),
 which are fixed in one place. Beside it, odd_margin_deg is the phase margin of Z_network / Z_core where their
