@@ -95,7 +95,10 @@ csddb iddb 0 1p
 .save ia qa ib qb ena enb ipaa idda ipab iddb i(vrefa)
 + xpaa.g1 xpaa.g2 xpaa.d1 xpaa.d2 xpaa.vcas xpaa.xcore.xcell1_mid xpaa.xcore.xcell2_mid
 + xpab.g1 xpab.g2 xpab.d1 xpab.d2 xpab.vcas xpab.xcore.xcell1_mid xpab.xcore.xcell2_mid
-.tran 1n {t_stop} 0 10p
+* The figures are averages over many periods and envelopes, so a looser tolerance than the configuration's
+* serves; it halves the run time.
+.options reltol=1e-3
+.tran 1n {t_stop} 0 20p
 
 .control
 set num_threads=1

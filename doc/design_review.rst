@@ -1,16 +1,15 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who saw only the specification and the plan. They
-worked cases by hand and with short calculations; nothing was simulated at review. A second reading of the
-plan added case E1. The first cut was then reviewed as built (R15 to R21), with short runs of the project's
-benches, and the drawn core, the model and the datasheet after it (R22 to R27, and R29, R31 and R32 of the
-review of the later plan), the package work as built (R36 to R40 and R44 of the fourth review and of the
-review of the integration plan), and the second match as built (R24, R28, R29, R30 and R41 to R43). Each
-finding below has the run or
-test that covers it in this project. "The full run" is ``signoff run signoff/pa.toml`` on the drawn core: of
-2026-12-21 for R1 to R21 and M1 to M3, and in ``.ci/run`` of 2026-12-22, whose figures the README lists, for
-R22 onwards.
+The plan was reviewed before design work by reviewers who saw only the specification and the plan. They worked
+cases by hand and with short calculations; nothing was simulated at review. A second reading of the plan added
+case E1. The first cut was then reviewed as built (R15 to R21), with short runs of the project's benches, and
+the drawn core, the model and the datasheet after it (R22 to R27, and R29, R31 and R32 of the review of the
+later plan), the package work as built (R36 to R40 and R44 of the fourth review and of the review of the
+integration plan), the second match as built (R24, R28, R29, R30 and R41 to R43), and the power-down plan as
+built (R33 to R35). Each finding below has the run or test that covers it in this project. "The full run" is
+``signoff run signoff/pa.toml`` on the drawn core: of 2026-12-21 for R1 to R21 and M1 to M3, and in ``.ci/run``
+of 2026-12-22, whose figures the README lists, for R22 onwards.
 
 .. list-table::
    :header-rows: 1
@@ -358,6 +357,32 @@ R22 onwards.
      - The integration figures are a transistor ladder inside large_signal that starts from the die-level
        model's drives, five or six transients a corner.
      - package_transients in the full run; CI time in the README.
+   * - R33
+     - With EN low the level-shift leg (RTOP, MSET, MSETSINK) would still draw 9.5 uA from VDDD while IREF is
+       driven, against 1 uA at tt.
+     - blocks the mode
+     - Every branch from VDDD opens on EN: MTOP above RTOP, MDACEN in the DAC's common line (MDACUP holds the
+       mirror off), and the driver's foot switch MFOOT (MPU holds its gate and output at VDDD). VB is pulled to
+       VSSPA by MVBOFF.
+     - off_current_typical and off_current at every corner of both configurations (enable bench), and the fault
+       enable_vb_pulldown_open, caught by off_current_typical.
+   * - R34
+     - Opening the reference diode while IREF is driven lets the IREF line rise to the source's compliance,
+       turns MSETSINK fully on and overshoots the cells to 1.25 times their current on turn-on.
+     - blocks the mode
+     - The reference diode is never opened. IREF flows to VSSPA with EN low and the datasheet states it
+       (off_iref). A host that stops IREF starts again from a grounded line.
+     - turnon and turnon_peak in the enable bench, on copy a (IREF driven throughout) and copy b (IREF started
+       with EN from a grounded line), at every corner of both configurations.
+   * - R35
+     - RF reaches the thin gates before VB does: with the driver on first, 0 dBm at RFIN pulls VB to -0.20 V
+       through the splitter's DC block and puts -2.37 V between thin gate and drain.
+     - margin (rating)
+     - DON, the driver's enable, rises only when MVBSENSE (a small copy of the thin device on VB) conducts,
+       and MHOLD keeps it up until EN falls. EN falling turns the driver off through MENPU before MVBOFF has
+       taken VB down. MBOOST charges VB until DON rises, so the sequence costs little time.
+     - thin_vgs_edges, thin_vgd_edges, cascode_vds_edges and cascode_vdg_edges in the enable bench, through
+       both EN edges with 0 dBm at RFIN, at every corner of both configurations.
 
 Reference impedance of the odd-mode figure
 ------------------------------------------

@@ -55,21 +55,24 @@ def last_outside(time, outside, start):
 
 
 def turn_on(time, current, output, start):
-    """Turn-on time and the cells' peak over their settled current, both settled values from the run's end."""
+    """Turn-on time and the cells' peak over their settled current, both settled values from the run's end.
+
+    A current or output still moving at the end of the run gives the whole span from start, which the bench makes
+    longer than the turn-on limit.
+    """
     settled_current = mean_before(time, current, time[-1])
     settled_output = mean_before(time, output, time[-1])
     if settled_current <= 0 or settled_output <= 0:
         raise measure.MeasurementError("the PA is not on at the end of the run")
-    for value, settled in ((current, settled_current), (output, settled_output)):
-        if abs(mean_before(time, value, time[-1] - WINDOW_S) / settled - 1) > DRIFT:
-            raise measure.MeasurementError("the cell current or the output is still moving at the end of the run")
+    peak = float(np.max(current[time >= start]) / settled_current)
+    drifting = any(abs(mean_before(time, value, time[-1] - WINDOW_S) / settled - 1) > DRIFT
+                   for value, settled in ((current, settled_current), (output, settled_output)))
     tail = time >= time[-1] - WINDOW_S
     current_out = np.abs(current / settled_current - 1) > CURRENT_BAND
     output_out = np.abs(20 * np.log10(np.maximum(output, 1e-30) / settled_output)) > OUTPUT_BAND_DB
-    if np.any((current_out | output_out) & tail):
-        raise measure.MeasurementError("the cell current or the output is still moving at the end of the run")
+    if drifting or np.any((current_out | output_out) & tail):
+        return float(time[-1] - start), peak, settled_current, settled_output
     time_on = max(last_outside(time, current_out, start), last_outside(time, output_out, start))
-    peak = float(np.max(current[time >= start]) / settled_current)
     return time_on, peak, settled_current, settled_output
 
 

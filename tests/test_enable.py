@@ -90,9 +90,10 @@ def test_current_that_stays_on_reads_the_whole_window():
     assert found["off_vddpa_ua"] == pytest.approx(14e3 * math.exp(-1.05 / 10), rel=0.01)
 
 
-def test_run_that_has_not_settled_is_refused():
-    with pytest.raises(measure.MeasurementError, match="still moving"):
-        enable.figures(table(tau_on_b=2e-6))
+def test_run_that_has_not_settled_reads_the_whole_window():
+    found = enable.figures(table(tau_on_b=2e-6))
+    assert found["turnon_iref_us"] == pytest.approx((STOP - ON_EDGE) * 1e6, abs=2e-3)
+    assert found["turnon_driven_us"] == pytest.approx(100e-3 * math.log(20), abs=2e-3)
 
 
 def test_garbled_tables_are_refused(tmp_path):

@@ -366,6 +366,28 @@ is 1. The dac_law bench sweeps the 32 codes at every corner and prints the large
 `--mode 5dbm` trims to the 5 dBm mode's 3.5 mA, with the window 2.4539 to 6.0622 mA computed for it; an
 unknown mode is refused with a one-line error and status 2.
 
+## Power-down
+
+EN low powers the macro down between packets. Each branch from VDDD opens: the driver's foot switch (MFOOT)
+opens while a pull-up (MPU) holds the inverter's gate, and through Rf its output, at VDDD; the DAC's common
+line opens at MDACEN while MDACUP holds the mirror's gates at VDDD; and MTOP opens the level-shift leg of RTOP,
+MSET and MSETSINK at its top. MVBOFF pulls VB to VSSPA, so the cells carry only leakage, and VCAS stays at VDDD
+through RCAS, which carries no current. The reference diode is never opened, so the current driven into IREF
+still flows to VSSPA. A host that stops IREF in sleep restarts from a grounded IREF line.
+
+The driver is sequenced on VB by DON, its enable from the bias. MVBSENSE, a small copy of the cells' thin
+device with its gate on VB, pulls DON's input low against a weak load once VB is within about 0.2 V of its
+value, and MHOLD then holds DON until EN falls. EN falling turns the driver off at once through MENPU, while VB
+falls through MVBOFF in about 20 ns. Until DON rises, MBOOSTEN and MBOOST charge VB from VDDD, because the bias
+loop alone charges the cells' 16 pF of gate decoupling at about 15 uA. The driver's output sits at VDDD while
+it is off and falls to its bias on turn-on, so the step through the splitter's DC block pulls VB down for a
+moment rather than up. The bias recovers a dip at the loop's full current, but it can drain an excess only
+through MSINK's 2.4 uA.
+
+EN, the sequencing and the switches are kit transistors at VDDD levels, with no standard cells, so no logic
+bench or flow applies (see the top of this file). With EN high the switches cost 0.3 dB of small-signal gain
+(the driver's foot switch) and every row of both modes is met.
+
 ## Benches
 
 | Bench | Form | Prints |
@@ -402,8 +424,9 @@ the datasheet's plots.
 
 enable measures the supply currents behind 100 nF of board decoupling and a 5 ns filter, and the output's
 amplitude by mixing it with the carrier's cosine and sine through 5 ns filters, on a 1 ns grid. A cell current
-or output still moving at the end of the run is refused, and a supply current that never falls under 1 uA with
-EN low reads the whole 1.1 us off window as its turn-off time.
+or output still moving at the end of the run reads the whole 2.2 us on window as its turn-on time, and a supply
+current that never falls under 1 uA with EN low reads the whole 1.1 us off window as its turn-off time, so
+either fails its row.
 
 odd_loop takes the wave loop gain against the splitter's and combiner's port impedances (150 and 450 ohm),
 which are fixed in one place. Beside it, odd_margin_deg is the phase margin of Z_network / Z_core where their
