@@ -38,7 +38,8 @@ package.
  RFIN --[C]-+-[inverter]--[splitter]--G1--[cell 1]--D1--[combiner]--OUTC--[match]-- RFOUT
             (Rf self-bias)    | Riso_s   |           | Riso |          (feed coil, DC block)
                               +------G2--[cell 2]--D2--+
- IREF, TRIM4..TRIM0 --[bias mirror, 5-bit DAC, cell replica]-- VB (gates, through 150 ohm), VCAS (from VDDD)
+ IREF, TRIM4..TRIM0, EN --[bias mirror, 5-bit DAC, cell replica]-- VB (gates, through 150 ohm), VCAS (from VDDD)
+                          \-- DON to the driver once VB has risen
  VSS: driver, splitter     VSSPA: cells, bias, combiner, match     joined on the die by a 0.3 ohm strap
 
 The two cells and Riso form the drawn core, pa_core, 17,413 um2, drawn in Magic as mirror images about their
@@ -148,23 +149,23 @@ samples; typ is tt. The corner or sample that gives each extreme is in parenthes
      - From
    * - Output power
      - 0 dBm available drive
-     - 12.48 (ss_hot)
-     - 14.11
-     - 15.24 (ff_cold)
+     - 12.46 (ss_hot)
+     - 14.10
+     - 15.23 (ff_cold)
      - dBm
      - extracted core
    * - Output P1dB
      - 
-     - 8.91 (ss_cold_plow)
+     - 8.98 (ss_cold_plow)
      - 11.51
-     - 12.42 (sf_hot_high)
+     - 12.47 (sf_hot_high)
      - dBm
      - extracted core
    * - Output P1dB
      - 
-     - 9.79 (ss_cold_plow)
+     - 9.82 (ss_cold_plow)
      - 12.11
-     - 13.14 (sf_hot_high)
+     - 13.18 (sf_hot_high)
      - dBm
      - model
    * - Model output against transistors
@@ -176,100 +177,100 @@ samples; typ is tt. The corner or sample that gives each extreme is in parenthes
      - model and extracted core
    * - Drain efficiency
      - 8 dBm output
-     - 22.5 (sf_hot_high)
+     - 22.7 (ff_hot)
      - 24.9
-     - 28.1 (ss_cold)
+     - 28.0 (ss_cold)
      - %
      - extracted core
    * - Output P1dB
      - integration environment
-     - 8.90 (ss_cold_plow)
-     - 10.28
-     - 10.93 (sf_hot_high)
+     - 8.95 (ss_cold_plow)
+     - 10.29
+     - 10.96 (sf_hot_high)
      - dBm
      - extracted core
    * - Drain efficiency
      - 8 dBm output, integration environment
-     - 23.8 (sf_hot_high)
+     - 24.2 (sf_hot_high)
      - 26.3
      - 29.7 (ss_cold_plow)
      - %
      - extracted core
    * - Supply power, driver and bias included
      - 8 dBm output, tt
-     - 35.2 (tt)
-     - 35.2
-     - 35.2 (tt)
+     - 35.0 (tt)
+     - 35.0
+     - 35.0 (tt)
      - mW
      - extracted core
    * - Third harmonic
      - 8 dBm output
-     - -51.1 (sf_hot_high)
+     - -51.2 (sf_hot_high)
      - -48.9
      - -46.0 (ss_cold_plow)
      - dBc
      - extracted core
    * - Transducer gain
      - small signal, 2.45 GHz
-     - 22.56 (ss_cold_plow)
-     - 25.66
-     - 26.31 (ff_cold)
+     - 22.29 (ss_cold_plow)
+     - 25.37
+     - 26.13 (ff_cold)
      - dB
      - extracted core
    * - Transducer gain
      - small signal, 2.45 GHz
-     - 23.05 (ss_cold_plow)
-     - 26.04
-     - 26.41 (ff_cold)
+     - 22.78 (ss_cold_plow)
+     - 25.76
+     - 26.23 (ff_cold)
      - dB
      - model
    * - Least Rollett K
      - 0.1 to 10 GHz, die-level ground
      - 1.67 (ss_hot)
-     - 2.80
-     - 4.34 (ff_cold)
+     - 2.79
+     - 4.31 (ff_cold)
      - 
      - extracted core
    * - Least Rollett K
      - 0.1 to 10 GHz, in the package
-     - 1.48 (ff_cold)
-     - 1.58
-     - 1.91 (ff_hot)
+     - 1.55 (ff_cold)
+     - 1.72
+     - 2.07 (ff_hot)
      - 
      - extracted core
    * - Transducer gain
      - small signal, 2.45 GHz, in the package
-     - 24.42 (ss_cold_plow)
-     - 27.45
-     - 28.26 (ff_cold)
+     - 24.14 (ss_cold_plow)
+     - 27.16
+     - 28.07 (ff_cold)
      - dB
      - extracted core
    * - Least Rollett K
      - 0.1 to 10 GHz, chip-scale package
-     - 4.89 (ff_cold)
-     - 5.09
-     - 7.10 (ff_hot)
+     - 5.18 (ss_cold)
+     - 5.52
+     - 7.62 (ff_hot)
      - 
      - extracted core
    * - Least Rollett K
      - 0.1 to 10 GHz, grounds at 0.2 nH, supplies at 0.1 and 2 nH
-     - 1.29 (ss_cold)
-     - 1.29
-     - 1.56 (ff_hot)
+     - 1.31 (ss_cold)
+     - 1.33
+     - 1.62 (ff_hot)
      - 
      - extracted core
    * - Least Rollett K
      - 0.1 to 10 GHz, grounds at 0.3 nH, supplies at 0.1 and 2 nH
-     - 1.04 (ff_cold)
-     - 1.07
-     - 1.24 (ff_hot)
+     - 1.06 (ff_cold)
+     - 1.09
+     - 1.27 (ff_hot)
      - 
      - extracted core
    * - Gain peak over the carrier's gain
      - 0.1 to 10 GHz, die level
-     - 0.01 (ff_cold)
-     - 0.11
-     - 0.32 (ss_cold)
+     - 0.02 (ff_cold)
+     - 0.12
+     - 0.33 (ss_cold)
      - dB
      - extracted core
    * - Odd-mode loop gain
@@ -281,9 +282,9 @@ samples; typ is tt. The corner or sample that gives each extreme is in parenthes
      - extracted core
    * - Odd-mode loop gain
      - 20 mismatch samples at tt
-     - 0.379 (tt #18)
+     - 0.379 (tt #3)
      - 
-     - 0.405 (tt #19)
+     - 0.400 (tt #4)
      - 
      - extracted core
    * - Odd-mode phase margin
@@ -296,43 +297,43 @@ samples; typ is tt. The corner or sample that gives each extreme is in parenthes
    * - Quiescent current before trim
      - code 16
      - 5.54 (ss_cold_plow)
-     - 5.77
-     - 6.07 (sf_hot_high)
+     - 5.78
+     - 6.08 (sf_hot_high)
      - mA
      - extracted core
    * - Quiescent current before trim
      - code 16, 20 mismatch samples at tt and ff_cold
-     - 5.03 (tt #19)
+     - 5.10 (tt #19)
      - 
-     - 6.52 (ff_cold #4)
+     - 6.59 (ff_cold #1)
      - mA
      - extracted core
    * - Quiescent current error after trim
      - -20 to 85 C
-     - 0.86 (ff_cold)
-     - 1.61
-     - 1.61 (tt)
+     - 0.80 (ff_cold)
+     - 1.67
+     - 1.67 (tt)
      - %
      - extracted core
    * - Quiescent current error after trim
      - -20 to 85 C, 20 mismatch samples at tt and ff_cold
-     - 0.26 (tt #4)
+     - 0.18 (ff_cold #9)
      - 
-     - 3.19 (tt #19)
+     - 2.98 (ff_cold #3)
      - %
      - extracted core
    * - Driver self-bias loop phase margin
      - 
-     - 81.0 (ss_cold)
-     - 90.2
-     - 98.5 (ff_cold)
+     - 80.5 (ss_cold)
+     - 89.4
+     - 97.8 (ff_cold)
      - deg
      - extracted core
    * - Start-up settling
      - supply ramp to 1 % of final
-     - 450 (ff_cold)
-     - 492
-     - 540 (ss_hot)
+     - 442 (ff_cold)
+     - 483
+     - 531 (ss_hot)
      - ns
      - extracted core
 
@@ -676,23 +677,23 @@ load line that keeps P1dB at 6 dBm in the package there (700 ohm by the hand des
      - From
    * - Output P1dB
      - 
-     - 8.28 (ss_hot)
-     - 9.59
-     - 10.49 (sf_hot_high)
+     - 8.30 (ss_hot)
+     - 9.61
+     - 10.50 (sf_hot_high)
      - dBm
      - extracted core
    * - Output P1dB
      - 
-     - 8.87 (ss_hot)
+     - 8.88 (ss_hot)
      - 10.32
      - 11.45 (sf_hot_high)
      - dBm
      - model
    * - Model output against transistors
      - at the model's P1dB drive, tt
-     - 0.42 (tt)
-     - 0.42
-     - 0.42 (tt)
+     - 0.41 (tt)
+     - 0.41
+     - 0.41 (tt)
      - dB
      - model and extracted core
    * - Drain efficiency
@@ -704,79 +705,79 @@ load line that keeps P1dB at 6 dBm in the package there (700 ohm by the hand des
      - extracted core
    * - Output P1dB
      - integration environment
-     - 6.40 (ss_hot)
-     - 7.34
-     - 8.13 (sf_hot_high)
+     - 6.41 (ss_hot)
+     - 7.36
+     - 8.15 (sf_hot_high)
      - dBm
      - extracted core
    * - Drain efficiency
      - 5 dBm output, integration environment
      - 20.6 (sf_hot_high)
      - 22.7
-     - 25.3 (ss_cold_plow)
+     - 25.2 (ss_cold_plow)
      - %
      - extracted core
    * - Supply power, driver and bias included
      - 5 dBm output, tt
-     - 24.2 (tt)
-     - 24.2
-     - 24.2 (tt)
+     - 24.0 (tt)
+     - 24.0
+     - 24.0 (tt)
      - mW
      - extracted core
    * - Third harmonic
      - 5 dBm output
      - -58.3 (sf_hot_high)
      - -54.0
-     - -51.1 (ss_cold)
+     - -51.2 (ss_cold)
      - dBc
      - extracted core
    * - Transducer gain
      - small signal, 2.45 GHz
-     - 21.33 (ss_cold_plow)
-     - 24.34
-     - 25.18 (ff_cold)
+     - 21.06 (ss_cold_plow)
+     - 24.06
+     - 25.01 (ff_cold)
      - dB
      - extracted core
    * - Least Rollett K
      - 0.1 to 10 GHz, die-level ground
      - 1.35 (ss_hot)
      - 2.39
-     - 3.83 (ff_cold)
+     - 3.80 (ff_cold)
      - 
      - extracted core
    * - Least Rollett K
      - 0.1 to 10 GHz, in the package
-     - 1.73 (ff_cold)
-     - 1.88
-     - 2.30 (ff_hot)
+     - 1.83 (ff_cold)
+     - 2.07
+     - 2.52 (ff_hot)
      - 
      - extracted core
    * - Least Rollett K
      - 0.1 to 10 GHz, chip-scale package
-     - 4.33 (ss_hot)
-     - 5.18
-     - 6.83 (ff_hot)
+     - 4.17 (ss_hot)
+     - 5.35
+     - 6.99 (ff_hot)
      - 
      - extracted core
    * - Least Rollett K
      - 0.1 to 10 GHz, grounds at 0.2 nH, supplies at 0.1 and 2 nH
-     - 1.42 (sf_hot_high)
-     - 1.48
-     - 1.82 (ff_hot)
+     - 1.46 (sf_hot_high)
+     - 1.53
+     - 1.90 (ff_hot)
      - 
      - extracted core
    * - Least Rollett K
      - 0.1 to 10 GHz, grounds at 0.3 nH, supplies at 0.1 and 2 nH
-     - 1.17 (ff_cold)
-     - 1.21
-     - 1.41 (ff_hot)
+     - 1.19 (ff_cold)
+     - 1.23
+     - 1.45 (ff_hot)
      - 
      - extracted core
    * - Gain peak over the carrier's gain
      - 0.1 to 10 GHz, die level
-     - 0.05 (ff_hot)
-     - 0.11
-     - 0.33 (sf_hot_high)
+     - 0.06 (ff_hot)
+     - 0.12
+     - 0.34 (sf_hot_high)
      - dB
      - extracted core
    * - Odd-mode loop gain
@@ -818,41 +819,41 @@ load line that keeps P1dB at 6 dBm in the package there (700 ohm by the hand des
      - code 16
      - 3.22 (ss_cold_plow)
      - 3.38
-     - 3.58 (sf_hot_high)
+     - 3.59 (sf_hot_high)
      - mA
      - extracted core
    * - Quiescent current before trim
      - code 16, 20 mismatch samples at tt and ff_cold
-     - 2.88 (tt #19)
+     - 2.93 (tt #19)
      - 
-     - 3.90 (ff_cold #4)
+     - 3.94 (ff_cold #1)
      - mA
      - extracted core
    * - Quiescent current error after trim
      - -20 to 85 C
-     - 0.04 (sf_hot_high)
-     - 1.66
-     - 2.04 (ss_cold_plow)
+     - 0.09 (sf_hot_high)
+     - 1.60
+     - 1.94 (ss_cold_plow)
      - %
      - extracted core
    * - Quiescent current error after trim
      - -20 to 85 C, 20 mismatch samples at tt and ff_cold
-     - 0.45 (ff_cold #5)
+     - 0.03 (tt #13)
      - 
-     - 4.02 (tt #19)
+     - 3.25 (tt #3)
      - %
      - extracted core
    * - Cascode drain-source peak
      - 0 dBm available drive
-     - 5.19 (ss_hot)
-     - 5.85
-     - 6.38 (ff_cold)
+     - 5.18 (ss_hot)
+     - 5.84
+     - 6.37 (ff_cold)
      - V
      - extracted core
    * - Thin-device gate-source peak
      - 0 dBm available drive
-     - 1.11 (ff_hot)
-     - 1.23
+     - 1.10 (ff_hot)
+     - 1.22
      - 1.24 (ss_cold)
      - V
      - extracted core
