@@ -5,7 +5,7 @@ XSCHEM_FLAGS = -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
 LEAVES = pa_driver pa_splitter pa_cell pa_combiner pa_match pa_match_5dbm pa_bias
 NETLISTS = $(LEAVES:%=build/xschem/%.spice)
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES = drive sparam odd_loop large_signal iq_trim startup driver_loop dac_law sparam_package
+BENCHES = drive sparam odd_loop large_signal iq_trim startup driver_loop dac_law sparam_package drain_load enable
 space := $(subst ,, )
 CROSSINGS = ss_hot_plow,ff_hot_low,ff_hot_low_phigh,sf_cold,sf_hot,fs_cold,fs_hot,tt_phigh,tt_plow,sf_cold_low,sf_cold_high,sf_hot_low,fs_cold_low,fs_cold_high,fs_hot_low,fs_hot_high
 

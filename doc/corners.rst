@@ -8,6 +8,13 @@ the swing is shortest, and gave the least P1dB of the first crossings. sf_hot_hi
 passives typical) gives the least drain efficiency of the crossings. Both are listed in ``signoff/pa.toml``, so
 every row holds there in CI.
 
+Every study below was run before the power-down switches went in, and none was run again with them. With the
+switches the full run's small-signal gain is 0.18 to 0.35 dB lower at every corner, P1dB moved by at most
+0.07 dB and drain efficiency at 8 dBm by at most 0.29 points. The enable bench alone was run at the sixteen
+crossings in the main mode (``signoff sim studies/crossings.toml enable``, 2026-12-22), and every off-mode row
+held: at most 0.21 uA with EN low (ff_hot_low), turn-on in 0.55 us (ss_hot_plow), isolation of 58.0 dB
+(ff_hot_low), thin-device Vgd of 1.64 V (fs_hot_high) and cascode Vds of 6.89 V (sf_cold_high).
+
 Crossings
 ---------
 

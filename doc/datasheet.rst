@@ -110,13 +110,15 @@ not a margin study.
      - Shown by
    * - VDDPA
      - 3.6 V
-     - peak cascode Vds 6.23 V and Vdg 5.55 V at ff_cold (kit limit 10.5 V) at 0 dBm drive
+     - peak cascode Vds 6.12 V and Vdg 5.41 V at ff_cold (kit limit 10.5 V) at 0 dBm drive in the 8 dBm mode,
+       6.37 and 5.74 V in the 5 dBm mode; through both EN edges 7.11 and 6.51 V (5 dBm mode, ff_cold)
    * - VDDD
      - 1.98 V
-     - peak thin-device Vds 1.59 V (sf_hot_high) and Vgs 1.30 V (ss_cold) (kit limit 1.95 V) at 0 dBm drive
+     - peak thin-device Vds 1.57 V (sf_hot_high) and Vgs 1.29 V (ss_cold) (kit limit 1.95 V) at 0 dBm drive;
+       through both EN edges Vgs 1.33 V (ff_cold) and Vgd 1.74 V (sf_hot_high)
    * - Available drive at RFIN
      - 0 dBm
-     - the same runs
+     - the same runs, with EN high, low or switching
    * - Temperature
      - -20 to 85 C
      - every row
@@ -355,14 +357,19 @@ The specification's limits are:
 The curves are the model and the points are transistor transients of the whole PA at the same corner. The
 model's output at its own P1dB drive lies 0.21 (ss_cold) to 0.36 dB (ff_hot) above the transistors at the
 seven corners, from the large_signal runs of ``make datasheet`` of 2026-12-22. Where the gain falls slowly with
-drive, that small error moves the drive at which 1 dB is reached, so the model's P1dB lies 0.55 (ss_hot) to
-0.88 dB (ss_cold_plow) above the transistors' in the full run. The P1dB rows use the transistors' figure.
+drive, that small error moves the drive at which 1 dB is reached, so the model's P1dB lies 0.54 (ss_hot) to
+0.84 dB (ss_cold_plow) above the transistors' in the full run. The P1dB rows use the transistors' figure.
 
 .. image:: plots/drain_efficiency.png
    :width: 560
 
 .. image:: plots/s_parameters.png
    :width: 560
+
+These plots, and those of the odd-mode loop gain and the quiescent current, were drawn by ``make datasheet``
+before the power-down switches went in, and were not drawn again. In the full run with the switches the
+small-signal gain is 0.18 to 0.35 dB lower at every corner (the driver's foot switch), P1dB moved by at most
+0.07 dB and drain efficiency at 8 dBm by at most 0.29 points.
 
 Envelope model
 --------------
@@ -399,6 +406,117 @@ holds the DAC to the law within 0.64 % over the 32 codes at every corner.
 .. image:: plots/quiescent_current.png
    :width: 560
 
+Power-down
+----------
+
+EN low powers the macro down between packets. Every branch from VDDD opens (the driver's inverter, the trim
+DAC's common line and the bias's level-shift leg) and VB is pulled to VSSPA, so the cells carry only leakage.
+The reference diode stays connected, so the current driven into IREF keeps flowing to VSSPA, and a host that
+stops IREF in sleep starts again from a grounded IREF line. On EN rising the driver turns on only once VB has
+risen, and on EN falling it turns off before VB falls, so RF at RFIN never reaches gates that sit near zero.
+EN and this sequencing are transistors in the driver and the bias; the macro has no logic cells.
+
+Every figure below is from the enable bench in ``signoff run signoff/pa.toml`` and ``signoff run
+signoff/pa_5dbm.toml`` in ``.ci/run`` of 2026-12-22, with 0 dBm available at RFIN throughout and the IREF
+source driving 100 uA (58.3 uA in the 5 dBm mode) through 1 Mohm. The supply currents exclude the IREF
+source. Worst is over the seven corners of the Electrical characteristics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Conditions
+     - 8 dBm mode, typ
+     - 8 dBm mode, worst
+     - 5 dBm mode, typ
+     - 5 dBm mode, worst
+     - Limit
+     - Unit
+   * - Supply current with EN low
+     - larger of VDDPA and VDDD
+     - 0.040
+     - 0.408 (ff_hot)
+     - 0.040
+     - 0.408 (ff_hot)
+     - 1 at tt, 10
+     - uA
+   * - IREF current with EN low
+     - into the pin
+     - 101.1
+     - 101.3 (sf_hot_high)
+     - 59.5
+     - 59.7 (sf_hot_high)
+     - stated
+     - uA
+   * - Turn-off time
+     - EN falling to each supply under 1 uA
+     - 0.115
+     - 0.118 (ss_hot)
+     - 0.112
+     - 0.115 (ss_hot)
+     - 1
+     - us
+   * - Turn-on time
+     - EN rising to the cells' current within 5 % and the output within 0.5 dB, IREF driven throughout
+     - 0.33
+     - 0.39 (ss_cold_plow)
+     - 0.68
+     - 0.83 (ss_cold_plow)
+     - 2
+     - us
+   * - Turn-on time
+     - the same, IREF started with EN from a grounded line
+     - 0.43
+     - 0.50 (ss_hot)
+     - 0.80
+     - 0.97 (ss_cold_plow)
+     - 2
+     - us
+   * - Cell current peak on turn-on
+     - over its settled value
+     - 1.000
+     - 1.002 (ff_cold)
+     - 1.000
+     - 1.000
+     - 1.5
+     -
+   * - Isolation
+     - on-state output over the output with EN low
+     - 62.8
+     - 59.8 (ff_hot)
+     - 59.4
+     - 56.4 (ff_hot)
+     - at least 30
+     - dB
+   * - Thin-device Vgs, Vgd
+     - through both EN edges
+     - 1.29, 1.50
+     - 1.33 (ff_cold), 1.74 (sf_hot_high)
+     - 1.24, 1.50
+     - 1.28 (ff_cold), 1.74 (sf_hot_high)
+     - 1.95
+     - V
+   * - Cascode Vds, Vdg
+     - through both EN edges
+     - 5.94, 4.98
+     - 6.67, 5.73 (ff_cold)
+     - 6.36, 5.60
+     - 7.11, 6.51 (ff_cold)
+     - 10.5
+     - V
+
+The turn-on time is set by VB. The bias charges the cells' gate decoupling from VDDD until the driver's enable
+rises, and the bias loop then settles the last 0.1 to 0.2 V and the dip that the driver's own turn-on puts on
+VB through the splitter's DC block. At 3.5 mA the loop's current is smaller, so the 5 dBm mode takes about
+twice as long. The plots are drawn by ``hydracell/datasheet.py`` from the same runs: solid lines are the part
+with IREF driven throughout, dashed lines the part whose IREF starts with EN.
+
+.. image:: plots/turn_on.png
+   :width: 560
+
+.. image:: plots/turn_on_5dbm.png
+   :width: 560
+
 Stability
 ---------
 
@@ -409,13 +527,13 @@ its phase crosses zero from 0.1 to 10 GHz, and the phase margin of Z_network / Z
 meet is printed beside it, since it needs no reference.
 
 At trim codes 16 and 31 and at every corner, the odd-mode loop gain at its zero-phase crossings is at most
-0.457 (ss_hot), and 0.379 to 0.405 over 20 mismatch samples at tt, against the limit of 0.5. The phase
+0.457 (ss_hot), and 0.379 to 0.400 over 20 mismatch samples at tt, against the limit of 0.5. The phase
 margin is at least 51.2 degrees (ss_hot); 45 degrees would be a Q of 1 for the odd mode. The same figure on the
 drawn core's own configuration (``signoff run signoff/pa_core.toml``) is 0.385 to 0.457 at tt, ss_hot and ff_cold. With Riso taken out
 (the planted fault riso_removed), the loop gain reads 0.988 to 1.000 at the seven corners, which shows that Riso
 is what damps the loop. Under drive, an antiphase current kick at the drains after settling at the 8 dBm drive
-leaves at most 6.3e-5 of its first peak after ten periods (odd_decay). The even mode holds least K of 1.67
-(ss_hot) on the die and 1.48 (ff_cold) through the stated package below.
+leaves at most 6.0e-5 of its first peak after ten periods (odd_decay). The even mode holds least K of 1.67
+(ss_hot) on the die and 1.55 (ff_cold) through the stated package below.
 
 .. image:: plots/odd_loop_gain.png
    :width: 560
@@ -494,47 +612,47 @@ and each supply wire at 0.1 and at 2 nH.
      - Least K, 0.2 nH edges
      - Least K, 0.3 nH edges
    * - tt
-     - 27.45
-     - 1.58
-     - 5.09
-     - 1.29
-     - 1.07
+     - 27.16
+     - 1.72
+     - 5.52
+     - 1.33
+     - 1.09
    * - ss_hot
-     - 25.40
-     - 1.73
-     - 5.44
-     - 1.31
-     - 1.11
+     - 25.06
+     - 1.98
+     - 5.68
+     - 1.34
+     - 1.12
    * - ss_cold
-     - 26.76
-     - 1.62
-     - 4.94
-     - 1.29
-     - 1.09
-   * - ff_cold
-     - 28.26
-     - 1.48
-     - 4.89
-     - 1.29
-     - 1.04
-   * - ff_hot
-     - 25.25
-     - 1.91
-     - 7.10
-     - 1.56
-     - 1.24
-   * - ss_cold_plow
-     - 24.42
-     - 1.63
-     - 6.29
-     - 1.39
-     - 1.13
-   * - sf_hot_high
-     - 27.04
-     - 1.63
-     - 5.38
+     - 26.49
+     - 1.80
+     - 5.18
      - 1.31
-     - 1.09
+     - 1.10
+   * - ff_cold
+     - 28.07
+     - 1.55
+     - 5.23
+     - 1.33
+     - 1.06
+   * - ff_hot
+     - 24.95
+     - 2.07
+     - 7.62
+     - 1.62
+     - 1.27
+   * - ss_cold_plow
+     - 24.14
+     - 1.77
+     - 6.74
+     - 1.43
+     - 1.15
+   * - sf_hot_high
+     - 26.76
+     - 1.78
+     - 5.57
+     - 1.34
+     - 1.10
 
 The chip-scale package has 0.1 nH on each supply and 0.05 nH on each ground. The project rows
 k_factor_package, k_factor_chipscale, k_factor_window and k_factor_window_goal (each a goal of K above 1) and
@@ -548,8 +666,9 @@ Large signal in the package
 The large-signal figures below come from transistor transients of the whole PA in the integration
 environment: the stated package on every pin, the RF source and the 50 ohm load on the board, and every coil
 at its least self-resonance with its inductance and Q at 2.45 GHz held (Coils). The pads' figures are beside
-them. Both are from ``make integration`` of 2026-12-22 (doc/corners.rst), whose sign-off corners equal the
-full run's.
+them. Both are from ``make integration`` of 2026-12-22 (doc/corners.rst), run before the power-down switches
+went in. At the corners that the full run holds, its figures with the switches differ from these by at most
+0.07 dB of P1dB and 0.36 points of efficiency.
 
 .. list-table::
    :header-rows: 1
@@ -641,20 +760,20 @@ code 16.
      - 100
      - 58.3
    * - Least P1dB, pads (dBm)
-     - 8.91 (ss_cold_plow)
-     - 8.28 (ss_hot)
+     - 8.98 (ss_cold_plow)
+     - 8.30 (ss_hot)
    * - Least P1dB, integration environment (dBm)
-     - 8.90 (ss_cold_plow)
-     - 6.40 (ss_hot)
+     - 8.95 (ss_cold_plow)
+     - 6.41 (ss_hot)
    * - Least drain efficiency at the mode's output, pads (%)
-     - 22.51 at 8 dBm (sf_hot_high)
-     - 19.41 at 5 dBm (ff_hot)
+     - 22.71 at 8 dBm (ff_hot)
+     - 19.39 at 5 dBm (ff_hot)
    * - Least drain efficiency, integration environment (%)
-     - 23.81 at 8 dBm (sf_hot_high)
-     - 20.60 at 5 dBm (sf_hot_high)
+     - 24.17 at 8 dBm (sf_hot_high)
+     - 20.59 at 5 dBm (sf_hot_high)
    * - Supply power at the mode's output, tt (mW)
-     - 35.15 at 8 dBm
-     - 24.16 at 5 dBm
+     - 34.96 at 8 dBm
+     - 23.97 at 5 dBm
 
 The 5 dBm mode's operating point was chosen from a sweep of transients over the load line and the quiescent
 current (doc/mode_sweep.rst, written by ``make mode-sweep``). Efficiency at 5 dBm rises as the cells go toward
@@ -924,9 +1043,9 @@ SIGNOFF PASS in ``.ci/run`` on 2026-12-22.
      - pass: 14 of 14 rows at every corner and every mismatch sample
    * - 
      - goals
-     - pass: 15 of 15 (odd-mode decay and margin, device stress, trim law, gain peak, K through the stated
+     - pass: 25 of 25 (odd-mode decay and margin, device stress, trim law, gain peak, K through the stated
        and chip-scale packages and at the window's edges, gain through the package, P1dB and drain efficiency
-       in the integration environment)
+       in the integration environment, and the ten power-down rows)
    * - 
      - faults
      - pass: riso_removed caught by odd_loop_gain (1.000 at ss_hot, every corner outside);
@@ -945,13 +1064,16 @@ SIGNOFF PASS in ``.ci/run`` on 2026-12-22.
      - pass: layout_vcas_on_drain (the VCAS tap under the drain plate) caught by LVS
    * - signoff/pa_5dbm.toml
      - spec
-     - pass: 21 of 21 rows of the 5 dBm mode at every corner and every mismatch sample, the core extracted
+     - pass: 31 of 31 rows of the 5 dBm mode, the ten power-down rows among them, at every corner and every
+       mismatch sample, the core extracted
    * - 
      - faults
-     - pass: match_5dbm_feed_decimal (the feed coil at a tenth) caught by gain_peak
+     - pass: match_5dbm_feed_decimal (the feed coil at a tenth) caught by gain_peak;
+       enable_vb_pulldown_open (the VB pull-down left off its net) caught by off_current_typical (73.4 mA
+       with EN low at tt)
 
 Design targets that are tighter than the specification and are not met are recorded in the README with their
-attempts: an odd-mode loop gain of 0.35 (0.457 at ss_hot), a small-signal gain of at most 26 dB (26.31 dB at
-ff_cold), P1dB of 9 dBm at 3.0 V (8.91 dBm at ss_cold_plow at the pads, 8.90 dBm in the package), and the
+attempts: an odd-mode loop gain of 0.35 (0.457 at ss_hot), a small-signal gain of at most 26 dB (26.13 dB at
+ff_cold), P1dB of 9 dBm at 3.0 V (8.98 dBm at ss_cold_plow at the pads, 8.95 dBm in the package), and the
 window of ground inductance of 0.3 nH at two crossings. Every limit of the specification and every project row
-is met, in both modes. The 5 dBm mode meets its 18 % efficiency target at tt (21.68 %).
+is met, in both modes. The 5 dBm mode meets its 18 % efficiency target at tt (21.67 %).

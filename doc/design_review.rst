@@ -268,7 +268,7 @@ of 2026-12-22, whose figures the README lists, for R22 onwards.
      - A recorded transient sweep over the load line and the quiescent current at tt, ss_hot, ss_cold_plow,
        ff_hot and sf_hot_high, at the pads and in the integration environment, chose the point. The sweep
        favoured 1.5 mA and 850 ohm, where K falls below 1 at the carrier, so the built point is 3.5 mA and
-       700 ohm, with drain efficiency 19.41 % at least (ff_hot) and 21.68 % at tt against the 18 % target.
+       700 ohm, with drain efficiency 19.39 % at least (ff_hot) and 21.67 % at tt against the 18 % target.
      - ``make mode-sweep`` (doc/mode_sweep.rst, doc/corners.rst); drain_efficiency and
        drain_efficiency_target in ``signoff run signoff/pa_5dbm.toml``.
    * - R30
@@ -277,7 +277,7 @@ of 2026-12-22, whose figures the README lists, for R22 onwards.
      - IREF is scaled with the mode's target, 58.3 uA for 3.5 mA, so code 16 sits on the target and the
        window is computed for it (2.4539 to 6.0622 mA). The datasheet states the mode's IREF.
      - tests/test_trim.py (each mode's window edges, an unknown mode); iq_trimmed and iq_trimmed_mismatch in
-       ``signoff/pa_5dbm.toml`` (4.02 % worst, tt sample 19).
+       ``signoff/pa_5dbm.toml`` (3.25 % worst, tt sample 3).
    * - R41
      - The 5 dBm point at 950 ohm fails in the package.
      - blocks the mode as planned
@@ -290,13 +290,13 @@ of 2026-12-22, whose figures the README lists, for R22 onwards.
      - The 28 mW supply line needs less quiescent current than the DAC reaches.
      - margin
      - IREF is scaled from the start of the sweep. At 3.5 mA and 700 ohm the VDDPA current at 5 dBm at tt is
-       4.43 mA against 5.5 mA, and the supply power 24.16 mW.
+       4.43 mA against 5.5 mA (mode sweep), and the supply power 23.97 mW (full run).
      - doc/mode_sweep.rst; supply_power in ``signoff/pa_5dbm.toml``.
    * - R43
      - The mode's sweep omitted the corner that bounds P1dB in the package.
      - margin
      - ss_hot is a sweep corner and an integration corner of the mode. It bounds P1dB in the package at the
-       built point (6.40 dBm).
+       built point (6.41 dBm).
      - doc/mode_sweep.rst; p1db_package at ss_hot in ``signoff/pa_5dbm.toml``.
    * - R31
      - K over a full package grid cannot hold: the output current returns through the ground wires while the
@@ -364,8 +364,9 @@ of 2026-12-22, whose figures the README lists, for R22 onwards.
      - Every branch from VDDD opens on EN: MTOP above RTOP, MDACEN in the DAC's common line (MDACUP holds the
        mirror off), and the driver's foot switch MFOOT (MPU holds its gate and output at VDDD). VB is pulled to
        VSSPA by MVBOFF.
-     - off_current_typical and off_current at every corner of both configurations (enable bench), and the fault
-       enable_vb_pulldown_open, caught by off_current_typical.
+     - off_current_typical and off_current at every corner of both configurations (enable bench): 0.040 uA at
+       tt and 0.408 uA at most (ff_hot, VDDD) in the full runs; the fault enable_vb_pulldown_open, caught by
+       off_current_typical.
    * - R34
      - Opening the reference diode while IREF is driven lets the IREF line rise to the source's compliance,
        turns MSETSINK fully on and overshoots the cells to 1.25 times their current on turn-on.
@@ -373,7 +374,8 @@ of 2026-12-22, whose figures the README lists, for R22 onwards.
      - The reference diode is never opened. IREF flows to VSSPA with EN low and the datasheet states it
        (off_iref). A host that stops IREF starts again from a grounded line.
      - turnon and turnon_peak in the enable bench, on copy a (IREF driven throughout) and copy b (IREF started
-       with EN from a grounded line), at every corner of both configurations.
+       with EN from a grounded line), at every corner of both configurations: at most 0.97 us (5 dBm mode,
+       ss_cold_plow, copy b) and a peak of 1.002 times settled; off_iref 101.1 uA at tt.
    * - R35
      - RF reaches the thin gates before VB does: with the driver on first, 0 dBm at RFIN pulls VB to -0.20 V
        through the splitter's DC block and puts -2.37 V between thin gate and drain.
@@ -382,7 +384,8 @@ of 2026-12-22, whose figures the README lists, for R22 onwards.
        and MHOLD keeps it up until EN falls. EN falling turns the driver off through MENPU before MVBOFF has
        taken VB down. MBOOST charges VB until DON rises, so the sequence costs little time.
      - thin_vgs_edges, thin_vgd_edges, cascode_vds_edges and cascode_vdg_edges in the enable bench, through
-       both EN edges with 0 dBm at RFIN, at every corner of both configurations.
+       both EN edges with 0 dBm at RFIN, at every corner of both configurations: thin Vgd 1.74 V at most
+       (sf_hot_high) against 1.95 V.
 
 Reference impedance of the odd-mode figure
 ------------------------------------------

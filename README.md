@@ -45,25 +45,25 @@ wire loads; signoff labels such a mixed netlist "schematic" in its table. "model
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | ss_cold_plow | sf_hot_high | From | Status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| Output at 0 dBm available drive, tt alone (dBm) | at least 8 | 14.11 |  |  |  |  |  |  | extracted | met |
-| Output at 0 dBm available drive (dBm) | at least 8 | 14.11 | 12.48 | 12.98 | 15.24 | 14.77 | 12.77 | 14.94 | extracted | met |
-| Output P1dB (dBm) | at least 8 | 11.51 | 9.34 | 9.59 | 11.67 | 11.88 | 8.91 | 12.42 | extracted | met |
-| Drain efficiency at 8 dBm (%) | at least 20 | 24.92 | 27.37 | 28.06 | 23.20 | 22.72 | 27.95 | 22.51 | extracted | met |
-| Supply power at 8 dBm (mW) | at most 60, tt | 35.15 |  |  |  |  |  |  | extracted | met |
+| Output at 0 dBm available drive, tt alone (dBm) | at least 8 | 14.10 |  |  |  |  |  |  | extracted | met |
+| Output at 0 dBm available drive (dBm) | at least 8 | 14.10 | 12.46 | 12.96 | 15.23 | 14.74 | 12.75 | 14.92 | extracted | met |
+| Output P1dB (dBm) | at least 8 | 11.51 | 9.36 | 9.63 | 11.67 | 11.86 | 8.98 | 12.47 | extracted | met |
+| Drain efficiency at 8 dBm (%) | at least 20 | 24.91 | 27.36 | 28.05 | 23.19 | 22.71 | 27.92 | 22.80 | extracted | met |
+| Supply power at 8 dBm (mW) | at most 60, tt | 34.96 |  |  |  |  |  |  | extracted | met |
 | Model output against transistors at the model's P1dB drive (dB) | at most 0.5, tt | 0.29 |  |  |  |  |  |  | model and extracted | met |
-| Transducer gain, small signal (dB) | at least 10 | 25.66 | 23.80 | 25.08 | 26.31 | 23.51 | 22.56 | 25.21 | extracted | met |
-| Least Rollett K, 0.1 to 10 GHz | above 1 | 2.80 | 1.67 | 2.01 | 4.34 | 4.31 | 3.20 | 2.19 | extracted | met |
-| Odd-mode loop gain at a zero-phase crossing | at most 0.5 | 0.385 | 0.457 | 0.435 | 0.436 | 0.424 | 0.439 | 0.381 | extracted | met |
-| Odd-mode loop gain, 20 mismatch samples at tt | at most 0.5 | 0.379 to 0.405 | | | | | | | extracted | met |
-| Driver self-bias loop phase margin (deg) | at least 45 | 90.2 | 82.0 | 81.0 | 98.5 | 96.9 | 81.9 | 90.7 | extracted | met |
-| Start-up settling (ns) | at most 1000 | 492 | 540 | 486 | 450 | 512 | 533 | 474 | extracted | met |
-| Iq error after trim, -20 to 85 C (%) | at most 6 | 1.61 | 1.10 | 1.10 | 0.86 | 0.86 | 1.50 | 1.35 | extracted | met |
-| Iq error after trim, 20 mismatch samples at tt and at ff_cold (%) | at most 6 | 3.19 worst (tt sample 19) | | | | | | | extracted | met |
-| Iq at code 16 before trim (mA) | reported | 5.77 | 5.59 | 5.59 | 5.96 | 5.96 | 5.54 | 6.07 | extracted | stretch |
-| Iq at code 16, 20 mismatch samples at tt and at ff_cold (mA) | reported | 5.03 to 6.52 over both | | | | | | | extracted | stretch |
-| Third harmonic at 8 dBm (dBc) | at most -30 | -48.9 | -46.1 | -46.5 | -49.0 | -50.0 | -46.0 | -51.1 | extracted | stretch, met |
-| Output P1dB (dBm) | reported | 12.11 | 9.89 | 10.23 | 12.36 | 12.61 | 9.79 | 13.14 | model | stretch |
-| Transducer gain, small signal (dB) | reported | 26.04 | 24.30 | 25.49 | 26.41 | 23.66 | 23.05 | 25.30 | model | stretch |
+| Transducer gain, small signal (dB) | at least 10 | 25.37 | 23.45 | 24.80 | 26.13 | 23.22 | 22.29 | 24.94 | extracted | met |
+| Least Rollett K, 0.1 to 10 GHz | above 1 | 2.79 | 1.67 | 2.02 | 4.31 | 4.28 | 3.22 | 2.18 | extracted | met |
+| Odd-mode loop gain at a zero-phase crossing | at most 0.5 | 0.385 | 0.457 | 0.435 | 0.436 | 0.424 | 0.438 | 0.381 | extracted | met |
+| Odd-mode loop gain, 20 mismatch samples at tt | at most 0.5 | 0.379 to 0.400 | | | | | | | extracted | met |
+| Driver self-bias loop phase margin (deg) | at least 45 | 89.4 | 81.4 | 80.5 | 97.8 | 96.0 | 81.4 | 89.9 | extracted | met |
+| Start-up settling (ns) | at most 1000 | 483 | 531 | 449 | 442 | 502 | 471 | 466 | extracted | met |
+| Iq error after trim, -20 to 85 C (%) | at most 6 | 1.67 | 1.15 | 1.15 | 0.80 | 0.80 | 1.42 | 1.19 | extracted | met |
+| Iq error after trim, 20 mismatch samples at tt and at ff_cold (%) | at most 6 | 2.98 worst (ff_cold sample 3) | | | | | | | extracted | met |
+| Iq at code 16 before trim (mA) | reported | 5.78 | 5.60 | 5.60 | 5.97 | 5.97 | 5.54 | 6.08 | extracted | stretch |
+| Iq at code 16, 20 mismatch samples at tt and at ff_cold (mA) | reported | 5.10 to 6.59 over both | | | | | | | extracted | stretch |
+| Third harmonic at 8 dBm (dBc) | at most -30 | -48.9 | -46.2 | -46.5 | -49.0 | -50.0 | -46.0 | -51.2 | extracted | stretch, met |
+| Output P1dB (dBm) | reported | 12.11 | 9.90 | 10.25 | 12.36 | 12.59 | 9.82 | 13.18 | model | stretch |
+| Transducer gain, small signal (dB) | reported | 25.76 | 23.94 | 25.21 | 26.23 | 23.38 | 22.78 | 24.89 | model | stretch |
 
 The mismatch runs have 20 samples each, at tt for the odd-mode loop and at tt and ff_cold for the quiescent
 current. ss_cold_plow is ss_cold with the passives low, the least P1dB of the first crossings, and
@@ -80,11 +80,12 @@ of drives that starts from the die-level model's drives. These are project rows 
 
 | Project row | Goal | tt | ss_hot | ss_cold_plow | sf_hot_high | From |
 |---|---|---|---|---|---|---|
-| Output P1dB in the integration environment (dBm) | at least 8 | 10.28 | 8.94 | 8.90 | 10.93 | extracted |
-| Drain efficiency at 8 dBm in the integration environment (%) | at least 20 | 26.35 | 28.97 | 29.68 | 23.81 | extracted |
+| Output P1dB in the integration environment (dBm) | at least 8 | 10.29 | 8.95 | 8.95 | 10.96 | extracted |
+| Drain efficiency at 8 dBm in the integration environment (%) | at least 20 | 26.34 | 28.96 | 29.66 | 24.17 | extracted |
 
-`make integration` ran the same ladder at every corner and crossing (doc/corners.rst): the least P1dB in the
-package is 8.76 dBm (ss_hot_plow) and the least efficiency 23.81 % (sf_hot_high).
+`make integration` ran the same ladder at every corner and crossing (doc/corners.rst), before the power-down
+switches went in: the least P1dB in the package was 8.76 dBm (ss_hot_plow) and the least efficiency 23.81 %
+(sf_hot_high). The studies outside CI (doc/corners.rst) were not run again with the switches.
 
 The other project rows below also carry goals in `signoff/pa.toml`, which gate CI.
 
@@ -93,17 +94,17 @@ The other project rows below also carry goals in `signoff/pa.toml`, which gate C
 | Odd-mode margin (deg) | at least 45 | 51.2 | ss_hot |
 | Trim law departure over 32 codes (%) | at most 1.0 | 0.64 | ff_cold |
 | Peak cascode Vds at 0 dBm drive (V) | at most 10.5 | 6.12 | ff_cold |
-| Peak cascode Vdg at 0 dBm drive (V) | at most 10.5 | 5.42 | ff_cold |
+| Peak cascode Vdg at 0 dBm drive (V) | at most 10.5 | 5.41 | ff_cold |
 | Peak thin-device Vds at 0 dBm drive (V) | at most 1.95 | 1.57 | sf_hot_high |
-| Peak thin-device Vgs at 0 dBm drive (V) | at most 1.95 | 1.30 | ss_cold |
+| Peak thin-device Vgs at 0 dBm drive (V) | at most 1.95 | 1.29 | ss_cold |
 | Odd-mode kick left after ten periods (share) | at most 0.1 | 6.01e-05 | ss_hot |
-| Gain peak over the carrier's gain, 0.1 to 10 GHz (dB) | at most 1 | 0.32 | ss_cold |
-| Least K through the stated package | above 1 | 1.48 | ff_cold |
-| Least K through a chip-scale package (0.1 nH supplies, 0.05 nH grounds) | above 1 | 4.89 | ff_cold |
-| Least K, grounds at 0.2 nH, each supply at 0.1 and 2 nH | above 1 | 1.29 | ss_cold |
-| Least K, grounds at 0.3 nH, each supply at 0.1 and 2 nH | above 1 | 1.04 | ff_cold |
+| Gain peak over the carrier's gain, 0.1 to 10 GHz (dB) | at most 1 | 0.33 | ss_cold |
+| Least K through the stated package | above 1 | 1.55 | ff_cold |
+| Least K through a chip-scale package (0.1 nH supplies, 0.05 nH grounds) | above 1 | 5.18 | ss_cold |
+| Least K, grounds at 0.2 nH, each supply at 0.1 and 2 nH | above 1 | 1.31 | ss_cold |
+| Least K, grounds at 0.3 nH, each supply at 0.1 and 2 nH | above 1 | 1.06 | ff_cold |
 | Loss of combiner and match at 8 dBm (dB) | none | 0.60 | ss_hot and ss_cold |
-| Transducer gain through the stated package (dB) | at least 10 | 24.42 | ss_cold_plow |
+| Transducer gain through the stated package (dB) | at least 10 | 24.14 | ss_cold_plow |
 
 The drawn core has its own sign-off, `signoff run signoff/pa_core.toml` in the same CI run, which ended
 SIGNOFF PASS. DRC is clean in the kit's KLayout deck and in Magic's full rules, and LVS matches 11 devices and 7
@@ -126,15 +127,15 @@ pin, that pin must stay at or below 0.1 nH. The datasheet (Package) gives the wi
 
 | Target | Goal | Figure | |
 |---|---|---|---|
-| P1dB at every corner, at the pads | at least 9 dBm | 8.91 dBm at ss_cold_plow (and at the crossing ss_hot_plow) | **not met** at 3.0 V with the passives low |
-| P1dB at every corner, in the package | at least 9 dBm | 8.90 dBm at ss_cold_plow; 8.76 dBm at the crossing ss_hot_plow | **not met** at ss_hot, ss_cold_plow and two crossings |
-| Drain efficiency at 8 dBm | at least 22 % | 22.51 % at sf_hot_high | met at the sign-off corners and crossings |
+| P1dB at every corner, at the pads | at least 9 dBm | 8.98 dBm at ss_cold_plow (8.91 dBm at the crossing ss_hot_plow in `make crossings`, before the power-down switches) | **not met** at 3.0 V with the passives low |
+| P1dB at every corner, in the package | at least 9 dBm | 8.95 dBm at ss_cold_plow and ss_hot; 8.76 dBm at the crossing ss_hot_plow in `make integration`, before the power-down switches | **not met** at ss_hot, ss_cold_plow and two crossings |
+| Drain efficiency at 8 dBm | at least 22 % | 22.71 % at ff_hot | met at the sign-off corners, and at the crossings before the power-down switches |
 | Odd-mode loop gain | at most 0.35 | 0.457 at ss_hot | **not met** |
-| Iq error after trim, with the mismatch runs | at most 4.5 % | 3.19 % at tt sample 19 | met |
-| Small-signal gain | 18 to 26 dB | 22.56 to 26.31 dB | **not met** at ff_cold (26.31) |
-| Iq at code 16 before trim | 6 mA within 10 % | 5.54 to 6.07 mA over the corners; 5.03 to 6.52 mA over the mismatch samples | met at the corners |
-| Saturated output at ss_hot, 0 dBm drive | at least 9 dBm | 12.48 dBm | met |
-| Supply power at 8 dBm | below 40 mW | 35.15 mW | met |
+| Iq error after trim, with the mismatch runs | at most 4.5 % | 2.98 % at ff_cold sample 3 | met |
+| Small-signal gain | 18 to 26 dB | 22.29 to 26.13 dB | **not met** at ff_cold (26.13) |
+| Iq at code 16 before trim | 6 mA within 10 % | 5.54 to 6.08 mA over the corners; 5.10 to 6.59 mA over the mismatch samples | met at the corners |
+| Saturated output at ss_hot, 0 dBm drive | at least 9 dBm | 12.46 dBm | met |
+| Supply power at 8 dBm | below 40 mW | 34.96 mW | met |
 | Window of ground inductance in a package | at least 0.3 nH | 0.3 nH at the sign-off corners, 0.2 nH with the crossings (on the 18 pF network) | **not met** at the crossings |
 
 The output network's L-section arms (doc/attempts.rst, drain efficiency) met the P1dB and efficiency targets at
@@ -160,7 +161,7 @@ From the iq_trim bench of the same run, at each corner's own temperature and sup
 | ff_cold | 2.97 | 0.741 | 0.913 | 1.98 | 16 |
 | ff_hot | 2.99 | 0.697 | 0.980 | 1.98 | 16 |
 | ss_cold_plow | 2.75 | 0.843 | 0.496 | 1.62 | 19 |
-| sf_hot_high | 3.04 | 0.702 | 1.016 | 1.98 | 16 |
+| sf_hot_high | 3.04 | 0.702 | 1.016 | 1.98 | 15 |
 
 ### Coils
 
@@ -207,32 +208,32 @@ the project's own for this mode.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | ss_cold_plow | sf_hot_high | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| Output P1dB (dBm) | at least 5 | 9.59 | 8.28 | 8.38 | 9.91 | 10.10 | 8.32 | 10.49 | met |
-| Output P1dB in the integration environment (dBm) | at least 5 | 7.34 | 6.40 |  |  |  | 6.75 | 8.13 | met |
-| Drain efficiency at 5 dBm (%) | at least 15 | 21.68 | 23.35 | 24.17 | 19.83 | 19.41 | 24.05 | 19.54 | met |
-| Drain efficiency at 5 dBm, integration environment (%) | at least 15 | 22.71 | 24.22 |  |  |  | 25.26 | 20.60 | met |
-| Drain efficiency at 5 dBm against the 18 % design target (%) | at least 18, tt | 21.68 |  |  |  |  |  |  | stretch, met |
-| Supply power at 5 dBm, driver and bias included (mW) | at most 28, tt | 24.16 |  |  |  |  |  |  | met |
-| Model output against transistors at the model's P1dB drive (dB) | at most 0.5, tt | 0.42 |  |  |  |  |  |  | met |
-| Transducer gain, small signal (dB) | at least 10 | 24.34 | 22.33 | 23.91 | 25.18 | 22.07 | 21.33 | 23.77 | met |
-| Least Rollett K, die level | above 1 | 2.39 | 1.35 | 1.68 | 3.83 | 3.74 | 2.87 | 1.61 | met |
-| Least Rollett K, stated package | above 1 | 1.88 | 2.11 | 1.87 | 1.73 | 2.30 | 1.96 | 1.87 | met |
-| Least Rollett K, chip-scale package | above 1 | 5.18 | 4.33 | 5.42 | 5.06 | 6.84 | 5.98 | 4.51 | met |
-| Least Rollett K, grounds at 0.2 nH, supplies at 0.1 and 2 nH | above 1 | 1.48 | 1.50 | 1.47 | 1.45 | 1.82 | 1.64 | 1.43 | met |
-| Least Rollett K, grounds at 0.3 nH, supplies at 0.1 and 2 nH | above 1 | 1.21 | 1.26 | 1.20 | 1.17 | 1.41 | 1.29 | 1.18 | met |
-| Gain peak over the carrier's gain (dB) | at most 1 | 0.11 | 0.07 | 0.21 | 0.09 | 0.05 | 0.19 | 0.33 | met |
+| Output P1dB (dBm) | at least 5 | 9.61 | 8.30 | 8.40 | 9.92 | 10.10 | 8.37 | 10.50 | met |
+| Output P1dB in the integration environment (dBm) | at least 5 | 7.36 | 6.41 |  |  |  | 6.78 | 8.15 | met |
+| Drain efficiency at 5 dBm (%) | at least 15 | 21.67 | 23.34 | 24.16 | 19.81 | 19.39 | 24.03 | 19.52 | met |
+| Drain efficiency at 5 dBm, integration environment (%) | at least 15 | 22.71 | 24.22 |  |  |  | 25.24 | 20.59 | met |
+| Drain efficiency at 5 dBm against the 18 % design target (%) | at least 18, tt | 21.67 |  |  |  |  |  |  | stretch, met |
+| Supply power at 5 dBm, driver and bias included (mW) | at most 28, tt | 23.97 |  |  |  |  |  |  | met |
+| Model output against transistors at the model's P1dB drive (dB) | at most 0.5, tt | 0.41 |  |  |  |  |  |  | met |
+| Transducer gain, small signal (dB) | at least 10 | 24.06 | 21.97 | 23.62 | 25.01 | 21.78 | 21.06 | 23.50 | met |
+| Least Rollett K, die level | above 1 | 2.39 | 1.35 | 1.69 | 3.80 | 3.71 | 2.89 | 1.60 | met |
+| Least Rollett K, stated package | above 1 | 2.07 | 2.43 | 2.10 | 1.83 | 2.52 | 2.14 | 2.07 | met |
+| Least Rollett K, chip-scale package | above 1 | 5.35 | 4.17 | 5.46 | 5.32 | 6.99 | 6.11 | 4.50 | met |
+| Least Rollett K, grounds at 0.2 nH, supplies at 0.1 and 2 nH | above 1 | 1.53 | 1.54 | 1.50 | 1.49 | 1.90 | 1.69 | 1.46 | met |
+| Least Rollett K, grounds at 0.3 nH, supplies at 0.1 and 2 nH | above 1 | 1.23 | 1.28 | 1.22 | 1.19 | 1.45 | 1.32 | 1.20 | met |
+| Gain peak over the carrier's gain (dB) | at most 1 | 0.12 | 0.07 | 0.22 | 0.10 | 0.06 | 0.20 | 0.34 | met |
 | Odd-mode loop gain at a zero-phase crossing | at most 0.5 | 0.384 | 0.462 | 0.437 | 0.434 | 0.422 | 0.437 | 0.379 | met |
 | Odd-mode phase margin (deg) | at least 45 | 57.5 | 50.4 | 52.6 | 65.3 | 63.2 | 65.2 | 57.2 | met |
-| Iq error after trim from 3.5 mA, -20 to 85 C (%) | at most 6 | 1.66 | 1.06 | 1.06 | 0.50 | 0.50 | 2.04 | 0.04 | met |
-| Iq error after trim, 20 mismatch samples at tt and at ff_cold (%) | at most 6 | 4.02 worst (tt sample 19) | | | | | | | met |
+| Iq error after trim from 3.5 mA, -20 to 85 C (%) | at most 6 | 1.60 | 1.01 | 1.01 | 0.54 | 0.54 | 1.94 | 0.09 | met |
+| Iq error after trim, 20 mismatch samples at tt and at ff_cold (%) | at most 6 | 3.25 worst (tt sample 3) | | | | | | | met |
 | Iq at code 16 before trim (mA) | reported | 3.38 | 3.25 | 3.25 | 3.51 | 3.51 | 3.22 | 3.59 | stretch |
-| Iq at code 16, 20 mismatch samples at tt and at ff_cold (mA) | reported | 2.88 to 3.90 over both | | | | | | | stretch |
-| Peak cascode Vds at 0 dBm drive (V) | at most 10.5 | 5.85 | 5.19 | 5.42 | 6.38 | 6.09 | 5.29 | 6.22 | met |
-| Peak cascode Vdg at 0 dBm drive (V) | at most 10.5 | 5.17 | 4.48 | 4.63 | 5.74 | 5.51 | 4.47 | 5.72 | met |
-| Peak thin-device Vds at 0 dBm drive (V) | at most 1.95 | 1.28 | 1.03 | 0.96 | 1.56 | 1.60 | 0.94 | 1.67 | met |
-| Peak thin-device Vgs at 0 dBm drive (V) | at most 1.95 | 1.23 | 1.17 | 1.24 | 1.24 | 1.12 | 1.15 | 1.17 | met |
+| Iq at code 16, 20 mismatch samples at tt and at ff_cold (mA) | reported | 2.93 to 3.94 over both | | | | | | | stretch |
+| Peak cascode Vds at 0 dBm drive (V) | at most 10.5 | 5.84 | 5.18 | 5.41 | 6.37 | 6.07 | 5.28 | 6.21 | met |
+| Peak cascode Vdg at 0 dBm drive (V) | at most 10.5 | 5.16 | 4.47 | 4.62 | 5.73 | 5.50 | 4.46 | 5.71 | met |
+| Peak thin-device Vds at 0 dBm drive (V) | at most 1.95 | 1.28 | 1.03 | 0.96 | 1.55 | 1.60 | 0.94 | 1.67 | met |
+| Peak thin-device Vgs at 0 dBm drive (V) | at most 1.95 | 1.22 | 1.16 | 1.24 | 1.23 | 1.10 | 1.15 | 1.16 | met |
 | Third harmonic at 5 dBm (dBc) | at most -30 | -54.0 | -51.8 | -51.2 | -54.0 | -56.2 | -51.6 | -58.3 | stretch, met |
-| Output P1dB, model (dBm) | reported | 10.32 | 8.87 | 9.06 | 10.75 | 10.94 | 9.18 | 11.45 | stretch |
+| Output P1dB, model (dBm) | reported | 10.32 | 8.88 | 9.07 | 10.75 | 10.92 | 9.19 | 11.45 | stretch |
 
 At tt the VDDPA current at 5 dBm out is 4.43 mA, against the 5.5 mA that the 28 mW line leaves beside the
 driver and bias (mode sweep, 700 ohm and 3.5 mA). The mode's planted fault, the feed coil at a tenth of its
@@ -252,15 +253,17 @@ make test
 ```
 
 On 8 cores `make test` in a fresh clone with an empty HOME and a copy of shared/ beside it (`.ci/run`) took
-4 min 51 s of wall time and 31.1 CPU minutes on 2026-12-22, with the three configurations (pa, pa_5dbm and
+16 min 29 s of wall time and 106.8 CPU minutes on 2026-12-22, with the three configurations (pa, pa_5dbm and
 pa_core) run side by side, so the drawn core's DRC, LVS and extraction fill the cores that the models' mismatch
-samples leave idle. Before the 5 dBm mode it took 2 min 23 s to 2 min 53 s. Every planted circuit fault is
-caught by an AC bench (odd_loop or sparam), so the fault phases take seconds. The CPU time of each bench at tt,
-from `make bench-times` of the same day (one `signoff sim` a bench, side by side, each including signoff's own
-set-up of about 1 s), main mode:
+samples leave idle. Before the power-down work it took 4 min 11 s to 4 min 51 s and 31.1 CPU minutes; the
+enable bench, at every corner of both modes, is most of the difference. The planted circuit faults are caught
+by AC benches (odd_loop or sparam) except the power-down fault, which runs the enable bench at tt (166 s).
+The CPU time of each bench at tt, from `make bench-times` of the same day (one `signoff sim` a bench, side by
+side, each including signoff's own set-up of about 1 s), main mode:
 
 | Bench | CPU time at tt (s) | Runs a corner |
 |---|---|---|
+| enable | 165.4 | one 3.5 us transient of two copies of the PA, at reltol 1e-3 (measured alone, after the rest of the table) |
 | large_signal | 70.7 | 32 or 33 transients: 27 for the trim reading, the pads and the model (20 of them block runs), then 5 or 6 in the package, each with 20 ns of settling |
 | drive | 11.9 | one 104 ns transient |
 | iq_trim | 5.0 | idle transients at 27 C and both temperature ends |
@@ -283,9 +286,11 @@ sparam_package odd_loop large_signal iq_trim"`, the same day):
 | sparam | 4.1 | one S-parameter sweep |
 | sparam_package | 4.1 | six S-parameter sweeps |
 | drain_load | 1.2 | one AC point sweep of pa_back, at the pads and behind the lead |
+| enable | 168.5 | as in the main mode (measured alone, after the rest of the table) |
 
-large_signal sets the wall time: the two modes' fourteen corners share the cores, then the mismatch samples of
-iq_trim and odd_loop. On a machine 2.5 times slower, as one review's was, the run would take about 12 min, inside the 25 min budget.
+enable and large_signal set the wall time: the two modes' fourteen corners of each share the cores, then the
+mismatch samples of iq_trim and odd_loop, then the power-down fault alone. On a machine 1.5 times slower the
+run would take about 25 min, the budget, and on one 2.5 times slower, as one review's was, about 41 min.
 
 The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice,
 xschem, Magic and the sky130A kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is
@@ -387,6 +392,28 @@ through MSINK's 2.4 uA.
 EN, the sequencing and the switches are kit transistors at VDDD levels, with no standard cells, so no logic
 bench or flow applies (see the top of this file). With EN high the switches cost 0.3 dB of small-signal gain
 (the driver's foot switch) and every row of both modes is met.
+
+The off-mode rows are project rows in both configurations, at every corner, from the enable bench in the same
+`.ci/run` as the results above (0 dBm available at RFIN throughout, IREF sources of 100 and 58.3 uA with
+1 Mohm). The supply currents leave the IREF source out.
+
+| Row | Limit | 8 dBm mode, tt | 8 dBm mode, worst | 5 dBm mode, tt | 5 dBm mode, worst |
+|---|---|---|---|---|---|
+| Supply current with EN low, the larger of VDDPA and VDDD (uA) | at most 1 at tt, 10 at every corner | 0.040 | 0.408 (ff_hot, VDDD) | 0.040 | 0.408 (ff_hot, VDDD) |
+| IREF current with EN low (uA) | stated | 101.1 | 101.3 (sf_hot_high) | 59.5 | 59.7 (sf_hot_high) |
+| Turn-off, EN falling to each supply under 1 uA (us) | at most 1 | 0.115 | 0.118 (ss_hot) | 0.112 | 0.115 (ss_hot) |
+| Turn-on, IREF driven throughout (us) | at most 2 | 0.33 | 0.39 (ss_cold_plow) | 0.68 | 0.83 (ss_cold_plow) |
+| Turn-on, IREF started with EN (us) | at most 2 | 0.43 | 0.50 (ss_hot) | 0.80 | 0.97 (ss_cold_plow) |
+| Cell current peak on turn-on over settled | at most 1.5 | 1.000 | 1.002 (ff_cold) | 1.000 | 1.000 |
+| Isolation with EN low (dB) | at least 30 | 62.8 | 59.8 (ff_hot) | 59.4 | 56.4 (ff_hot) |
+| Thin-device Vgs through both EN edges (V) | at most 1.95 | 1.29 | 1.33 (ff_cold) | 1.24 | 1.28 (ff_cold) |
+| Thin-device Vgd through both EN edges (V) | at most 1.95 | 1.50 | 1.74 (sf_hot_high) | 1.50 | 1.74 (sf_hot_high) |
+| Cascode Vds through both EN edges (V) | at most 10.5 | 5.94 | 6.67 (ff_cold) | 6.36 | 7.11 (ff_cold) |
+| Cascode Vdg through both EN edges (V) | at most 10.5 | 4.98 | 5.73 (ff_cold) | 5.60 | 6.51 (ff_cold) |
+
+The turn-off time includes about 0.1 us of the bench's own filters. The planted fault
+`tests/faults/enable_vb_pulldown_open.patch` leaves the VB pull-down off its net: with EN low the cells then
+draw 73.4 mA at tt, and off_current_typical of `signoff/pa_5dbm.toml` catches it.
 
 ## Benches
 
