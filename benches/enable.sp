@@ -95,8 +95,9 @@ csddb iddb 0 1p
 .save ia qa ib qb ena enb ipaa idda ipab iddb i(vrefa)
 + xpaa.g1 xpaa.g2 xpaa.d1 xpaa.d2 xpaa.vcas xpaa.xcore.xcell1_mid xpaa.xcore.xcell2_mid
 + xpab.g1 xpab.g2 xpab.d1 xpab.d2 xpab.vcas xpab.xcore.xcell1_mid xpab.xcore.xcell2_mid
+
 * The figures are averages over many periods and envelopes, so a looser tolerance than the configuration's
-* serves; it halves the run time.
+* serves: at tt it moved the output by 0.04 dB and the turn-on time by 2 ns against reltol 1e-4.
 .options reltol=1e-3
 .tran 1n {t_stop} 0 20p
 

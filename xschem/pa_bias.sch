@@ -640,7 +640,7 @@ C {devices/lab_pin.sym} 2880 100 0 0 {name=l226 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} 2920 130 0 1 {name=l227 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2920 100 0 1 {name=l228 sig_type=std_logic lab=VSS}
 T {a cell's thin device in small, against MLOAD, so DON
-rises once VB is within about 0.2 V of its value} 2860 150 0 0 0.2 0.2 {}
+rises once VB is within 0.1 to 0.2 V of its value} 2860 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2900 -30 0 0 {name=MENSENSE
 W=2
 L=0.15

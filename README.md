@@ -310,7 +310,7 @@ it is. These studies run outside CI, each with its results recorded in doc/corne
 | `make mode-sweep` | transients of the whole PA over the 5 dBm match's load line and the quiescent current, pads and package | build/mode_sweep/table.rst, doc/mode_sweep.rst |
 
 `make datasheet` redraws every figure of the datasheet: the layout plot above and the plots in `doc/plots/`
-(drawn by `hydracell/datasheet.py`). It runs sparam, odd_loop, iq_trim and large_signal at the seven corners,
+(drawn by `hydracell/datasheet.py`). It runs sparam, odd_loop, iq_trim, large_signal and enable at the seven corners,
 and odd_loop at tt on a copy of the project in `build/datasheet/riso_removed` with
 `tests/faults/riso_removed.patch` applied, which gives the curves labelled "Riso removed". The plots of output
 power, gain and drain efficiency read `model_curve.csv` and `transistor_points.csv` from each large_signal
@@ -381,9 +381,9 @@ through RCAS, which carries no current. The reference diode is never opened, so 
 still flows to VSSPA. A host that stops IREF in sleep restarts from a grounded IREF line.
 
 The driver is sequenced on VB by DON, its enable from the bias. MVBSENSE, a small copy of the cells' thin
-device with its gate on VB, pulls DON's input low against a weak load once VB is within about 0.2 V of its
+device with its gate on VB, pulls DON's input low against a weak load once VB is within 0.1 to 0.2 V of its
 value, and MHOLD then holds DON until EN falls. EN falling turns the driver off at once through MENPU, while VB
-falls through MVBOFF in about 20 ns. Until DON rises, MBOOSTEN and MBOOST charge VB from VDDD, because the bias
+falls through MVBOFF within about 20 ns. Until DON rises, MBOOSTEN and MBOOST charge VB from VDDD, because the bias
 loop alone charges the cells' 16 pF of gate decoupling at about 15 uA. The driver's output sits at VDDD while
 it is off and falls to its bias on turn-on, so the step through the splitter's DC block pulls VB down for a
 moment rather than up. The bias recovers a dip at the loop's full current, but it can drain an excess only
