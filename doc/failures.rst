@@ -397,3 +397,14 @@ Power-down current read from an aliased carrier
 - Fix: 100 nF of board decoupling on each supply and a filter on each sensed current. A first filter of two
   20 ns sections added a 52 ns pole that made turn-off read 0.53 us, most of it the filter; one 5 ns section
   leaves 0.1 uA of ripple and about 0.1 us of lag.
+
+Slow and chattering turn-on in the 5 dBm mode
+---------------------------------------------
+
+- Seen: with VB charged by the bias loop alone, turn-on took 1.40 us at tt in the 5 dBm mode (enable bench),
+  and DON rose, fell and rose again within 0.2 us as the driver came on.
+- Cause: the loop charges the cells' 16 pF of gate decoupling through MSHIFT at about 15 uA, so VB took
+  0.7 us to reach the sense's threshold. The driver's output then fell to its bias and pulled VB down by about
+  0.13 V through the splitter's DC block, which took VB back under the threshold and turned the driver off.
+- Fix: MBOOSTEN and MBOOST charge VB from VDDD until DON rises, and MHOLD holds DON until EN falls. Turn-on at
+  tt fell to 0.80 us in the 5 dBm mode and 0.43 us in the main mode.
