@@ -408,3 +408,17 @@ Slow and chattering turn-on in the 5 dBm mode
   0.13 V through the splitter's DC block, which took VB back under the threshold and turned the driver off.
 - Fix: MBOOSTEN and MBOOST charge VB from VDDD until DON rises, and MHOLD holds DON until EN falls. Turn-on at
   tt fell to 0.80 us in the 5 dBm mode and 0.43 us in the main mode.
+
+Power-down fault not caught
+---------------------------
+
+- Seen: the first ``.ci/run`` with the enable bench ended SIGNOFF FAIL on ``signoff/pa_5dbm.toml``: the fault
+  enable_vb_pulldown_open gave no value for off_current_typical, and signoff counts that as no catch. The run
+  also took 23 min 54 s.
+- Cause: with the VB pull-down open, VB stays high while EN is low, and after EN rises the bias can drain the
+  excess only through MSINK, so the cells' current was still moving at the end of the run. The post refused
+  the table, and with it every figure of the bench.
+- Fix: an unsettled turn-on, and a turn-off that never comes, read their whole window (2.2 and 1.1 us), which
+  fails the row, and the post prints every figure. The fault is then caught by off_current_typical (73.4 mA at
+  tt). The enable deck runs at reltol 1e-3, which brought CI to 16 min 29 s.
+

@@ -559,8 +559,8 @@ C {devices/lab_pin.sym} 3720 -730 0 1 {name=l209 sig_type=std_logic lab=VDDD}
 C {devices/lab_pin.sym} 3680 -700 0 0 {name=l210 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 3720 -670 0 1 {name=l211 sig_type=std_logic lab=vrt}
 C {devices/lab_pin.sym} 3720 -700 0 1 {name=l212 sig_type=std_logic lab=VDDD}
-T {opens the level-shift leg; 0.6 kohm in
-series with RTOP's 50 kohm} 3660 -650 0 0 0.2 0.2 {}
+T {opens the level-shift leg; its few hundred
+ohm are small beside RTOP's 50 kohm} 3660 -650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2900 -400 0 0 {name=MVBOFF
 W=4
 L=0.15
@@ -600,7 +600,7 @@ C {devices/lab_pin.sym} 3320 -430 0 1 {name=l217 sig_type=std_logic lab=VDDD}
 C {devices/lab_pin.sym} 3280 -400 0 0 {name=l218 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 3320 -370 0 1 {name=l219 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 3320 -400 0 1 {name=l220 sig_type=std_logic lab=VDDD}
-T {EN inverter} 3260 -350 0 0 0.2 0.2 {}
+T {EN inverter, twice MENN for the pfet's mobility} 3260 -350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3300 -250 0 0 {name=MENN
 W=0.5
 L=0.15
@@ -796,4 +796,5 @@ C {devices/lab_pin.sym} 4520 120 0 1 {name=l269 sig_type=std_logic lab=nboost}
 C {devices/lab_pin.sym} 4480 150 0 0 {name=l270 sig_type=std_logic lab=DON}
 C {devices/lab_pin.sym} 4520 180 0 1 {name=l271 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} 4520 150 0 1 {name=l272 sig_type=std_logic lab=VDDD}
-T {} 4460 200 0 0 0.2 0.2 {}
+T {in series with MBOOSTEN, off once DON rises so the
+loop settles VB; L 0.5 um keeps the charge current modest} 4460 200 0 0 0.2 0.2 {}

@@ -263,7 +263,7 @@ side, each including signoff's own set-up of about 1 s), main mode:
 
 | Bench | CPU time at tt (s) | Runs a corner |
 |---|---|---|
-| enable | 165.4 | one 3.5 us transient of two copies of the PA, at reltol 1e-3 (measured alone, after the rest of the table) |
+| enable | 165.4 | one 3.5 us transient of two copies of the PA, at reltol 1e-3 (measured alone with the power-down switches; the other rows were timed before them) |
 | large_signal | 70.7 | 32 or 33 transients: 27 for the trim reading, the pads and the model (20 of them block runs), then 5 or 6 in the package, each with 20 ns of settling |
 | drive | 11.9 | one 104 ns transient |
 | iq_trim | 5.0 | idle transients at 27 C and both temperature ends |
