@@ -1,7 +1,7 @@
 * drive: output power at 0 dBm available drive, 2.45 GHz
 .include ../spice/pa_top.spice
 .include ../spice/pa_back.spice
-.include ../spice/pa_core.spice
+.include ../spice/blocks.spice
 
 .param vdd=3.3 vddd=1.8
 .param freq=2.45e9

@@ -2,7 +2,7 @@ driver self-bias loop phase margin
 
 .include ../spice/pa_top.spice
 .include ../spice/pa_back.spice
-.include ../spice/pa_core.spice
+.include ../spice/blocks.spice
 
 .param vdd=3.3 vddd=1.8
 

@@ -1,7 +1,7 @@
 * enable: EN toggled with 0 dBm at RFIN, power-down currents, turn-off, turn-on, isolation and stress at both edges
 .include ../spice/pa_top.spice
 .include ../spice/pa_back.spice
-.include ../spice/pa_core.spice
+.include ../spice/blocks.spice
 
 .param vdd=3.3 vddd=1.8
 .param freq=2.45e9

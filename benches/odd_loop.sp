@@ -1,29 +1,7 @@
 * odd_loop: odd-mode wave loop gain at the core's gate and drain pins, trim codes 16 and 31
 .include ../spice/pa_top.spice
 .include ../spice/pa_back.spice
-.include ../spice/pa_core.spice
-
-* BLOCKS AROUND THE CORE
-* xschem writes each block as a top level, so the deck wraps it in its subcircuit. Where the
-* block is a listed cell, signoff drops this copy and supplies its own.
-.subckt pa_driver IN OUT DON VDDD VSS
-.include ../build/xschem/pa_driver.spice
-.ends pa_driver
-.subckt pa_splitter IN G1 G2 VSS
-.include ../build/xschem/pa_splitter.spice
-.ends pa_splitter
-.subckt pa_combiner D1 D2 OUTC VSS
-.include ../build/xschem/pa_combiner.spice
-.ends pa_combiner
-.subckt pa_match IN OUT VDDPA VSS
-.include ../build/xschem/pa_match.spice
-.ends pa_match
-.subckt pa_match_5dbm IN OUT VDDPA VSS
-.include ../build/xschem/pa_match_5dbm.spice
-.ends pa_match_5dbm
-.subckt pa_bias IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 EN VB VCAS DON VDDD VSS
-.include ../build/xschem/pa_bias.spice
-.ends pa_bias
+.include ../spice/blocks.spice
 
 .param vdd=3.3 vddd=1.8
 .param code=16

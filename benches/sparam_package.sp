@@ -1,7 +1,7 @@
 * sparam_package: S-parameters through the stated package, 50 ohm ports on the board at RFIN and RFOUT, 0.1 to 10 GHz
 .include ../spice/pa_top.spice
 .include ../spice/pa_back.spice
-.include ../spice/pa_core.spice
+.include ../spice/blocks.spice
 .include ../spice/pa_package.spice
 
 .param vdd=3.3 vddd=1.8

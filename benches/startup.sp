@@ -1,7 +1,7 @@
 * startup: supplies ramped from zero with no RF, settling of the driver bias and the quiescent current
 .include ../spice/pa_top.spice
 .include ../spice/pa_back.spice
-.include ../spice/pa_core.spice
+.include ../spice/blocks.spice
 
 .param vdd=3.3 vddd=1.8
 .param ramp=100n

@@ -657,7 +657,7 @@ A real coil also has capacitance across its winding, and it is bought by its ind
 least self-resonance. ``make coil-study`` (``studies/coil_capacitance.py``) gives every coil of the splitter,
 combiner and match a self-capacitance that resonates it at m times the carrier, and shrinks the inductor and
 its loss resistor inside that capacitance so that the coil still reads its own L and Q at 2.45 GHz
-(``hydracell/coils.py``). Every bench then runs at tt, ss_hot, ss_cold_plow, ff_hot and sf_hot_high on a copy
+(``benches/coils.py``). Every bench then runs at tt, ss_hot, ss_cold_plow, ff_hot and sf_hot_high on a copy
 of the project, and the integration rows take the study's coils. The table gives the worst of the five corners
 for the rows that move or miss (``make coil-study COIL_MULTIPLES=1.5,2,2.5,3`` of 2026-12-22 on the design of
 the README; the full table is in ``build/coil_study/table.rst``).

@@ -347,7 +347,7 @@ of 2026-12-22, whose figures the README lists, for R22 onwards.
      - The coil requirement let an integrator buy coils that fail the main figure, because the study gave each
        coil its design inductance with a capacitor across it, which reads 19 % more inductance at the carrier.
      - blocks a real part
-     - A coil is stated by its inductance and Q at 2.45 GHz and its least self-resonance. ``hydracell/coils.py``
+     - A coil is stated by its inductance and Q at 2.45 GHz and its least self-resonance. ``benches/coils.py``
        holds each coil at its L and Q at the carrier while its self-capacitance resonates it at the multiple,
        and both the coil study and the integration environment use it.
      - tests/test_coils.py; ``make coil-study`` (doc/corners.rst and the datasheet, Coils).
@@ -393,7 +393,7 @@ Reference impedance of the odd-mode figure
 The wave loop gain is taken against the port impedances that the networks are designed to: 150 ohm at the
 gates (the splitter's ports) and 450 ohm at the drains (the combiner's ports, the cells' load line). They are
 the only values that the design sets before any data is seen, and the specification's method states the figure
-against them, so they are fixed in ``hydracell/odd_loop.py`` and nowhere else. Any fixed reference still leaves
+against them, so they are fixed in ``benches/odd_loop.py`` and nowhere else. Any fixed reference still leaves
 the figure reading a mismatch away from the carrier (at tt the first cut read 0.22 at 250 ohm and 0.55 at
 900 ohm from the same data), so the figure does not choose Riso. The damping of the odd mode is read from
 odd_margin_deg, the phase margin of Z_network / Z_core where their magnitudes meet, which takes no reference.

@@ -1,4 +1,6 @@
 import numpy as np
+from scipy.interpolate import PchipInterpolator
+from scipy.optimize import brentq
 
 LOAD_OHM = 50.0
 SOURCE_OHM = 50.0
@@ -7,42 +9,6 @@ GRID_DB = 0.05                 # step of the sweep that looks for compression
 
 class ModelError(ValueError):
     """A table that cannot make a model, or a question that lies outside its tables."""
-
-
-# MONOTONE CUBIC
-# Fritsch and Carlson's slopes: the curve through the table points never overshoots between them, so a gain
-# that flattens stays flat and a compression curve stays monotonic.
-
-def _end_slope(h0, h1, m0, m1):
-    slope = ((2 * h0 + h1) * m0 - h0 * m1) / (h0 + h1)
-    if np.sign(slope) != np.sign(m0):
-        return 0.0
-    if np.sign(m0) != np.sign(m1) and abs(slope) > 3 * abs(m0):
-        return 3 * m0
-    return slope
-
-
-def pchip_slopes(x, y):
-    h = np.diff(x)
-    secants = np.diff(y) / h
-    slopes = np.zeros_like(y)
-    for k in range(1, len(x) - 1):
-        if secants[k - 1] * secants[k] > 0:
-            w1 = 2 * h[k] + h[k - 1]
-            w2 = h[k] + 2 * h[k - 1]
-            slopes[k] = (w1 + w2) / (w1 / secants[k - 1] + w2 / secants[k])
-    slopes[0] = _end_slope(h[0], h[1], secants[0], secants[1])
-    slopes[-1] = _end_slope(h[-1], h[-2], secants[-1], secants[-2])
-    return slopes
-
-
-def pchip(x, y, slopes, at):
-    """Hermite cubic through (x, y) with the given slopes, at points inside [x[0], x[-1]]."""
-    k = np.clip(np.searchsorted(x, at, side="right") - 1, 0, len(x) - 2)
-    h = x[k + 1] - x[k]
-    t = (at - x[k]) / h
-    return ((2 * t ** 3 - 3 * t ** 2 + 1) * y[k] + (t ** 3 - 2 * t ** 2 + t) * h * slopes[k]
-            + (-2 * t ** 3 + 3 * t ** 2) * y[k + 1] + (t ** 3 - t ** 2) * h * slopes[k + 1])
 
 
 # ONE STAGE
@@ -71,8 +37,9 @@ class Stage:
         self.level_db = 20 * np.log10(levels)
         self.gain_db = 20 * np.log10(np.abs(responses) / levels)
         self.phase_deg = np.degrees(np.unwrap(np.angle(responses)))
-        self._gain_slopes = pchip_slopes(self.level_db, self.gain_db)
-        self._phase_slopes = pchip_slopes(self.level_db, self.phase_deg)
+        # Monotone cubics never overshoot between table points, so a gain that flattens stays flat
+        self._gain = PchipInterpolator(self.level_db, self.gain_db, extrapolate=False)
+        self._phase = PchipInterpolator(self.level_db, self.phase_deg, extrapolate=False)
 
     @property
     def top(self):
@@ -84,8 +51,8 @@ class Stage:
         if np.any(amplitude > self.top * (1 + 1e-9)):
             raise ModelError(f"{self.name}: input {np.max(amplitude):.4g} V lies above the table's top, {self.top:.4g} V")
         level = np.clip(20 * np.log10(np.maximum(amplitude, 1e-30)), self.level_db[0], self.level_db[-1])
-        gain_db = pchip(self.level_db, self.gain_db, self._gain_slopes, level)
-        phase = pchip(self.level_db, self.phase_deg, self._phase_slopes, level)
+        gain_db = self._gain(level)
+        phase = self._phase(level)
         return 10 ** (gain_db / 20) * np.exp(1j * np.radians(phase))
 
     def __call__(self, envelope):
@@ -181,8 +148,5 @@ class EnvelopeModel:
 
     @staticmethod
     def _refine(low, high, function):
-        """Bisection for a sign change of function between low and high."""
-        for _ in range(50):
-            middle = 0.5 * (low + high)
-            low, high = (middle, high) if function(middle) < 0 else (low, middle)
-        return float(0.5 * (low + high))
+        """The root of function between low and high, where it changes sign."""
+        return float(brentq(function, low, high, xtol=1e-12))

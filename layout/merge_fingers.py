@@ -16,6 +16,15 @@ from collections import OrderedDict
 from pathlib import Path
 
 SUMMED = ("w", "ad", "as", "pd", "ps")
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def number(text):
+    """A SPICE number with its scale suffix: Magic writes a long perimeter as 1.74298k."""
+    found = re.fullmatch(r"([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?", text.lower())
+    if not found:
+        raise ValueError(f"not a number: {text!r}")
+    return float(found.group(1)) * SCALE.get(found.group(2) or "", 1.0)
 
 
 def logical_lines(text):
@@ -39,7 +48,7 @@ def parse_transistor(line):
         key, _, value = word.partition("=")
         if not value:
             raise ValueError(f"unparsed word {word!r} in: {line}")
-        parameters[key.lower()] = float(value)
+        parameters[key.lower()] = number(value)
     for key in ("w", "l"):
         if key not in parameters:
             raise ValueError(f"transistor without {key}: {line}")

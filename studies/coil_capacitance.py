@@ -11,8 +11,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from hydracell import coils  # noqa: E402
-from hydracell.report import list_table  # noqa: E402
+from benches import coils  # noqa: E402
+from benches.report import list_table  # noqa: E402
 
 STUDY = ROOT / "build" / "coil_study"
 CONFIG = "signoff/pa.toml"

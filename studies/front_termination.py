@@ -1,7 +1,7 @@
 import numpy as np
 
-from hydracell import measure, report, testbench
-from hydracell.testbench import CARRIER, Run
+from benches import measure, report, testbench
+from benches.testbench import CARRIER, Run
 
 DRIVE_DBM = -10.5              # near P1dB at tt
 CODE = 18                      # the code the trim picks at tt

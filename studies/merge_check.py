@@ -16,7 +16,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from hydracell.report import list_table  # noqa: E402
+from benches.report import list_table  # noqa: E402
 from layout import merge_fingers  # noqa: E402
 
 CONFIG = Path("signoff/pa.toml")

@@ -17,8 +17,9 @@ from pathlib import Path
 
 import numpy as np
 
-from hydracell import large_signal, measure, modes, report, testbench, trim
-from hydracell.report import list_table
+from benches import large_signal, measure, report, testbench
+from hydracell import modes, trim
+from benches.report import list_table
 
 OUT = testbench.ROOT / "build" / "mode_sweep"
 CARRIER = testbench.CARRIER

@@ -12,8 +12,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from hydracell import measure, sparam  # noqa: E402
-from hydracell.report import list_table  # noqa: E402
+from benches import measure, sparam  # noqa: E402
+from benches.report import list_table  # noqa: E402
 
 OUT = ROOT / "build" / "package_sweep"
 BENCH = ROOT / "benches" / "sparam_package.sp"
@@ -73,7 +73,7 @@ def configuration():
 [[bench]]
 name = "package_grid"
 deck = "{(OUT / 'package_grid.sp').relative_to(ROOT)}"
-post = "python3 -m hydracell.sparam --grid"
+post = "python3 -m benches.sparam --grid"
 """
 
 

@@ -11,7 +11,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from hydracell.report import list_table  # noqa: E402
+from benches.report import list_table  # noqa: E402
 from studies.coil_capacitance import snapshot  # noqa: E402
 
 STUDY = ROOT / "build" / "riso_spread"

@@ -7,9 +7,10 @@ from typing import Callable, NamedTuple
 
 import numpy as np
 
-from hydracell import large_signal, measure, model, report, testbench, trim
-from hydracell.report import list_table
-from hydracell.testbench import CARRIER, Run
+from benches import large_signal, measure, report, testbench
+from hydracell import model, trim
+from benches.report import list_table
+from benches.testbench import CARRIER, Run
 
 OUT = testbench.ROOT / "build" / "settling"
 PERIODS = large_signal.PERIODS

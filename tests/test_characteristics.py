@@ -1,6 +1,7 @@
 import pytest
 
-from hydracell import characteristics, measure
+from benches import measure
+from docgen import characteristics
 
 HEADER = "row,where,value,unit,netlist\n"
 

@@ -3,8 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from hydracell import coils, testbench
-from hydracell.testbench import Run, Setup
+from benches import coils, testbench
+from benches.testbench import Run, Setup
 
 CASES = Path(__file__).parent / "cases" / "coils"
 OMEGA = 2 * math.pi * coils.CARRIER

@@ -4,7 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from hydracell import dac_law, measure, testbench, trim
+from benches import dac_law, measure, testbench
+from hydracell import trim
 
 
 def on_law(midscale=6.0):

@@ -7,7 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from hydracell import datasheet, measure
+from benches import measure
+from docgen import datasheet
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "datasheet"
@@ -151,7 +152,7 @@ def test_bench_in_two_run_folders_is_refused(case, tmp_path):
 
 def test_command_fails_on_one_line(case, tmp_path):
     (case / "run" / "spec" / "large_signal" / "ss_hot" / "model_curve.csv").unlink()
-    done = subprocess.run([sys.executable, "-m", "hydracell.datasheet", str(case / "run"), "--riso-removed",
+    done = subprocess.run([sys.executable, "-m", "docgen.datasheet", str(case / "run"), "--riso-removed",
                            str(case / "riso_removed"), "--corners", ",".join(CORNERS), "--only", "output_power",
                            "--out", str(tmp_path)], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode != 0

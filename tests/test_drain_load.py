@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from hydracell import drain_load, measure
+from benches import drain_load, measure
 
 # A network with known answers: each arm reads 100 + j200 ohm from its drain (load line 500 ohm, parallel
 # reactance 250 ohm) and drops 20 + j170 ohm itself, so OUTC sits at 80 + j30 V with 2 A in: Z_OUTC 40 + j15 ohm.

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from hydracell import enable, measure
+from benches import enable, measure
 
 STEP = 1e-9
 OFF_EDGE, ON_EDGE, STOP = 0.2e-6, 1.3e-6, 3.5e-6

@@ -4,7 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from hydracell import iq_trim, testbench, trim
+from benches import iq_trim, testbench
+from hydracell import trim
 
 ROOT = Path(__file__).resolve().parent.parent
 LEAVES = ("pa_driver", "pa_splitter", "pa_cell", "pa_combiner", "pa_match", "pa_bias")

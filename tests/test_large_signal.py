@@ -5,7 +5,11 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from hydracell import large_signal, measure, model, modes, testbench
+from benches import large_signal, measure, testbench
+
+# The bench around a synthetic PA in place of transistors: a linear driver (12 dB) ahead of a Rapp core (10 dB),
+
+from hydracell import model, modes
 
 # The bench around a synthetic PA in place of transistors: a linear driver (12 dB) ahead of a Rapp core (10 dB),
 # 22 dB in all. The transistor transients follow the same curve, shifted by an offset or with another

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from hydracell import measure
+from benches import measure
 
 F0 = 2.45e9
 

@@ -67,3 +67,19 @@ def test_missing_input_fails(tmp_path):
                           cwd=Path(__file__).parent.parent, capture_output=True, text=True)
     assert done.returncode != 0 and "missing" in done.stderr
     assert not (tmp_path / "out.spice").exists()
+
+
+def test_scale_suffixes_are_read():
+    assert merge_fingers.number("1.74298k") == pytest.approx(1742.98)
+    assert merge_fingers.number("2.5u") == pytest.approx(2.5e-6)
+    assert merge_fingers.number("3meg") == pytest.approx(3e6)
+    assert merge_fingers.number("-4e-2") == pytest.approx(-0.04)
+    text = CASE.read_text().replace("ps=15.58", "ps=0.01558k")
+    _, cascode = devices(merge_fingers.merge(text))["X0"]
+    assert float(cascode["ps"]) == pytest.approx((7.79 + 7.79 + 7.79 + 15.58) / 4)
+
+
+def test_garbled_number_fails():
+    for text in ("1.2x", "k", "1..2", ""):
+        with pytest.raises(ValueError):
+            merge_fingers.number(text)

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from hydracell import large_signal, measure, testbench
+from benches import large_signal, measure, testbench
 from studies import mode_sweep
 
 NETLIST = """.subckt pa_match_5dbm IN OUT VDDPA VSS

@@ -126,9 +126,12 @@ def test_compression_beyond_the_tables_is_refused():
 
 
 def test_interpolation_does_not_overshoot():
-    x = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
-    y = np.array([0.0, 0.0, 0.0, 1.0, 1.0])
+    level_db = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    gain_db = np.array([0.0, 0.0, 0.0, -1.0, -1.0])
+    levels = 10 ** (level_db / 20)
+    stage = model.Stage("step", levels, levels * 10 ** (gain_db / 20))
     at = np.linspace(0, 4, 401)
-    curve = model.pchip(x, y, model.pchip_slopes(x, y), at)
-    assert curve.min() >= -1e-12 and curve.max() <= 1 + 1e-12
-    assert np.all(np.diff(curve) >= -1e-12)
+    curve = 20 * np.log10(np.abs(stage.gain(10 ** (at / 20))))
+    assert curve.max() <= 1e-9 and curve.min() >= -1 - 1e-9
+    assert np.all(np.diff(curve) <= 1e-9)
+    assert abs(curve[250] + 0.5) < 0.2

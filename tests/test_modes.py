@@ -3,7 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from hydracell import coils, modes, testbench
+from benches import coils, testbench
+from hydracell import modes
 
 ROOT = Path(__file__).resolve().parent.parent
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from hydracell import measure, odd_loop, sparam
+from benches import measure, odd_loop, sparam
 
 
 def s_table(s21_at, peak_at):

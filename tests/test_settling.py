@@ -6,7 +6,8 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from hydracell import large_signal, measure, modes, testbench
+from benches import large_signal, measure, testbench
+from hydracell import modes
 from studies import settling
 
 CASES = Path(__file__).parent / "cases" / "settling"

@@ -34,7 +34,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 220 -30 0 1 {name=l1 sig_type=std_logic lab=IREF}
-C {devices/lab_pin.sym} 180 0 0 0 {name=l2 sig_type=std_logic lab=VDDD}
+C {devices/lab_pin.sym} 180 0 0 0 {name=l2 sig_type=std_logic lab=vddb}
 C {devices/lab_pin.sym} 220 30 0 1 {name=l3 sig_type=std_logic lab=nref}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
 T {always-on copy of the bit switches} 160 50 0 0 0.2 0.2 {}
@@ -76,7 +76,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l9 sig_type=std_logic lab=dacl}
-C {devices/lab_pin.sym} 380 0 0 0 {name=l10 sig_type=std_logic lab=VDDD}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l10 sig_type=std_logic lab=vddb}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l11 sig_type=std_logic lab=nfix}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l12 sig_type=std_logic lab=VSS}
 T {fixed 24 units} 360 50 0 0 0.2 0.2 {}
@@ -289,20 +289,6 @@ C {devices/lab_pin.sym} 1380 200 0 0 {name=l54 sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} 1420 230 0 1 {name=l55 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1420 200 0 1 {name=l56 sig_type=std_logic lab=VSS}
 T {16 units} 1360 250 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1600 0 0 0 {name=cwire_iref
-m=1
-value=40f
-footprint=1206}
-C {devices/lab_pin.sym} 1600 -30 0 0 {name=l57 sig_type=std_logic lab=IREF}
-C {devices/lab_pin.sym} 1600 30 0 0 {name=l58 sig_type=std_logic lab=VSS}
-T {estimated wire load} 1560 50 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1600 200 0 0 {name=cwire_dac
-m=1
-value=30f
-footprint=1206}
-C {devices/lab_pin.sym} 1600 170 0 0 {name=l59 sig_type=std_logic lab=dac}
-C {devices/lab_pin.sym} 1600 230 0 0 {name=l60 sig_type=std_logic lab=VSS}
-T {estimated wire load} 1560 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -400 0 0 {name=MPIN
 W=160
 L=1
@@ -317,10 +303,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 -430 0 1 {name=l61 sig_type=std_logic lab=VDDD}
+C {devices/lab_pin.sym} 220 -430 0 1 {name=l61 sig_type=std_logic lab=vddb}
 C {devices/lab_pin.sym} 180 -400 0 0 {name=l62 sig_type=std_logic lab=dac}
 C {devices/lab_pin.sym} 220 -370 0 1 {name=l63 sig_type=std_logic lab=dac}
-C {devices/lab_pin.sym} 220 -400 0 1 {name=l64 sig_type=std_logic lab=VDDD}
+C {devices/lab_pin.sym} 220 -400 0 1 {name=l64 sig_type=std_logic lab=vddb}
 T {wide fingers keep the DAC drain
 above 0.4 V at ss and 1.62 V} 160 -350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -400 0 0 {name=MPOUT
@@ -337,10 +323,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 520 -430 0 1 {name=l65 sig_type=std_logic lab=VDDD}
+C {devices/lab_pin.sym} 520 -430 0 1 {name=l65 sig_type=std_logic lab=vddb}
 C {devices/lab_pin.sym} 480 -400 0 0 {name=l66 sig_type=std_logic lab=dac}
 C {devices/lab_pin.sym} 520 -370 0 1 {name=l67 sig_type=std_logic lab=rdrain}
-C {devices/lab_pin.sym} 520 -400 0 1 {name=l68 sig_type=std_logic lab=VDDD}
+C {devices/lab_pin.sym} 520 -400 0 1 {name=l68 sig_type=std_logic lab=vddb}
 T {equal to MPIN, so the replica gets the
 DAC current less the one-unit shift sink,
 1:64 of 5.7 to 5.9 mA at code 16} 460 -350 0 0 0.2 0.2 {}
@@ -397,7 +383,7 @@ L=28
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1200 -470 0 0 {name=l79 sig_type=std_logic lab=VDDD}
+C {devices/lab_pin.sym} 1200 -470 0 0 {name=l79 sig_type=std_logic lab=vddb}
 C {devices/lab_pin.sym} 1200 -410 0 0 {name=l80 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 1180 -440 0 0 {name=l81 sig_type=std_logic lab=VSS}
 T {10 kohm from VDDD, no DC load} 1220 -450 0 0 0.2 0.2 {}
@@ -424,7 +410,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1720 -730 0 1 {name=l97 sig_type=std_logic lab=rdrain}
 C {devices/lab_pin.sym} 1680 -700 0 0 {name=l98 sig_type=std_logic lab=vshift}
 C {devices/lab_pin.sym} 1720 -670 0 1 {name=l99 sig_type=std_logic lab=VB}
-C {devices/lab_pin.sym} 1720 -700 0 1 {name=l100 sig_type=std_logic lab=VDDD}
+C {devices/lab_pin.sym} 1720 -700 0 1 {name=l100 sig_type=std_logic lab=vddb}
 T {common gate from the replica drain to VB.
 It holds rdrain at vtop while the loop sets VB.
 Low Vt keeps vshift above 0.26 V at ss, -20 C} 1660 -650 0 0 0.2 0.2 {}
@@ -445,7 +431,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 2120 -730 0 1 {name=l101 sig_type=std_logic lab=vtop}
 C {devices/lab_pin.sym} 2080 -700 0 0 {name=l102 sig_type=std_logic lab=vshift}
 C {devices/lab_pin.sym} 2120 -670 0 1 {name=l103 sig_type=std_logic lab=vshift}
-C {devices/lab_pin.sym} 2120 -700 0 1 {name=l104 sig_type=std_logic lab=VDDD}
+C {devices/lab_pin.sym} 2120 -700 0 1 {name=l104 sig_type=std_logic lab=vddb}
 T {four MSHIFT at four units, so the two
 run at one density and their Vsg cancel} 2060 -650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 -400 0 0 {name=MSINK
@@ -536,10 +522,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3320 -730 0 1 {name=l205 sig_type=std_logic lab=VDDD}
+C {devices/lab_pin.sym} 3320 -730 0 1 {name=l205 sig_type=std_logic lab=vddb}
 C {devices/lab_pin.sym} 3280 -700 0 0 {name=l206 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 3320 -670 0 1 {name=l207 sig_type=std_logic lab=dac}
-C {devices/lab_pin.sym} 3320 -700 0 1 {name=l208 sig_type=std_logic lab=VDDD}
+C {devices/lab_pin.sym} 3320 -700 0 1 {name=l208 sig_type=std_logic lab=vddb}
 T {holds the mirror gates at VDDD with EN low} 3260 -650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3700 -700 0 0 {name=MTOP
 W=4
@@ -555,10 +541,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3720 -730 0 1 {name=l209 sig_type=std_logic lab=VDDD}
+C {devices/lab_pin.sym} 3720 -730 0 1 {name=l209 sig_type=std_logic lab=vddb}
 C {devices/lab_pin.sym} 3680 -700 0 0 {name=l210 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 3720 -670 0 1 {name=l211 sig_type=std_logic lab=vrt}
-C {devices/lab_pin.sym} 3720 -700 0 1 {name=l212 sig_type=std_logic lab=VDDD}
+C {devices/lab_pin.sym} 3720 -700 0 1 {name=l212 sig_type=std_logic lab=vddb}
 T {opens the level-shift leg; its few hundred
 ohm are small beside RTOP's 50 kohm} 3660 -650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2900 -400 0 0 {name=MVBOFF
@@ -596,10 +582,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3320 -430 0 1 {name=l217 sig_type=std_logic lab=VDDD}
+C {devices/lab_pin.sym} 3320 -430 0 1 {name=l217 sig_type=std_logic lab=vddb}
 C {devices/lab_pin.sym} 3280 -400 0 0 {name=l218 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 3320 -370 0 1 {name=l219 sig_type=std_logic lab=enb}
-C {devices/lab_pin.sym} 3320 -400 0 1 {name=l220 sig_type=std_logic lab=VDDD}
+C {devices/lab_pin.sym} 3320 -400 0 1 {name=l220 sig_type=std_logic lab=vddb}
 T {EN inverter, twice MENN for the pfet's mobility} 3260 -350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3300 -250 0 0 {name=MENN
 W=0.5
@@ -675,10 +661,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3320 -30 0 1 {name=l233 sig_type=std_logic lab=VDDD}
+C {devices/lab_pin.sym} 3320 -30 0 1 {name=l233 sig_type=std_logic lab=vddb}
 C {devices/lab_pin.sym} 3280 0 0 0 {name=l234 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 3320 30 0 1 {name=l235 sig_type=std_logic lab=donb}
-C {devices/lab_pin.sym} 3320 0 0 1 {name=l236 sig_type=std_logic lab=VDDD}
+C {devices/lab_pin.sym} 3320 0 0 1 {name=l236 sig_type=std_logic lab=vddb}
 T {turns the driver off at once with EN low,
 before VB falls} 3260 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3700 0 0 0 {name=MLOAD
@@ -695,10 +681,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3720 -30 0 1 {name=l237 sig_type=std_logic lab=VDDD}
+C {devices/lab_pin.sym} 3720 -30 0 1 {name=l237 sig_type=std_logic lab=vddb}
 C {devices/lab_pin.sym} 3680 0 0 0 {name=l238 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3720 30 0 1 {name=l239 sig_type=std_logic lab=donb}
-C {devices/lab_pin.sym} 3720 0 0 1 {name=l240 sig_type=std_logic lab=VDDD}
+C {devices/lab_pin.sym} 3720 0 0 1 {name=l240 sig_type=std_logic lab=vddb}
 T {weak load, about 1 uA, drawn only with EN high} 3660 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4100 0 0 0 {name=MDONP
 W=8
@@ -714,10 +700,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 4120 -30 0 1 {name=l241 sig_type=std_logic lab=VDDD}
+C {devices/lab_pin.sym} 4120 -30 0 1 {name=l241 sig_type=std_logic lab=vddb}
 C {devices/lab_pin.sym} 4080 0 0 0 {name=l242 sig_type=std_logic lab=donb}
 C {devices/lab_pin.sym} 4120 30 0 1 {name=l243 sig_type=std_logic lab=DON}
-C {devices/lab_pin.sym} 4120 0 0 1 {name=l244 sig_type=std_logic lab=VDDD}
+C {devices/lab_pin.sym} 4120 0 0 1 {name=l244 sig_type=std_logic lab=vddb}
 T {drives the foot switch's 1 pF in a few ns} 4060 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4100 200 0 0 {name=MDONN
 W=4
@@ -772,10 +758,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 4520 -60 0 1 {name=l265 sig_type=std_logic lab=VDDD}
+C {devices/lab_pin.sym} 4520 -60 0 1 {name=l265 sig_type=std_logic lab=vddb}
 C {devices/lab_pin.sym} 4480 -30 0 0 {name=l266 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 4520 0 0 1 {name=l267 sig_type=std_logic lab=nboost}
-C {devices/lab_pin.sym} 4520 -30 0 1 {name=l268 sig_type=std_logic lab=VDDD}
+C {devices/lab_pin.sym} 4520 -30 0 1 {name=l268 sig_type=std_logic lab=vddb}
 T {charges VB from VDDD while EN is high and DON
 still low; MSHIFT alone gives VB only 15 uA} 4460 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4500 150 0 0 {name=MBOOST
@@ -795,6 +781,18 @@ spiceprefix=X
 C {devices/lab_pin.sym} 4520 120 0 1 {name=l269 sig_type=std_logic lab=nboost}
 C {devices/lab_pin.sym} 4480 150 0 0 {name=l270 sig_type=std_logic lab=DON}
 C {devices/lab_pin.sym} 4520 180 0 1 {name=l271 sig_type=std_logic lab=VB}
-C {devices/lab_pin.sym} 4520 150 0 1 {name=l272 sig_type=std_logic lab=VDDD}
+C {devices/lab_pin.sym} 4520 150 0 1 {name=l272 sig_type=std_logic lab=vddb}
 T {in series with MBOOSTEN, off once DON rises so the
 loop settles VB; L 0.5 um keeps the charge current modest} 4460 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 120 -900 0 0 {name=RFEED
+W=11.46
+L=1.36
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 120 -930 0 0 {name=l300 sig_type=std_logic lab=VDDD}
+C {devices/lab_pin.sym} 120 -870 0 0 {name=l301 sig_type=std_logic lab=vddb}
+C {devices/lab_pin.sym} 100 -900 0 0 {name=l302 sig_type=std_logic lab=VSS}
+T {75 ohm feed for the whole bias. Its wells and wiring put 140 fF
+across VDDD, which the VDDD wire resonates near 5 GHz; behind this
+feed they damp that resonance instead of loading it} 140 -910 0 0 0.2 0.2 {}

@@ -9,10 +9,13 @@ C {devices/opin.sym} 0 -160 0 0 {name=p2 lab=OUT}
 C {devices/ipin.sym} 0 -140 0 0 {name=p22 lab=DON}
 C {devices/iopin.sym} 0 -120 0 0 {name=p3 lab=VDDD}
 C {devices/iopin.sym} 0 -80 0 0 {name=p4 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 160 0 0 0 {name=C1 model=cap_mim_m3_1 W=54 L=54 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 160 -30 0 0 {name=p5 sig_type=std_logic lab=IN}
-C {devices/lab_pin.sym} 160 30 0 0 {name=p6 sig_type=std_logic lab=GATE}
-T {6 pF, 11 ohm at 2.45 GHz} 190 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 160 0 0 0 {name=C1 model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 160 -30 0 0 {name=p5 sig_type=std_logic lab=GATE}
+C {devices/lab_pin.sym} 160 30 0 0 {name=p6 sig_type=std_logic lab=IN}
+T {1.5 pF, 44 ohm at 2.45 GHz. The bottom plate's capacitance to
+the substrate joins RFIN to the die's ground, whose wire carries the
+output current, and at 6 pF (48 fF) it closed a loop that took K
+under 1 with 0.3 nH ground wires} 190 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 360 0 0 0 {name=Rf
 W=2
 L=1.5
@@ -64,21 +67,6 @@ C {devices/lab_pin.sym} 620 130 0 1 {name=p16 sig_type=std_logic lab=foot}
 C {devices/lab_pin.sym} 620 100 0 1 {name=p17 sig_type=std_logic lab=VSS}
 T {low-Vt, so the inverter stays above threshold at
 ss, -20 C and 1.62 V; 5 mA at 62 uA/um at tt} 650 90 0 0 0.2 0.2 {}
-C {devices/capa.sym} 900 -100 0 0 {name=cwire_gate
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 900 -130 0 0 {name=p18 sig_type=std_logic lab=GATE}
-C {devices/lab_pin.sym} 900 -70 0 0 {name=p19 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1000 -100 0 0 {name=cwire_out
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1000 -130 0 0 {name=p20 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 1000 -70 0 0 {name=p21 sig_type=std_logic lab=VSS}
-T {estimated wire load} 900 -40 0 0 0.2 0.2 {}
 T {POWER-DOWN} 600 260 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=MFOOT
 W=480

@@ -2,8 +2,9 @@ from pathlib import Path
 
 import numpy as np
 
-from hydracell import coils, measure, model, report, testbench, trim
-from hydracell.testbench import CARRIER, Run
+from benches import coils, measure, report, testbench
+from hydracell import model, trim
+from benches.testbench import CARRIER, Run
 
 REFERENCE_DRIVE_DBM = -30.0
 TABLE_OFFSETS_DB = (-14, -8, -4, -2, 0, 2, 4, 6, 8, 10)   # block levels about the small-signal guess of the target drive

@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hydracell import measure, report
+from benches import measure, report
 
 CARRIER = 2.45e9
 LOAD_OHM = 50.0

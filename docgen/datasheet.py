@@ -10,7 +10,8 @@ import numpy as np
 from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 
-from hydracell import enable, iq_trim, measure, modes, odd_loop, report, sparam, trim
+from benches import enable, iq_trim, measure, odd_loop, report, sparam
+from hydracell import modes, trim
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot", "ss_cold_plow", "sf_hot_high")
 COLOURS = {"tt": "black", "ss_hot": "tab:red", "ss_cold": "tab:blue", "ff_cold": "tab:cyan",
@@ -351,7 +352,7 @@ PLOTS = {"s_parameters": s_parameters, "odd_loop_gain": odd_loop_gain, "quiescen
 # COMMAND LINE
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m hydracell.datasheet",
+    parser = argparse.ArgumentParser(prog="python3 -m docgen.datasheet",
                                      description="Draw the datasheet's plots from runs of signoff sim.")
     parser.add_argument("runs", nargs="+", metavar="RUNFOLDER", help="build/signoff/pa.sim.BENCHES, one or more")
     parser.add_argument("--riso-removed", metavar="RUNFOLDER", help="the odd_loop run of the copy without Riso")

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hydracell import measure, report
+from benches import measure, report
 
 CARRIER = 2.45e9
 BAND = (0.1e9, 10e9)

@@ -5,7 +5,8 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from hydracell import coils, measure, modes, trim
+from benches import coils, measure
+from hydracell import modes, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 CARRIER = 2.45e9
@@ -117,6 +118,43 @@ def has_subckt(netlist, name):
     return bool(re.search(rf"(?im)^\s*\.subckt\s+{name}\s", netlist.read_text()))
 
 
+def block_sources(path=ROOT / "spice" / "blocks.spice"):
+    """{block: lines that define it} from spice/blocks.spice, with its include paths made absolute."""
+    sources, current = {}, None
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words or line.startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".include":
+            target = (path.parent / words[1]).resolve()
+            line = f".include {target}"
+            if current is None:
+                names = re.findall(r"(?im)^\s*\.subckt\s+(\S+)", target.read_text()) if target.is_file() else []
+                if len(names) != 1:
+                    raise SimulationError(f"{target} should define one subcircuit, not {len(names)}")
+                sources[names[0].lower()] = [line]
+                continue
+        if keyword == ".subckt":
+            current = words[1].lower()
+            sources[current] = []
+        if current is None:
+            raise SimulationError(f"{path}: unexpected line outside a subcircuit: {line}")
+        sources[current].append(line)
+        if keyword == ".ends":
+            current = None
+    return sources
+
+
+def missing_blocks(netlist, blocks=ROOT / "spice" / "blocks.spice"):
+    """The definitions of every block that the run's netlist lacks, from the blocks as built."""
+    lines = []
+    for name, source in block_sources(blocks).items():
+        if not has_subckt(netlist, name):
+            lines += source
+    return lines
+
+
 def output_match(netlist):
     """The match that the run's pa_back instantiates: the netlist's own, or spice/pa_back.spice's."""
     text = netlist.read_text() if has_subckt(netlist, "pa_back") else (ROOT / "spice" / "pa_back.spice").read_text()
@@ -145,9 +183,7 @@ def deck(setup, run):
         lines.append(f".include {ROOT / 'spice' / 'pa_back.spice'}")
     if run.packaged:
         lines.append(f".include {ROOT / 'spice' / 'pa_package.spice'}")
-    if not has_subckt(netlist, "pa_core"):
-        # the core comes from its own schematic where the netlist carries no drawn one
-        lines.append(f".include {ROOT / 'spice' / 'pa_core.spice'}")
+    lines += missing_blocks(netlist)
     lines.append("")
     lines += ["* SUPPLIES AND REFERENCE",
               f"vpa vdd_src 0 {setup.vdd:g}", "rpa vdd_src vddpa 0.1",
@@ -176,7 +212,12 @@ def core_net(setup, path):
     The drawn core comes as a flat extraction, where xcell1/mid becomes xcell1_mid.
     """
     flat = path.replace(".", "_")
-    if re.search(rf"(?m)\s{re.escape(flat)}\s", setup.netlist.read_text()):
+    if has_subckt(setup.netlist, "pa_core"):
+        text = setup.netlist.read_text()
+    else:
+        text = "\n".join(Path(line.split()[1]).read_text() for line in block_sources()["pa_core"]
+                         if line.lower().startswith(".include"))
+    if re.search(rf"(?m)\s{re.escape(flat)}\s", text):
         return f"xcore.{flat}"
     return f"xcore.{path}"
 

@@ -1,6 +1,7 @@
 import os
 
-from hydracell import report, testbench, trim
+from benches import report, testbench
+from hydracell import trim
 
 TRIM_TEMPERATURE = 27.0
 CHECK_TEMPERATURES = (-20.0, 27.0, 85.0)

@@ -2,7 +2,8 @@ import math
 import re
 import subprocess
 
-from hydracell import measure, report, testbench, trim
+from benches import measure, report, testbench
+from hydracell import trim
 
 CODES = range(trim.CODE_MAX + 1)
 STOP = 200e-9

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hydracell import measure, report
+from benches import measure, report
 
 COLUMNS = ("i_a", "q_a", "i_b", "q_b", "en_a", "en_b", "vddpa_a", "vddd_a", "vddpa_b", "vddd_b", "iref_a")
 LOAD_OHM = 50.0

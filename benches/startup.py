@@ -1,7 +1,7 @@
 import os
 from pathlib import Path
 
-from hydracell import measure, report
+from benches import measure, report
 
 
 def figures(table):

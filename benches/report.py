@@ -1,6 +1,7 @@
 import sys
 
-from hydracell import measure, model, testbench, trim
+from benches import measure, testbench
+from hydracell import model, trim
 
 
 def figures(found):

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hydracell import measure, report
+from benches import measure, report
 
 # Port impedances of the splitter at the gates and of the combiner at the drains. The loop-gain figure moves with
 # the reference, so it is fixed here and nowhere else, and the damping of the odd mode is read from the margin.

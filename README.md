@@ -75,7 +75,7 @@ Both are corners of `signoff/pa.toml` beside the five locked ones.
 The specification's rows are judged at the die's pads. The integration environment is the datasheet's stated
 package on every pin (`spice/pa_package.spice`), with the RF source, the load and the supplies on the board, and
 every coil resonating at its least self-resonance (2.5 times the carrier) while it keeps its inductance and Q
-at 2.45 GHz (`hydracell/coils.py`). large_signal runs transistor transients of the whole PA there, on a ladder
+at 2.45 GHz (`benches/coils.py`). large_signal runs transistor transients of the whole PA there, on a ladder
 of drives that starts from the die-level model's drives. These are project rows with goals, from the same run.
 
 | Project row | Goal | tt | ss_hot | ss_cold_plow | sf_hot_high | From |
@@ -310,12 +310,12 @@ it is. These studies run outside CI, each with its results recorded in doc/corne
 | `make mode-sweep` | transients of the whole PA over the 5 dBm match's load line and the quiescent current, pads and package | build/mode_sweep/table.rst, doc/mode_sweep.rst |
 
 `make datasheet` redraws every figure of the datasheet: the layout plot above and the plots in `doc/plots/`
-(drawn by `hydracell/datasheet.py`). It runs sparam, odd_loop, iq_trim, large_signal and enable at the seven corners,
+(drawn by `docgen/datasheet.py`). It runs sparam, odd_loop, iq_trim, large_signal and enable at the seven corners,
 and odd_loop at tt on a copy of the project in `build/datasheet/riso_removed` with
 `tests/faults/riso_removed.patch` applied, which gives the curves labelled "Riso removed". The plots of output
 power, gain and drain efficiency read `model_curve.csv` and `transistor_points.csv` from each large_signal
 run. The datasheet's table of electrical characteristics is written from a full run by
-`python3 -m hydracell.characteristics build/signoff/pa/spec/values.csv doc/datasheet.rst`.
+`python3 -m docgen.characteristics build/signoff/pa/spec/values.csv doc/datasheet.rst`.
 
 ## Blocks
 
@@ -420,16 +420,16 @@ draw 73.4 mA at tt, and off_current_typical of `signoff/pa_5dbm.toml` catches it
 | Bench | Form | Prints |
 |---|---|---|
 | drive | deck, 0 dBm available from 50 ohm | pout_dbm, peak cascode Vds and Vdg, peak thin-device Vds and Vgs |
-| sparam | `.sp` deck with 50 ohm ports, post in `hydracell/sparam.py` | gain_db, k_min, gain_peak_excess_db |
+| sparam | `.sp` deck with 50 ohm ports, post in `benches/sparam.py` | gain_db, k_min, gain_peak_excess_db |
 | sparam_package | the same through a package, ports on the board; the stated package, then a chip-scale package and the window's edges in the same deck by altering the wires | gain_db, k_min, k_min_chipscale, k_min_window, k_min_window_goal |
-| odd_loop | deck with antiphase AC injection at G1/G2 and D1/D2, codes 16 and 31, post in `hydracell/odd_loop.py` | loop_gain_max, crossings, odd_margin_deg |
-| large_signal | command, `hydracell/large_signal.py` with the model `hydracell/model.py` | trim_code, model_p1db_dbm, model_gain_db, model_error_db, p1db_dbm, drain_eff_pct, supply_mw, hd3_dbc, output_loss_db, odd_decay, package_p1db_dbm, package_drain_eff_pct |
-| iq_trim | command, `hydracell/iq_trim.py` around the trim procedure `hydracell/trim.py` | iq_midscale_ma, trim_code, iq_error_pct |
-| dac_law | command, `hydracell/dac_law.py`, all 32 codes in one deck | law_departure_pct |
-| startup | deck, supplies ramped in 100 ns with no RF, post in `hydracell/startup.py` | settle_ns |
+| odd_loop | deck with antiphase AC injection at G1/G2 and D1/D2, codes 16 and 31, post in `benches/odd_loop.py` | loop_gain_max, crossings, odd_margin_deg |
+| large_signal | command, `benches/large_signal.py` with the model `hydracell/model.py` | trim_code, model_p1db_dbm, model_gain_db, model_error_db, p1db_dbm, drain_eff_pct, supply_mw, hd3_dbc, output_loss_db, odd_decay, package_p1db_dbm, package_drain_eff_pct |
+| iq_trim | command, `benches/iq_trim.py` around the trim procedure `hydracell/trim.py` | iq_midscale_ma, trim_code, iq_error_pct |
+| dac_law | command, `benches/dac_law.py`, all 32 codes in one deck | law_departure_pct |
+| startup | deck, supplies ramped in 100 ns with no RF, post in `benches/startup.py` | settle_ns |
 | driver_loop | deck, double injection at the end of Rf on three copies of the PA | phase_margin_deg |
-| drain_load | `.ac` deck, pa_back driven in the even mode, 1 A into each drain, at the pads and behind the RF lead, post in `hydracell/drain_load.py` | drain_load_ohm (abs(Z)^2 / Re Z of the arm), z_outc_re_ohm, z_outc_im_ohm, arm_loss_db, match_loss_db, network_loss_db and the same behind the lead |
-| enable | deck, two copies of the PA with 0 dBm at RFIN: copy a with IREF driven throughout, EN falling at 0.2 us and rising at 1.3 us; copy b powered down with its IREF line grounded, IREF and EN rising together at 1.3 us; post in `hydracell/enable.py` | off_current_ua (the larger of VDDPA and VDDD with EN low, IREF left out), off_vddd_ua, off_vddpa_ua, off_iref_ua, turnoff_us, turnon_us (the later copy), turnon_driven_us, turnon_iref_us, turnon_peak_ratio, isolation_db, and the thin devices' Vgs and Vgd and the cascodes' Vds and Vdg through both edges |
+| drain_load | `.ac` deck, pa_back driven in the even mode, 1 A into each drain, at the pads and behind the RF lead, post in `benches/drain_load.py` | drain_load_ohm (abs(Z)^2 / Re Z of the arm), z_outc_re_ohm, z_outc_im_ohm, arm_loss_db, match_loss_db, network_loss_db and the same behind the lead |
+| enable | deck, two copies of the PA with 0 dBm at RFIN: copy a with IREF driven throughout, EN falling at 0.2 us and rising at 1.3 us; copy b powered down with its IREF line grounded, IREF and EN rising together at 1.3 us; post in `benches/enable.py` | off_current_ua (the larger of VDDPA and VDDD with EN low, IREF left out), off_vddd_ua, off_vddpa_ua, off_iref_ua, turnoff_us, turnon_us (the later copy), turnon_driven_us, turnon_iref_us, turnon_peak_ratio, isolation_db, and the thin devices' Vgs and Vgd and the cascodes' Vds and Vdg through both edges |
 
 large_signal trims the part with the product procedure at 27 C and takes a gain reference from a transistor
 transient at -30 dBm. It then builds the envelope model from two sets of ten block transients: the driver with
@@ -441,7 +441,7 @@ drive, which gives model_error_db. P1dB on transistors is bracketed within 1 dB 
 steps from the model's P1dB drive. If the transistors compress 1 dB or more at the model's 8 dBm drive while
 the model puts P1dB above 8 dBm, the model is not confirmed and the bench fails. Figures named `model_` come
 from the model and the rest from transistors. The figures named `package_` come from transistor transients of the whole PA in the integration environment
-(`Run(packaged=True)` in `hydracell/testbench.py`): the same deck with `pa_package` between the board and the
+(`Run(packaged=True)` in `benches/testbench.py`): the same deck with `pa_package` between the board and the
 pins, and the cells' netlist with every coil held at its carrier L and Q and resonating at 2.5 times the carrier.
 A ladder of 1 dB steps from the model's 8 dBm drive brackets 8.0 dBm for the efficiency, and a ladder from the
 model's P1dB drive, moved by the shift of the compression curve that the package's runs show, brackets 1 dB of
@@ -458,6 +458,21 @@ either fails its row.
 odd_loop takes the wave loop gain against the splitter's and combiner's port impedances (150 and 450 ohm),
 which are fixed in one place. Beside it, odd_margin_deg is the phase margin of Z_network / Z_core where their
 magnitudes meet, which needs no reference and reads the damping of the odd mode (45 degrees is a Q of 1).
+
+## Source tree
+
+| Folder | Holds |
+|---|---|
+| `xschem/` | the leaf blocks' schematics |
+| `spice/` | the levels above the leaves (pa_core, pa_top, pa_back of each mode, the package), the mode parameters, and `blocks.spice`, which gives every leaf as built to a configuration that does not list it |
+| `layout/` | one Magic script a drawn block, the finger merge for simulation and the layout plot |
+| `hydracell/` | the product's Python, which an integrator or a tester runs: the envelope model (`model.py`), the trim procedure (`trim.py`) and the modes (`modes.py`) |
+| `benches/` | the decks, and the Python that signoff runs as a bench's command or post |
+| `signoff/` | the configurations, the locked limits and the pending list |
+| `studies/` | the studies that run outside CI |
+| `docgen/` | the datasheet's plots (`datasheet.py`) and its table of characteristics (`characteristics.py`) |
+| `doc/` | the datasheet and the design notes |
+| `tests/` | unit tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 
 ## Documents
 
