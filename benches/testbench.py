@@ -130,10 +130,13 @@ def block_sources(path=ROOT / "spice" / "blocks.spice"):
             target = (path.parent / words[1]).resolve()
             line = f".include {target}"
             if current is None:
-                names = re.findall(r"(?im)^\s*\.subckt\s+(\S+)", target.read_text()) if target.is_file() else []
-                if len(names) != 1:
-                    raise SimulationError(f"{target} should define one subcircuit, not {len(names)}")
-                sources[names[0].lower()] = [line]
+                # A drawn block's extraction is BLOCK_merged.spice; it may not be built yet when a deck is only written
+                name = target.name.removesuffix(".spice").removesuffix("_merged").lower()
+                if target.is_file():
+                    names = [found.lower() for found in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", target.read_text())]
+                    if names != [name]:
+                        raise SimulationError(f"{target} should define the one subcircuit {name}, not {names}")
+                sources[name] = [line]
                 continue
         if keyword == ".subckt":
             current = words[1].lower()

@@ -571,3 +571,54 @@ the soft compression of the driver and the cells' gates sets the 1 dB point and 
 gate drive. In the package at ss_cold_plow P1dB stays between 8.86 and 8.96 dBm for every block from 3.5 to
 8 pF. We keep 7 pF, between attempts 6 and 7, and do not reach the 9 dBm target at ss_cold_plow at the pads or
 in the package. The kept network's figures at every corner are in doc/corners.rst (integration environment).
+
+Ground window with the driver and the bias drawn
+------------------------------------------------
+
+The first extraction of the two blocks took least K at the 0.3 nH edge of the ground window (a goal of
+``signoff/pa.toml`` and a row of ``signoff/pa_5dbm.toml``) to 0.05 at ss_cold, and at the 0.2 nH edge to 0.45
+(doc/failures.rst). Each attempt ran sparam_package in the working tree with ``signoff sim signoff/pa.toml
+sparam_package --samples 0`` on 2026-12-22, at the corners named. Attempts 2 to 4 used stand-ins before the
+blocks were redrawn: an ideal resistor in pa_feed for the bias's feed, and for a smaller DC block a copy of
+the driver's merged extraction with the MIM resized and its capacitors to RFIN scaled by the plate's area.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Least K at the 0.2 nH / 0.3 nH edge
+     - Corners run
+   * - 0
+     - Both blocks drawn as first cut (DC block 6 pF, bias on VDDD)
+     - 0.45 / 0.05 (ss_cold)
+     - the seven sign-off corners
+   * - 1
+     - The bias's ground on VSS in place of VSSPA
+     - 0.46 / 0.05 (ss_cold)
+     - the seven sign-off corners
+   * - 2
+     - The bias fed through 100, 300 or 1000 ohm, DC block 6 pF
+     - 1.15 / 0.68, 1.11 / 0.64, 1.10 / 0.63 (ss_cold)
+     - tt, ss_hot, ss_cold, ff_cold
+   * - 3
+     - 2 at 100 ohm, the DC block's capacitance to RFIN at 0.5 and 0.25 of its value, then the DC block at
+       38 and 27 um
+     - 1.32 / 0.92, 1.34 / 1.04, 1.31 / 0.91, 1.34 / 1.02 (ss_cold at 0.3 nH, ss_hot at 0.2 nH)
+     - the seven sign-off corners
+   * - 4
+     - 3 with the 27 um DC block and the feed at 20, 40, 60, 70, 85 and 150 ohm
+     - at 0.3 nH 0.57, 0.91, 1.045, 1.038, 1.028 and 1.001 (ss_cold)
+     - ss_cold, ss_hot, ff_cold (150 ohm: the seven)
+   * - kept
+     - Both blocks redrawn: RFEED (res_high_po, 11.46 by 1.36 um, about 75 ohm) in pa_bias and a 27 um DC block
+       (1.5 pF) in pa_driver, extracted
+     - 1.34 / 1.03 (ss_hot / ss_cold)
+     - the seven sign-off corners, and ``.ci/run``
+
+The feed acts as a damper: too little resistance leaves the bias's 140 fF loading the VDDD wire's resonance,
+and too much leaves it undamped, with the best figure near 60 to 85 ohm. 75 ohm sits in the middle of that
+range, so the kit's resistor corners (plus or minus 14 %) keep the edge above 1.02. The smaller DC block
+lowers small-signal gain by 1.2 dB (25.56 to 24.39 dB at tt, both blocks drawn), and P1dB at ss_cold_plow
+moved from 8.98 to 8.90 dBm in a large_signal run with the stand-ins. With either block drawn alone the 0.3 nH
+edge read 0.69 (driver) and 0.40 (bias) at ss_cold.

@@ -422,3 +422,27 @@ Power-down fault not caught
   fails the row, and the post prints every figure. The fault is then caught by off_current_typical (73.4 mA at
   tt). The enable deck runs at reltol 1e-3, which brought CI to 16 min 29 s.
 
+
+Ground window closed by the drawn driver and bias
+-------------------------------------------------
+
+- Seen: with the driver and the bias drawn and extracted, least K at the edges of the ground window fell from
+  1.31 to 0.45 with 0.2 nH ground wires and from 1.05 to 0.05 with 0.3 nH (the least of tt, ss_cold and
+  ff_cold on the schematics, and ss_cold drawn, with both supply wires at 2 nH and the minimum near 5.1 GHz;
+  sparam_package). Die-level K and K through the stated package held.
+- Cause: two extracted capacitances that the schematics did not have. The bias's wells and wiring put 138 fF
+  across VDDD, which the 2 nH VDDD wire resonates near 5 GHz, where the amplifier still has gain. The input DC
+  block's bottom plate put 48 fF between RFIN and the die's ground, whose wire carries the output current.
+  With either block drawn alone, the 0.3 nH edge read 0.40 (bias) and 0.69 (driver).
+- Fix: the bias takes its supply through a 75 ohm feed (RFEED), which turns its capacitance into a damper of
+  the VDDD resonance, and the DC block is 1.5 pF (27 um) in place of 6 pF, which leaves 15 fF on RFIN. The
+  0.3 nH edge then reads 1.03 at ss_cold. The attempts are in doc/attempts.rst.
+
+Magic's perimeter not read by the finger merge
+----------------------------------------------
+
+- Seen: ``layout/merge_fingers.py`` stopped on the drawn bias's extraction with an unparsed word.
+- Cause: Magic writes a long perimeter with a scale suffix (ps=1.74298k), here the VSS diffusion of the DAC's
+  48 dummy units, and the merge read each value with Python's float.
+- Fix: the merge reads SPICE numbers with their suffixes, with tests of a known value in each form and of a
+  garbled number.

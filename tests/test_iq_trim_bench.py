@@ -23,6 +23,8 @@ def typical(tmp_path, monkeypatch):
         path = ROOT / "build" / "xschem" / f"{name}.spice"
         assert path.is_file(), f"{path} is missing: run make netlists first"
         texts.append(re.sub(r"(?m)^\*\*(\.subckt|\.ends)", r"\1", path.read_text()).replace("\n.end\n", "\n"))
+    # the core from its schematic, so that the deck needs no extraction
+    texts.append((ROOT / "spice" / "pa_core.spice").read_text())
     netlist.write_text("\n".join(texts))
     (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     for name, value in (("HEADER", header), ("NETLIST", netlist), ("DIR", tmp_path), ("VDD", 3.3), ("VDDD", 1.8)):
