@@ -42,10 +42,35 @@ package.
                           \-- DON to the driver once VB has risen
  VSS: driver, splitter     VSSPA: cells, bias, combiner, match     joined on the die by a 0.3 ohm strap
 
-The two cells and Riso form the drawn core, pa_core, 17,413 um2, drawn in Magic as mirror images about their
-common axis.
+Three blocks are drawn in Magic, and every figure below simulates their extractions: the core (the two cells
+and Riso, drawn as mirror images about their common axis), the driver, and the bias with its DAC's unit
+array. The splitter, combiner and match are schematics of coils and capacitors. The driver takes RFIN through
+a 1.5 pF DC block, and the bias takes VDDD through a 75 ohm feed. Both keep the stability of the ground
+window, which the extracted capacitance of the first layouts had closed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area
+     - Wiring capacitance at its RF nodes
+   * - pa_core
+     - 17,413 um2
+     - 95.6 fF at each drain, 35.3 fF at each gate
+   * - pa_driver
+     - 1,795 um2
+     - 52.7 fF at OUT, 46.0 fF at the inverter's gate, 16.1 fF at RFIN beside the DC block
+   * - pa_bias
+     - 26,706 um2
+     - 109.7 fF at VB, 156.5 fF at VCAS
 
 .. image:: pa_core_layout.png
+   :width: 480
+
+.. image:: pa_driver_layout.png
+   :width: 480
+
+.. image:: pa_bias_layout.png
    :width: 480
 
 Pins
@@ -127,9 +152,10 @@ Electrical characteristics
 --------------------------
 
 Every figure below is from ``signoff run signoff/pa.toml`` in ``.ci/run`` of 2026-12-22, read from its
-``spec/values.csv`` by ``python3 -m docgen.characteristics``, which writes the table. "extracted core"
-means transistors, with pa_core from its Magic extraction (capacitance only, each finger array merged into one
-finger repeated by m) and every other block on its schematic with estimated wire loads. "model" means the
+``spec/values.csv`` by ``python3 -m docgen.characteristics``, which writes the table. "extracted blocks"
+means transistors, with pa_core, pa_driver and pa_bias from their Magic extractions (capacitance only, each
+finger array merged into one finger repeated by m) and the splitter, combiner and match on their schematics,
+with estimated wire loads on the routes between blocks. "model" means the
 envelope model, whose tables come from block transients at the same corner. Min and max are taken over the
 five corners of the specification (tt, ss_hot, ss_cold, ff_cold, ff_hot), the added corners ss_cold_plow
 (ss_cold with the passives low) and sf_hot_high (sf, 3.6 V, 1.98 V, 85 C) and, where named, the mismatch

@@ -468,3 +468,17 @@ Changes made for the 5 dBm mode
   carrier.
 - large_signal, iq_trim, the trim procedure, the characteristics table and the plots take the mode's target.
 - gain_peak is a row of the mode, which catches its planted fault (the feed coil at a tenth).
+
+Changes made when the driver and the bias were drawn
+----------------------------------------------------
+
+These departures from the reviewed plan have not been through a review yet.
+
+- The driver's input DC block is 1.5 pF (a 27 um MIM) in place of 6 pF, with its bottom plate on RFIN. At 6 pF
+  its bottom plate put 48 fF between RFIN and the die's ground and took least K at the 0.3 nH edge of the
+  ground window under 1 (doc/failures.rst). Small-signal gain fell by about 1.2 dB.
+- pa_bias takes VDDD through RFEED, a 75 ohm poly resistor, and every device of the block sits on the node
+  behind it (vddb). Its wells and wiring (140 fF) would otherwise load the VDDD wire's resonance near 5 GHz.
+- The estimated wire loads inside the driver and the bias are gone; each drawn block carries its extraction in
+  every configuration, and spice/blocks.spice gives every leaf as built to a configuration that does not list
+  it, so pa_core, pa_driver and pa_bias are judged on each other's extractions.

@@ -6,7 +6,7 @@ from pathlib import Path
 from benches import measure
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot", "ss_cold_plow", "sf_hot_high")
-TRANSISTORS = "extracted core"
+TRANSISTORS = "extracted blocks"
 MODEL = "model"
 
 # ROWS OF THE TABLE

@@ -211,7 +211,7 @@ def corner_style(corner):
 
 def s_parameters(runs, corners, path, mode=modes.MAIN):
     found = {corner: s_parameters_of(runs.folder("sparam", corner)) for corner in corners}
-    with drawing(path, titled("S-parameters and Rollett K, 50 ohm ports, extracted core", mode), 2) as (gains, stability):
+    with drawing(path, titled("S-parameters and Rollett K, 50 ohm ports, extracted blocks", mode), 2) as (gains, stability):
         for corner, (frequency, s11, s12, s21, s22) in found.items():
             ghz = frequency / 1e9
             for s, dashes in ((s21, "-"), (s11, "--"), (s22, ":")):
@@ -238,7 +238,7 @@ def odd_loop_gain(runs, riso_removed, path):
             pin = {"drain": "D1", "gate": "G1"}[plane]
             name = f"{pin}, {odd_loop.REFERENCE_OHM[plane]:g} ohm{label}"
             curves.append((name, dashes, colour, *odd_loop_of(folder, plane)))
-    title = f"Odd-mode loop gain, code {ODD_LOOP_CODE}, {ODD_LOOP_CORNER}, extracted core"
+    title = f"Odd-mode loop gain, code {ODD_LOOP_CODE}, {ODD_LOOP_CORNER}, extracted blocks"
     with drawing(path, title, 2) as (magnitude, phase):
         for name, dashes, colour, frequency, loop in curves:
             magnitude.plot(frequency / 1e9, np.abs(loop), dashes, color=colour, label=name)
@@ -264,7 +264,7 @@ def quiescent_current(runs, corners, path, mode=modes.MAIN):
     for corner in corners:
         figures = read_figures(runs.folder("iq_trim", corner) / "command.log", [*names, "trim_code"])
         found[corner] = ([figures[name] for name in names], int(figures["trim_code"]))
-    with drawing(path, titled("Total quiescent current after trim, extracted core", mode)) as (axes,):
+    with drawing(path, titled("Total quiescent current after trim, extracted blocks", mode)) as (axes,):
         for corner, (currents, code) in found.items():
             axes.plot(iq_trim.CHECK_TEMPERATURES, currents, "o-", label=f"{corner}, code {code}", **corner_style(corner))
         target = mode.iq_ma
@@ -286,7 +286,7 @@ def output_power(runs, corners, path, mode=modes.MAIN):
     for corner in corners:
         folder = runs.folder("large_signal", corner)
         found[corner] = (model_curve_of(folder), transistor_points_of(folder))
-    title = f"Output power and gain at {sparam.CARRIER / 1e9:g} GHz, model (lines) and extracted core (points)"
+    title = f"Output power and gain at {sparam.CARRIER / 1e9:g} GHz, model (lines) and extracted blocks (points)"
     with drawing(path, titled(title, mode), 2) as (power, gain):
         for corner, (model, points) in found.items():
             style = corner_style(corner)
@@ -304,7 +304,7 @@ def output_power(runs, corners, path, mode=modes.MAIN):
 
 def drain_efficiency(runs, corners, path, mode=modes.MAIN):
     found = {corner: transistor_points_of(runs.folder("large_signal", corner)) for corner in corners}
-    with drawing(path, titled(f"Drain efficiency at {sparam.CARRIER / 1e9:g} GHz, extracted core", mode)) as (axes,):
+    with drawing(path, titled(f"Drain efficiency at {sparam.CARRIER / 1e9:g} GHz, extracted blocks", mode)) as (axes,):
         for corner, points in found.items():
             # the gain reference at -30 dBm drive would only stretch the axis
             order = [index for index in np.argsort(points["pout_dbm"]) if points["pout_dbm"][index] >= EFFICIENCY_FROM_DBM]
@@ -322,7 +322,7 @@ def drain_efficiency(runs, corners, path, mode=modes.MAIN):
 
 def turn_on(runs, corners, path, mode=modes.MAIN):
     found = {corner: turn_on_of(runs.folder("enable", corner)) for corner in corners}
-    with drawing(path, titled("Turn-on from EN rising, 0 dBm at RFIN, extracted core", mode), 2) as (current, power):
+    with drawing(path, titled("Turn-on from EN rising, 0 dBm at RFIN, extracted blocks", mode), 2) as (current, power):
         for corner, copies in found.items():
             for copy, dashes, _ in COPIES:
                 since, supply_ma, output_dbm = copies[copy]

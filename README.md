@@ -22,8 +22,9 @@ idle current's power (see 5 dBm mode below).
  VSS: driver, splitter     VSSPA: cells, bias, combiner, match     joined on the die by a 0.3 ohm strap
 ```
 
-The core (the two cells and Riso) is drawn in Magic, and every row of the specification simulates its
-extraction. The other blocks are schematics with estimated wire loads. A Python AM-AM/AM-PM envelope model
+The core (the two cells and Riso), the driver and the bias are drawn in Magic, and every row of the
+specification simulates their extractions. The splitter, combiner and match are schematics of coils and
+capacitors, and the routes between blocks carry estimated wire loads. A Python AM-AM/AM-PM envelope model
 (`hydracell/model.py`) gives the whole compression curve from block transients made at the same corner, and
 the large-signal rows are shown by transistor transients at the drives that it predicts. The datasheet is
 `doc/datasheet.rst`.
@@ -35,13 +36,18 @@ logic flow and logic fault do not apply to it, and none is built.
 
 ![pa_core layout](doc/pa_core_layout.png)
 
+![pa_driver layout](doc/pa_driver_layout.png)
+
+![pa_bias layout](doc/pa_bias_layout.png)
+
 ## Results
 
 All figures are from `signoff run signoff/pa.toml` in `.ci/run` on a clean clone on 2026-12-22, read from
 `build/signoff/pa/spec/values.csv`. The column "From" says which netlist made each figure. "extracted" means
-transistors, with the drawn pa_core from its Magic extraction (capacitance only, each finger array merged into
-one finger repeated by m by `layout/merge_fingers.py`) and every other block on its schematic with estimated
-wire loads; signoff labels such a mixed netlist "schematic" in its table. "model" means the envelope model.
+transistors, with the drawn pa_core, pa_driver and pa_bias from their Magic extractions (capacitance only, each
+finger array merged into one finger repeated by m by `layout/merge_fingers.py`) and the splitter, combiner and
+match on their schematics, with estimated wire loads on the routes between blocks; signoff labels such a mixed
+netlist "schematic" in its table. "model" means the envelope model.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | ss_cold_plow | sf_hot_high | From | Status |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -319,20 +325,37 @@ run. The datasheet's table of electrical characteristics is written from a full 
 
 ## Blocks
 
-| Block | Entry | Ports |
-|---|---|---|
-| pa_driver | xschem/pa_driver.sch | IN OUT DON VDDD VSS |
-| pa_splitter | xschem/pa_splitter.sch | IN G1 G2 VSS |
-| pa_cell | xschem/pa_cell.sch | G VB VCAS D VSS |
-| pa_core | spice/pa_core.spice, drawn by layout/pa_core.tcl | G1 G2 VB VCAS D1 D2 VSS |
-| pa_combiner | xschem/pa_combiner.sch | D1 D2 OUTC VSS |
-| pa_match | xschem/pa_match.sch | IN OUT VDDPA VSS |
-| pa_match_5dbm | xschem/pa_match_5dbm.sch | IN OUT VDDPA VSS |
-| pa_back, one a mode | spice/pa_back.spice (pa_match), spice/pa_back_5dbm.spice (pa_match_5dbm) | D1 D2 RFOUT VDDPA VSS |
-| mode parameters | spice/mode_8dbm.spice, spice/mode_5dbm.spice (pa_iref), through each configuration's [spice] include | |
-| pa_bias | xschem/pa_bias.sch | IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 EN VB VCAS DON VDDD VSS |
-| pa_frame, pa_top | spice/pa_top.spice | pa_top: RFIN RFOUT IREF TRIM4..TRIM0 EN VDDPA VDDD VSS VSSPA |
-| pa_package (bench environment) | spice/pa_package.spice | the stated package around pa_top, board side: RFIN RFOUT IREF TRIM4..TRIM0 EN VDDPA VDDD, board ground 0 |
+| Block | Entry | Ports | Layout |
+|---|---|---|---|
+| pa_driver | xschem/pa_driver.sch | IN OUT DON VDDD VSS | drawn by layout/pa_driver.tcl, 1,795 um2 |
+| pa_splitter | xschem/pa_splitter.sch | IN G1 G2 VSS | schematic |
+| pa_cell | xschem/pa_cell.sch | G VB VCAS D VSS | drawn twice in pa_core |
+| pa_core | spice/pa_core.spice | G1 G2 VB VCAS D1 D2 VSS | drawn by layout/pa_core.tcl, 17,413 um2 |
+| pa_combiner | xschem/pa_combiner.sch | D1 D2 OUTC VSS | schematic |
+| pa_match | xschem/pa_match.sch | IN OUT VDDPA VSS | schematic |
+| pa_match_5dbm | xschem/pa_match_5dbm.sch | IN OUT VDDPA VSS | schematic |
+| pa_back, one a mode | spice/pa_back.spice (pa_match), spice/pa_back_5dbm.spice (pa_match_5dbm) | D1 D2 RFOUT VDDPA VSS | |
+| mode parameters | spice/mode_8dbm.spice, spice/mode_5dbm.spice (pa_iref), through each configuration's [spice] include | | |
+| pa_bias | xschem/pa_bias.sch | IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 EN VB VCAS DON VDDD VSS | drawn by layout/pa_bias.tcl, 26,706 um2 |
+| pa_frame, pa_top | spice/pa_top.spice | pa_top: RFIN RFOUT IREF TRIM4..TRIM0 EN VDDPA VDDD VSS VSSPA | |
+| pa_package (bench environment) | spice/pa_package.spice | the stated package around pa_top, board side: RFIN RFOUT IREF TRIM4..TRIM0 EN VDDPA VDDD, board ground 0 | |
+
+The extractions add this wiring capacitance (capacitance only, Magic's extraction through signoff) at the RF
+and bias nodes. The estimated wire loads of the schematics before were 5 fF at the driver's gate and 10 fF at
+its output, and 40 fF on IREF in the bias.
+
+| Block | Node | Wiring capacitance (fF) | Most of it |
+|---|---|---|---|
+| pa_driver | OUT | 52.7 | 22.9 to VDDD and 15.9 to the foot node, between the finger stripes |
+| pa_driver | GATE | 46.0 beside the DC block | 16.5 to VDDD, 12.1 to OUT, 10.3 to VSS |
+| pa_driver | IN | 16.1 beside the DC block | 14.9 to VSS, the DC block's bottom plate |
+| pa_driver | IN to GATE | 64.4 | across the DC block, 4 % of its 1.5 pF |
+| pa_core | D1, D2 | 95.6 each | the drain plates |
+| pa_core | G1, G2 | 35.3 each | the gate feeds |
+| pa_bias | VB | 109.7 | 53.9 to VSS |
+| pa_bias | VCAS | 156.5 | 148.3 to VSS, around its MIM |
+| pa_bias | IREF | 517.8 | 385.8 to VSS, the gate straps over the unit array |
+| pa_bias | vddb (its supply behind RFEED) | 246.2 | 140.7 to VSS |
 
 | Pin | Range | Notes |
 |---|---|---|
@@ -346,10 +369,24 @@ run. The datasheet's table of electrical characteristics is written from a full 
 | VSS | ground | driver and splitter |
 | VSSPA | ground | cells, bias, combiner and match, joined to VSS on the die by a 0.3 ohm strap |
 
-The layout script draws the two cells as mirror images about the vertical axis, with Riso on the axis between
-the drain straps, dummy poly at both ends of each finger array, a ptap ring around each cell, and the MIM
-decoupling below the devices. `make layout` writes `build/layout/pa_core.gds`, `make extract` extracts it
-through signoff and merges each finger array into one device, and `make layout-png` redraws the picture above.
+Each drawn block is one Magic script in `layout/`, built from the kit's device generators.
+
+- pa_core: the two cells as mirror images about the vertical axis, with Riso on the axis between the drain
+  straps, dummy poly at both ends of each finger array, a ptap ring around each cell, and the MIM decoupling
+  below the devices.
+- pa_driver: the pfet array over the nfet array on one vertical line, fed at one gate point between them,
+  with Rf across the gap between the arrays so that the loop from GATE through Rf to OUT stays within about
+  5 um. The foot switch lies under the nfet array in two rows, MPU sits in the pfet's well, and the 27 um DC
+  block is beside the column with its bottom plate on IN. Dummy poly closes every array.
+- pa_bias: the DAC's 102 unit devices (the reference diode, the fixed units, the five bits, MSINK and
+  MSETSINK) in one array of 8 by 13 with a ring of dummy units. Every group is placed in mirrored pairs about
+  the array's centre (common centroid), with bit 0 and MSINK beside the centre, and each unit's drain reaches
+  its group's track on its own via. The DAC switches, the pfet mirror (interdigitated A B B A), the replica,
+  the level shift, the power-down switches and the 75 ohm supply feed lie beside the array, and the two
+  decoupling MIMs below it.
+
+`make layout` writes `build/layout/BLOCK.gds` for the three, `make extract` extracts them through signoff and
+merges each finger array into one device, and `make layout-png` redraws the pictures above.
 
 ## Trim
 
