@@ -15,6 +15,14 @@ crossings in the main mode (``signoff sim studies/crossings.toml enable``, 2026-
 held: at most 0.21 uA with EN low (ff_hot_low), turn-on in 0.55 us (ss_hot_plow), isolation of 58.0 dB
 (ff_hot_low), thin-device Vgd of 1.64 V (fs_hot_high) and cascode Vds of 6.89 V (sf_cold_high).
 
+None of the studies was run again when the driver and the bias were drawn, with the 1.5 pF DC block and the
+bias's 75 ohm feed, except sparam and sparam_package at the sixteen crossings (``signoff sim
+studies/crossings.toml sparam_package sparam --samples 0``, 2026-12-22). There every edge of the 0.3 nH window
+held (least K 1.07 at sf_cold_high, and 1.26 at the 0.2 nH edges), as did die-level K (least 2.12, sf_hot),
+K through the stated package (1.54, fs_cold_high) and the gain peak (0.41 dB, sf_cold_low). At the sign-off
+corners the full run's small-signal gain is 0.8 to 1.3 dB lower than before, P1dB moved by at most 0.11 dB and
+drain efficiency at 8 dBm by at most 0.3 points.
+
 Crossings
 ---------
 

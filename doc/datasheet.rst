@@ -177,193 +177,193 @@ samples; typ is tt. The corner or sample that gives each extreme is in parenthes
      - From
    * - Output power
      - 0 dBm available drive
-     - 12.46 (ss_hot)
-     - 14.10
-     - 15.23 (ff_cold)
+     - 12.38 (ss_hot)
+     - 14.06
+     - 15.17 (ff_cold)
      - dBm
-     - extracted core
+     - extracted blocks
    * - Output P1dB
      - 
-     - 8.98 (ss_cold_plow)
-     - 11.51
-     - 12.47 (sf_hot_high)
+     - 8.95 (ss_cold_plow)
+     - 11.58
+     - 12.49 (sf_hot_high)
      - dBm
-     - extracted core
+     - extracted blocks
    * - Output P1dB
      - 
-     - 9.82 (ss_cold_plow)
-     - 12.11
-     - 13.18 (sf_hot_high)
+     - 9.73 (ss_cold_plow)
+     - 12.13
+     - 13.17 (sf_hot_high)
      - dBm
      - model
    * - Model output against transistors
      - at the model's P1dB drive, tt
-     - 0.29 (tt)
-     - 0.29
-     - 0.29 (tt)
+     - 0.28 (tt)
+     - 0.28
+     - 0.28 (tt)
      - dB
-     - model and extracted core
+     - model and extracted blocks
    * - Drain efficiency
      - 8 dBm output
-     - 22.7 (ff_hot)
-     - 24.9
-     - 28.0 (ss_cold)
+     - 22.5 (ff_hot)
+     - 25.0
+     - 28.2 (ss_cold)
      - %
-     - extracted core
+     - extracted blocks
    * - Output P1dB
      - integration environment
-     - 8.95 (ss_cold_plow)
-     - 10.29
+     - 8.88 (ss_cold_plow)
+     - 10.28
      - 10.96 (sf_hot_high)
      - dBm
-     - extracted core
+     - extracted blocks
    * - Drain efficiency
      - 8 dBm output, integration environment
-     - 24.2 (sf_hot_high)
-     - 26.3
-     - 29.7 (ss_cold_plow)
+     - 23.8 (sf_hot_high)
+     - 26.5
+     - 29.3 (ss_cold_plow)
      - %
-     - extracted core
+     - extracted blocks
    * - Supply power, driver and bias included
      - 8 dBm output, tt
-     - 35.0 (tt)
-     - 35.0
-     - 35.0 (tt)
+     - 35.1 (tt)
+     - 35.1
+     - 35.1 (tt)
      - mW
-     - extracted core
+     - extracted blocks
    * - Third harmonic
      - 8 dBm output
-     - -51.2 (sf_hot_high)
-     - -48.9
-     - -46.0 (ss_cold_plow)
+     - -51.3 (sf_hot_high)
+     - -49.0
+     - -46.1 (ss_cold_plow)
      - dBc
-     - extracted core
+     - extracted blocks
    * - Transducer gain
      - small signal, 2.45 GHz
-     - 22.29 (ss_cold_plow)
-     - 25.37
-     - 26.13 (ff_cold)
+     - 21.28 (ss_cold_plow)
+     - 24.39
+     - 24.84 (ff_cold)
      - dB
-     - extracted core
+     - extracted blocks
    * - Transducer gain
      - small signal, 2.45 GHz
-     - 22.78 (ss_cold_plow)
-     - 25.76
-     - 26.23 (ff_cold)
+     - 21.66 (ss_cold_plow)
+     - 24.66
+     - 25.09 (ff_cold)
      - dB
      - model
    * - Least Rollett K
      - 0.1 to 10 GHz, die-level ground
-     - 1.67 (ss_hot)
-     - 2.79
-     - 4.31 (ff_cold)
+     - 1.61 (ss_hot)
+     - 2.70
+     - 4.23 (ff_cold)
      - 
-     - extracted core
+     - extracted blocks
    * - Least Rollett K
      - 0.1 to 10 GHz, in the package
-     - 1.55 (ff_cold)
-     - 1.72
-     - 2.07 (ff_hot)
+     - 1.58 (ff_cold)
+     - 1.82
+     - 2.07 (ss_hot)
      - 
-     - extracted core
+     - extracted blocks
    * - Transducer gain
      - small signal, 2.45 GHz, in the package
-     - 24.14 (ss_cold_plow)
-     - 27.16
-     - 28.07 (ff_cold)
+     - 23.44 (ss_cold_plow)
+     - 26.56
+     - 27.36 (ff_cold)
      - dB
-     - extracted core
+     - extracted blocks
    * - Least Rollett K
      - 0.1 to 10 GHz, chip-scale package
-     - 5.18 (ss_cold)
-     - 5.52
-     - 7.62 (ff_hot)
+     - 4.45 (ss_cold)
+     - 4.89
+     - 6.83 (ff_hot)
      - 
-     - extracted core
+     - extracted blocks
    * - Least Rollett K
      - 0.1 to 10 GHz, grounds at 0.2 nH, supplies at 0.1 and 2 nH
-     - 1.31 (ss_cold)
-     - 1.33
+     - 1.34 (ss_hot)
+     - 1.37
      - 1.62 (ff_hot)
      - 
-     - extracted core
+     - extracted blocks
    * - Least Rollett K
      - 0.1 to 10 GHz, grounds at 0.3 nH, supplies at 0.1 and 2 nH
-     - 1.06 (ff_cold)
-     - 1.09
-     - 1.27 (ff_hot)
+     - 1.03 (ss_cold)
+     - 1.16
+     - 1.32 (ff_hot)
      - 
-     - extracted core
+     - extracted blocks
    * - Gain peak over the carrier's gain
      - 0.1 to 10 GHz, die level
-     - 0.02 (ff_cold)
-     - 0.12
-     - 0.33 (ss_cold)
+     - 0.03 (ff_cold)
+     - 0.14
+     - 0.35 (ss_cold)
      - dB
-     - extracted core
+     - extracted blocks
    * - Odd-mode loop gain
      - at a zero-phase crossing, 0.1 to 10 GHz
-     - 0.381 (sf_hot_high)
+     - 0.380 (sf_hot_high)
      - 0.385
      - 0.457 (ss_hot)
      - 
-     - extracted core
+     - extracted blocks
    * - Odd-mode loop gain
      - 20 mismatch samples at tt
-     - 0.379 (tt #3)
+     - 0.381 (tt #12)
      - 
-     - 0.400 (tt #4)
+     - 0.411 (tt #1)
      - 
-     - extracted core
+     - extracted blocks
    * - Odd-mode phase margin
      - 0.1 to 10 GHz
      - 51.2 (ss_hot)
      - 58.1
      - 65.7 (ff_cold)
      - deg
-     - extracted core
+     - extracted blocks
    * - Quiescent current before trim
      - code 16
-     - 5.54 (ss_cold_plow)
-     - 5.78
-     - 6.08 (sf_hot_high)
+     - 5.75 (ss_cold_plow)
+     - 5.86
+     - 5.91 (ff_cold)
      - mA
-     - extracted core
+     - extracted blocks
    * - Quiescent current before trim
      - code 16, 20 mismatch samples at tt and ff_cold
-     - 5.10 (tt #19)
+     - 5.37 (tt #10)
      - 
-     - 6.59 (ff_cold #1)
+     - 6.39 (ff_cold #6)
      - mA
-     - extracted core
+     - extracted blocks
    * - Quiescent current error after trim
      - -20 to 85 C
-     - 0.80 (ff_cold)
-     - 1.67
-     - 1.67 (tt)
+     - 0.54 (tt)
+     - 0.54
+     - 1.39 (sf_hot_high)
      - %
-     - extracted core
+     - extracted blocks
    * - Quiescent current error after trim
      - -20 to 85 C, 20 mismatch samples at tt and ff_cold
-     - 0.18 (ff_cold #9)
+     - 0.26 (tt #7)
      - 
-     - 2.98 (ff_cold #3)
+     - 2.32 (tt #10)
      - %
-     - extracted core
+     - extracted blocks
    * - Driver self-bias loop phase margin
      - 
-     - 80.5 (ss_cold)
-     - 89.4
-     - 97.8 (ff_cold)
+     - 74.7 (ss_cold_plow)
+     - 80.6
+     - 86.8 (ff_cold)
      - deg
-     - extracted core
+     - extracted blocks
    * - Start-up settling
      - supply ramp to 1 % of final
-     - 442 (ff_cold)
-     - 483
-     - 531 (ss_hot)
+     - 439 (ff_cold)
+     - 481
+     - 530 (ss_hot)
      - ns
-     - extracted core
+     - extracted blocks
 
 .. characteristics end
 
@@ -381,10 +381,10 @@ The specification's limits are:
    :width: 560
 
 The curves are the model and the points are transistor transients of the whole PA at the same corner. The
-model's output at its own P1dB drive lies 0.21 (ss_cold) to 0.36 dB (ff_hot) above the transistors at the
+model's output at its own P1dB drive lies 0.20 (ss_cold) to 0.35 dB (ff_hot) above the transistors at the
 seven corners, from the large_signal runs of ``make datasheet`` of 2026-12-22. Where the gain falls slowly with
-drive, that small error moves the drive at which 1 dB is reached, so the model's P1dB lies 0.54 (ss_hot) to
-0.84 dB (ss_cold_plow) above the transistors' in the full run. The P1dB rows use the transistors' figure.
+drive, that small error moves the drive at which 1 dB is reached, so the model's P1dB lies 0.51 (ss_hot) to
+0.78 dB (ss_cold_plow) above the transistors' in the full run. The P1dB rows use the transistors' figure.
 
 .. image:: plots/drain_efficiency.png
    :width: 560
@@ -392,10 +392,8 @@ drive, that small error moves the drive at which 1 dB is reached, so the model's
 .. image:: plots/s_parameters.png
    :width: 560
 
-These plots, and those of the odd-mode loop gain and the quiescent current, were drawn by ``make datasheet``
-before the power-down switches went in, and were not drawn again. In the full run with the switches the
-small-signal gain is 0.18 to 0.35 dB lower at every corner (the driver's foot switch), P1dB moved by at most
-0.07 dB and drain efficiency at 8 dBm by at most 0.29 points.
+These plots, and those of the odd-mode loop gain, the quiescent current and the turn-on, were drawn by
+``make datasheet`` on 2026-12-22 with the driver and the bias drawn and extracted.
 
 Envelope model
 --------------
@@ -427,7 +425,7 @@ readings from 4.2066 to 10.3924 mA, the range in which code 31 or code 0 brings 
 and the DAC's departure from the law (up to 1.0 %), so every accepted part ends within 6 % at every
 temperature. It refuses a missing, non-numeric, non-finite or out-of-window reading with a one-line error and
 exit status 1. Given no argument it reads a lot, one reading a line, from standard input. The dac_law bench
-holds the DAC to the law within 0.64 % over the 32 codes at every corner.
+holds the DAC to the law within 0.62 % over the 32 codes at every corner.
 
 .. image:: plots/quiescent_current.png
    :width: 560
@@ -460,10 +458,10 @@ source. Worst is over the seven corners of the Electrical characteristics.
      - Unit
    * - Supply current with EN low
      - larger of VDDPA and VDDD
-     - 0.040
-     - 0.408 (ff_hot)
-     - 0.040
-     - 0.408 (ff_hot)
+     - 0.041
+     - 0.418 (ff_hot)
+     - 0.049
+     - 0.418 (ff_hot)
      - 1 at tt, 10
      - uA
    * - IREF current with EN low
@@ -484,57 +482,58 @@ source. Worst is over the seven corners of the Electrical characteristics.
      - us
    * - Turn-on time
      - EN rising to the cells' current within 5 % and the output within 0.5 dB, IREF driven throughout
-     - 0.33
-     - 0.39 (ss_cold_plow)
-     - 0.68
-     - 0.83 (ss_cold_plow)
+     - 0.31
+     - 0.37 (ss_hot)
+     - 0.62
+     - 0.75 (ss_cold_plow)
      - 2
      - us
    * - Turn-on time
      - the same, IREF started with EN from a grounded line
      - 0.43
      - 0.50 (ss_hot)
-     - 0.80
-     - 0.97 (ss_cold_plow)
+     - 0.76
+     - 0.92 (ss_hot)
      - 2
      - us
    * - Cell current peak on turn-on
      - over its settled value
      - 1.000
-     - 1.002 (ff_cold)
-     - 1.000
-     - 1.000
+     - 1.001 (ff_cold)
+     - 1.001
+     - 1.001 (ff_cold)
      - 1.5
      -
    * - Isolation
      - on-state output over the output with EN low
-     - 62.8
-     - 59.8 (ff_hot)
-     - 59.4
-     - 56.4 (ff_hot)
+     - 63.5
+     - 60.6 (ff_hot)
+     - 60.4
+     - 57.1 (ff_hot)
      - at least 30
      - dB
    * - Thin-device Vgs, Vgd
      - through both EN edges
-     - 1.29, 1.50
-     - 1.33 (ff_cold), 1.74 (sf_hot_high)
-     - 1.24, 1.50
-     - 1.28 (ff_cold), 1.74 (sf_hot_high)
+     - 1.29, 1.49
+     - 1.30 (ff_cold), 1.73 (sf_hot_high)
+     - 1.24, 1.49
+     - 1.26 (ff_cold), 1.73 (sf_hot_high)
      - 1.95
      - V
    * - Cascode Vds, Vdg
      - through both EN edges
-     - 5.94, 4.98
-     - 6.67, 5.73 (ff_cold)
-     - 6.36, 5.60
-     - 7.11, 6.51 (ff_cold)
+     - 5.87, 5.03
+     - 6.59, 5.71 (ff_cold)
+     - 6.35, 5.67
+     - 7.09, 6.48 (ff_cold)
      - 10.5
      - V
 
 The turn-on time is set by VB. The bias charges the cells' gate decoupling from VDDD until the driver's enable
 rises, and the bias loop then settles the last 0.1 to 0.2 V and the dip that the driver's own turn-on puts on
 VB through the splitter's DC block. At 3.5 mA the loop's current is smaller, so the 5 dBm mode takes about
-twice as long. The plots are drawn by ``docgen/datasheet.py`` from the same runs: solid lines are the part
+twice as long. The plots are drawn by ``docgen/datasheet.py`` from the enable runs of ``make datasheet`` of
+2026-12-22: solid lines are the part
 with IREF driven throughout, dashed lines the part whose IREF starts with EN.
 
 .. image:: plots/turn_on.png
@@ -553,13 +552,13 @@ its phase crosses zero from 0.1 to 10 GHz, and the phase margin of Z_network / Z
 meet is printed beside it, since it needs no reference.
 
 At trim codes 16 and 31 and at every corner, the odd-mode loop gain at its zero-phase crossings is at most
-0.457 (ss_hot), and 0.379 to 0.400 over 20 mismatch samples at tt, against the limit of 0.5. The phase
+0.457 (ss_hot), and 0.381 to 0.411 over 20 mismatch samples at tt, against the limit of 0.5. The phase
 margin is at least 51.2 degrees (ss_hot); 45 degrees would be a Q of 1 for the odd mode. The same figure on the
 drawn core's own configuration (``signoff run signoff/pa_core.toml``) is 0.385 to 0.457 at tt, ss_hot and ff_cold. With Riso taken out
-(the planted fault riso_removed), the loop gain reads 0.988 to 1.000 at the seven corners, which shows that Riso
+(the planted fault riso_removed), the loop gain reads 0.989 to 1.000 at the seven corners, which shows that Riso
 is what damps the loop. Under drive, an antiphase current kick at the drains after settling at the 8 dBm drive
-leaves at most 6.0e-5 of its first peak after ten periods (odd_decay). The even mode holds least K of 1.67
-(ss_hot) on the die and 1.55 (ff_cold) through the stated package below.
+leaves at most 6.0e-5 of its first peak after ten periods (odd_decay). The even mode holds least K of 1.61
+(ss_hot) on the die and 1.58 (ff_cold) through the stated package below.
 
 .. image:: plots/odd_loop_gain.png
    :width: 560
@@ -617,6 +616,10 @@ On-chip damping
      - RSNUB in series with C4, VDDPA to VSSPA
      - 4.0 ohm, 80 pF
      - closes the feed's RF current on the die and damps its ring with the supply and ground wires
+   * - pa_bias
+     - RFEED in series with the bias's supply
+     - about 75 ohm (11.46 by 1.36 um)
+     - damps the VDDD wire's resonance with the bias's wells and wiring, near 5 GHz with a 2 nH wire
 
 The driver's VDDD has no RF decoupling. A capacitor there, bare or damped, halved the ground window
 (doc/attempts.rst), so the driver's gain moves by up to 1.2 dB with the VDDD wire.
@@ -638,47 +641,47 @@ and each supply wire at 0.1 and at 2 nH.
      - Least K, 0.2 nH edges
      - Least K, 0.3 nH edges
    * - tt
-     - 27.16
-     - 1.72
-     - 5.52
-     - 1.33
-     - 1.09
+     - 26.56
+     - 1.82
+     - 4.89
+     - 1.37
+     - 1.16
    * - ss_hot
-     - 25.06
-     - 1.98
-     - 5.68
-     - 1.34
-     - 1.12
-   * - ss_cold
-     - 26.49
-     - 1.80
-     - 5.18
-     - 1.31
-     - 1.10
-   * - ff_cold
-     - 28.07
-     - 1.55
-     - 5.23
-     - 1.33
-     - 1.06
-   * - ff_hot
-     - 24.95
+     - 24.40
      - 2.07
-     - 7.62
-     - 1.62
-     - 1.27
-   * - ss_cold_plow
-     - 24.14
-     - 1.77
-     - 6.74
-     - 1.43
-     - 1.15
-   * - sf_hot_high
-     - 26.76
-     - 1.78
-     - 5.57
+     - 4.66
      - 1.34
-     - 1.10
+     - 1.07
+   * - ss_cold
+     - 25.88
+     - 1.97
+     - 4.45
+     - 1.34
+     - 1.03
+   * - ff_cold
+     - 27.36
+     - 1.58
+     - 4.69
+     - 1.36
+     - 1.11
+   * - ff_hot
+     - 24.08
+     - 2.06
+     - 6.83
+     - 1.62
+     - 1.32
+   * - ss_cold_plow
+     - 23.44
+     - 1.96
+     - 6.17
+     - 1.49
+     - 1.23
+   * - sf_hot_high
+     - 25.88
+     - 1.86
+     - 5.01
+     - 1.36
+     - 1.16
 
 The chip-scale package has 0.1 nH on each supply and 0.05 nH on each ground. The project rows
 k_factor_package, k_factor_chipscale, k_factor_window and k_factor_window_goal (each a goal of K above 1) and
@@ -693,8 +696,8 @@ The large-signal figures below come from transistor transients of the whole PA i
 environment: the stated package on every pin, the RF source and the 50 ohm load on the board, and every coil
 at its least self-resonance with its inductance and Q at 2.45 GHz held (Coils). The pads' figures are beside
 them. Both are from ``make integration`` of 2026-12-22 (doc/corners.rst), run before the power-down switches
-went in. At the corners that the full run holds, its figures with the switches differ from these by at most
-0.07 dB of P1dB and 0.36 points of efficiency.
+went in and before the driver and the bias were drawn. At the corners that the full run holds, its figures with
+both differ from these by at most 0.07 dB of P1dB and 0.36 points of efficiency.
 
 .. list-table::
    :header-rows: 1
@@ -786,20 +789,20 @@ code 16.
      - 100
      - 58.3
    * - Least P1dB, pads (dBm)
-     - 8.98 (ss_cold_plow)
-     - 8.30 (ss_hot)
-   * - Least P1dB, integration environment (dBm)
      - 8.95 (ss_cold_plow)
-     - 6.41 (ss_hot)
+     - 8.34 (ss_hot)
+   * - Least P1dB, integration environment (dBm)
+     - 8.88 (ss_cold_plow)
+     - 6.42 (ss_hot)
    * - Least drain efficiency at the mode's output, pads (%)
-     - 22.71 at 8 dBm (ff_hot)
-     - 19.39 at 5 dBm (ff_hot)
+     - 22.49 at 8 dBm (ff_hot)
+     - 19.29 at 5 dBm (ff_hot)
    * - Least drain efficiency, integration environment (%)
-     - 24.17 at 8 dBm (sf_hot_high)
-     - 20.59 at 5 dBm (sf_hot_high)
+     - 23.75 at 8 dBm (sf_hot_high)
+     - 20.38 at 5 dBm (sf_hot_high)
    * - Supply power at the mode's output, tt (mW)
-     - 34.96 at 8 dBm
-     - 23.97 at 5 dBm
+     - 35.13 at 8 dBm
+     - 24.36 at 5 dBm
 
 The 5 dBm mode's operating point was chosen from a sweep of transients over the load line and the quiescent
 current (doc/mode_sweep.rst, written by ``make mode-sweep``). Efficiency at 5 dBm rises as the cells go toward
@@ -822,16 +825,16 @@ load line that keeps P1dB at 6 dBm in the package there (700 ohm by the hand des
      - From
    * - Output P1dB
      - 
-     - 8.30 (ss_hot)
-     - 9.61
-     - 10.50 (sf_hot_high)
+     - 8.34 (ss_hot)
+     - 9.64
+     - 10.53 (sf_hot_high)
      - dBm
-     - extracted core
+     - extracted blocks
    * - Output P1dB
      - 
-     - 8.88 (ss_hot)
+     - 8.89 (ss_hot)
      - 10.32
-     - 11.45 (sf_hot_high)
+     - 11.44 (sf_hot_high)
      - dBm
      - model
    * - Model output against transistors
@@ -840,168 +843,168 @@ load line that keeps P1dB at 6 dBm in the package there (700 ohm by the hand des
      - 0.41
      - 0.41 (tt)
      - dB
-     - model and extracted core
+     - model and extracted blocks
    * - Drain efficiency
      - 5 dBm output
-     - 19.4 (ff_hot)
-     - 21.7
-     - 24.2 (ss_cold)
+     - 19.3 (ff_hot)
+     - 21.6
+     - 24.3 (ss_cold)
      - %
-     - extracted core
+     - extracted blocks
    * - Output P1dB
      - integration environment
-     - 6.41 (ss_hot)
-     - 7.36
+     - 6.42 (ss_hot)
+     - 7.37
      - 8.15 (sf_hot_high)
      - dBm
-     - extracted core
+     - extracted blocks
    * - Drain efficiency
      - 5 dBm output, integration environment
-     - 20.6 (sf_hot_high)
-     - 22.7
-     - 25.2 (ss_cold_plow)
+     - 20.4 (sf_hot_high)
+     - 22.5
+     - 24.9 (ss_cold_plow)
      - %
-     - extracted core
+     - extracted blocks
    * - Supply power, driver and bias included
      - 5 dBm output, tt
-     - 24.0 (tt)
-     - 24.0
-     - 24.0 (tt)
+     - 24.4 (tt)
+     - 24.4
+     - 24.4 (tt)
      - mW
-     - extracted core
+     - extracted blocks
    * - Third harmonic
      - 5 dBm output
-     - -58.3 (sf_hot_high)
+     - -58.2 (sf_hot_high)
      - -54.0
      - -51.2 (ss_cold)
      - dBc
-     - extracted core
+     - extracted blocks
    * - Transducer gain
      - small signal, 2.45 GHz
-     - 21.06 (ss_cold_plow)
-     - 24.06
-     - 25.01 (ff_cold)
+     - 20.09 (ss_cold_plow)
+     - 23.07
+     - 23.67 (ff_cold)
      - dB
-     - extracted core
+     - extracted blocks
    * - Least Rollett K
      - 0.1 to 10 GHz, die-level ground
-     - 1.35 (ss_hot)
-     - 2.39
-     - 3.80 (ff_cold)
+     - 1.29 (ss_hot)
+     - 2.29
+     - 3.65 (ff_cold)
      - 
-     - extracted core
+     - extracted blocks
    * - Least Rollett K
      - 0.1 to 10 GHz, in the package
-     - 1.83 (ff_cold)
-     - 2.07
-     - 2.52 (ff_hot)
+     - 1.85 (ff_cold)
+     - 2.13
+     - 2.46 (ff_hot)
      - 
-     - extracted core
+     - extracted blocks
    * - Least Rollett K
      - 0.1 to 10 GHz, chip-scale package
-     - 4.17 (ss_hot)
-     - 5.35
-     - 6.99 (ff_hot)
+     - 5.03 (sf_hot_high)
+     - 5.83
+     - 7.42 (ff_hot)
      - 
-     - extracted core
+     - extracted blocks
    * - Least Rollett K
      - 0.1 to 10 GHz, grounds at 0.2 nH, supplies at 0.1 and 2 nH
-     - 1.46 (sf_hot_high)
+     - 1.43 (sf_hot_high)
      - 1.53
-     - 1.90 (ff_hot)
+     - 1.85 (ff_hot)
      - 
-     - extracted core
+     - extracted blocks
    * - Least Rollett K
      - 0.1 to 10 GHz, grounds at 0.3 nH, supplies at 0.1 and 2 nH
-     - 1.19 (ff_cold)
-     - 1.23
-     - 1.45 (ff_hot)
+     - 1.23 (sf_hot_high)
+     - 1.28
+     - 1.46 (ff_hot)
      - 
-     - extracted core
+     - extracted blocks
    * - Gain peak over the carrier's gain
      - 0.1 to 10 GHz, die level
-     - 0.06 (ff_hot)
+     - 0.07 (ff_hot)
      - 0.12
-     - 0.34 (sf_hot_high)
+     - 0.36 (sf_hot_high)
      - dB
-     - extracted core
+     - extracted blocks
    * - Odd-mode loop gain
      - at a zero-phase crossing, 0.1 to 10 GHz
      - 0.379 (sf_hot_high)
-     - 0.384
+     - 0.383
      - 0.462 (ss_hot)
      - 
-     - extracted core
+     - extracted blocks
    * - Odd-mode phase margin
      - 0.1 to 10 GHz
      - 50.4 (ss_hot)
      - 57.5
      - 65.3 (ff_cold)
      - deg
-     - extracted core
+     - extracted blocks
    * - Load line at each drain
      - small signal, at the pads
      - 682 (ff_hot)
      - 695
      - 706 (ss_hot)
      - ohm
-     - extracted core
+     - extracted blocks
    * - Load line at each drain
      - small signal, behind the RF lead
      - 863 (ff_cold)
      - 878
      - 890 (ss_cold)
      - ohm
-     - extracted core
+     - extracted blocks
    * - Loss of arms and match
      - small signal, at the pads
      - 0.94 (ff_cold)
      - 0.95
      - 0.96 (ss_hot)
      - dB
-     - extracted core
+     - extracted blocks
    * - Quiescent current before trim
      - code 16
-     - 3.22 (ss_cold_plow)
-     - 3.38
-     - 3.59 (sf_hot_high)
+     - 3.34 (ss_cold_plow)
+     - 3.41
+     - 3.45 (ff_cold)
      - mA
-     - extracted core
+     - extracted blocks
    * - Quiescent current before trim
      - code 16, 20 mismatch samples at tt and ff_cold
-     - 2.93 (tt #19)
+     - 3.09 (tt #10)
      - 
-     - 3.94 (ff_cold #1)
+     - 3.78 (ff_cold #6)
      - mA
-     - extracted core
+     - extracted blocks
    * - Quiescent current error after trim
      - -20 to 85 C
-     - 0.09 (sf_hot_high)
-     - 1.60
-     - 1.94 (ss_cold_plow)
+     - 0.56 (tt)
+     - 0.56
+     - 1.74 (ss_hot)
      - %
-     - extracted core
+     - extracted blocks
    * - Quiescent current error after trim
      - -20 to 85 C, 20 mismatch samples at tt and ff_cold
-     - 0.03 (tt #13)
+     - 0.34 (tt #8)
      - 
-     - 3.25 (tt #3)
+     - 2.40 (tt #2)
      - %
-     - extracted core
+     - extracted blocks
    * - Cascode drain-source peak
      - 0 dBm available drive
      - 5.18 (ss_hot)
-     - 5.84
-     - 6.37 (ff_cold)
+     - 5.83
+     - 6.34 (ff_cold)
      - V
-     - extracted core
+     - extracted blocks
    * - Thin-device gate-source peak
      - 0 dBm available drive
-     - 1.10 (ff_hot)
-     - 1.22
-     - 1.24 (ss_cold)
+     - 1.07 (ff_hot)
+     - 1.21
+     - 1.22 (ss_cold)
      - V
-     - extracted core
+     - extracted blocks
 
 .. characteristics 5dbm end
 
@@ -1052,8 +1055,8 @@ about 205 fF and resonates near 3.3 GHz, so the kit's on-die spirals do not meet
 Sign-off status
 ---------------
 
-The macro is judged by ``signoff``, the project's sign-off command, in three configurations. All three ended
-SIGNOFF PASS in ``.ci/run`` on 2026-12-22.
+The macro is judged by ``signoff``, the project's sign-off command, in five configurations: the two modes on
+the whole PA, and each drawn block on its own. All five ended SIGNOFF PASS in ``.ci/run`` on 2026-12-22.
 
 .. list-table::
    :header-rows: 1
@@ -1074,7 +1077,7 @@ SIGNOFF PASS in ``.ci/run`` on 2026-12-22.
        in the integration environment, and the ten power-down rows)
    * - 
      - faults
-     - pass: riso_removed caught by odd_loop_gain (1.000 at ss_hot, every corner outside);
+     - pass: riso_removed caught by odd_loop_gain (0.9995 at ss_hot, every corner outside);
        combiner_arm_decimal caught by odd_loop_gain (0.884 at ss_cold_plow, every corner outside)
    * - 
      - logic, liberty, arcs, reference
@@ -1088,18 +1091,35 @@ SIGNOFF PASS in ``.ci/run`` on 2026-12-22.
    * - 
      - faults
      - pass: layout_vcas_on_drain (the VCAS tap under the drain plate) caught by LVS
+   * - signoff/pa_driver.toml
+     - lock, drc, lvs, pex
+     - pass: DRC clean in the kit's KLayout deck and in Magic's full rules; LVS matches the schematic
+   * - 
+     - spec
+     - pass: driver_stability_drawn 75.3 degrees at ss_hot on the extraction
+   * - signoff/pa_bias.toml
+     - lock, drc, lvs, pex
+     - pass: DRC clean in the kit's KLayout deck and in Magic's full rules; LVS matches the schematic
+   * - 
+     - spec
+     - pass: iq_trimmed_drawn 1.33 % at ff_cold on the extraction
+   * - 
+     - faults
+     - pass: layout_bias_msb_unit_open (one unit of the DAC's most significant bit off its track) caught by
+       LVS
    * - signoff/pa_5dbm.toml
      - spec
      - pass: 31 of 31 rows of the 5 dBm mode, the ten power-down rows among them, at every corner and every
-       mismatch sample, the core extracted
+       mismatch sample, the three drawn blocks extracted
    * - 
      - faults
      - pass: match_5dbm_feed_decimal (the feed coil at a tenth) caught by gain_peak;
-       enable_vb_pulldown_open (the VB pull-down left off its net) caught by off_current_typical (73.4 mA
+       enable_vb_pulldown_open (the VB pull-down left off its net) caught by off_current_typical (73.2 mA
        with EN low at tt)
 
 Design targets that are tighter than the specification and are not met are recorded in the README with their
-attempts: an odd-mode loop gain of 0.35 (0.457 at ss_hot), a small-signal gain of at most 26 dB (26.13 dB at
-ff_cold), P1dB of 9 dBm at 3.0 V (8.98 dBm at ss_cold_plow at the pads, 8.95 dBm in the package), and the
-window of ground inductance of 0.3 nH at two crossings. Every limit of the specification and every project row
-is met, in both modes. The 5 dBm mode meets its 18 % efficiency target at tt (21.67 %).
+attempts: an odd-mode loop gain of 0.35 (0.457 at ss_hot), P1dB of 9 dBm at 3.0 V (8.95 dBm at ss_cold_plow
+at the pads, 8.88 dBm in the package), and the window of ground inductance of 0.3 nH at two crossings in the
+last full package sweep, which ran before the driver and the bias were drawn. Every limit of the
+specification and every project row is met, in both modes. The 5 dBm mode meets its 18 % efficiency target at
+tt (21.56 %).

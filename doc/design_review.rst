@@ -9,7 +9,8 @@ later plan), the package work as built (R36 to R40 and R44 of the fourth review 
 integration plan), the second match as built (R24, R28, R29, R30 and R41 to R43), and the power-down plan as
 built (R33 to R35). Each finding below has the run or test that covers it in this project. "The full run" is
 ``signoff run signoff/pa.toml`` on the drawn core: of 2026-12-21 for R1 to R21 and M1 to M3, and in ``.ci/run``
-of 2026-12-22, whose figures the README lists, for R22 onwards.
+of 2026-12-22 for R22 onwards, before the driver and the bias were drawn. The README lists the figures of the
+later run with all three blocks drawn, in which every row named below still holds.
 
 .. list-table::
    :header-rows: 1

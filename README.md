@@ -51,25 +51,25 @@ netlist "schematic" in its table. "model" means the envelope model.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | ss_cold_plow | sf_hot_high | From | Status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| Output at 0 dBm available drive, tt alone (dBm) | at least 8 | 14.10 |  |  |  |  |  |  | extracted | met |
-| Output at 0 dBm available drive (dBm) | at least 8 | 14.10 | 12.46 | 12.96 | 15.23 | 14.74 | 12.75 | 14.92 | extracted | met |
-| Output P1dB (dBm) | at least 8 | 11.51 | 9.36 | 9.63 | 11.67 | 11.86 | 8.98 | 12.47 | extracted | met |
-| Drain efficiency at 8 dBm (%) | at least 20 | 24.91 | 27.36 | 28.05 | 23.19 | 22.71 | 27.92 | 22.80 | extracted | met |
-| Supply power at 8 dBm (mW) | at most 60, tt | 34.96 |  |  |  |  |  |  | extracted | met |
-| Model output against transistors at the model's P1dB drive (dB) | at most 0.5, tt | 0.29 |  |  |  |  |  |  | model and extracted | met |
-| Transducer gain, small signal (dB) | at least 10 | 25.37 | 23.45 | 24.80 | 26.13 | 23.22 | 22.29 | 24.94 | extracted | met |
-| Least Rollett K, 0.1 to 10 GHz | above 1 | 2.79 | 1.67 | 2.02 | 4.31 | 4.28 | 3.22 | 2.18 | extracted | met |
-| Odd-mode loop gain at a zero-phase crossing | at most 0.5 | 0.385 | 0.457 | 0.435 | 0.436 | 0.424 | 0.438 | 0.381 | extracted | met |
-| Odd-mode loop gain, 20 mismatch samples at tt | at most 0.5 | 0.379 to 0.400 | | | | | | | extracted | met |
-| Driver self-bias loop phase margin (deg) | at least 45 | 89.4 | 81.4 | 80.5 | 97.8 | 96.0 | 81.4 | 89.9 | extracted | met |
-| Start-up settling (ns) | at most 1000 | 483 | 531 | 449 | 442 | 502 | 471 | 466 | extracted | met |
-| Iq error after trim, -20 to 85 C (%) | at most 6 | 1.67 | 1.15 | 1.15 | 0.80 | 0.80 | 1.42 | 1.19 | extracted | met |
-| Iq error after trim, 20 mismatch samples at tt and at ff_cold (%) | at most 6 | 2.98 worst (ff_cold sample 3) | | | | | | | extracted | met |
-| Iq at code 16 before trim (mA) | reported | 5.78 | 5.60 | 5.60 | 5.97 | 5.97 | 5.54 | 6.08 | extracted | stretch |
-| Iq at code 16, 20 mismatch samples at tt and at ff_cold (mA) | reported | 5.10 to 6.59 over both | | | | | | | extracted | stretch |
-| Third harmonic at 8 dBm (dBc) | at most -30 | -48.9 | -46.2 | -46.5 | -49.0 | -50.0 | -46.0 | -51.2 | extracted | stretch, met |
-| Output P1dB (dBm) | reported | 12.11 | 9.90 | 10.25 | 12.36 | 12.59 | 9.82 | 13.18 | model | stretch |
-| Transducer gain, small signal (dB) | reported | 25.76 | 23.94 | 25.21 | 26.23 | 23.38 | 22.78 | 24.89 | model | stretch |
+| Output at 0 dBm available drive, tt alone (dBm) | at least 8 | 14.06 |  |  |  |  |  |  | extracted | met |
+| Output at 0 dBm available drive (dBm) | at least 8 | 14.06 | 12.38 | 12.90 | 15.17 | 14.66 | 12.67 | 14.86 | extracted | met |
+| Output P1dB (dBm) | at least 8 | 11.58 | 9.28 | 9.52 | 11.72 | 11.93 | 8.95 | 12.49 | extracted | met |
+| Drain efficiency at 8 dBm (%) | at least 20 | 25.04 | 27.57 | 28.18 | 23.01 | 22.49 | 27.68 | 22.51 | extracted | met |
+| Supply power at 8 dBm (mW) | at most 60, tt | 35.13 |  |  |  |  |  |  | extracted | met |
+| Model output against transistors at the model's P1dB drive (dB) | at most 0.5, tt | 0.28 |  |  |  |  |  |  | model and extracted | met |
+| Transducer gain, small signal (dB) | at least 10 | 24.39 | 22.63 | 24.00 | 24.84 | 21.95 | 21.28 | 23.71 | extracted | met |
+| Least Rollett K, 0.1 to 10 GHz | above 1 | 2.70 | 1.61 | 1.97 | 4.23 | 4.15 | 3.14 | 2.02 | extracted | met |
+| Odd-mode loop gain at a zero-phase crossing | at most 0.5 | 0.385 | 0.457 | 0.435 | 0.436 | 0.424 | 0.439 | 0.380 | extracted | met |
+| Odd-mode loop gain, 20 mismatch samples at tt | at most 0.5 | 0.381 to 0.411 | | | | | | | extracted | met |
+| Driver self-bias loop phase margin (deg) | at least 45 | 80.6 | 75.3 | 74.9 | 86.8 | 85.2 | 74.7 | 81.0 | extracted | met |
+| Start-up settling (ns) | at most 1000 | 481 | 530 | 481 | 439 | 497 | 511 | 463 | extracted | met |
+| Iq error after trim, -20 to 85 C (%) | at most 6 | 0.54 | 1.24 | 1.24 | 1.33 | 1.33 | 1.23 | 1.39 | extracted | met |
+| Iq error after trim, 20 mismatch samples at tt and at ff_cold (%) | at most 6 | 2.32 worst (tt sample 10) | | | | | | | extracted | met |
+| Iq at code 16 before trim (mA) | reported | 5.86 | 5.81 | 5.81 | 5.91 | 5.91 | 5.75 | 5.91 | extracted | stretch |
+| Iq at code 16, 20 mismatch samples at tt and at ff_cold (mA) | reported | 5.37 to 6.39 over both | | | | | | | extracted | stretch |
+| Third harmonic at 8 dBm (dBc) | at most -30 | -49.0 | -46.1 | -46.5 | -49.1 | -50.1 | -46.1 | -51.3 | extracted | stretch, met |
+| Output P1dB (dBm) | reported | 12.13 | 9.80 | 10.13 | 12.37 | 12.61 | 9.73 | 13.17 | model | stretch |
+| Transducer gain, small signal (dB) | reported | 24.66 | 22.84 | 24.16 | 25.09 | 22.26 | 21.66 | 23.97 | model | stretch |
 
 The mismatch runs have 20 samples each, at tt for the odd-mode loop and at tt and ff_cold for the quiescent
 current. ss_cold_plow is ss_cold with the passives low, the least P1dB of the first crossings, and
@@ -86,8 +86,8 @@ of drives that starts from the die-level model's drives. These are project rows 
 
 | Project row | Goal | tt | ss_hot | ss_cold_plow | sf_hot_high | From |
 |---|---|---|---|---|---|---|
-| Output P1dB in the integration environment (dBm) | at least 8 | 10.29 | 8.95 | 8.95 | 10.96 | extracted |
-| Drain efficiency at 8 dBm in the integration environment (%) | at least 20 | 26.34 | 28.96 | 29.66 | 24.17 | extracted |
+| Output P1dB in the integration environment (dBm) | at least 8 | 10.28 | 8.88 | 8.88 | 10.96 | extracted |
+| Drain efficiency at 8 dBm in the integration environment (%) | at least 20 | 26.46 | 29.22 | 29.32 | 23.75 | extracted |
 
 `make integration` ran the same ladder at every corner and crossing (doc/corners.rst), before the power-down
 switches went in: the least P1dB in the package was 8.76 dBm (ss_hot_plow) and the least efficiency 23.81 %
@@ -98,25 +98,29 @@ The other project rows below also carry goals in `signoff/pa.toml`, which gate C
 | Project row | Goal | Worst | Where |
 |---|---|---|---|
 | Odd-mode margin (deg) | at least 45 | 51.2 | ss_hot |
-| Trim law departure over 32 codes (%) | at most 1.0 | 0.64 | ff_cold |
-| Peak cascode Vds at 0 dBm drive (V) | at most 10.5 | 6.12 | ff_cold |
-| Peak cascode Vdg at 0 dBm drive (V) | at most 10.5 | 5.41 | ff_cold |
-| Peak thin-device Vds at 0 dBm drive (V) | at most 1.95 | 1.57 | sf_hot_high |
-| Peak thin-device Vgs at 0 dBm drive (V) | at most 1.95 | 1.29 | ss_cold |
-| Odd-mode kick left after ten periods (share) | at most 0.1 | 6.01e-05 | ss_hot |
-| Gain peak over the carrier's gain, 0.1 to 10 GHz (dB) | at most 1 | 0.33 | ss_cold |
-| Least K through the stated package | above 1 | 1.55 | ff_cold |
-| Least K through a chip-scale package (0.1 nH supplies, 0.05 nH grounds) | above 1 | 5.18 | ss_cold |
-| Least K, grounds at 0.2 nH, each supply at 0.1 and 2 nH | above 1 | 1.31 | ss_cold |
-| Least K, grounds at 0.3 nH, each supply at 0.1 and 2 nH | above 1 | 1.06 | ff_cold |
+| Trim law departure over 32 codes (%) | at most 1.0 | 0.62 | ss_cold_plow |
+| Peak cascode Vds at 0 dBm drive (V) | at most 10.5 | 6.09 | ff_cold |
+| Peak cascode Vdg at 0 dBm drive (V) | at most 10.5 | 5.39 | ff_cold |
+| Peak thin-device Vds at 0 dBm drive (V) | at most 1.95 | 1.55 | sf_hot_high |
+| Peak thin-device Vgs at 0 dBm drive (V) | at most 1.95 | 1.28 | ss_cold |
+| Odd-mode kick left after ten periods (share) | at most 0.1 | 6.00e-05 | ss_hot |
+| Gain peak over the carrier's gain, 0.1 to 10 GHz (dB) | at most 1 | 0.35 | ss_cold |
+| Least K through the stated package | above 1 | 1.58 | ff_cold |
+| Least K through a chip-scale package (0.1 nH supplies, 0.05 nH grounds) | above 1 | 4.45 | ss_cold |
+| Least K, grounds at 0.2 nH, each supply at 0.1 and 2 nH | above 1 | 1.34 | ss_hot |
+| Least K, grounds at 0.3 nH, each supply at 0.1 and 2 nH | above 1 | 1.03 | ss_cold |
 | Loss of combiner and match at 8 dBm (dB) | none | 0.60 | ss_hot and ss_cold |
-| Transducer gain through the stated package (dB) | at least 10 | 24.14 | ss_cold_plow |
+| Transducer gain through the stated package (dB) | at least 10 | 23.44 | ss_cold_plow |
 
-The drawn core has its own sign-off, `signoff run signoff/pa_core.toml` in the same CI run, which ended
-SIGNOFF PASS. DRC is clean in the kit's KLayout deck and in Magic's full rules, and LVS matches 11 devices and 7
-ports. The area is 17,413 um2. The extraction holds 1,516 fF of wiring capacitance, most of it beside
-the decoupling capacitors (VB to VSS 698 fF, VCAS to VSS 398 fF). Each drain carries 95.5 fF of it and each
-gate 35.3 fF. Its planted layout fault (the VCAS tap under the drain plate) is caught by LVS.
+The three drawn blocks have their own sign-offs in the same CI run, each of kind analog with its one block
+extracted in the whole PA and one row on that block alone at tt, ss_hot and ff_cold. All three ended SIGNOFF
+PASS, with DRC clean in the kit's KLayout deck and in Magic's full rules and LVS matching.
+
+| Configuration | Block | Area (um2) | LVS | Row on the block, worst | Planted layout fault |
+|---|---|---|---|---|---|
+| `signoff/pa_core.toml` | pa_core | 17,413 | 11 devices, 7 ports | odd-mode loop gain 0.457 at ss_hot (at most 0.5) | the VCAS tap under the drain plate, caught by LVS |
+| `signoff/pa_driver.toml` | pa_driver | 1,795 | 6 devices, 5 ports | self-bias loop phase margin 75.3 deg at ss_hot (at least 45) | none |
+| `signoff/pa_bias.toml` | pa_bias | 26,706 | 42 devices, 12 ports | Iq error after trim 1.33 % at ff_cold (at most 6) | one unit of the DAC's most significant bit off its track, caught by LVS |
 
 ### Stability in a package
 
@@ -133,16 +137,16 @@ pin, that pin must stay at or below 0.1 nH. The datasheet (Package) gives the wi
 
 | Target | Goal | Figure | |
 |---|---|---|---|
-| P1dB at every corner, at the pads | at least 9 dBm | 8.98 dBm at ss_cold_plow (8.91 dBm at the crossing ss_hot_plow in `make crossings`, before the power-down switches) | **not met** at 3.0 V with the passives low |
-| P1dB at every corner, in the package | at least 9 dBm | 8.95 dBm at ss_cold_plow and ss_hot; 8.76 dBm at the crossing ss_hot_plow in `make integration`, before the power-down switches | **not met** at ss_hot, ss_cold_plow and two crossings |
-| Drain efficiency at 8 dBm | at least 22 % | 22.71 % at ff_hot | met at the sign-off corners, and at the crossings before the power-down switches |
+| P1dB at every corner, at the pads | at least 9 dBm | 8.95 dBm at ss_cold_plow (8.91 dBm at the crossing ss_hot_plow in `make crossings`, before the power-down switches and the drawn driver and bias) | **not met** at 3.0 V with the passives low |
+| P1dB at every corner, in the package | at least 9 dBm | 8.88 dBm at ss_cold_plow and ss_hot; 8.76 dBm at the crossing ss_hot_plow in `make integration`, before the power-down switches and the drawn driver and bias | **not met** at ss_hot, ss_cold_plow and two crossings |
+| Drain efficiency at 8 dBm | at least 22 % | 22.49 % at ff_hot | met at the sign-off corners, and at the crossings before the power-down switches |
 | Odd-mode loop gain | at most 0.35 | 0.457 at ss_hot | **not met** |
-| Iq error after trim, with the mismatch runs | at most 4.5 % | 2.98 % at ff_cold sample 3 | met |
-| Small-signal gain | 18 to 26 dB | 22.29 to 26.13 dB | **not met** at ff_cold (26.13) |
-| Iq at code 16 before trim | 6 mA within 10 % | 5.54 to 6.08 mA over the corners; 5.10 to 6.59 mA over the mismatch samples | met at the corners |
-| Saturated output at ss_hot, 0 dBm drive | at least 9 dBm | 12.46 dBm | met |
-| Supply power at 8 dBm | below 40 mW | 34.96 mW | met |
-| Window of ground inductance in a package | at least 0.3 nH | 0.3 nH at the sign-off corners, 0.2 nH with the crossings (on the 18 pF network) | **not met** at the crossings |
+| Iq error after trim, with the mismatch runs | at most 4.5 % | 2.32 % at tt sample 10 | met |
+| Small-signal gain | 18 to 26 dB | 21.28 to 24.84 dB | met since the DC block became 1.5 pF |
+| Iq at code 16 before trim | 6 mA within 10 % | 5.75 to 5.91 mA over the corners; 5.37 to 6.39 mA over the mismatch samples | met at the corners |
+| Saturated output at ss_hot, 0 dBm drive | at least 9 dBm | 12.38 dBm | met |
+| Supply power at 8 dBm | below 40 mW | 35.13 mW | met |
+| Window of ground inductance in a package | at least 0.3 nH | 0.3 nH at the sign-off corners, 0.2 nH with the crossings in `make package-sweep` (on the 18 pF network, before the drawn driver and bias); with them, the 0.3 nH edges of CI hold at the sign-off corners (1.03 at ss_cold) and at the crossings (1.07 at sf_cold_high) | **not met** at the crossings in the last full sweep |
 
 The output network's L-section arms (doc/attempts.rst, drain efficiency) met the P1dB and efficiency targets at
 the pads, which the first network's load line could not give together. They raise the gain and the odd-mode
@@ -157,17 +161,18 @@ the new block.
 
 ### Cell operating point at code 16
 
-From the iq_trim bench of the same run, at each corner's own temperature and supplies.
+From the iq_trim bench of the same run, at each corner's own temperature and supplies. VCAS sits about
+16 mV under VDDD, the drop of the bias's current across its 75 ohm feed.
 
 | Corner | Cell current (mA) | VB (V) | Thin drain (V) | VCAS (V) | Code the trim picks |
 |---|---|---|---|---|---|
-| tt | 2.89 | 0.778 | 0.731 | 1.80 | 18 |
-| ss_hot | 2.82 | 0.797 | 0.561 | 1.62 | 19 |
-| ss_cold | 2.77 | 0.843 | 0.496 | 1.62 | 19 |
-| ff_cold | 2.97 | 0.741 | 0.913 | 1.98 | 16 |
-| ff_hot | 2.99 | 0.697 | 0.980 | 1.98 | 16 |
-| ss_cold_plow | 2.75 | 0.843 | 0.496 | 1.62 | 19 |
-| sf_hot_high | 3.04 | 0.702 | 1.016 | 1.98 | 15 |
+| tt | 2.93 | 0.779 | 0.717 | 1.78 | 17 |
+| ss_hot | 2.92 | 0.800 | 0.543 | 1.60 | 17 |
+| ss_cold | 2.89 | 0.847 | 0.479 | 1.60 | 17 |
+| ff_cold | 2.95 | 0.741 | 0.903 | 1.97 | 17 |
+| ff_hot | 2.97 | 0.697 | 0.970 | 1.97 | 17 |
+| ss_cold_plow | 2.86 | 0.846 | 0.483 | 1.61 | 18 |
+| sf_hot_high | 2.97 | 0.701 | 1.005 | 1.96 | 17 |
 
 ### Coils
 
@@ -214,32 +219,32 @@ the project's own for this mode.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | ss_cold_plow | sf_hot_high | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| Output P1dB (dBm) | at least 5 | 9.61 | 8.30 | 8.40 | 9.92 | 10.10 | 8.37 | 10.50 | met |
-| Output P1dB in the integration environment (dBm) | at least 5 | 7.36 | 6.41 |  |  |  | 6.78 | 8.15 | met |
-| Drain efficiency at 5 dBm (%) | at least 15 | 21.67 | 23.34 | 24.16 | 19.81 | 19.39 | 24.03 | 19.52 | met |
-| Drain efficiency at 5 dBm, integration environment (%) | at least 15 | 22.71 | 24.22 |  |  |  | 25.24 | 20.59 | met |
-| Drain efficiency at 5 dBm against the 18 % design target (%) | at least 18, tt | 21.67 |  |  |  |  |  |  | stretch, met |
-| Supply power at 5 dBm, driver and bias included (mW) | at most 28, tt | 23.97 |  |  |  |  |  |  | met |
+| Output P1dB (dBm) | at least 5 | 9.64 | 8.34 | 8.40 | 9.94 | 10.15 | 8.39 | 10.53 | met |
+| Output P1dB in the integration environment (dBm) | at least 5 | 7.37 | 6.42 |  |  |  | 6.81 | 8.15 | met |
+| Drain efficiency at 5 dBm (%) | at least 15 | 21.56 | 23.53 | 24.28 | 19.77 | 19.29 | 23.81 | 19.38 | met |
+| Drain efficiency at 5 dBm, integration environment (%) | at least 15 | 22.55 | 24.42 |  |  |  | 24.93 | 20.38 | met |
+| Drain efficiency at 5 dBm against the 18 % design target (%) | at least 18, tt | 21.56 |  |  |  |  |  |  | stretch, met |
+| Supply power at 5 dBm, driver and bias included (mW) | at most 28, tt | 24.36 |  |  |  |  |  |  | met |
 | Model output against transistors at the model's P1dB drive (dB) | at most 0.5, tt | 0.41 |  |  |  |  |  |  | met |
-| Transducer gain, small signal (dB) | at least 10 | 24.06 | 21.97 | 23.62 | 25.01 | 21.78 | 21.06 | 23.50 | met |
-| Least Rollett K, die level | above 1 | 2.39 | 1.35 | 1.69 | 3.80 | 3.71 | 2.89 | 1.60 | met |
-| Least Rollett K, stated package | above 1 | 2.07 | 2.43 | 2.10 | 1.83 | 2.52 | 2.14 | 2.07 | met |
-| Least Rollett K, chip-scale package | above 1 | 5.35 | 4.17 | 5.46 | 5.32 | 6.99 | 6.11 | 4.50 | met |
-| Least Rollett K, grounds at 0.2 nH, supplies at 0.1 and 2 nH | above 1 | 1.53 | 1.54 | 1.50 | 1.49 | 1.90 | 1.69 | 1.46 | met |
-| Least Rollett K, grounds at 0.3 nH, supplies at 0.1 and 2 nH | above 1 | 1.23 | 1.28 | 1.22 | 1.19 | 1.45 | 1.32 | 1.20 | met |
-| Gain peak over the carrier's gain (dB) | at most 1 | 0.12 | 0.07 | 0.22 | 0.10 | 0.06 | 0.20 | 0.34 | met |
-| Odd-mode loop gain at a zero-phase crossing | at most 0.5 | 0.384 | 0.462 | 0.437 | 0.434 | 0.422 | 0.437 | 0.379 | met |
-| Odd-mode phase margin (deg) | at least 45 | 57.5 | 50.4 | 52.6 | 65.3 | 63.2 | 65.2 | 57.2 | met |
-| Iq error after trim from 3.5 mA, -20 to 85 C (%) | at most 6 | 1.60 | 1.01 | 1.01 | 0.54 | 0.54 | 1.94 | 0.09 | met |
-| Iq error after trim, 20 mismatch samples at tt and at ff_cold (%) | at most 6 | 3.25 worst (tt sample 3) | | | | | | | met |
-| Iq at code 16 before trim (mA) | reported | 3.38 | 3.25 | 3.25 | 3.51 | 3.51 | 3.22 | 3.59 | stretch |
-| Iq at code 16, 20 mismatch samples at tt and at ff_cold (mA) | reported | 2.93 to 3.94 over both | | | | | | | stretch |
-| Peak cascode Vds at 0 dBm drive (V) | at most 10.5 | 5.84 | 5.18 | 5.41 | 6.37 | 6.07 | 5.28 | 6.21 | met |
-| Peak cascode Vdg at 0 dBm drive (V) | at most 10.5 | 5.16 | 4.47 | 4.62 | 5.73 | 5.50 | 4.46 | 5.71 | met |
-| Peak thin-device Vds at 0 dBm drive (V) | at most 1.95 | 1.28 | 1.03 | 0.96 | 1.55 | 1.60 | 0.94 | 1.67 | met |
-| Peak thin-device Vgs at 0 dBm drive (V) | at most 1.95 | 1.22 | 1.16 | 1.24 | 1.23 | 1.10 | 1.15 | 1.16 | met |
-| Third harmonic at 5 dBm (dBc) | at most -30 | -54.0 | -51.8 | -51.2 | -54.0 | -56.2 | -51.6 | -58.3 | stretch, met |
-| Output P1dB, model (dBm) | reported | 10.32 | 8.88 | 9.07 | 10.75 | 10.92 | 9.19 | 11.45 | stretch |
+| Transducer gain, small signal (dB) | at least 10 | 23.07 | 21.20 | 22.87 | 23.67 | 20.46 | 20.09 | 22.19 | met |
+| Least Rollett K, die level | above 1 | 2.29 | 1.29 | 1.66 | 3.65 | 3.53 | 2.84 | 1.37 | met |
+| Least Rollett K, stated package | above 1 | 2.13 | 2.45 | 2.24 | 1.85 | 2.46 | 2.31 | 2.10 | met |
+| Least Rollett K, chip-scale package | above 1 | 5.83 | 5.53 | 6.87 | 5.10 | 7.42 | 6.79 | 5.03 | met |
+| Least Rollett K, grounds at 0.2 nH, supplies at 0.1 and 2 nH | above 1 | 1.53 | 1.52 | 1.51 | 1.50 | 1.85 | 1.71 | 1.43 | met |
+| Least Rollett K, grounds at 0.3 nH, supplies at 0.1 and 2 nH | above 1 | 1.28 | 1.28 | 1.25 | 1.23 | 1.46 | 1.38 | 1.23 | met |
+| Gain peak over the carrier's gain (dB) | at most 1 | 0.12 | 0.09 | 0.23 | 0.11 | 0.07 | 0.23 | 0.36 | met |
+| Odd-mode loop gain at a zero-phase crossing | at most 0.5 | 0.383 | 0.462 | 0.437 | 0.434 | 0.422 | 0.438 | 0.379 | met |
+| Odd-mode phase margin (deg) | at least 45 | 57.5 | 50.4 | 52.7 | 65.3 | 63.2 | 65.2 | 57.2 | met |
+| Iq error after trim from 3.5 mA, -20 to 85 C (%) | at most 6 | 0.56 | 1.74 | 1.74 | 1.55 | 1.55 | 0.98 | 1.54 | met |
+| Iq error after trim, 20 mismatch samples at tt and at ff_cold (%) | at most 6 | 2.40 worst (tt sample 2) | | | | | | | met |
+| Iq at code 16 before trim (mA) | reported | 3.41 | 3.38 | 3.38 | 3.45 | 3.45 | 3.34 | 3.45 | stretch |
+| Iq at code 16, 20 mismatch samples at tt and at ff_cold (mA) | reported | 3.09 to 3.78 over both | | | | | | | stretch |
+| Peak cascode Vds at 0 dBm drive (V) | at most 10.5 | 5.83 | 5.18 | 5.40 | 6.34 | 6.04 | 5.27 | 6.18 | met |
+| Peak cascode Vdg at 0 dBm drive (V) | at most 10.5 | 5.15 | 4.47 | 4.62 | 5.71 | 5.46 | 4.45 | 5.69 | met |
+| Peak thin-device Vds at 0 dBm drive (V) | at most 1.95 | 1.27 | 1.01 | 0.94 | 1.54 | 1.59 | 0.93 | 1.65 | met |
+| Peak thin-device Vgs at 0 dBm drive (V) | at most 1.95 | 1.21 | 1.15 | 1.22 | 1.20 | 1.07 | 1.13 | 1.14 | met |
+| Third harmonic at 5 dBm (dBc) | at most -30 | -54.0 | -51.9 | -51.2 | -54.0 | -56.3 | -51.6 | -58.2 | stretch, met |
+| Output P1dB, model (dBm) | reported | 10.32 | 8.89 | 9.05 | 10.76 | 10.93 | 9.18 | 11.44 | stretch |
 
 At tt the VDDPA current at 5 dBm out is 4.43 mA, against the 5.5 mA that the 28 mW line leaves beside the
 driver and bias (mode sweep, 700 ohm and 3.5 mA). The mode's planted fault, the feed coil at a tenth of its
@@ -259,13 +264,14 @@ make test
 ```
 
 On 8 cores `make test` in a fresh clone with an empty HOME and a copy of shared/ beside it (`.ci/run`) took
-16 min 29 s of wall time and 106.8 CPU minutes on 2026-12-22, with the three configurations (pa, pa_5dbm and
-pa_core) run side by side, so the drawn core's DRC, LVS and extraction fill the cores that the models' mismatch
-samples leave idle. Before the power-down work it took 4 min 11 s to 4 min 51 s and 31.1 CPU minutes; the
-enable bench, at every corner of both modes, is most of the difference. The planted circuit faults are caught
+15 min 7 s of wall time on 2026-12-22, with the five configurations (pa, pa_5dbm, pa_core, pa_driver and
+pa_bias) run side by side, so the drawn blocks' DRC, LVS and extraction fill the cores that the models'
+mismatch samples leave idle. Before the driver and the bias were drawn it took 11 min 49 s and 73.7 CPU
+minutes, and before the power-down work 4 min 11 s to 4 min 51 s and 31.1 CPU minutes; the enable bench, at
+every corner of both modes, is most of that difference. The planted circuit faults are caught
 by AC benches (odd_loop or sparam) except the power-down fault, which runs the enable bench at tt (166 s).
-The CPU time of each bench at tt, from `make bench-times` of the same day (one `signoff sim` a bench, side by
-side, each including signoff's own set-up of about 1 s), main mode:
+The CPU time of each bench at tt, from `make bench-times` of the same day before the driver and the bias were
+drawn (one `signoff sim` a bench, side by side, each including signoff's own set-up of about 1 s), main mode:
 
 | Bench | CPU time at tt (s) | Runs a corner |
 |---|---|---|
@@ -315,7 +321,7 @@ it is. These studies run outside CI, each with its results recorded in doc/corne
 | `make bench-times` | each bench at one corner, timed | build/bench_times.log |
 | `make mode-sweep` | transients of the whole PA over the 5 dBm match's load line and the quiescent current, pads and package | build/mode_sweep/table.rst, doc/mode_sweep.rst |
 
-`make datasheet` redraws every figure of the datasheet: the layout plot above and the plots in `doc/plots/`
+`make datasheet` redraws every figure of the datasheet: the layout plots above and the plots in `doc/plots/`
 (drawn by `docgen/datasheet.py`). It runs sparam, odd_loop, iq_trim, large_signal and enable at the seven corners,
 and odd_loop at tt on a copy of the project in `build/datasheet/riso_removed` with
 `tests/faults/riso_removed.patch` applied, which gives the curves labelled "Riso removed". The plots of output
@@ -436,21 +442,21 @@ The off-mode rows are project rows in both configurations, at every corner, from
 
 | Row | Limit | 8 dBm mode, tt | 8 dBm mode, worst | 5 dBm mode, tt | 5 dBm mode, worst |
 |---|---|---|---|---|---|
-| Supply current with EN low, the larger of VDDPA and VDDD (uA) | at most 1 at tt, 10 at every corner | 0.040 | 0.408 (ff_hot, VDDD) | 0.040 | 0.408 (ff_hot, VDDD) |
+| Supply current with EN low, the larger of VDDPA and VDDD (uA) | at most 1 at tt, 10 at every corner | 0.041 | 0.418 (ff_hot, VDDD) | 0.049 | 0.418 (ff_hot, VDDD) |
 | IREF current with EN low (uA) | stated | 101.1 | 101.3 (sf_hot_high) | 59.5 | 59.7 (sf_hot_high) |
 | Turn-off, EN falling to each supply under 1 uA (us) | at most 1 | 0.115 | 0.118 (ss_hot) | 0.112 | 0.115 (ss_hot) |
-| Turn-on, IREF driven throughout (us) | at most 2 | 0.33 | 0.39 (ss_cold_plow) | 0.68 | 0.83 (ss_cold_plow) |
-| Turn-on, IREF started with EN (us) | at most 2 | 0.43 | 0.50 (ss_hot) | 0.80 | 0.97 (ss_cold_plow) |
-| Cell current peak on turn-on over settled | at most 1.5 | 1.000 | 1.002 (ff_cold) | 1.000 | 1.000 |
-| Isolation with EN low (dB) | at least 30 | 62.8 | 59.8 (ff_hot) | 59.4 | 56.4 (ff_hot) |
-| Thin-device Vgs through both EN edges (V) | at most 1.95 | 1.29 | 1.33 (ff_cold) | 1.24 | 1.28 (ff_cold) |
-| Thin-device Vgd through both EN edges (V) | at most 1.95 | 1.50 | 1.74 (sf_hot_high) | 1.50 | 1.74 (sf_hot_high) |
-| Cascode Vds through both EN edges (V) | at most 10.5 | 5.94 | 6.67 (ff_cold) | 6.36 | 7.11 (ff_cold) |
-| Cascode Vdg through both EN edges (V) | at most 10.5 | 4.98 | 5.73 (ff_cold) | 5.60 | 6.51 (ff_cold) |
+| Turn-on, IREF driven throughout (us) | at most 2 | 0.31 | 0.37 (ss_hot) | 0.62 | 0.75 (ss_cold_plow) |
+| Turn-on, IREF started with EN (us) | at most 2 | 0.43 | 0.50 (ss_hot) | 0.76 | 0.92 (ss_hot) |
+| Cell current peak on turn-on over settled | at most 1.5 | 1.000 | 1.001 (ff_cold) | 1.001 | 1.001 (ff_cold) |
+| Isolation with EN low (dB) | at least 30 | 63.5 | 60.6 (ff_hot) | 60.4 | 57.1 (ff_hot) |
+| Thin-device Vgs through both EN edges (V) | at most 1.95 | 1.29 | 1.30 (ff_cold) | 1.24 | 1.26 (ff_cold) |
+| Thin-device Vgd through both EN edges (V) | at most 1.95 | 1.49 | 1.73 (sf_hot_high) | 1.49 | 1.73 (sf_hot_high) |
+| Cascode Vds through both EN edges (V) | at most 10.5 | 5.87 | 6.59 (ff_cold) | 6.35 | 7.09 (ff_cold) |
+| Cascode Vdg through both EN edges (V) | at most 10.5 | 5.03 | 5.71 (ff_cold) | 5.67 | 6.48 (ff_cold) |
 
 The turn-off time includes about 0.1 us of the bench's own filters. The planted fault
 `tests/faults/enable_vb_pulldown_open.patch` leaves the VB pull-down off its net: with EN low the cells then
-draw 73.4 mA at tt, and off_current_typical of `signoff/pa_5dbm.toml` catches it.
+draw 73.2 mA at tt, and off_current_typical of `signoff/pa_5dbm.toml` catches it.
 
 ## Benches
 
