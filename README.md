@@ -264,12 +264,14 @@ make test
 ```
 
 On 8 cores `make test` in a fresh clone with an empty HOME and a copy of shared/ beside it (`.ci/run`) took
-15 min 7 s of wall time on 2026-12-22, with the five configurations (pa, pa_5dbm, pa_core, pa_driver and
-pa_bias) run side by side, so the drawn blocks' DRC, LVS and extraction fill the cores that the models'
-mismatch samples leave idle. Before the driver and the bias were drawn it took 11 min 49 s and 73.7 CPU
-minutes, and before the power-down work 4 min 11 s to 4 min 51 s and 31.1 CPU minutes; the enable bench, at
-every corner of both modes, is most of that difference. The planted circuit faults are caught
-by AC benches (odd_loop or sparam) except the power-down fault, which runs the enable bench at tt (166 s).
+14 min 47 s of wall time and 92.3 CPU minutes on 2026-12-22 (15 min 7 s in the run that the figures above
+come from, with the same values), with the five configurations (pa, pa_5dbm, pa_core, pa_driver and pa_bias)
+run side by side, so the drawn blocks' DRC, LVS and extraction fill the cores that the models' mismatch samples
+leave idle. Before the driver and the bias were drawn it took 11 min 49 s and 73.7 CPU minutes, and before the
+power-down work 4 min 11 s to 4 min 51 s and 31.1 CPU minutes; the enable bench, at every corner of both modes,
+is most of that difference. The planted circuit faults are caught by AC benches (odd_loop or sparam) except the
+power-down fault, which draws and extracts the bias again and runs the enable bench at tt, and the layout
+faults are caught by LVS.
 The CPU time of each bench at tt, from `make bench-times` of the same day before the driver and the bias were
 drawn (one `signoff sim` a bench, side by side, each including signoff's own set-up of about 1 s), main mode:
 
@@ -302,7 +304,7 @@ sparam_package odd_loop large_signal iq_trim"`, the same day):
 
 enable and large_signal set the wall time: the two modes' fourteen corners of each share the cores, then the
 mismatch samples of iq_trim and odd_loop, then the power-down fault alone. On a machine 1.5 times slower the
-run would take about 25 min, the budget, and on one 2.5 times slower, as one review's was, about 41 min.
+run would take about 22 min, under the 25 min budget, and on one 2.5 times slower, as one review's was, about 37 min.
 
 The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice,
 xschem, Magic and the sky130A kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is
