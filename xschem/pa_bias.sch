@@ -386,7 +386,7 @@ mult=1}
 C {devices/lab_pin.sym} 1200 -470 0 0 {name=l79 sig_type=std_logic lab=vddb}
 C {devices/lab_pin.sym} 1200 -410 0 0 {name=l80 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 1180 -440 0 0 {name=l81 sig_type=std_logic lab=VSS}
-T {10 kohm from VDDD, no DC load} 1220 -450 0 0 0.2 0.2 {}
+T {10 kohm from the bias supply, no DC load} 1220 -450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -440 0 0 {name=CCAS model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 -470 0 0 {name=l82 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 1400 -410 0 0 {name=l83 sig_type=std_logic lab=VSS}
@@ -526,7 +526,7 @@ C {devices/lab_pin.sym} 3320 -730 0 1 {name=l205 sig_type=std_logic lab=vddb}
 C {devices/lab_pin.sym} 3280 -700 0 0 {name=l206 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 3320 -670 0 1 {name=l207 sig_type=std_logic lab=dac}
 C {devices/lab_pin.sym} 3320 -700 0 1 {name=l208 sig_type=std_logic lab=vddb}
-T {holds the mirror gates at VDDD with EN low} 3260 -650 0 0 0.2 0.2 {}
+T {holds the mirror gates at the bias supply with EN low} 3260 -650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3700 -700 0 0 {name=MTOP
 W=4
 L=0.15
@@ -762,7 +762,7 @@ C {devices/lab_pin.sym} 4520 -60 0 1 {name=l265 sig_type=std_logic lab=vddb}
 C {devices/lab_pin.sym} 4480 -30 0 0 {name=l266 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 4520 0 0 1 {name=l267 sig_type=std_logic lab=nboost}
 C {devices/lab_pin.sym} 4520 -30 0 1 {name=l268 sig_type=std_logic lab=vddb}
-T {charges VB from VDDD while EN is high and DON
+T {charges VB from the bias supply while EN is high and DON
 still low; MSHIFT alone gives VB only 15 uA} 4460 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4500 150 0 0 {name=MBOOST
 W=1

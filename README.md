@@ -272,35 +272,37 @@ power-down work 4 min 11 s to 4 min 51 s and 31.1 CPU minutes; the enable bench,
 is most of that difference. The planted circuit faults are caught by AC benches (odd_loop or sparam) except the
 power-down fault, which draws and extracts the bias again and runs the enable bench at tt, and the layout
 faults are caught by LVS.
-The CPU time of each bench at tt, from `make bench-times` of the same day before the driver and the bias were
-drawn (one `signoff sim` a bench, side by side, each including signoff's own set-up of about 1 s), main mode:
+The CPU time (user and system) of each bench at tt, from `make bench-times` of the same day with the three
+blocks drawn (one `signoff sim` a bench, all of a mode side by side on the 8 cores, which slows each of them,
+each including signoff's own set-up of about 1 s), main mode:
 
 | Bench | CPU time at tt (s) | Runs a corner |
 |---|---|---|
-| enable | 165.4 | one 3.5 us transient of two copies of the PA, at reltol 1e-3 (measured alone with the power-down switches; the other rows were timed before them) |
-| large_signal | 70.7 | 32 or 33 transients: 27 for the trim reading, the pads and the model (20 of them block runs), then 5 or 6 in the package, each with 20 ns of settling |
-| drive | 11.9 | one 104 ns transient |
-| iq_trim | 5.0 | idle transients at 27 C and both temperature ends |
-| dac_law | 4.6 | the 32 codes in one deck |
-| sparam_package | 3.5 | six S-parameter sweeps |
-| startup | 3.5 | one supply ramp |
-| odd_loop | 3.4 | AC injection at both planes, two codes |
-| sparam | 3.1 | one S-parameter sweep |
-| driver_loop | 2.9 | AC injection on three copies |
+| enable | 157.7 | one 3.5 us transient of two copies of the PA, at reltol 1e-3 |
+| large_signal | 126.1 | 32 or 33 transients: 27 for the trim reading, the pads and the model (20 of them block runs), then 5 or 6 in the package, each with 20 ns of settling |
+| drive | 24.8 | one 104 ns transient |
+| dac_law | 10.7 | the 32 codes in one deck |
+| iq_trim | 8.4 | idle transients at 27 C and both temperature ends |
+| startup | 7.8 | one supply ramp |
+| odd_loop | 7.6 | AC injection at both planes, two codes |
+| sparam_package | 7.5 | six S-parameter sweeps |
+| sparam | 7.4 | one S-parameter sweep |
+| driver_loop | 6.9 | AC injection on three copies |
+| drain_load | 2.0 | one AC point sweep of pa_back, at the pads and behind the lead |
 
 In the 5 dBm mode (`make bench-times TIME_CONFIG=signoff/pa_5dbm.toml TIME_BENCHES="drive drain_load sparam
-sparam_package odd_loop large_signal iq_trim"`, the same day):
+sparam_package odd_loop large_signal iq_trim enable"`, the same day):
 
 | Bench | CPU time at tt (s) | Runs a corner |
 |---|---|---|
-| large_signal | 90.0 | 33 transients: 27 for the trim reading, the pads and the model (20 of them block runs), then 6 in the package |
-| drive | 16.6 | one 104 ns transient |
-| iq_trim | 5.8 | idle transients at 27 C and both temperature ends |
-| odd_loop | 4.4 | AC injection at both planes, two codes |
-| sparam | 4.1 | one S-parameter sweep |
-| sparam_package | 4.1 | six S-parameter sweeps |
-| drain_load | 1.2 | one AC point sweep of pa_back, at the pads and behind the lead |
-| enable | 168.5 | as in the main mode (measured alone, after the rest of the table) |
+| enable | 166.0 | as in the main mode |
+| large_signal | 138.2 | 33 transients: 27 for the trim reading, the pads and the model (20 of them block runs), then 6 in the package |
+| drive | 23.0 | one 104 ns transient |
+| iq_trim | 8.8 | idle transients at 27 C and both temperature ends |
+| sparam_package | 7.4 | six S-parameter sweeps |
+| odd_loop | 7.0 | AC injection at both planes, two codes |
+| sparam | 6.9 | one S-parameter sweep |
+| drain_load | 1.6 | one AC point sweep of pa_back, at the pads and behind the lead |
 
 enable and large_signal set the wall time: the two modes' fourteen corners of each share the cores, then the
 mismatch samples of iq_trim and odd_loop, then the power-down fault alone. On a machine 1.5 times slower the
