@@ -95,6 +95,16 @@ crossings: netlists extract
 	  | tee build/crossings.log; status=$${PIPESTATUS[0]}; \
 	echo "signoff sim exit status $$status (1 while a row is unmet at a crossing)"; test $$status -le 1
 
+# The 5 dBm mode's sparam bench at the crossings of its two supplies (build/crossings_5dbm.log)
+CROSSINGS_5DBM = ss_hot_pahigh,ss_hot_ddhigh,ss_cold_pahigh,ss_cold_ddhigh,tt_hot_pahigh,tt_hot_ddhigh,tt_cold_pahigh,tt_cold_ddhigh,ff_hot_pahigh,ff_hot_ddhigh,ff_cold_pahigh,ff_cold_ddhigh
+
+.PHONY: crossings-5dbm
+
+crossings-5dbm: netlists extract
+	@signoff sim studies/crossings_5dbm.toml sparam --corner $(CROSSINGS_5DBM) --samples 0 -j $(SIM_CORES) \
+	  --out build/crossings_5dbm | tee build/crossings_5dbm.log; status=$${PIPESTATUS[0]}; \
+	echo "signoff sim exit status $$status (1 while a row is unmet at a crossing)"; test $$status -le 1
+
 # The rows against each coil's self-resonance at multiples of the carrier, each coil held at its L and Q at
 # 2.45 GHz, on copies in build/coil_study. The study empties that folder when it starts and keeps its table in
 # build/coil_study/table.rst.

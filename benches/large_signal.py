@@ -13,6 +13,7 @@ EXTRA_LEVELS = 2
 GATE_SOURCE_FACTOR = 1.1       # the core's gate source loses about 6 % in its 5 ohm, so its top level covers the driver's
 LADDER_STEP_DB = 1.0
 LADDER_RUNS = 3                # past the model's P1dB drive
+PACKAGE_LADDER_RUNS = 5        # the 5 dBm mode's P1dB in the package lies up to 4 dB of drive under the model's
 MAPPED_SHIFT_DB = 6.0          # most that the package's start may move from the model's P1dB drive
 PERIODS = 10
 # Settling ahead of the measured periods, for the whole PA and the blocks alike. make settling shows every figure
@@ -115,8 +116,8 @@ def characterise(setup, code, first_guess_dbm):
             add(first_guess_dbm + TABLE_OFFSETS_DB[-1] + TABLE_STEP_DB * (extra + 1))
 
 
-def ladder(points, start, value, target, measure_at):
-    """Two runs at most 1 dB of drive apart whose value brackets target, from at most LADDER_RUNS more.
+def ladder(points, start, value, target, measure_at, limit=LADDER_RUNS):
+    """Two runs at most 1 dB of drive apart whose value brackets target, from at most limit more.
 
     value rises with drive. The ladder steps 1 dB at a time from start towards the side where target lies.
     """
@@ -129,11 +130,11 @@ def ladder(points, start, value, target, measure_at):
         return None
 
     current = start
-    for added in range(LADDER_RUNS + 1):
+    for added in range(limit + 1):
         found = bracket()
         if found:
             return found
-        if added == LADDER_RUNS:
+        if added == limit:
             raise measure.MeasurementError(
                 f"{target:g} is not bracketed within 1 dB of drive after {added} ladder transients: "
                 f"{value(current):.4g} at {current['drive_dbm']:.4g} dBm drive, {current['pout_dbm']:.4g} dBm out")
@@ -142,13 +143,14 @@ def ladder(points, start, value, target, measure_at):
         runs = sorted(runs + [current], key=lambda found: found["drive_dbm"])
 
 
-def bracket_compression(points, start, gain, measure_at, name="p1db_drive_span_db"):
-    """P1dB interpolated between two transistor runs at most 1 dB of drive apart, from at most LADDER_RUNS more.
+def bracket_compression(points, start, gain, measure_at, name="p1db_drive_span_db", limit=LADDER_RUNS):
+    """P1dB interpolated between two transistor runs at most 1 dB of drive apart, from at most limit more.
 
     The ladder starts at the run at the model's P1dB drive and steps 1 dB at a time towards the side where 1 dB
     of compression lies.
     """
-    low, high = ladder(points, start, lambda found: gain - (found["pout_dbm"] - found["drive_dbm"]), 1.0, measure_at)
+    low, high = ladder(points, start, lambda found: gain - (found["pout_dbm"] - found["drive_dbm"]), 1.0, measure_at,
+                       limit)
     print(f"{name} = {high['drive_dbm'] - low['drive_dbm']:.6g}")
     return measure.compression_point([low["drive_dbm"], high["drive_dbm"]], [low["pout_dbm"], high["pout_dbm"]], gain)
 
@@ -195,7 +197,8 @@ def integration(setup, code, envelope, drive_target, p1db_drive):
     done = [found for key, found in runs.items() if key[0] != round(REFERENCE_DRIVE_DBM, 3)]
     start = mapped_start(envelope, done, gain, p1db_drive)
     print(f"package_p1db_start_dbm = {start:.6g}")
-    p1db = bracket_compression(done, measure_at(start), gain, measure_at, "package_p1db_drive_span_db")
+    p1db = bracket_compression(done, measure_at(start), gain, measure_at, "package_p1db_drive_span_db",
+                               PACKAGE_LADDER_RUNS)
     print(f"package_p1db_dbm = {p1db:.6g}")
     print(f"package_transients = {len(runs)}")
 

@@ -622,3 +622,53 @@ range, so the kit's resistor corners (plus or minus 14 %) keep the edge above 1.
 lowers small-signal gain by 1.2 dB (25.56 to 24.39 dB at tt, both blocks drawn), and P1dB at ss_cold_plow
 moved from 8.98 to 8.90 dBm in a large_signal run with the stand-ins. With either block drawn alone the 0.3 nH
 edge read 0.69 (driver) and 0.40 (bias) at ss_cold.
+
+Die-level K of the 5 dBm mode on crossed supplies
+-------------------------------------------------
+
+At ss, 85 C, passives high, VDDPA 3.6 V and VDDD 1.62 V (ss_hot_pahigh of ``signoff/pa_5dbm.toml``) die-level K
+read 0.81 at code 16 against the limit of 1 (doc/failures.rst). The attempts ran on 2026-12-23. "Deck copies"
+are copies of the sparam deck that ``signoff sim signoff/pa_5dbm.toml sparam --corner ss_hot_pahigh`` wrote,
+changed as named and run with ngspice. The large-signal figures are from ``signoff sim CONFIG large_signal
+--corner tt,ss_hot,ss_cold_plow,ff_hot --samples 0`` in both modes, with the change in the schematic and as a
+stand-in in the merged extraction of the core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Least K at ss_hot_pahigh, code 16
+     - Other figures
+   * - 1
+     - A resistor in series with each cell's C2 (R2, res_high_po 20 by 1.2 um, 40 ohm); 20, 30 and 50 ohm in deck
+       copies
+     - 1.98; 1.20, 1.53 and 2.04
+     - P1dB at ss_cold_plow fell from 8.95 to 8.11 dBm in the main mode and from 8.39 to 7.40 dBm in the 5 dBm
+       mode, because the cascode's gate now swings with the drain. Taken back.
+   * - 2
+     - The mode's idle current raised by IREF to 4.0, 4.5 and 5.0 mA, deck copies
+     - 1.17, 1.44 and 1.66
+     - Each 0.5 mA adds about 1.65 mW at tt to a supply power of 24.36 mW against the 28 mW line. Not taken.
+   * - 3
+     - The extraction's drain-to-mid capacitance scaled by 0.85, 0.7, 0.5 and 0.3, deck copies; then by 0.7 as
+       a stand-in
+     - 2.48, 4.43, 7.48 and 10.97
+     - At 0.7: main-mode P1dB 8.80 dBm at ss_cold_plow and drain efficiency 22.13 % at ff_hot. This located
+       the cause in the layout.
+   * - 4
+     - The cascode's metal-1 stripes over 65 % of each finger from its via end (33.0 fF), drawn and extracted
+     - not run
+     - Main mode at ff_hot, sf_hot_high and ss_cold_plow: drain efficiency 21.97 % (sf_hot_high) and P1dB
+       8.73 dBm (ss_cold_plow). Not kept.
+   * - kept
+     - The stripes over the half of each finger that holds their vias (25.7 fF), drawn and extracted
+     - 8.39
+     - The full run's figures are in the README: K at least 5.48 in the main mode and 5.22 in the 5 dBm mode,
+       main-mode P1dB 8.63 dBm and drain efficiency 21.81 % at their worst corners.
+
+The coupling raised the cells' gain and efficiency as well as their output reflection, so each step of it taken
+out costs a little of both. The drain efficiency target of 22 % is missed by 0.19 points at sf_hot_high with
+the half stripes, and by 0.03 points with 65 % stripes. We kept the half stripes for the wider margin of K, at
+the die and at the edges of the ground window.
+

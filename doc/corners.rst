@@ -23,6 +23,11 @@ K through the stated package (1.54, fs_cold_high) and the gain peak (0.41 dB, sf
 corners the full run's small-signal gain is 0.8 to 1.3 dB lower than before, P1dB moved by at most 0.11 dB and
 drain efficiency at 8 dBm by at most 0.3 points.
 
+None of the studies above was run again when the cascode's metal-1 stripes were cut to half of each finger
+(doc/failures.rst), except the 5 dBm mode's crossed supplies at the end of this file. At the sign-off corners
+the full run of 2026-12-23 gives small-signal gain 0.46 to 0.64 dB lower than before, P1dB moved by -0.32 to
++0.32 dB, drain efficiency at 8 dBm 0.57 to 0.91 points lower, and least die-level K up from 1.61 to 5.48.
+
 Crossings
 ---------
 
@@ -801,9 +806,98 @@ as the load line rises:
      - ss_hot and ss_cold_plow only
      -
 
-By that rule alone the point would be 850 ohm at 1.5 mA, but there die-level K is below 1 at the carrier, and
-it stays below 1 up to 3.0 mA at 700 ohm. The built point is 700 ohm at 3.5 mA. At tt there the VDDPA current
+By that rule alone the point would be 850 ohm at 1.5 mA, but there die-level K was below 1 at the carrier, and
+it stayed below 1 up to 3.0 mA at 700 ohm. The built point is 700 ohm at 3.5 mA. At tt there the VDDPA current
 at 5 dBm is 4.43 mA and the supply power 24.15 mW (sweep) against the 5.5 mA and 28 mW lines. The mode's own
-run gives 24.16 mW, drain efficiency 19.41 % at ff_hot and 21.68 % at tt, and P1dB 6.40 dBm at ss_hot in the
-package (README, 5 dBm mode). The studies of the main mode (crossings, coil self-resonance, package sweep,
+run of 2026-12-23 gives 25.22 mW, drain efficiency 18.19 % at ff_hot and 20.37 % at tt, and P1dB 8.04 dBm at
+ss_hot in the package (README, 5 dBm mode).
+
+The sweep and its K column ran on the core with full-length cascode stripes. With the half stripes, sparam at
+700 ohm with IREF scaled (``signoff sim`` on copies of ``signoff/pa_5dbm.toml`` with pa_iref changed,
+2026-12-23) gives a least die-level K over the seven corners and ss_hot_pahigh of 12.1 at 1.5 mA, 8.9 at 2.5 mA
+and 8.1 at 3.0 mA, so the limit that set 3.5 mA no longer holds. The sweep was not run again and the point was
+not moved. The studies of the main mode (crossings, coil self-resonance, package sweep,
 Riso spread, settling) were not repeated in the 5 dBm mode.
+
+Crossed supplies in the 5 dBm mode
+----------------------------------
+
+The corners pair a high cell supply with a high driver supply. ``make crossings-5dbm`` runs the 5 dBm mode's
+sparam bench (die-level K and gain, code 16) at the twelve crossings of the two supplies
+(``studies/crossings_5dbm.toml``): VDDPA 3.6 V with VDDD 1.62 V (pahigh) and VDDPA 3.0 V with VDDD 1.98 V
+(ddhigh), at ss, tt and ff, 85 and -20 C, with the passives high at ss and low at ff. It ran on 2026-12-23, once
+on the core as drawn now and once on its earlier extraction with full-length cascode stripes (doc/failures.rst).
+The supplies are VDDPA / VDDD.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process, supplies, temperature, passives
+     - Least K, full-length stripes
+     - Least K, now
+     - Gain now (dB)
+   * - ss_hot_pahigh
+     - ss, 3.6 / 1.62 V, 85 C, high
+     - 0.81
+     - 8.39
+     - 20.03
+   * - ss_cold_pahigh
+     - ss, 3.6 / 1.62 V, -20 C, high
+     - 1.31
+     - 7.33
+     - 21.81
+   * - ss_hot_ddhigh
+     - ss, 3.0 / 1.98 V, 85 C, high
+     - 1.55
+     - 8.36
+     - 21.86
+   * - ss_cold_ddhigh
+     - ss, 3.0 / 1.98 V, -20 C, high
+     - 1.78
+     - 6.98
+     - 24.66
+   * - tt_hot_pahigh
+     - tt, 3.6 / 1.62 V, 85 C, typical
+     - 1.88
+     - 9.70
+     - 19.58
+   * - tt_cold_pahigh
+     - tt, 3.6 / 1.62 V, -20 C, typical
+     - 2.36
+     - 8.34
+     - 22.00
+   * - tt_hot_ddhigh
+     - tt, 3.0 / 1.98 V, 85 C, typical
+     - 2.62
+     - 9.72
+     - 20.83
+   * - tt_cold_ddhigh
+     - tt, 3.0 / 1.98 V, -20 C, typical
+     - 2.75
+     - 8.03
+     - 23.82
+   * - ff_hot_pahigh
+     - ff, 3.6 / 1.62 V, 85 C, low
+     - 3.74
+     - 12.62
+     - 18.04
+   * - ff_cold_pahigh
+     - ff, 3.6 / 1.62 V, -20 C, low
+     - 4.12
+     - 10.62
+     - 21.01
+   * - ff_hot_ddhigh
+     - ff, 3.0 / 1.98 V, 85 C, low
+     - 4.31
+     - 12.15
+     - 19.13
+   * - ff_cold_ddhigh
+     - ff, 3.0 / 1.98 V, -20 C, low
+     - 4.17
+     - 9.78
+     - 22.48
+
+Only ss_hot_pahigh was below 1, and it is now a corner of ``signoff/pa_5dbm.toml``, where every row of the mode
+holds in CI. With the half stripes the least K of the twelve is 6.98 (ss_cold_ddhigh). The main mode was not
+run at these crossings.

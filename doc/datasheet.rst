@@ -46,7 +46,10 @@ Three blocks are drawn in Magic, and every figure below simulates their extracti
 and Riso, drawn as mirror images about their common axis), the driver, and the bias with its DAC's unit
 array. The splitter, combiner and match are schematics of coils and capacitors. The driver takes RFIN through
 a 1.5 pF DC block, and the bias takes VDDD through a 75 ohm feed. Both keep the stability of the ground
-window, which the extracted capacitance of the first layouts had closed.
+window, which the extracted capacitance of the first layouts had closed. In the core, each of the cascode's
+metal-1 stripes covers only the half of its finger that holds its vias. Drain and mid stripes side by side put
+58 fF from each drain onto its mid node, which with the cascode's gate held by C2 makes the drain's
+conductance negative near the carrier. The half stripes leave 26 fF.
 
 .. list-table::
    :header-rows: 1
@@ -56,7 +59,7 @@ window, which the extracted capacitance of the first layouts had closed.
      - Wiring capacitance at its RF nodes
    * - pa_core
      - 17,413 um2
-     - 95.6 fF at each drain, 35.3 fF at each gate
+     - 62.3 fF at each drain, 35.3 fF at each gate
    * - pa_driver
      - 1,795 um2
      - 52.7 fF at OUT, 46.0 fF at the inverter's gate, 16.1 fF at RFIN beside the DC block
@@ -135,12 +138,12 @@ not a margin study.
      - Shown by
    * - VDDPA
      - 3.6 V
-     - peak cascode Vds 6.12 V and Vdg 5.41 V at ff_cold (kit limit 10.5 V) at 0 dBm drive in the 8 dBm mode,
-       6.37 and 5.74 V in the 5 dBm mode; through both EN edges 7.11 and 6.51 V (5 dBm mode, ff_cold)
+     - peak cascode Vds 6.59 V and Vdg 5.70 V at ff_cold (kit limit 10.5 V) at 0 dBm drive in the 8 dBm mode,
+       6.91 and 6.05 V in the 5 dBm mode; through both EN edges 7.66 and 6.80 V (5 dBm mode, ff_cold)
    * - VDDD
      - 1.98 V
-     - peak thin-device Vds 1.57 V (sf_hot_high) and Vgs 1.29 V (ss_cold) (kit limit 1.95 V) at 0 dBm drive;
-       through both EN edges Vgs 1.33 V (ff_cold) and Vgd 1.74 V (sf_hot_high)
+     - peak thin-device Vds 1.43 V (sf_hot_high, 5 dBm mode) and Vgs 1.28 V (ss_cold) (kit limit 1.95 V) at
+       0 dBm drive; through both EN edges Vgs 1.30 V (ff_cold) and Vgd 1.73 V (sf_hot_high)
    * - Available drive at RFIN
      - 0 dBm
      - the same runs, with EN high, low or switching
@@ -151,7 +154,7 @@ not a margin study.
 Electrical characteristics
 --------------------------
 
-Every figure below is from ``signoff run signoff/pa.toml`` in ``.ci/run`` of 2026-12-22, read from its
+Every figure below is from ``signoff run signoff/pa.toml`` in ``.ci/run`` of 2026-12-23, read from its
 ``spec/values.csv`` by ``python3 -m docgen.characteristics``, which writes the table. "extracted blocks"
 means transistors, with pa_core, pa_driver and pa_bias from their Magic extractions (capacitance only, each
 finger array merged into one finger repeated by m) and the splitter, combiner and match on their schematics,
@@ -177,23 +180,23 @@ samples; typ is tt. The corner or sample that gives each extreme is in parenthes
      - From
    * - Output power
      - 0 dBm available drive
-     - 12.38 (ss_hot)
-     - 14.06
-     - 15.17 (ff_cold)
+     - 12.41 (ss_hot)
+     - 14.19
+     - 15.36 (ff_cold)
      - dBm
      - extracted blocks
    * - Output P1dB
      - 
-     - 8.95 (ss_cold_plow)
-     - 11.58
-     - 12.49 (sf_hot_high)
+     - 8.63 (ss_cold_plow)
+     - 11.79
+     - 12.81 (sf_hot_high)
      - dBm
      - extracted blocks
    * - Output P1dB
      - 
-     - 9.73 (ss_cold_plow)
-     - 12.13
-     - 13.17 (sf_hot_high)
+     - 9.38 (ss_cold_plow)
+     - 12.24
+     - 13.41 (sf_hot_high)
      - dBm
      - model
    * - Model output against transistors
@@ -205,121 +208,121 @@ samples; typ is tt. The corner or sample that gives each extreme is in parenthes
      - model and extracted blocks
    * - Drain efficiency
      - 8 dBm output
-     - 22.5 (ff_hot)
-     - 25.0
-     - 28.2 (ss_cold)
+     - 21.8 (sf_hot_high)
+     - 24.3
+     - 27.4 (ss_cold)
      - %
      - extracted blocks
    * - Output P1dB
      - integration environment
-     - 8.88 (ss_cold_plow)
-     - 10.28
-     - 10.96 (sf_hot_high)
+     - 8.61 (ss_cold_plow)
+     - 10.65
+     - 11.44 (sf_hot_high)
      - dBm
      - extracted blocks
    * - Drain efficiency
      - 8 dBm output, integration environment
-     - 23.8 (sf_hot_high)
-     - 26.5
-     - 29.3 (ss_cold_plow)
+     - 22.9 (sf_hot_high)
+     - 25.6
+     - 28.5 (ss_cold_plow)
      - %
      - extracted blocks
    * - Supply power, driver and bias included
      - 8 dBm output, tt
-     - 35.1 (tt)
-     - 35.1
-     - 35.1 (tt)
+     - 35.9 (tt)
+     - 35.9
+     - 35.9 (tt)
      - mW
      - extracted blocks
    * - Third harmonic
      - 8 dBm output
-     - -51.3 (sf_hot_high)
-     - -49.0
-     - -46.1 (ss_cold_plow)
+     - -50.3 (sf_hot_high)
+     - -48.4
+     - -45.2 (ss_cold_plow)
      - dBc
      - extracted blocks
    * - Transducer gain
      - small signal, 2.45 GHz
-     - 21.28 (ss_cold_plow)
-     - 24.39
-     - 24.84 (ff_cold)
+     - 20.77 (ss_cold_plow)
+     - 23.85
+     - 24.38 (ff_cold)
      - dB
      - extracted blocks
    * - Transducer gain
      - small signal, 2.45 GHz
-     - 21.66 (ss_cold_plow)
-     - 24.66
-     - 25.09 (ff_cold)
+     - 21.20 (ss_cold_plow)
+     - 24.18
+     - 24.71 (ff_cold)
      - dB
      - model
    * - Least Rollett K
      - 0.1 to 10 GHz, die-level ground
-     - 1.61 (ss_hot)
-     - 2.70
-     - 4.23 (ff_cold)
+     - 5.48 (ss_cold)
+     - 6.40
+     - 8.70 (ff_hot)
      - 
      - extracted blocks
    * - Least Rollett K
      - 0.1 to 10 GHz, in the package
-     - 1.58 (ff_cold)
-     - 1.82
-     - 2.07 (ss_hot)
+     - 2.13 (ff_cold)
+     - 2.59
+     - 3.32 (ss_hot)
      - 
      - extracted blocks
    * - Transducer gain
      - small signal, 2.45 GHz, in the package
-     - 23.44 (ss_cold_plow)
-     - 26.56
-     - 27.36 (ff_cold)
+     - 22.75 (ss_cold_plow)
+     - 25.83
+     - 26.70 (ff_cold)
      - dB
      - extracted blocks
    * - Least Rollett K
      - 0.1 to 10 GHz, chip-scale package
-     - 4.45 (ss_cold)
-     - 4.89
-     - 6.83 (ff_hot)
+     - 6.61 (ff_cold)
+     - 7.22
+     - 9.94 (ff_hot)
      - 
      - extracted blocks
    * - Least Rollett K
      - 0.1 to 10 GHz, grounds at 0.2 nH, supplies at 0.1 and 2 nH
-     - 1.34 (ss_hot)
-     - 1.37
-     - 1.62 (ff_hot)
+     - 1.79 (ff_cold)
+     - 1.92
+     - 2.34 (ff_hot)
      - 
      - extracted blocks
    * - Least Rollett K
      - 0.1 to 10 GHz, grounds at 0.3 nH, supplies at 0.1 and 2 nH
-     - 1.03 (ss_cold)
-     - 1.16
-     - 1.32 (ff_hot)
+     - 1.41 (ff_cold)
+     - 1.53
+     - 1.80 (ff_hot)
      - 
      - extracted blocks
    * - Gain peak over the carrier's gain
      - 0.1 to 10 GHz, die level
-     - 0.03 (ff_cold)
-     - 0.14
-     - 0.35 (ss_cold)
+     - 0.02 (ff_cold)
+     - 0.12
+     - 0.32 (ss_cold)
      - dB
      - extracted blocks
    * - Odd-mode loop gain
      - at a zero-phase crossing, 0.1 to 10 GHz
-     - 0.380 (sf_hot_high)
-     - 0.385
-     - 0.457 (ss_hot)
+     - 0.375 (sf_hot_high)
+     - 0.380
+     - 0.442 (ss_hot)
      - 
      - extracted blocks
    * - Odd-mode loop gain
      - 20 mismatch samples at tt
-     - 0.381 (tt #12)
+     - 0.378 (tt #11)
      - 
-     - 0.411 (tt #1)
+     - 0.403 (tt #1)
      - 
      - extracted blocks
    * - Odd-mode phase margin
      - 0.1 to 10 GHz
-     - 51.2 (ss_hot)
-     - 58.1
-     - 65.7 (ff_cold)
+     - 53.7 (ss_hot)
+     - 59.9
+     - 66.9 (ss_cold_plow)
      - deg
      - extracted blocks
    * - Quiescent current before trim
@@ -359,8 +362,8 @@ samples; typ is tt. The corner or sample that gives each extreme is in parenthes
      - extracted blocks
    * - Start-up settling
      - supply ramp to 1 % of final
-     - 439 (ff_cold)
-     - 481
+     - 440 (ff_cold)
+     - 480
      - 530 (ss_hot)
      - ns
      - extracted blocks
@@ -381,10 +384,10 @@ The specification's limits are:
    :width: 560
 
 The curves are the model and the points are transistor transients of the whole PA at the same corner. The
-model's output at its own P1dB drive lies 0.20 (ss_cold) to 0.35 dB (ff_hot) above the transistors at the
-seven corners, from the large_signal runs of ``make datasheet`` of 2026-12-22. Where the gain falls slowly with
-drive, that small error moves the drive at which 1 dB is reached, so the model's P1dB lies 0.51 (ss_hot) to
-0.78 dB (ss_cold_plow) above the transistors' in the full run. The P1dB rows use the transistors' figure.
+model's output at its own P1dB drive lies 0.22 (ss_hot) to 0.36 dB (ff_hot) above the transistors at the
+seven corners, from the large_signal runs of the full run. Where the gain falls slowly with drive, that small
+error moves the drive at which 1 dB is reached, so the model's P1dB lies 0.45 (tt) to 0.75 dB (ss_cold_plow)
+above the transistors' in the full run. The P1dB rows use the transistors' figure.
 
 .. image:: plots/drain_efficiency.png
    :width: 560
@@ -393,7 +396,7 @@ drive, that small error moves the drive at which 1 dB is reached, so the model's
    :width: 560
 
 These plots, and those of the odd-mode loop gain, the quiescent current and the turn-on, were drawn by
-``make datasheet`` on 2026-12-22 with the driver and the bias drawn and extracted.
+``make datasheet`` on 2026-12-23 from the three drawn blocks as extracted now.
 
 Envelope model
 --------------
@@ -441,9 +444,10 @@ risen, and on EN falling it turns off before VB falls, so RF at RFIN never reach
 EN and this sequencing are transistors in the driver and the bias; the macro has no logic cells.
 
 Every figure below is from the enable bench in ``signoff run signoff/pa.toml`` and ``signoff run
-signoff/pa_5dbm.toml`` in ``.ci/run`` of 2026-12-22, with 0 dBm available at RFIN throughout and the IREF
+signoff/pa_5dbm.toml`` in ``.ci/run`` of 2026-12-23, with 0 dBm available at RFIN throughout and the IREF
 source driving 100 uA (58.3 uA in the 5 dBm mode) through 1 Mohm. The supply currents exclude the IREF
-source. Worst is over the seven corners of the Electrical characteristics.
+source. Worst is over the seven corners of the Electrical characteristics, and in the 5 dBm mode over
+ss_hot_pahigh as well.
 
 .. list-table::
    :header-rows: 1
@@ -459,9 +463,9 @@ source. Worst is over the seven corners of the Electrical characteristics.
    * - Supply current with EN low
      - larger of VDDPA and VDDD
      - 0.041
-     - 0.418 (ff_hot)
-     - 0.049
-     - 0.418 (ff_hot)
+     - 0.419 (ff_hot)
+     - 0.040
+     - 0.419 (ff_hot)
      - 1 at tt, 10
      - uA
    * - IREF current with EN low
@@ -477,7 +481,7 @@ source. Worst is over the seven corners of the Electrical characteristics.
      - 0.115
      - 0.118 (ss_hot)
      - 0.112
-     - 0.115 (ss_hot)
+     - 0.116 (ss_hot_pahigh)
      - 1
      - us
    * - Turn-on time
@@ -490,26 +494,26 @@ source. Worst is over the seven corners of the Electrical characteristics.
      - us
    * - Turn-on time
      - the same, IREF started with EN from a grounded line
-     - 0.43
+     - 0.42
      - 0.50 (ss_hot)
      - 0.76
-     - 0.92 (ss_hot)
+     - 0.92 (ss_hot_pahigh)
      - 2
      - us
    * - Cell current peak on turn-on
      - over its settled value
      - 1.000
-     - 1.001 (ff_cold)
-     - 1.001
+     - 1.000 (sf_hot_high)
+     - 1.000
      - 1.001 (ff_cold)
      - 1.5
      -
    * - Isolation
      - on-state output over the output with EN low
-     - 63.5
-     - 60.6 (ff_hot)
-     - 60.4
-     - 57.1 (ff_hot)
+     - 81.5
+     - 70.6 (ss_cold_plow)
+     - 77.7
+     - 67.4 (ss_cold_plow)
      - at least 30
      - dB
    * - Thin-device Vgs, Vgd
@@ -522,10 +526,10 @@ source. Worst is over the seven corners of the Electrical characteristics.
      - V
    * - Cascode Vds, Vdg
      - through both EN edges
-     - 5.87, 5.03
-     - 6.59, 5.71 (ff_cold)
-     - 6.35, 5.67
-     - 7.09, 6.48 (ff_cold)
+     - 6.07, 5.19
+     - 6.85, 5.97 (ff_cold)
+     - 6.72, 5.86
+     - 7.66, 6.80 (ff_cold)
      - 10.5
      - V
 
@@ -533,7 +537,7 @@ The turn-on time is set by VB. The bias charges the cells' gate decoupling from 
 rises, and the bias loop then settles the last 0.1 to 0.2 V and the dip that the driver's own turn-on puts on
 VB through the splitter's DC block. At 3.5 mA the loop's current is smaller, so the 5 dBm mode takes about
 twice as long. The plots are drawn by ``docgen/datasheet.py`` from the enable runs of ``make datasheet`` of
-2026-12-22: solid lines are the part
+2026-12-23: solid lines are the part
 with IREF driven throughout, dashed lines the part whose IREF starts with EN.
 
 .. image:: plots/turn_on.png
@@ -552,13 +556,13 @@ its phase crosses zero from 0.1 to 10 GHz, and the phase margin of Z_network / Z
 meet is printed beside it, since it needs no reference.
 
 At trim codes 16 and 31 and at every corner, the odd-mode loop gain at its zero-phase crossings is at most
-0.457 (ss_hot), and 0.381 to 0.411 over 20 mismatch samples at tt, against the limit of 0.5. The phase
-margin is at least 51.2 degrees (ss_hot); 45 degrees would be a Q of 1 for the odd mode. The same figure on the
-drawn core's own configuration (``signoff run signoff/pa_core.toml``) is 0.385 to 0.457 at tt, ss_hot and ff_cold. With Riso taken out
-(the planted fault riso_removed), the loop gain reads 0.989 to 1.000 at the seven corners, which shows that Riso
-is what damps the loop. Under drive, an antiphase current kick at the drains after settling at the 8 dBm drive
-leaves at most 6.0e-5 of its first peak after ten periods (odd_decay). The even mode holds least K of 1.61
-(ss_hot) on the die and 1.58 (ff_cold) through the stated package below.
+0.442 (ss_hot), and 0.378 to 0.403 over 20 mismatch samples at tt, against the limit of 0.5. The phase
+margin is at least 53.7 degrees (ss_hot); 45 degrees would be a Q of 1 for the odd mode. The same figure on the
+drawn core's own configuration (``signoff run signoff/pa_core.toml``) is 0.380 to 0.442 at tt, ss_hot and
+ff_cold. With Riso taken out (the planted fault riso_removed), the loop gain reads 0.955 to 0.962 at the seven
+corners, which shows that Riso is what damps the loop. Under drive, an antiphase current kick at the drains
+after settling at the 8 dBm drive leaves at most 5.8e-5 of its first peak after ten periods (odd_decay). The
+even mode holds least K of 5.48 (ss_cold) on the die and 2.13 (ff_cold) through the stated package below.
 
 .. image:: plots/odd_loop_gain.png
    :width: 560
@@ -595,7 +599,9 @@ ground wire at 0.05, 0.1, 0.2, 0.3 and 0.5 nH, set apart (225 packages), then bo
 0.05 to 0.5 nH, at the seven sign-off corners and the sixteen crossings of doc/corners.rst. At the sign-off
 corners the window reaches 0.3 nH, and its edge at ff_cold reads 1.04. sf and fs at 3.6 V and -20 C, the
 crossings of highest gain, hold only to 0.2 nH. A ground pin of 0.2 nH needs short down-bonds to an exposed
-pad, or several wires in parallel.
+pad, or several wires in parallel. The sweep ran on the core with full-length cascode stripes and was not run
+again. With the half stripes the window's edges in the full run read at least 1.79 at 0.2 nH and 1.41 at
+0.3 nH (ff_cold), against 1.34 and 1.03 before.
 
 On-chip damping
 ~~~~~~~~~~~~~~~
@@ -627,7 +633,7 @@ The driver's VDDD has no RF decoupling. A capacitor there, bare or damped, halve
 Figures with the packages
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-From the full run of 2026-12-22 (bench sparam_package). Gain is the transducer gain at 2.45 GHz between 50 ohm
+From the full run of 2026-12-23 (bench sparam_package). Gain is the transducer gain at 2.45 GHz between 50 ohm
 ports on the board, and least K is taken over 0.1 to 10 GHz. The window's edges have both grounds at the bound
 and each supply wire at 0.1 and at 2 nH.
 
@@ -641,47 +647,47 @@ and each supply wire at 0.1 and at 2 nH.
      - Least K, 0.2 nH edges
      - Least K, 0.3 nH edges
    * - tt
-     - 26.56
-     - 1.82
-     - 4.89
-     - 1.37
-     - 1.16
+     - 25.83
+     - 2.59
+     - 7.22
+     - 1.92
+     - 1.53
    * - ss_hot
-     - 24.40
-     - 2.07
-     - 4.66
-     - 1.34
-     - 1.07
+     - 23.58
+     - 3.32
+     - 8.26
+     - 2.12
+     - 1.64
    * - ss_cold
-     - 25.88
-     - 1.97
-     - 4.45
-     - 1.34
-     - 1.03
+     - 25.17
+     - 2.84
+     - 6.98
+     - 1.92
+     - 1.53
    * - ff_cold
-     - 27.36
-     - 1.58
-     - 4.69
-     - 1.36
-     - 1.11
+     - 26.70
+     - 2.13
+     - 6.61
+     - 1.79
+     - 1.41
    * - ff_hot
-     - 24.08
-     - 2.06
-     - 6.83
-     - 1.62
-     - 1.32
+     - 23.33
+     - 3.04
+     - 9.94
+     - 2.34
+     - 1.80
    * - ss_cold_plow
-     - 23.44
-     - 1.96
-     - 6.17
-     - 1.49
-     - 1.23
+     - 22.75
+     - 2.92
+     - 9.15
+     - 2.15
+     - 1.67
    * - sf_hot_high
-     - 25.88
-     - 1.86
-     - 5.01
-     - 1.36
-     - 1.16
+     - 25.03
+     - 2.86
+     - 8.01
+     - 2.05
+     - 1.63
 
 The chip-scale package has 0.1 nH on each supply and 0.05 nH on each ground. The project rows
 k_factor_package, k_factor_chipscale, k_factor_window and k_factor_window_goal (each a goal of K above 1) and
@@ -696,8 +702,9 @@ The large-signal figures below come from transistor transients of the whole PA i
 environment: the stated package on every pin, the RF source and the 50 ohm load on the board, and every coil
 at its least self-resonance with its inductance and Q at 2.45 GHz held (Coils). The pads' figures are beside
 them. Both are from ``make integration`` of 2026-12-22 (doc/corners.rst), run before the power-down switches
-went in and before the driver and the bias were drawn. At the corners that the full run holds, its figures with
-both differ from these by at most 0.07 dB of P1dB and 0.36 points of efficiency.
+went in, before the driver and the bias were drawn and before the cascode's half stripes. At the corners that
+the full run holds, its figures now differ from these by -0.29 to +0.51 dB of P1dB and -0.72 to -1.22 points of
+efficiency.
 
 .. list-table::
    :header-rows: 1
@@ -747,8 +754,8 @@ The package's RFOUT lead puts about +j15 ohm in series with the load and raises 
 match's 7 pF DC block takes back part of it, which puts the load line at 436 ohm at the pads and 568 ohm
 behind the lead at tt (drain_load), against about 490 and 630 ohm (hand figures) with the former 18 pF block. The project rows p1db_package (at least 8 dBm) and drain_efficiency_package
 (at least 20 %) hold these figures at tt, ss_hot, ss_cold_plow and sf_hot_high in every CI run. Over the
-sixteen crossings the least P1dB in the package is 8.76 dBm (ss_hot_plow). The design target of 9 dBm is not
-met at 3.0 V (ss_hot and ss_cold_plow in the package, ss_cold_plow at the pads).
+sixteen crossings the least P1dB in the package was 8.76 dBm (ss_hot_plow) in that study. The design target of
+9 dBm is not met at ss_cold_plow, where the full run gives 8.63 dBm at the pads and 8.61 dBm in the package.
 
 Modes
 -----
@@ -761,7 +768,7 @@ the reference current into IREF is scaled to 58.3 uA so that the trim code stays
 trims with ``python3 -m hydracell.trim --mode 5dbm READING``, which accepts readings of 2.4539 to 6.0622 mA at
 code 16.
 
-.. list-table:: Modes, drain_load and large_signal of each mode's CI run on 2026-12-22
+.. list-table:: Modes, drain_load and large_signal of each mode's CI run on 2026-12-23
    :header-rows: 1
 
    * - Quantity
@@ -789,25 +796,31 @@ code 16.
      - 100
      - 58.3
    * - Least P1dB, pads (dBm)
-     - 8.95 (ss_cold_plow)
-     - 8.34 (ss_hot)
+     - 8.63 (ss_cold_plow)
+     - 9.20 (ss_cold_plow)
    * - Least P1dB, integration environment (dBm)
-     - 8.88 (ss_cold_plow)
-     - 6.42 (ss_hot)
+     - 8.61 (ss_cold_plow)
+     - 8.04 (ss_hot)
    * - Least drain efficiency at the mode's output, pads (%)
-     - 22.49 at 8 dBm (ff_hot)
-     - 19.29 at 5 dBm (ff_hot)
+     - 21.81 at 8 dBm (sf_hot_high)
+     - 18.17 at 5 dBm (sf_hot_high)
    * - Least drain efficiency, integration environment (%)
-     - 23.75 at 8 dBm (sf_hot_high)
-     - 20.38 at 5 dBm (sf_hot_high)
+     - 22.94 at 8 dBm (sf_hot_high)
+     - 18.97 at 5 dBm (sf_hot_high)
    * - Supply power at the mode's output, tt (mW)
-     - 35.13 at 8 dBm
-     - 24.36 at 5 dBm
+     - 35.89 at 8 dBm
+     - 25.22 at 5 dBm
 
 The 5 dBm mode's operating point was chosen from a sweep of transients over the load line and the quiescent
 current (doc/mode_sweep.rst, written by ``make mode-sweep``). Efficiency at 5 dBm rises as the cells go toward
-class B, but below 3.5 mA die-level K falls under 1 at the carrier, so the mode runs at 3.5 mA on the highest
-load line that keeps P1dB at 6 dBm in the package there (700 ohm by the hand design).
+class B. On the core as it was then, with full-length cascode stripes, die-level K fell under 1 at the carrier
+below 3.5 mA, so the mode runs at 3.5 mA on the highest load line that keeps P1dB at 6 dBm in the package there
+(700 ohm by the hand design). With the half stripes die-level K at 700 ohm stays above 12 down to 1.5 mA at the
+seven corners and ss_hot_pahigh (sparam with IREF scaled). The sweep was not run again, and the point was not
+moved.
+
+The table below also takes in ss_hot_pahigh (ss, VDDPA 3.6 V, VDDD 1.62 V, 85 C, passives high), a corner of
+this mode alone, the crossing of the two supplies where die-level K is least (doc/corners.rst).
 
 .. characteristics 5dbm begin
 .. Generated by python3 -m docgen.characteristics --mode 5dbm from build/signoff/pa_5dbm/spec/values.csv. Do not edit by hand.
@@ -825,121 +838,121 @@ load line that keeps P1dB at 6 dBm in the package there (700 ohm by the hand des
      - From
    * - Output P1dB
      - 
-     - 8.34 (ss_hot)
-     - 9.64
-     - 10.53 (sf_hot_high)
+     - 9.20 (ss_cold_plow)
+     - 10.96
+     - 11.96 (sf_hot_high)
      - dBm
      - extracted blocks
    * - Output P1dB
      - 
-     - 8.89 (ss_hot)
-     - 10.32
-     - 11.44 (sf_hot_high)
+     - 9.72 (ss_hot)
+     - 11.32
+     - 12.37 (sf_hot_high)
      - dBm
      - model
    * - Model output against transistors
      - at the model's P1dB drive, tt
-     - 0.41 (tt)
-     - 0.41
-     - 0.41 (tt)
+     - 0.29 (tt)
+     - 0.29
+     - 0.29 (tt)
      - dB
      - model and extracted blocks
    * - Drain efficiency
      - 5 dBm output
-     - 19.3 (ff_hot)
-     - 21.6
-     - 24.3 (ss_cold)
+     - 18.2 (sf_hot_high)
+     - 20.4
+     - 23.0 (ss_cold)
      - %
      - extracted blocks
    * - Output P1dB
      - integration environment
-     - 6.42 (ss_hot)
-     - 7.37
-     - 8.15 (sf_hot_high)
+     - 8.04 (ss_hot)
+     - 9.00
+     - 9.82 (sf_hot_high)
      - dBm
      - extracted blocks
    * - Drain efficiency
      - 5 dBm output, integration environment
-     - 20.4 (sf_hot_high)
-     - 22.5
-     - 24.9 (ss_cold_plow)
+     - 19.0 (sf_hot_high)
+     - 21.3
+     - 23.6 (ss_cold_plow)
      - %
      - extracted blocks
    * - Supply power, driver and bias included
      - 5 dBm output, tt
-     - 24.4 (tt)
-     - 24.4
-     - 24.4 (tt)
+     - 25.2 (tt)
+     - 25.2
+     - 25.2 (tt)
      - mW
      - extracted blocks
    * - Third harmonic
      - 5 dBm output
-     - -58.2 (sf_hot_high)
-     - -54.0
-     - -51.2 (ss_cold)
+     - -66.6 (sf_hot_high)
+     - -59.1
+     - -54.9 (ss_cold)
      - dBc
      - extracted blocks
    * - Transducer gain
      - small signal, 2.45 GHz
-     - 20.09 (ss_cold_plow)
-     - 23.07
-     - 23.67 (ff_cold)
+     - 19.03 (ss_cold_plow)
+     - 21.94
+     - 22.68 (ff_cold)
      - dB
      - extracted blocks
    * - Least Rollett K
      - 0.1 to 10 GHz, die-level ground
-     - 1.29 (ss_hot)
-     - 2.29
-     - 3.65 (ff_cold)
+     - 7.54 (ss_cold)
+     - 8.70
+     - 11.65 (ff_hot)
      - 
      - extracted blocks
    * - Least Rollett K
      - 0.1 to 10 GHz, in the package
-     - 1.85 (ff_cold)
-     - 2.13
-     - 2.46 (ff_hot)
+     - 2.88 (ff_cold)
+     - 3.57
+     - 4.72 (ss_hot)
      - 
      - extracted blocks
    * - Least Rollett K
      - 0.1 to 10 GHz, chip-scale package
-     - 5.03 (sf_hot_high)
-     - 5.83
-     - 7.42 (ff_hot)
+     - 9.20 (ff_cold)
+     - 11.14
+     - 15.51 (ff_hot)
      - 
      - extracted blocks
    * - Least Rollett K
      - 0.1 to 10 GHz, grounds at 0.2 nH, supplies at 0.1 and 2 nH
-     - 1.43 (sf_hot_high)
-     - 1.53
-     - 1.85 (ff_hot)
+     - 2.30 (ff_cold)
+     - 2.54
+     - 3.20 (ff_hot)
      - 
      - extracted blocks
    * - Least Rollett K
      - 0.1 to 10 GHz, grounds at 0.3 nH, supplies at 0.1 and 2 nH
-     - 1.23 (sf_hot_high)
-     - 1.28
-     - 1.46 (ff_hot)
+     - 1.77 (ff_cold)
+     - 1.95
+     - 2.37 (ff_hot)
      - 
      - extracted blocks
    * - Gain peak over the carrier's gain
      - 0.1 to 10 GHz, die level
-     - 0.07 (ff_hot)
-     - 0.12
-     - 0.36 (sf_hot_high)
+     - 0.10 (ff_hot)
+     - 0.17
+     - 0.38 (sf_hot_high)
      - dB
      - extracted blocks
    * - Odd-mode loop gain
      - at a zero-phase crossing, 0.1 to 10 GHz
-     - 0.379 (sf_hot_high)
-     - 0.383
-     - 0.462 (ss_hot)
+     - 0.374 (sf_hot_high)
+     - 0.379
+     - 0.441 (ss_hot)
      - 
      - extracted blocks
    * - Odd-mode phase margin
      - 0.1 to 10 GHz
-     - 50.4 (ss_hot)
-     - 57.5
-     - 65.3 (ff_cold)
+     - 53.4 (ss_hot)
+     - 59.7
+     - 66.8 (ss_cold_plow)
      - deg
      - extracted blocks
    * - Load line at each drain
@@ -993,16 +1006,16 @@ load line that keeps P1dB at 6 dBm in the package there (700 ohm by the hand des
      - extracted blocks
    * - Cascode drain-source peak
      - 0 dBm available drive
-     - 5.18 (ss_hot)
-     - 5.83
-     - 6.34 (ff_cold)
+     - 5.50 (ss_hot)
+     - 6.28
+     - 6.91 (ff_cold)
      - V
      - extracted blocks
    * - Thin-device gate-source peak
      - 0 dBm available drive
-     - 1.07 (ff_hot)
-     - 1.21
-     - 1.22 (ss_cold)
+     - 1.08 (ff_hot)
+     - 1.22
+     - 1.23 (ss_cold)
      - V
      - extracted blocks
 
@@ -1056,7 +1069,7 @@ Sign-off status
 ---------------
 
 The macro is judged by ``signoff``, the project's sign-off command, in five configurations: the two modes on
-the whole PA, and each drawn block on its own. All five ended SIGNOFF PASS in ``.ci/run`` on 2026-12-22.
+the whole PA, and each drawn block on its own. All five ended SIGNOFF PASS in ``.ci/run`` on 2026-12-23.
 
 .. list-table::
    :header-rows: 1
@@ -1077,8 +1090,8 @@ the whole PA, and each drawn block on its own. All five ended SIGNOFF PASS in ``
        in the integration environment, and the ten power-down rows)
    * - 
      - faults
-     - pass: riso_removed caught by odd_loop_gain (0.9995 at ss_hot, every corner outside);
-       combiner_arm_decimal caught by odd_loop_gain (0.884 at ss_cold_plow, every corner outside)
+     - pass: riso_removed caught by odd_loop_gain (0.962 at ss_cold_plow, every corner outside);
+       combiner_arm_decimal caught by odd_loop_gain (0.881 at ss_cold_plow, every corner outside)
    * - 
      - logic, liberty, arcs, reference
      - not applicable: the macro has no logic and no timing arcs
@@ -1087,7 +1100,7 @@ the whole PA, and each drawn block on its own. All five ended SIGNOFF PASS in ``
      - pass: DRC clean in the kit's KLayout deck and in Magic's full rules; LVS matches the schematic
    * - 
      - spec
-     - pass: odd_loop_gain_core 0.457 at ss_hot on the extraction
+     - pass: odd_loop_gain_core 0.442 at ss_hot on the extraction
    * - 
      - faults
      - pass: layout_vcas_on_drain (the VCAS tap under the drain plate) caught by LVS
@@ -1109,8 +1122,8 @@ the whole PA, and each drawn block on its own. All five ended SIGNOFF PASS in ``
        LVS
    * - signoff/pa_5dbm.toml
      - spec
-     - pass: 31 of 31 rows of the 5 dBm mode, the ten power-down rows among them, at every corner and every
-       mismatch sample, the three drawn blocks extracted
+     - pass: 31 of 31 rows of the 5 dBm mode, the ten power-down rows among them, at every corner (ss_hot_pahigh
+       among them) and every mismatch sample, the three drawn blocks extracted
    * - 
      - faults
      - pass: match_5dbm_feed_decimal (the feed coil at a tenth) caught by gain_peak;
@@ -1118,8 +1131,8 @@ the whole PA, and each drawn block on its own. All five ended SIGNOFF PASS in ``
        with EN low at tt)
 
 Design targets that are tighter than the specification and are not met are recorded in the README with their
-attempts: an odd-mode loop gain of 0.35 (0.457 at ss_hot), P1dB of 9 dBm at 3.0 V (8.95 dBm at ss_cold_plow
-at the pads, 8.88 dBm in the package), and the window of ground inductance of 0.3 nH at two crossings in the
-last full package sweep, which ran before the driver and the bias were drawn. Every limit of the
-specification and every project row is met, in both modes. The 5 dBm mode meets its 18 % efficiency target at
-tt (21.56 %).
+attempts: an odd-mode loop gain of 0.35 (0.442 at ss_hot), P1dB of 9 dBm at 3.0 V (8.63 dBm at ss_cold_plow
+at the pads, 8.61 dBm in the package), drain efficiency of 22 % at 8 dBm (21.81 % at sf_hot_high), and the
+window of ground inductance of 0.3 nH at two crossings in the last full package sweep, which ran before the
+driver and the bias were drawn. Every limit of the specification and every project row is met, in both modes.
+The 5 dBm mode meets its 18 % efficiency target at tt (20.37 %).

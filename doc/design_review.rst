@@ -356,7 +356,7 @@ later run with all three blocks drawn, in which every row named below still hold
      - Two modes and integration rows would overrun CI if the integration rows built a model of their own.
      - blocks CI's aim
      - The integration figures are a transistor ladder inside large_signal that starts from the die-level
-       model's drives, five or six transients a corner.
+       model's drives, five to eight transients a corner.
      - package_transients in the full run; CI time in the README.
    * - R33
      - With EN low the level-shift leg (RTOP, MSET, MSETSINK) would still draw 9.5 uA from VDDD while IREF is
@@ -387,6 +387,12 @@ later run with all three blocks drawn, in which every row named below still hold
      - thin_vgs_edges, thin_vgd_edges, cascode_vds_edges and cascode_vdg_edges in the enable bench, through
        both EN edges with 0 dBm at RFIN, at every corner of both configurations: thin Vgd 1.74 V at most
        (sf_hot_high) against 1.95 V.
+   * - R45
+     - 5 dBm mode at ss, 85 C, 3.6 V and 1.62 V: die-level K 0.81, from 58 fF between cascode drain and mid
+       stripes.
+     - blocks the mode
+     - Stripes on each finger's via half, 26 fF.
+     - k_factor at ss_hot_pahigh.
 
 Reference impedance of the odd-mode figure
 ------------------------------------------
@@ -465,8 +471,8 @@ Changes made for the 5 dBm mode
 - pa_match_5dbm (7.27 nH feed coil, 1.63 nH series coil, the 7 pF DC block and the same VDDPA decoupling)
   replaces pa_match. ``signoff/pa_5dbm.toml`` binds pa_back to ``spice/pa_back_5dbm.spice`` and includes
   ``spice/mode_5dbm.spice`` (IREF 58.3 uA), so the benches are shared.
-- The mode idles at 3.5 mA. The sweep's most efficient points, at 1.5 to 2.5 mA, have die-level K under 1 at the
-  carrier.
+- The mode idles at 3.5 mA. The sweep's most efficient points, at 1.5 to 2.5 mA, had die-level K under 1 at the
+  carrier on the core with full-length cascode stripes.
 - large_signal, iq_trim, the trim procedure, the characteristics table and the plots take the mode's target.
 - gain_peak is a row of the mode, which catches its planted fault (the feed coil at a tenth).
 

@@ -446,3 +446,20 @@ Magic's perimeter not read by the finger merge
   48 dummy units, and the merge read each value with Python's float.
 - Fix: the merge reads SPICE numbers with their suffixes, with tests of a known value in each form and of a
   garbled number.
+
+5 dBm mode potentially unstable on crossed supplies
+---------------------------------------------------
+
+- Seen: in the 5 dBm mode at ss, 85 C, passives high, VDDPA 3.6 V and VDDD 1.62 V, die-level K read 0.81 at 2.51
+  GHz at code 16 (sparam), with mu 0.988 and abs(S22) 0.948, and 0.88 at code 17, the code that the trim picks
+  there (a copy of the sparam deck with the trim pins changed). The mode's corners paired slow transistors only
+  with 3.0 V, and the crossings study ran only the main mode, so no run had reached this point.
+- Cause: the cascode's drain and mid stripes ran side by side along the whole of each finger, 58 fF from each
+  drain to its mid node in the extraction. With the cascode's gate held by C2, that capacitance and the mid node's
+  own form a common-gate Colpitts divider, whose negative conductance at the drain grows as the cascode's gm
+  falls. In copies of the same deck, an ideal VCAS at the gates gave abs(S22) 1.09, and the 58 fF taken out of the
+  extraction gave K 16.5.
+- Fix: the cascode's metal-1 stripes cover only the half of each finger that holds their vias, which leaves 26 fF.
+  K at that corner reads 8.39 at code 16 and 8.28 at code 17, and the corner stays in ``signoff/pa_5dbm.toml``
+  (ss_hot_pahigh). A damping resistor at the cascode gate and a higher idle current were tried first
+  (doc/attempts.rst).

@@ -23,7 +23,7 @@ proc stack {x1 y1 x2 y2 layers} {
 set thin [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
     w 3.75 l 0.15 nf 64 guard 0]
 set cascode [magic::gencell_makecell sky130::sky130_fd_pr__nfet_g5v0d10v5 \
-    w 7.5 l 0.5 nf 64 guard 0]
+    w 7.5 l 0.5 nf 64 guard 0 viasrc -50 viadrn +50]
 set feed [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_5p73 \
     w 5.73 l 1.36 guard 0]
 set mim [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
@@ -49,9 +49,16 @@ place $cascode $xc $y2
 place $feed [expr {$xc - 21.8}] 0
 
 # Even stripes are sources, odd stripes drains, so the drains take the 32 inner regions.
-# Each stripe is widened to 0.26 um over its full length to give via1 its end enclosure.
-# The vias sit in 1.2 um bands at the outer ends of the fingers, so the drain plate
-# crosses little of the source stripes.
+# Each stripe is widened to 0.26 um to give via1 its end enclosure. The vias sit in 1.2 um
+# bands at the outer ends of the fingers, so the drain plate crosses little of the source
+# stripes.
+#
+# The cascode's metal-1 stripes cover only the half of each finger that holds their vias
+# (drains the upper half, sources the lower), and li carries the other half. Drain and mid
+# stripes side by side couple each drain onto its mid node, and with the cascode's gate held
+# by C2 that coupling turns the drain conductance negative near the carrier. Half stripes
+# give 26 fF where full ones gave 58 fF. The li adds about 0.7 ohm to each cell's drain and
+# mid node, an estimate, since the extraction carries capacitance only.
 for {set i 0} {$i <= 64} {incr i} {
     set x [expr {$xc + ($i - 32) * $thin_pitch}]
     rect m1 [expr {$x - 0.13}] -1.875 [expr {$x + 0.13}] 1.875
@@ -61,10 +68,11 @@ for {set i 0} {$i <= 64} {incr i} {
         rect via1 [expr {$x - 0.13}] 0.5 [expr {$x + 0.13}] 1.7
     }
     set x [expr {$xc + ($i - 32) * $cascode_pitch}]
-    rect m1 [expr {$x - 0.13}] [expr {$y2 - 3.75}] [expr {$x + 0.13}] [expr {$y2 + 3.75}]
     if {$i % 2 == 0} {
+        rect m1 [expr {$x - 0.13}] [expr {$y2 - 3.75}] [expr {$x + 0.13}] $y2
         rect via1 [expr {$x - 0.13}] [expr {$y2 - 3.55}] [expr {$x + 0.13}] [expr {$y2 - 2.35}]
     } else {
+        rect m1 [expr {$x - 0.13}] $y2 [expr {$x + 0.13}] [expr {$y2 + 3.75}]
         rect via1 [expr {$x - 0.13}] [expr {$y2 + 2.35}] [expr {$x + 0.13}] [expr {$y2 + 3.55}]
     }
 }

@@ -231,3 +231,24 @@ def test_package_ladder_follows_a_shifted_curve(synthetic, capsys, input_db):
                                                                     abs=0.2)
     assert printed(text, "package_p1db_dbm") == pytest.approx(cascade_dbm(drive1, saturation, 1.0) - 1.0, abs=0.05)
     assert len(run.packaged_ran) <= 1 + (1 + large_signal.LADDER_RUNS) + 2
+
+
+def test_package_ladder_reaches_past_the_pads_ladder(synthetic, capsys):
+    # A hard curve shows no compression at the mode's output, so the package's start stays at the model's P1dB
+    # drive, and 3.6 dB of gain ahead of the driver puts the package's 1 dB point further down than the pads'
+    # ladder may walk
+    saturation = saturation_for(6.0, 10.0)
+    run, ran = synthetic
+    run(saturation, 10.0, package_loss_db=1.0, package_input_db=3.6)()
+    text = capsys.readouterr().out
+    _, drive1 = drives_of(saturation, 10.0)
+    start = printed(text, "package_p1db_start_dbm")
+    assert start == pytest.approx(printed(text, "model_p1db_drive_dbm"), abs=1e-3)
+    assert printed(text, "package_p1db_dbm") == pytest.approx(cascade_dbm(drive1, saturation, 10.0) - 1.0, abs=0.05)
+    assert len([drive for drive in run.packaged_ran if drive < start - 0.5]) > large_signal.LADDER_RUNS
+
+
+def test_package_ladder_out_of_count_fails(synthetic):
+    run, ran = synthetic
+    with pytest.raises(measure.MeasurementError, match="not bracketed within 1 dB"):
+        run(saturation_for(6.0, 10.0), 10.0, package_loss_db=1.0, package_input_db=6.6)()

@@ -42,7 +42,7 @@ logic flow and logic fault do not apply to it, and none is built.
 
 ## Results
 
-All figures are from `signoff run signoff/pa.toml` in `.ci/run` on a clean clone on 2026-12-22, read from
+All figures are from `signoff run signoff/pa.toml` in `.ci/run` on a clean clone on 2026-12-23, read from
 `build/signoff/pa/spec/values.csv`. The column "From" says which netlist made each figure. "extracted" means
 transistors, with the drawn pa_core, pa_driver and pa_bias from their Magic extractions (capacitance only, each
 finger array merged into one finger repeated by m by `layout/merge_fingers.py`) and the splitter, combiner and
@@ -51,25 +51,25 @@ netlist "schematic" in its table. "model" means the envelope model.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | ss_cold_plow | sf_hot_high | From | Status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| Output at 0 dBm available drive, tt alone (dBm) | at least 8 | 14.06 |  |  |  |  |  |  | extracted | met |
-| Output at 0 dBm available drive (dBm) | at least 8 | 14.06 | 12.38 | 12.90 | 15.17 | 14.66 | 12.67 | 14.86 | extracted | met |
-| Output P1dB (dBm) | at least 8 | 11.58 | 9.28 | 9.52 | 11.72 | 11.93 | 8.95 | 12.49 | extracted | met |
-| Drain efficiency at 8 dBm (%) | at least 20 | 25.04 | 27.57 | 28.18 | 23.01 | 22.49 | 27.68 | 22.51 | extracted | met |
-| Supply power at 8 dBm (mW) | at most 60, tt | 35.13 |  |  |  |  |  |  | extracted | met |
+| Output at 0 dBm available drive, tt alone (dBm) | at least 8 | 14.19 |  |  |  |  |  |  | extracted | met |
+| Output at 0 dBm available drive (dBm) | at least 8 | 14.19 | 12.41 | 13.02 | 15.36 | 14.76 | 12.74 | 14.99 | extracted | met |
+| Output P1dB (dBm) | at least 8 | 11.79 | 9.16 | 9.21 | 11.84 | 12.15 | 8.63 | 12.81 | extracted | met |
+| Drain efficiency at 8 dBm (%) | at least 20 | 24.32 | 26.66 | 27.37 | 22.44 | 21.82 | 26.92 | 21.81 | extracted | met |
+| Supply power at 8 dBm (mW) | at most 60, tt | 35.89 |  |  |  |  |  |  | extracted | met |
 | Model output against transistors at the model's P1dB drive (dB) | at most 0.5, tt | 0.28 |  |  |  |  |  |  | model and extracted | met |
-| Transducer gain, small signal (dB) | at least 10 | 24.39 | 22.63 | 24.00 | 24.84 | 21.95 | 21.28 | 23.71 | extracted | met |
-| Least Rollett K, 0.1 to 10 GHz | above 1 | 2.70 | 1.61 | 1.97 | 4.23 | 4.15 | 3.14 | 2.02 | extracted | met |
-| Odd-mode loop gain at a zero-phase crossing | at most 0.5 | 0.385 | 0.457 | 0.435 | 0.436 | 0.424 | 0.439 | 0.380 | extracted | met |
-| Odd-mode loop gain, 20 mismatch samples at tt | at most 0.5 | 0.381 to 0.411 | | | | | | | extracted | met |
+| Transducer gain, small signal (dB) | at least 10 | 23.85 | 21.99 | 23.45 | 24.38 | 21.41 | 20.77 | 23.10 | extracted | met |
+| Least Rollett K, 0.1 to 10 GHz | above 1 | 6.40 | 6.09 | 5.48 | 7.45 | 8.70 | 7.35 | 5.99 | extracted | met |
+| Odd-mode loop gain at a zero-phase crossing | at most 0.5 | 0.380 | 0.442 | 0.425 | 0.436 | 0.424 | 0.439 | 0.375 | extracted | met |
+| Odd-mode loop gain, 20 mismatch samples at tt | at most 0.5 | 0.378 to 0.403 | | | | | | | extracted | met |
 | Driver self-bias loop phase margin (deg) | at least 45 | 80.6 | 75.3 | 74.9 | 86.8 | 85.2 | 74.7 | 81.0 | extracted | met |
-| Start-up settling (ns) | at most 1000 | 481 | 530 | 481 | 439 | 497 | 511 | 463 | extracted | met |
+| Start-up settling (ns) | at most 1000 | 480 | 530 | 481 | 440 | 497 | 511 | 463 | extracted | met |
 | Iq error after trim, -20 to 85 C (%) | at most 6 | 0.54 | 1.24 | 1.24 | 1.33 | 1.33 | 1.23 | 1.39 | extracted | met |
 | Iq error after trim, 20 mismatch samples at tt and at ff_cold (%) | at most 6 | 2.32 worst (tt sample 10) | | | | | | | extracted | met |
 | Iq at code 16 before trim (mA) | reported | 5.86 | 5.81 | 5.81 | 5.91 | 5.91 | 5.75 | 5.91 | extracted | stretch |
 | Iq at code 16, 20 mismatch samples at tt and at ff_cold (mA) | reported | 5.37 to 6.39 over both | | | | | | | extracted | stretch |
-| Third harmonic at 8 dBm (dBc) | at most -30 | -49.0 | -46.1 | -46.5 | -49.1 | -50.1 | -46.1 | -51.3 | extracted | stretch, met |
-| Output P1dB (dBm) | reported | 12.13 | 9.80 | 10.13 | 12.37 | 12.61 | 9.73 | 13.17 | model | stretch |
-| Transducer gain, small signal (dB) | reported | 24.66 | 22.84 | 24.16 | 25.09 | 22.26 | 21.66 | 23.97 | model | stretch |
+| Third harmonic at 8 dBm (dBc) | at most -30 | -48.4 | -45.5 | -45.8 | -48.0 | -49.2 | -45.2 | -50.3 | extracted | stretch, met |
+| Output P1dB (dBm) | reported | 12.24 | 9.67 | 9.85 | 12.43 | 12.78 | 9.38 | 13.41 | model | stretch |
+| Transducer gain, small signal (dB) | reported | 24.18 | 22.25 | 23.67 | 24.71 | 21.78 | 21.20 | 23.43 | model | stretch |
 
 The mismatch runs have 20 samples each, at tt for the odd-mode loop and at tt and ff_cold for the quiescent
 current. ss_cold_plow is ss_cold with the passives low, the least P1dB of the first crossings, and
@@ -86,31 +86,32 @@ of drives that starts from the die-level model's drives. These are project rows 
 
 | Project row | Goal | tt | ss_hot | ss_cold_plow | sf_hot_high | From |
 |---|---|---|---|---|---|---|
-| Output P1dB in the integration environment (dBm) | at least 8 | 10.28 | 8.88 | 8.88 | 10.96 | extracted |
-| Drain efficiency at 8 dBm in the integration environment (%) | at least 20 | 26.46 | 29.22 | 29.32 | 23.75 | extracted |
+| Output P1dB in the integration environment (dBm) | at least 8 | 10.65 | 9.03 | 8.61 | 11.44 | extracted |
+| Drain efficiency at 8 dBm in the integration environment (%) | at least 20 | 25.63 | 28.13 | 28.46 | 22.94 | extracted |
 
 `make integration` ran the same ladder at every corner and crossing (doc/corners.rst), before the power-down
 switches went in: the least P1dB in the package was 8.76 dBm (ss_hot_plow) and the least efficiency 23.81 %
-(sf_hot_high). The studies outside CI (doc/corners.rst) were not run again with the switches.
+(sf_hot_high). The studies outside CI (doc/corners.rst) were not run again with the switches, nor with the
+cascode's half-length stripes (pa_core below), except the 5 dBm mode's crossed supplies.
 
 The other project rows below also carry goals in `signoff/pa.toml`, which gate CI.
 
 | Project row | Goal | Worst | Where |
 |---|---|---|---|
-| Odd-mode margin (deg) | at least 45 | 51.2 | ss_hot |
+| Odd-mode margin (deg) | at least 45 | 53.7 | ss_hot |
 | Trim law departure over 32 codes (%) | at most 1.0 | 0.62 | ss_cold_plow |
-| Peak cascode Vds at 0 dBm drive (V) | at most 10.5 | 6.09 | ff_cold |
-| Peak cascode Vdg at 0 dBm drive (V) | at most 10.5 | 5.39 | ff_cold |
-| Peak thin-device Vds at 0 dBm drive (V) | at most 1.95 | 1.55 | sf_hot_high |
+| Peak cascode Vds at 0 dBm drive (V) | at most 10.5 | 6.59 | ff_cold |
+| Peak cascode Vdg at 0 dBm drive (V) | at most 10.5 | 5.70 | ff_cold |
+| Peak thin-device Vds at 0 dBm drive (V) | at most 1.95 | 1.38 | sf_hot_high |
 | Peak thin-device Vgs at 0 dBm drive (V) | at most 1.95 | 1.28 | ss_cold |
-| Odd-mode kick left after ten periods (share) | at most 0.1 | 6.00e-05 | ss_hot |
-| Gain peak over the carrier's gain, 0.1 to 10 GHz (dB) | at most 1 | 0.35 | ss_cold |
-| Least K through the stated package | above 1 | 1.58 | ff_cold |
-| Least K through a chip-scale package (0.1 nH supplies, 0.05 nH grounds) | above 1 | 4.45 | ss_cold |
-| Least K, grounds at 0.2 nH, each supply at 0.1 and 2 nH | above 1 | 1.34 | ss_hot |
-| Least K, grounds at 0.3 nH, each supply at 0.1 and 2 nH | above 1 | 1.03 | ss_cold |
+| Odd-mode kick left after ten periods (share) | at most 0.1 | 5.76e-05 | ss_hot |
+| Gain peak over the carrier's gain, 0.1 to 10 GHz (dB) | at most 1 | 0.32 | ss_cold |
+| Least K through the stated package | above 1 | 2.13 | ff_cold |
+| Least K through a chip-scale package (0.1 nH supplies, 0.05 nH grounds) | above 1 | 6.61 | ff_cold |
+| Least K, grounds at 0.2 nH, each supply at 0.1 and 2 nH | above 1 | 1.79 | ff_cold |
+| Least K, grounds at 0.3 nH, each supply at 0.1 and 2 nH | above 1 | 1.41 | ff_cold |
 | Loss of combiner and match at 8 dBm (dB) | none | 0.60 | ss_hot and ss_cold |
-| Transducer gain through the stated package (dB) | at least 10 | 23.44 | ss_cold_plow |
+| Transducer gain through the stated package (dB) | at least 10 | 22.75 | ss_cold_plow |
 
 The three drawn blocks have their own sign-offs in the same CI run, each of kind analog with its one block
 extracted in the whole PA and one row on that block alone at tt, ss_hot and ff_cold. All three ended SIGNOFF
@@ -118,7 +119,7 @@ PASS, with DRC clean in the kit's KLayout deck and in Magic's full rules and LVS
 
 | Configuration | Block | Area (um2) | LVS | Row on the block, worst | Planted layout fault |
 |---|---|---|---|---|---|
-| `signoff/pa_core.toml` | pa_core | 17,413 | 11 devices, 7 ports | odd-mode loop gain 0.457 at ss_hot (at most 0.5) | the VCAS tap under the drain plate, caught by LVS |
+| `signoff/pa_core.toml` | pa_core | 17,413 | 11 devices, 7 ports | odd-mode loop gain 0.442 at ss_hot (at most 0.5) | the VCAS tap under the drain plate, caught by LVS |
 | `signoff/pa_driver.toml` | pa_driver | 1,795 | 6 devices, 5 ports | self-bias loop phase margin 75.3 deg at ss_hot (at least 45) | none |
 | `signoff/pa_bias.toml` | pa_bias | 26,706 | 42 devices, 12 ports | Iq error after trim 1.33 % at ff_cold (at most 6) | one unit of the DAC's most significant bit off its track, caught by LVS |
 
@@ -131,22 +132,24 @@ decoupling. `make package-sweep` runs every supply wire at 0.1, 0.5 and 2 nH aga
 0.05 to 0.5 nH, set apart, at every corner (225 packages in one deck a corner). On 2026-12-22 K stayed above 1
 for every supply wire with each ground wire up to 0.3 nH at the seven sign-off corners, and up to 0.2 nH with
 the crossings as well, where sf and fs at 3.6 V and -20 C hold only to 0.2 nH. With VSS and VSSPA bonded to one
-pin, that pin must stay at or below 0.1 nH. The datasheet (Package) gives the window and the stated package.
+pin, that pin must stay at or below 0.1 nH. The sweep ran on the core with full-length cascode stripes and was not
+run again. With the half stripes the window's 0.3 nH edges in CI read at least 1.41 (ff_cold), against 1.03
+before. The datasheet (Package) gives the window and the stated package.
 
 ### Design targets
 
 | Target | Goal | Figure | |
 |---|---|---|---|
-| P1dB at every corner, at the pads | at least 9 dBm | 8.95 dBm at ss_cold_plow (8.91 dBm at the crossing ss_hot_plow in `make crossings`, before the power-down switches and the drawn driver and bias) | **not met** at 3.0 V with the passives low |
-| P1dB at every corner, in the package | at least 9 dBm | 8.88 dBm at ss_cold_plow and ss_hot; 8.76 dBm at the crossing ss_hot_plow in `make integration`, before the power-down switches and the drawn driver and bias | **not met** at ss_hot, ss_cold_plow and two crossings |
-| Drain efficiency at 8 dBm | at least 22 % | 22.49 % at ff_hot | met at the sign-off corners, and at the crossings before the power-down switches |
-| Odd-mode loop gain | at most 0.35 | 0.457 at ss_hot | **not met** |
+| P1dB at every corner, at the pads | at least 9 dBm | 8.63 dBm at ss_cold_plow and 9.16 dBm at ss_hot (8.91 dBm at the crossing ss_hot_plow in `make crossings`, before the power-down switches, the drawn driver and bias and the half stripes) | **not met** at 3.0 V with the passives low |
+| P1dB at every corner, in the package | at least 9 dBm | 8.61 dBm at ss_cold_plow and 9.03 dBm at ss_hot; 8.76 dBm at the crossing ss_hot_plow in `make integration`, before the power-down switches, the drawn driver and bias and the half stripes | **not met** at ss_cold_plow and two crossings |
+| Drain efficiency at 8 dBm | at least 22 % | 21.81 % at sf_hot_high and 21.82 % at ff_hot | **not met** since the half stripes; met before them (22.49 % at ff_hot) |
+| Odd-mode loop gain | at most 0.35 | 0.442 at ss_hot | **not met** |
 | Iq error after trim, with the mismatch runs | at most 4.5 % | 2.32 % at tt sample 10 | met |
-| Small-signal gain | 18 to 26 dB | 21.28 to 24.84 dB | met since the DC block became 1.5 pF |
+| Small-signal gain | 18 to 26 dB | 20.77 to 24.38 dB | met |
 | Iq at code 16 before trim | 6 mA within 10 % | 5.75 to 5.91 mA over the corners; 5.37 to 6.39 mA over the mismatch samples | met at the corners |
-| Saturated output at ss_hot, 0 dBm drive | at least 9 dBm | 12.38 dBm | met |
-| Supply power at 8 dBm | below 40 mW | 35.13 mW | met |
-| Window of ground inductance in a package | at least 0.3 nH | 0.3 nH at the sign-off corners, 0.2 nH with the crossings in `make package-sweep` (on the 18 pF network, before the drawn driver and bias); with them, the 0.3 nH edges of CI hold at the sign-off corners (1.03 at ss_cold) and at the crossings (1.07 at sf_cold_high) | **not met** at the crossings in the last full sweep |
+| Saturated output at ss_hot, 0 dBm drive | at least 9 dBm | 12.41 dBm | met |
+| Supply power at 8 dBm | below 40 mW | 35.89 mW | met |
+| Window of ground inductance in a package | at least 0.3 nH | 0.3 nH at the sign-off corners, 0.2 nH with the crossings in `make package-sweep` (on the 18 pF network, before the drawn driver and bias and the half stripes); now the 0.3 nH edges of CI hold at the sign-off corners (1.41 at ff_cold) | **not met** at the crossings in the last full sweep, which was not repeated |
 
 The output network's L-section arms (doc/attempts.rst, drain efficiency) met the P1dB and efficiency targets at
 the pads, which the first network's load line could not give together. They raise the gain and the odd-mode
@@ -158,6 +161,11 @@ there the soft compression of the driver and the cells' gates sets the 1 dB poin
 integration environment). The package sweep that gives the window was run on the 18 pF network and not repeated;
 K through the stated package, the chip-scale package and the window's edges in CI moved by at most 0.01 with
 the new block.
+
+The cascode's half-length stripes (doc/failures.rst) took out most of the coupling from each drain to its mid
+node. That coupling had made the drains' conductance negative near the carrier, which also raised the gain, so
+small-signal gain fell by 0.46 to 0.64 dB and drain efficiency at 8 dBm by 0.57 to 0.91 points, and P1dB moved
+by -0.32 to +0.32 dB (doc/attempts.rst, die-level K of the 5 dBm mode).
 
 ### Cell operating point at code 16
 
@@ -207,44 +215,47 @@ The operating point comes from `make mode-sweep` (doc/mode_sweep.rst, discussed 
 of the whole PA over the load line (600 to 900 ohm) and the quiescent current (1.5 to 3.5 mA) at tt, ss_hot,
 ss_cold_plow, ff_hot and sf_hot_high, at the pads and in the integration environment. Efficiency rises as the
 cells go toward class B, and the highest line that keeps P1dB at 6 dBm in the package at 1.5 mA is 850 ohm
-(26.9 % at ff_hot, 6.50 dBm at ss_cold_plow in the package). That point has K below 1 at the carrier at all
-seven corners: the cells' output reflection passes 1 at low current (doc/failures.rst). An S-parameter scan over IREF
-and the load line put the least die-level K above 1.3 only from 3.5 mA. At 3.5 mA the sweep's highest line with
-6 dBm in the package is 700 ohm (6.41 dBm at ss_hot in the package, 19.4 % at ff_hot), which is the built
-point.
+(26.9 % at ff_hot, 6.50 dBm at ss_cold_plow in the package). On the core as it was then, with full-length
+cascode stripes, that point had K below 1 at the carrier at all seven corners, and an S-parameter scan over
+IREF and the load line put the least die-level K above 1.3 only from 3.5 mA (doc/failures.rst). At 3.5 mA the
+sweep's highest line with 6 dBm in the package is 700 ohm (6.41 dBm at ss_hot in the package, 19.4 % at
+ff_hot), which is the built point. The half stripes removed that limit: at 700 ohm the least die-level K over
+the seven corners and ss_hot_pahigh is 12.1 at 1.5 mA and 8.9 at 2.5 mA (sparam with IREF scaled, 2026-12-23).
+The mode sweep was not run again, and the mode stays at 3.5 mA.
 
-All figures below are from `signoff run signoff/pa_5dbm.toml` in `.ci/run` on a clean clone on 2026-12-22,
+All figures below are from `signoff run signoff/pa_5dbm.toml` in `.ci/run` on a clean clone on 2026-12-23,
 read from `build/signoff/pa_5dbm/spec/values.csv`, every core extracted as in the main mode. The limits are
-the project's own for this mode.
+the project's own for this mode. ss_hot_pahigh (ss, VDDPA 3.6 V, VDDD 1.62 V, 85 C, passives high) is a corner
+of this mode alone, the crossing of the two supplies with the least die-level K (doc/corners.rst).
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | ss_cold_plow | sf_hot_high | Status |
-|---|---|---|---|---|---|---|---|---|---|
-| Output P1dB (dBm) | at least 5 | 9.64 | 8.34 | 8.40 | 9.94 | 10.15 | 8.39 | 10.53 | met |
-| Output P1dB in the integration environment (dBm) | at least 5 | 7.37 | 6.42 |  |  |  | 6.81 | 8.15 | met |
-| Drain efficiency at 5 dBm (%) | at least 15 | 21.56 | 23.53 | 24.28 | 19.77 | 19.29 | 23.81 | 19.38 | met |
-| Drain efficiency at 5 dBm, integration environment (%) | at least 15 | 22.55 | 24.42 |  |  |  | 24.93 | 20.38 | met |
-| Drain efficiency at 5 dBm against the 18 % design target (%) | at least 18, tt | 21.56 |  |  |  |  |  |  | stretch, met |
-| Supply power at 5 dBm, driver and bias included (mW) | at most 28, tt | 24.36 |  |  |  |  |  |  | met |
-| Model output against transistors at the model's P1dB drive (dB) | at most 0.5, tt | 0.41 |  |  |  |  |  |  | met |
-| Transducer gain, small signal (dB) | at least 10 | 23.07 | 21.20 | 22.87 | 23.67 | 20.46 | 20.09 | 22.19 | met |
-| Least Rollett K, die level | above 1 | 2.29 | 1.29 | 1.66 | 3.65 | 3.53 | 2.84 | 1.37 | met |
-| Least Rollett K, stated package | above 1 | 2.13 | 2.45 | 2.24 | 1.85 | 2.46 | 2.31 | 2.10 | met |
-| Least Rollett K, chip-scale package | above 1 | 5.83 | 5.53 | 6.87 | 5.10 | 7.42 | 6.79 | 5.03 | met |
-| Least Rollett K, grounds at 0.2 nH, supplies at 0.1 and 2 nH | above 1 | 1.53 | 1.52 | 1.51 | 1.50 | 1.85 | 1.71 | 1.43 | met |
-| Least Rollett K, grounds at 0.3 nH, supplies at 0.1 and 2 nH | above 1 | 1.28 | 1.28 | 1.25 | 1.23 | 1.46 | 1.38 | 1.23 | met |
-| Gain peak over the carrier's gain (dB) | at most 1 | 0.12 | 0.09 | 0.23 | 0.11 | 0.07 | 0.23 | 0.36 | met |
-| Odd-mode loop gain at a zero-phase crossing | at most 0.5 | 0.383 | 0.462 | 0.437 | 0.434 | 0.422 | 0.438 | 0.379 | met |
-| Odd-mode phase margin (deg) | at least 45 | 57.5 | 50.4 | 52.7 | 65.3 | 63.2 | 65.2 | 57.2 | met |
-| Iq error after trim from 3.5 mA, -20 to 85 C (%) | at most 6 | 0.56 | 1.74 | 1.74 | 1.55 | 1.55 | 0.98 | 1.54 | met |
-| Iq error after trim, 20 mismatch samples at tt and at ff_cold (%) | at most 6 | 2.40 worst (tt sample 2) | | | | | | | met |
-| Iq at code 16 before trim (mA) | reported | 3.41 | 3.38 | 3.38 | 3.45 | 3.45 | 3.34 | 3.45 | stretch |
-| Iq at code 16, 20 mismatch samples at tt and at ff_cold (mA) | reported | 3.09 to 3.78 over both | | | | | | | stretch |
-| Peak cascode Vds at 0 dBm drive (V) | at most 10.5 | 5.83 | 5.18 | 5.40 | 6.34 | 6.04 | 5.27 | 6.18 | met |
-| Peak cascode Vdg at 0 dBm drive (V) | at most 10.5 | 5.15 | 4.47 | 4.62 | 5.71 | 5.46 | 4.45 | 5.69 | met |
-| Peak thin-device Vds at 0 dBm drive (V) | at most 1.95 | 1.27 | 1.01 | 0.94 | 1.54 | 1.59 | 0.93 | 1.65 | met |
-| Peak thin-device Vgs at 0 dBm drive (V) | at most 1.95 | 1.21 | 1.15 | 1.22 | 1.20 | 1.07 | 1.13 | 1.14 | met |
-| Third harmonic at 5 dBm (dBc) | at most -30 | -54.0 | -51.9 | -51.2 | -54.0 | -56.3 | -51.6 | -58.2 | stretch, met |
-| Output P1dB, model (dBm) | reported | 10.32 | 8.89 | 9.05 | 10.76 | 10.93 | 9.18 | 11.44 | stretch |
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | ss_cold_plow | sf_hot_high | ss_hot_pahigh | Status |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Output P1dB (dBm) | at least 5 | 10.96 | 9.43 | 9.43 | 11.22 | 11.41 | 9.20 | 11.96 | 10.94 | met |
+| Output P1dB in the integration environment (dBm) | at least 5 | 9.00 | 8.04 |  |  |  | 8.10 | 9.82 |  | met |
+| Drain efficiency at 5 dBm (%) | at least 15 | 20.37 | 22.14 | 22.96 | 18.79 | 18.19 | 22.57 | 18.17 | 18.39 | met |
+| Drain efficiency at 5 dBm, integration environment (%) | at least 15 | 21.27 | 23.08 |  |  |  | 23.61 | 18.97 |  | met |
+| Drain efficiency at 5 dBm against the 18 % design target (%) | at least 18, tt | 20.37 |  |  |  |  |  |  |  | stretch, met |
+| Supply power at 5 dBm, driver and bias included (mW) | at most 28, tt | 25.22 |  |  |  |  |  |  |  | met |
+| Model output against transistors at the model's P1dB drive (dB) | at most 0.5, tt | 0.29 |  |  |  |  |  |  |  | met |
+| Transducer gain, small signal (dB) | at least 10 | 21.94 | 19.92 | 21.73 | 22.68 | 19.34 | 19.03 | 20.93 | 20.03 | met |
+| Least Rollett K, die level | above 1 | 8.70 | 8.76 | 7.54 | 9.48 | 11.65 | 9.97 | 8.26 | 8.39 | met |
+| Least Rollett K, stated package | above 1 | 3.57 | 4.72 | 3.83 | 2.88 | 4.28 | 4.08 | 3.97 | 4.55 | met |
+| Least Rollett K, chip-scale package | above 1 | 11.14 | 14.03 | 11.01 | 9.20 | 15.51 | 14.69 | 12.68 | 13.33 | met |
+| Least Rollett K, grounds at 0.2 nH, supplies at 0.1 and 2 nH | above 1 | 2.54 | 3.01 | 2.55 | 2.30 | 3.20 | 2.92 | 2.75 | 2.88 | met |
+| Least Rollett K, grounds at 0.3 nH, supplies at 0.1 and 2 nH | above 1 | 1.95 | 2.21 | 1.93 | 1.77 | 2.37 | 2.18 | 2.08 | 2.12 | met |
+| Gain peak over the carrier's gain (dB) | at most 1 | 0.17 | 0.17 | 0.28 | 0.12 | 0.10 | 0.28 | 0.38 | 0.29 | met |
+| Odd-mode loop gain at a zero-phase crossing | at most 0.5 | 0.379 | 0.441 | 0.424 | 0.434 | 0.422 | 0.438 | 0.374 | 0.435 | met |
+| Odd-mode phase margin (deg) | at least 45 | 59.7 | 53.4 | 55.1 | 66.7 | 65.1 | 66.8 | 59.7 | 53.7 | met |
+| Iq error after trim from 3.5 mA, -20 to 85 C (%) | at most 6 | 0.56 | 1.74 | 1.74 | 1.55 | 1.55 | 0.98 | 1.54 | 1.01 | met |
+| Iq error after trim, 20 mismatch samples at tt and at ff_cold (%) | at most 6 | 2.40 worst (tt sample 2) | | | | | | | | met |
+| Iq at code 16 before trim (mA) | reported | 3.41 | 3.38 | 3.38 | 3.45 | 3.45 | 3.34 | 3.45 | 3.40 | stretch |
+| Iq at code 16, 20 mismatch samples at tt and at ff_cold (mA) | reported | 3.09 to 3.78 over both | | | | | | | | stretch |
+| Peak cascode Vds at 0 dBm drive (V) | at most 10.5 | 6.28 | 5.50 | 5.82 | 6.91 | 6.49 | 5.66 | 6.70 | 6.60 | met |
+| Peak cascode Vdg at 0 dBm drive (V) | at most 10.5 | 5.42 | 4.65 | 4.88 | 6.05 | 5.72 | 4.69 | 5.98 | 5.76 | met |
+| Peak thin-device Vds at 0 dBm drive (V) | at most 1.95 | 1.09 | 0.88 | 0.78 | 1.31 | 1.39 | 0.79 | 1.43 | 0.89 | met |
+| Peak thin-device Vgs at 0 dBm drive (V) | at most 1.95 | 1.22 | 1.15 | 1.23 | 1.21 | 1.08 | 1.13 | 1.15 | 1.15 | met |
+| Third harmonic at 5 dBm (dBc) | at most -30 | -59.1 | -55.5 | -54.9 | -58.6 | -60.1 | -54.9 | -66.6 | -59.6 | stretch, met |
+| Output P1dB, model (dBm) | reported | 11.32 | 9.72 | 9.85 | 11.86 | 12.02 | 9.79 | 12.37 | 11.22 | stretch |
 
 At tt the VDDPA current at 5 dBm out is 4.43 mA, against the 5.5 mA that the 28 mW line leaves beside the
 driver and bias (mode sweep, 700 ohm and 3.5 mA). The mode's planted fault, the feed coil at a tenth of its
@@ -278,31 +289,31 @@ each including signoff's own set-up of about 1 s), main mode:
 
 | Bench | CPU time at tt (s) | Runs a corner |
 |---|---|---|
-| enable | 157.7 | one 3.5 us transient of two copies of the PA, at reltol 1e-3 |
-| large_signal | 126.1 | 32 or 33 transients: 27 for the trim reading, the pads and the model (20 of them block runs), then 5 or 6 in the package, each with 20 ns of settling |
-| drive | 24.8 | one 104 ns transient |
-| dac_law | 10.7 | the 32 codes in one deck |
-| iq_trim | 8.4 | idle transients at 27 C and both temperature ends |
-| startup | 7.8 | one supply ramp |
-| odd_loop | 7.6 | AC injection at both planes, two codes |
-| sparam_package | 7.5 | six S-parameter sweeps |
-| sparam | 7.4 | one S-parameter sweep |
+| enable | 140.0 | one 3.5 us transient of two copies of the PA, at reltol 1e-3 |
+| large_signal | 108.7 | 32 or 33 transients: 27 for the trim reading, the pads and the model (20 of them block runs), then 5 or 6 in the package, each with 20 ns of settling |
+| drive | 21.2 | one 104 ns transient |
+| dac_law | 11.0 | the 32 codes in one deck |
+| iq_trim | 9.0 | idle transients at 27 C and both temperature ends |
+| odd_loop | 8.0 | AC injection at both planes, two codes |
+| startup | 7.9 | one supply ramp |
+| sparam_package | 7.3 | six S-parameter sweeps |
+| sparam | 6.9 | one S-parameter sweep |
 | driver_loop | 6.9 | AC injection on three copies |
-| drain_load | 2.0 | one AC point sweep of pa_back, at the pads and behind the lead |
+| drain_load | 1.4 | one AC point sweep of pa_back, at the pads and behind the lead |
 
 In the 5 dBm mode (`make bench-times TIME_CONFIG=signoff/pa_5dbm.toml TIME_BENCHES="drive drain_load sparam
 sparam_package odd_loop large_signal iq_trim enable"`, the same day):
 
 | Bench | CPU time at tt (s) | Runs a corner |
 |---|---|---|
-| enable | 166.0 | as in the main mode |
-| large_signal | 138.2 | 33 transients: 27 for the trim reading, the pads and the model (20 of them block runs), then 6 in the package |
-| drive | 23.0 | one 104 ns transient |
-| iq_trim | 8.8 | idle transients at 27 C and both temperature ends |
-| sparam_package | 7.4 | six S-parameter sweeps |
+| enable | 150.5 | as in the main mode |
+| large_signal | 124.5 | 33 to 35 transients: 27 for the trim reading, the pads and the model (20 of them block runs), then 6 to 8 in the package (35 at tt) |
+| drive | 19.5 | one 104 ns transient |
+| iq_trim | 7.9 | idle transients at 27 C and both temperature ends |
 | odd_loop | 7.0 | AC injection at both planes, two codes |
-| sparam | 6.9 | one S-parameter sweep |
-| drain_load | 1.6 | one AC point sweep of pa_back, at the pads and behind the lead |
+| sparam_package | 6.7 | six S-parameter sweeps |
+| sparam | 6.4 | one S-parameter sweep |
+| drain_load | 1.5 | one AC point sweep of pa_back, at the pads and behind the lead |
 
 enable and large_signal set the wall time: the two modes' fourteen corners of each share the cores, then the
 mismatch samples of iq_trim and odd_loop, then the power-down fault alone. On a machine 1.5 times slower the
@@ -316,6 +327,7 @@ it is. These studies run outside CI, each with its results recorded in doc/corne
 | Target | Runs | Writes |
 |---|---|---|
 | `make crossings` | every bench at the crossings of the specification's ranges | build/crossings.log |
+| `make crossings-5dbm` | the 5 dBm mode's sparam at the crossings of the two supplies | build/crossings_5dbm.log |
 | `make integration` | large_signal in the integration environment at every corner and crossing | build/integration/table.rst |
 | `make package-sweep` | K over the grid of supply and ground wires at every corner | build/package_sweep/table.rst |
 | `make coil-study` | every bench with each coil resonating at 1.5 to 4 times the carrier, its L and Q held at 2.45 GHz | build/coil_study/table.rst |
@@ -360,7 +372,7 @@ its output, and 40 fF on IREF in the bias.
 | pa_driver | GATE | 46.0 beside the DC block | 16.5 to VDDD, 12.1 to OUT, 10.3 to VSS |
 | pa_driver | IN | 16.1 beside the DC block | 14.9 to VSS, the DC block's bottom plate |
 | pa_driver | IN to GATE | 64.4 | across the DC block, 4 % of its 1.5 pF |
-| pa_core | D1, D2 | 95.6 each | the drain plates |
+| pa_core | D1, D2 | 62.3 each | 27.9 to VCAS and 25.7 to the mid node, beside the cascode's stripes |
 | pa_core | G1, G2 | 35.3 each | the gate feeds |
 | pa_bias | VB | 109.7 | 53.9 to VSS |
 | pa_bias | VCAS | 156.5 | 148.3 to VSS, around its MIM |
@@ -383,7 +395,8 @@ Each drawn block is one Magic script in `layout/`, built from the kit's device g
 
 - pa_core: the two cells as mirror images about the vertical axis, with Riso on the axis between the drain
   straps, dummy poly at both ends of each finger array, a ptap ring around each cell, and the MIM decoupling
-  below the devices.
+  below the devices. Each of the cascode's metal-1 stripes covers only the half of its finger that holds its
+  vias, so that drain and mid stripes do not run side by side.
 - pa_driver: the pfet array over the nfet array on one vertical line, fed at one gate point between them,
   with Rf across the gap between the arrays so that the loop from GATE through Rf to OUT stays within about
   5 um. The foot switch lies under the nfet array in two rows, MPU sits in the pfet's well, and the 27 um DC
@@ -446,17 +459,17 @@ The off-mode rows are project rows in both configurations, at every corner, from
 
 | Row | Limit | 8 dBm mode, tt | 8 dBm mode, worst | 5 dBm mode, tt | 5 dBm mode, worst |
 |---|---|---|---|---|---|
-| Supply current with EN low, the larger of VDDPA and VDDD (uA) | at most 1 at tt, 10 at every corner | 0.041 | 0.418 (ff_hot, VDDD) | 0.049 | 0.418 (ff_hot, VDDD) |
+| Supply current with EN low, the larger of VDDPA and VDDD (uA) | at most 1 at tt, 10 at every corner | 0.041 | 0.419 (ff_hot, VDDD) | 0.040 | 0.419 (ff_hot, VDDD) |
 | IREF current with EN low (uA) | stated | 101.1 | 101.3 (sf_hot_high) | 59.5 | 59.7 (sf_hot_high) |
-| Turn-off, EN falling to each supply under 1 uA (us) | at most 1 | 0.115 | 0.118 (ss_hot) | 0.112 | 0.115 (ss_hot) |
+| Turn-off, EN falling to each supply under 1 uA (us) | at most 1 | 0.115 | 0.118 (ss_hot) | 0.112 | 0.116 (ss_hot_pahigh) |
 | Turn-on, IREF driven throughout (us) | at most 2 | 0.31 | 0.37 (ss_hot) | 0.62 | 0.75 (ss_cold_plow) |
-| Turn-on, IREF started with EN (us) | at most 2 | 0.43 | 0.50 (ss_hot) | 0.76 | 0.92 (ss_hot) |
-| Cell current peak on turn-on over settled | at most 1.5 | 1.000 | 1.001 (ff_cold) | 1.001 | 1.001 (ff_cold) |
-| Isolation with EN low (dB) | at least 30 | 63.5 | 60.6 (ff_hot) | 60.4 | 57.1 (ff_hot) |
+| Turn-on, IREF started with EN (us) | at most 2 | 0.42 | 0.50 (ss_hot) | 0.76 | 0.92 (ss_hot_pahigh) |
+| Cell current peak on turn-on over settled | at most 1.5 | 1.000 | 1.000 (sf_hot_high) | 1.000 | 1.001 (ff_cold) |
+| Isolation with EN low (dB) | at least 30 | 81.5 | 70.6 (ss_cold_plow) | 77.7 | 67.4 (ss_cold_plow) |
 | Thin-device Vgs through both EN edges (V) | at most 1.95 | 1.29 | 1.30 (ff_cold) | 1.24 | 1.26 (ff_cold) |
 | Thin-device Vgd through both EN edges (V) | at most 1.95 | 1.49 | 1.73 (sf_hot_high) | 1.49 | 1.73 (sf_hot_high) |
-| Cascode Vds through both EN edges (V) | at most 10.5 | 5.87 | 6.59 (ff_cold) | 6.35 | 7.09 (ff_cold) |
-| Cascode Vdg through both EN edges (V) | at most 10.5 | 5.03 | 5.71 (ff_cold) | 5.67 | 6.48 (ff_cold) |
+| Cascode Vds through both EN edges (V) | at most 10.5 | 6.07 | 6.85 (ff_cold) | 6.72 | 7.66 (ff_cold) |
+| Cascode Vdg through both EN edges (V) | at most 10.5 | 5.19 | 5.97 (ff_cold) | 5.86 | 6.80 (ff_cold) |
 
 The turn-off time includes about 0.1 us of the bench's own filters. The planted fault
 `tests/faults/enable_vb_pulldown_open.patch` leaves the VB pull-down off its net: with EN low the cells then
@@ -492,7 +505,9 @@ from the model and the rest from transistors. The figures named `package_` come 
 pins, and the cells' netlist with every coil held at its carrier L and Q and resonating at 2.5 times the carrier.
 A ladder of 1 dB steps from the model's 8 dBm drive brackets 8.0 dBm for the efficiency, and a ladder from the
 model's P1dB drive, moved by the shift of the compression curve that the package's runs show, brackets 1 dB of
-compression against the package's own -30 dBm gain. In the 5 dBm mode every 8 dBm above is 5 dBm, and the
+compression against the package's own -30 dBm gain, in at most five 1 dB steps. In the 5 dBm mode the package's
+1 dB point lies up to 4 dB of drive under the model's, where the package's runs at 5 dBm show too little
+compression to move the start. In the 5 dBm mode every 8 dBm above is 5 dBm, and the
 trim aims at the mode's 3.5 mA. Each run leaves `model_curve.csv` and `transistor_points.csv` for
 the datasheet's plots.
 
