@@ -274,18 +274,18 @@ make
 make test
 ```
 
-On 8 cores `make test` in a fresh clone with an empty HOME and a copy of shared/ beside it (`.ci/run`) took
-14 min 47 s of wall time and 92.3 CPU minutes on 2026-12-22 (15 min 7 s in the run that the figures above
-come from, with the same values), with the five configurations (pa, pa_5dbm, pa_core, pa_driver and pa_bias)
-run side by side, so the drawn blocks' DRC, LVS and extraction fill the cores that the models' mismatch samples
-leave idle. Before the driver and the bias were drawn it took 11 min 49 s and 73.7 CPU minutes, and before the
-power-down work 4 min 11 s to 4 min 51 s and 31.1 CPU minutes; the enable bench, at every corner of both modes,
-is most of that difference. The planted circuit faults are caught by AC benches (odd_loop or sparam) except the
-power-down fault, which draws and extracts the bias again and runs the enable bench at tt, and the layout
-faults are caught by LVS.
-The CPU time (user and system) of each bench at tt, from `make bench-times` of the same day with the three
-blocks drawn (one `signoff sim` a bench, all of a mode side by side on the 8 cores, which slows each of them,
-each including signoff's own set-up of about 1 s), main mode:
+On 8 cores `make test` in a fresh clone with an empty HOME and a copy of shared/ beside it (`.ci/run`) took 18 min
+11 s of wall time and 109.6 CPU minutes on 2026-12-23, the run that the figures above come from, with the five
+configurations (pa, pa_5dbm, pa_core, pa_driver and pa_bias) run side by side, so the drawn blocks' DRC, LVS and
+extraction fill the cores that the models' mismatch samples leave idle. Before the 5 dBm mode took its eighth
+corner, ss_hot_pahigh, it took 14 min 11 s to 15 min 7 s and 88.3 to 92.3 CPU minutes, before the driver and the
+bias were drawn 11 min 49 s and 73.7 CPU minutes, and before the power-down work 4 min 11 s to 4 min 51 s and 31.1
+CPU minutes; the enable bench, at every corner of both modes, is most of that difference. The planted circuit
+faults are caught by AC benches (odd_loop or sparam) except the power-down fault, which draws and extracts the
+bias again and runs the enable bench at tt, and the layout faults are caught by LVS.
+The CPU time (user and system) of each bench at tt, from `make bench-times` of the same day (one `signoff sim` a
+bench, all of a mode side by side on the 8 cores, which slows each of them, each including signoff's own set-up of
+about 1 s), main mode:
 
 | Bench | CPU time at tt (s) | Runs a corner |
 |---|---|---|
@@ -315,9 +315,10 @@ sparam_package odd_loop large_signal iq_trim enable"`, the same day):
 | sparam | 6.4 | one S-parameter sweep |
 | drain_load | 1.5 | one AC point sweep of pa_back, at the pads and behind the lead |
 
-enable and large_signal set the wall time: the two modes' fourteen corners of each share the cores, then the
+enable and large_signal set the wall time: the two modes' fifteen corners of each share the cores, then the
 mismatch samples of iq_trim and odd_loop, then the power-down fault alone. On a machine 1.5 times slower the
-run would take about 22 min, under the 25 min budget, and on one 2.5 times slower, as one review's was, about 37 min.
+run would take about 27 min, over the plan's 25 min budget and under the specification's aim of 30 min, and on
+one 2.5 times slower, as one review's was, about 45 min.
 
 The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice,
 xschem, Magic and the sky130A kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is
