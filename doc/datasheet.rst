@@ -113,7 +113,9 @@ Pins
    * - IREF
      - bias input
      - 100 uA into the pin
-     - reference current from the board
+     - reference current from the board. The source's compliance must not exceed VDDD (a source powered from
+       VDDD, as in the startup bench). Until VDDD is up the pin has no path, and a higher compliance lifts it
+       above the thin gates' 1.95 V rating.
    * - TRIM4 to TRIM0
      - static logic inputs
      - 0 or VDDD
@@ -429,6 +431,10 @@ and the DAC's departure from the law (up to 1.0 %), so every accepted part ends 
 temperature. It refuses a missing, non-numeric, non-finite or out-of-window reading with a one-line error and
 exit status 1. Given no argument it reads a lot, one reading a line, from standard input. The dac_law bench
 holds the DAC to the law within 0.62 % over the 32 codes at every corner.
+
+The stability figures are stated near the trimmed current (6 mA, or 3.5 mA in the 5 dBm mode). K is signed off
+at code 16 and the odd-mode loop gain at codes 16 and 31. Lower codes lower the cells' current and lie outside
+that sign-off, so the pins carry the picked code whenever EN is high.
 
 .. image:: plots/quiescent_current.png
    :width: 560

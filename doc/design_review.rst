@@ -393,6 +393,11 @@ later run with all three blocks drawn, in which every row named below still hold
      - blocks the mode
      - Stripes on each finger's via half, 26 fF.
      - k_factor at ss_hot_pahigh.
+   * - R46
+     - IREF driven before VDDD rises to the source's compliance. Low trim codes leave the stability sign-off.
+     - margin
+     - Stated: compliance at most VDDD, picked code whenever EN is high.
+     - The datasheet's pin table and Trim procedure.
 
 Reference impedance of the odd-mode figure
 ------------------------------------------

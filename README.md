@@ -384,8 +384,8 @@ its output, and 40 fF on IREF in the bias.
 |---|---|---|
 | RFIN | 50 ohm source | AC-coupled inside |
 | RFOUT | 50 ohm load | DC-blocked inside |
-| IREF | 100 uA sunk (58.3 uA in the 5 dBm mode) | bench reference with 1 Mohm in parallel |
-| TRIM4..TRIM0 | VDDD logic levels | binary code, 16 is nominal |
+| IREF | 100 uA sunk (58.3 uA in the 5 dBm mode) | bench reference with 1 Mohm in parallel. The source's compliance must not exceed VDDD (a source powered from VDDD, as in the startup bench). Until VDDD is up the pin has no path, and a higher compliance lifts it above the thin gates' 1.95 V rating. |
+| TRIM4..TRIM0 | VDDD logic levels | binary code, 16 is nominal. The stability figures are stated near the trimmed current (6 mA, or 3.5 mA in the 5 dBm mode), with K signed off at code 16 and the odd-mode loop gain at codes 16 and 31. Lower codes lie outside that sign-off, so the pins carry the picked code whenever EN is high. |
 | EN | VDDD logic levels | high is on; low powers the macro down while IREF still flows |
 | VDDPA | 3.0 to 3.6 V | the two cells alone, through the match's feed coil |
 | VDDD | 1.62 to 1.98 V | driver, bias, trim and VCAS |
