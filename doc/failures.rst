@@ -463,3 +463,16 @@ Magic's perimeter not read by the finger merge
   K at that corner reads 8.39 at code 16 and 8.28 at code 17, and the corner stays in ``signoff/pa_5dbm.toml``
   (ss_hot_pahigh). A damping resistor at the cascode gate and a higher idle current were tried first
   (doc/attempts.rst).
+
+Package ladder out of steps in the 5 dBm mode
+---------------------------------------------
+
+- Seen: the first full run with the cascode's half stripes ended SIGNOFF FAIL on ``signoff/pa_5dbm.toml``:
+  large_signal stopped at tt, ff_hot and sf_hot_high with 1 dB of compression not bracketed in the package after
+  three ladder transients (1.17 dB compressed at -13.03 dBm drive at tt), so none of the bench's rows had a value
+  there.
+- Cause: in the 5 dBm mode the package's runs near 5 dBm show no compression, so the package's ladder starts at
+  the die-level model's P1dB drive. With the half stripes the die-level P1dB rose, and the package's 1 dB point
+  lay up to 4 dB of drive under that start.
+- Fix: the package's ladder takes up to five 1 dB steps (PACKAGE_LADDER_RUNS in ``benches/large_signal.py``), with
+  tests of a shift that the pads' three steps cannot reach and of one beyond five. The pads' ladder keeps three.
