@@ -515,7 +515,8 @@ ss_hot_pahigh as well.
      - 1.5
      -
    * - Isolation
-     - on-state output over the output with EN low
+     - on-state output over the output with EN low, read 1.0 to 1.1 us after EN falls, while the cells' mid
+       nodes still rise; the isolation falls as they settle, and the settled off state is not measured
      - 81.5
      - 70.6 (ss_cold_plow)
      - 77.7

@@ -398,6 +398,12 @@ later run with all three blocks drawn, in which every row named below still hold
      - margin
      - Stated: compliance at most VDDD, picked code whenever EN is high.
      - The datasheet's pin table and Trim procedure.
+   * - R47
+     - Isolation with EN low is read 1.0 to 1.1 us after EN falls, while the cells' mid nodes still rise, and
+       reads as a settled off state.
+     - minor
+     - Stated where the figure is given.
+     - isolation in the enable bench.
 
 Reference impedance of the odd-mode figure
 ------------------------------------------

@@ -472,9 +472,11 @@ The off-mode rows are project rows in both configurations, at every corner, from
 | Cascode Vds through both EN edges (V) | at most 10.5 | 6.07 | 6.85 (ff_cold) | 6.72 | 7.66 (ff_cold) |
 | Cascode Vdg through both EN edges (V) | at most 10.5 | 5.19 | 5.97 (ff_cold) | 5.86 | 6.80 (ff_cold) |
 
-The turn-off time includes about 0.1 us of the bench's own filters. The planted fault
-`tests/faults/enable_vb_pulldown_open.patch` leaves the VB pull-down off its net: with EN low the cells then
-draw 73.2 mA at tt, and off_current_typical of `signoff/pa_5dbm.toml` catches it.
+The turn-off time includes about 0.1 us of the bench's own filters. The isolation is read 1.0 to 1.1 us after
+EN falls, while the cells' mid nodes still rise; the isolation falls as they settle, and the settled off state
+is not measured. The planted fault `tests/faults/enable_vb_pulldown_open.patch` leaves the VB pull-down off
+its net: with EN low the cells then draw 73.2 mA at tt, and off_current_typical of `signoff/pa_5dbm.toml`
+catches it.
 
 ## Benches
 
